@@ -4,8 +4,8 @@
 xdut vdda 0 vref trim4 trim3 trim2 trim1 trim0 wraref_tian
 
 * the top level with the probe in the wire from vdn to vgn
-.subckt wraref_tian VDDA VSSA VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-xbias VDDA VSSA VNB VPB VCP VN wraref_bias
+.subckt wraref_tian VDDA VSSA VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 twin=1.1
+xbias VDDA VSSA VNB VPB VCP VN wraref_bias twin={twin}
 xstartup VDDA VSSA VGP VNB VGN wraref_startup
 xcore VDDA VSSA VGN VDN VGP VCP VN VNB VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 wraref_core
 vprobe VDN VGN dc 0 ac 1

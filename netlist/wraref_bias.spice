@@ -1,6 +1,6 @@
 * wraref_bias
 
-.subckt wraref_bias VDDA VSSA VNB VPB VCP VN
+.subckt wraref_bias VDDA VSSA VNB VPB VCP VN twin=1.1
 
 * vbe across rb, ib = vbe/rb = 1 uA
 XQB  NQB NQB VSSA VSSA npn13G2 Nx=1                   ; one unit at 1 uA, vbe 0.66 V
@@ -18,7 +18,7 @@ XQB3 NQ3 NQ3 VSSA VSSA npn13G2 Nx=1                   ; matches qb
 
 * vn stack with the mis-sized twin
 XPT2 NVN NVN VDDA VDDA sg13_hv_pmos w=20u l=2u ng=2   ; matches pt1
-XMTW VN VN NVN VDDA sg13_hv_pmos w=5.5u l=2u          ; twin of mt at k = 1.1, raises vn above vcp
+XMTW VN VN NVN VDDA sg13_hv_pmos w={5u*twin} l=2u    ; twin of mt at k = twin, raises vn above vcp
 XNB4 VN VNB NQ4 VSSA sg13_hv_nmos w=1u l=10u          ; copy of nb1 and qb
 XQB4 NQ4 NQ4 VSSA VSSA npn13G2 Nx=1                   ; matches qb
 
