@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from wraref.design import CODE_MAX, CODE_MID, CODE_MIN, VTARGET  # noqa: E402
-from wraref.deck import SimulationError, fixture, read_temperature_sweep, run, temperature_sweep, without_includes  # noqa: E402
+from wraref.deck import SimulationError, check_alive, fixture, read_temperature_sweep, run, temperature_sweep, without_includes  # noqa: E402
 from wraref.measure import box_tc_ppm  # noqa: E402
 from wraref.trim import choose_code  # noqa: E402
 
@@ -61,9 +61,10 @@ def sweep_control():
 
 def read_sweep(folder):
     temps, (vref, drop, nominal) = read_temperature_sweep(folder, "sweep", 3)
-    ratio = drop / nominal
-    if np.any(ratio < 0.5) or np.any(ratio > 1.5) or np.any(vref < 0.9) or np.any(vref > 1.2):
-        raise SimulationError("the core left its operating point during the temperature sweep")
+    try:
+        check_alive(vref, drop, nominal)
+    except SimulationError as error:
+        raise SimulationError(f"the core left its operating point during the temperature sweep ({error})") from None
     return temps, vref
 
 

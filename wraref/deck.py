@@ -1,5 +1,6 @@
 """Pieces of the decks that the command benches and the curvature sweep write for ngspice."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -12,12 +13,41 @@ ROOT = Path(__file__).resolve().parent.parent
 FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|transient op|no such vector", re.I | re.M)
 INSTANCE = "xdut vdda 0 vref trim4 trim3 trim2 trim1 trim0 wraref"
 
+# core guard, also in bench/guard.inc
+R0_DROP_RATIO = (0.5, 1.5)
+VREF_WINDOW = (1.0, 1.4)
+
 # every sweep starts at 25 C, because a dc sweep that starts at -40 C can lose the operating point
 HALVES = (("cold", 25, -40, -5), ("hot", 25, 125, 5))
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+def check_alive(vref, r0_drop, r0_nominal):
+    """Raise SimulationError unless the drop on r0 is within 50 % of nf*vt*ln(8) and vref is inside its window, at every point."""
+    try:
+        vref, r0_drop, r0_nominal = (np.atleast_1d(np.asarray(value, dtype=float)) for value in (vref, r0_drop, r0_nominal))
+    except (TypeError, ValueError) as error:
+        raise SimulationError(f"core guard: unreadable input ({error})") from None
+    if vref.size == 0 or not vref.shape == r0_drop.shape == r0_nominal.shape:
+        raise SimulationError(f"core guard: vref, r0 drop and nominal drop have {vref.size}, {r0_drop.size} and {r0_nominal.size} points")
+    for name, values in (("vref", vref), ("r0 drop", r0_drop), ("nominal r0 drop", r0_nominal)):
+        if not np.all(np.isfinite(values)):
+            raise SimulationError(f"core guard: {name} is not a number")
+    if np.any(r0_nominal <= 0):
+        raise SimulationError("core guard: nominal r0 drop is not positive")
+
+    low, high = R0_DROP_RATIO
+    ratio = r0_drop / r0_nominal
+    if np.any((ratio <= low) | (ratio >= high)):
+        worst = ratio[np.argmax(np.abs(ratio - (low + high) / 2))]
+        raise SimulationError(f"core off: r0 drop is {worst:.3g} times nf*vt*ln(8), outside {low} to {high}")
+    low, high = VREF_WINDOW
+    if np.any((vref <= low) | (vref >= high)):
+        worst = vref[np.argmax(np.abs(vref - (low + high) / 2))]
+        raise SimulationError(f"core off: vref is {worst:.4g} V, outside {low} V to {high} V")
 
 
 def without_includes(path):
@@ -47,6 +77,35 @@ def read_temperature_sweep(folder, tag, count):
     if table[0, 0] > -40 + 1e-6 or table[-1, 0] < 125 - 1e-6 or np.any(np.diff(table[:, 0]) <= 0):
         raise SimulationError("the sweep did not reach -40 C and 125 C in order")
     return table[:, 0], list(table[:, 1:].T)
+
+
+def kit_models():
+    if "PDK_ROOT" not in os.environ:
+        raise SimulationError("PDK_ROOT is not set")
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
+
+
+def model_libraries(process, res, cap, hbt):
+    """The .lib lines of one corner. The diode library has only tt, ss and ff, so sf and fs take its tt section."""
+    diode = process if process in ("ss", "ff") else "tt"
+    sections = (("MOSlv", f"mos_{process}"), ("MOShv", f"mos_{process}"), ("RES", f"res_{res}"), ("CAP", f"cap_{cap}"),
+                ("HBT", f"hbt_{hbt}"), ("DIO", f"dio_{diode}"))
+    lines = []
+    for part, section in sections:
+        path = kit_models() / f"corner{part}.lib"
+        if not re.search(rf"^\.lib\s+{section}\s*$", path.read_text(), re.I | re.M):
+            raise SimulationError(f"{path} has no section {section}")
+        lines.append(f".lib {path} {section}")
+    return lines
+
+
+def spiceinit(folder):
+    """Start-up file for ngspice runs in folder: one thread and the kit's compiled models."""
+    osdi = sorted((kit_models().parent / "osdi").glob("*.osdi"))
+    if not osdi:
+        raise SimulationError("the kit has no compiled osdi models")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", *(f"osdi {path}" for path in osdi)]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 def run(folder, name, deck):

@@ -1,4 +1,4 @@
-"""Figures that the start-up and loop benches print after ngspice has run."""
+"""Figures that the start-up, brown-out and loop benches print after ngspice has run."""
 
 import os
 import sys
@@ -12,12 +12,18 @@ from .measure import MeasureError, phase_margin, read_tian, read_wrdata, settle_
 P2_OFF_CURRENT = 10e-9
 P2_CHECK_TIME = 50e-6
 
+# supply dips of the brown-out bench, as the deck names its files
+BROWNOUT_LEVELS = (0.0, 1.0, 1.8, 2.5)
+BROWNOUT_BAND = 0.01
+SUPPLY_TOLERANCE = 1e-3
+
 
 def startup(folder):
     time, (vref, p2_current, final) = read_wrdata(folder / "startup.dat", 3)
     p2_late = float(np.interp(P2_CHECK_TIME, time, p2_current))
     record = time[-1] * 1e6
     print(f"p2_at_50us_na = {p2_late * 1e9:.6g}")
+    print(f"overshoot_pct = {(vref.max() - final[0]) / final[0] * 100:.6g}")
 
     # a start-up that has not finished by the end of the record gets the record length, a lower bound that fails the row
     if p2_current[-1] > P2_OFF_CURRENT:
@@ -39,6 +45,53 @@ def startup(folder):
     return 0
 
 
+def supply_return(time, supply, level):
+    # end of the rising edge, the sample after the last one away from the restored supply
+    restored = supply[-1]
+    if abs(supply[0] - restored) > SUPPLY_TOLERANCE:
+        raise MeasureError(f"supply starts at {supply[0]:.6g} V, not at its final {restored:.6g} V")
+    if abs(supply.min() - level) > SUPPLY_TOLERANCE:
+        raise MeasureError(f"supply dips to {supply.min():.6g} V, not to {level} V")
+    away = np.flatnonzero(np.abs(supply - restored) > SUPPLY_TOLERANCE)
+    return int(away[-1]) + 1
+
+
+def recovery(level, time, vref, p2_current, final, supply):
+    tolerance = BROWNOUT_BAND * abs(final)
+    if abs(vref[0] - final) > tolerance:
+        raise MeasureError(f"the dip to {level} V starts with vref at {vref[0]:.6g} V, away from its operating point {final:.6g} V")
+    start = supply_return(time, supply, level)
+    time, vref, p2_current = time[start:], vref[start:], p2_current[start:]
+    record = (time[-1] - time[0]) * 1e6
+
+    # an unfinished recovery gets the record length after the return, a lower bound that fails the row
+    if p2_current[-1] > P2_OFF_CURRENT:
+        return record, f"start-up still injects at the end of the record after the dip to {level} V, so recovery takes at least {record:.6g} us"
+    if abs(vref[-1] - final) > tolerance:
+        return record, f"vref ends at {vref[-1]:.6g} V, outside the band, after the dip to {level} V, so recovery takes at least {record:.6g} us"
+
+    settled = settle_time(time, vref, final, band=BROWNOUT_BAND)
+    injecting = np.flatnonzero(p2_current > P2_OFF_CURRENT)
+    released = float(time[injecting[-1] + 1]) if injecting.size else float(time[0])
+    return (max(settled, released) - time[0]) * 1e6, None
+
+
+def brownout(folder):
+    results = {}
+    for level in BROWNOUT_LEVELS:
+        time, (vref, p2_current, final, supply, _, _) = read_wrdata(folder / f"brownout_{level:.1f}", 6)
+        results[level] = recovery(level, time, vref, p2_current, final[0], supply)
+
+    for level, (duration, unfinished) in results.items():
+        if unfinished:
+            print(unfinished)
+        else:
+            name = f"{level:.1f}".replace(".", "v")
+            print(f"recover_{name}_us = {duration:.6g}")
+    print(f"brownout_us = {max(duration for duration, _ in results.values()):.6g}")
+    return 0
+
+
 def loop(folder):
     freq, ratio = read_tian(folder / "loop_voltage.dat", folder / "loop_current.dat")
     print(f"t0_db = {20 * np.log10(abs(ratio[0])):.6g}")
@@ -52,7 +105,7 @@ def loop(folder):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    benches = {"startup": startup, "loop": loop}
+    benches = {"startup": startup, "brownout": brownout, "loop": loop}
     if len(argv) != 1 or argv[0] not in benches:
         print(f"usage: python3 -m wraref.post {'|'.join(benches)}", file=sys.stderr)
         return 2

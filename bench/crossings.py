@@ -1,0 +1,199 @@
+#!/usr/bin/env python3
+
+import concurrent.futures
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from wraref.deck import SimulationError, model_libraries, run, spiceinit, without_includes  # noqa: E402
+
+CONFIG = ROOT / "signoff" / "wraref.toml"
+BUILD = ROOT / "build" / "crossings"
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+INCLUDE = re.compile(r"^\s*\.include\s+['\"]?([^'\"\s]+)['\"]?\s*$", re.I)
+
+CROSSINGS = {
+    "sf_cold_3v6": {"process": "sf", "temp": -40, "vdd": 3.6, "res": "bcs", "cap": "bcs", "hbt": "wcs"},
+    "fs_hot_3v0": {"process": "fs", "temp": 125, "vdd": 3.0, "res": "wcs", "cap": "wcs", "hbt": "bcs"},
+    "ff_hot_3v0": {"process": "ff", "temp": 125, "vdd": 3.0, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    "ss_cold_3v6": {"process": "ss", "temp": -40, "vdd": 3.6, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+}
+BENCHES = ("vref", "startup", "tc")
+COLUMNS = (
+    ("core current (uA)", "vref", "core_ua"),
+    ("Vref (V)", "vref", "vref_v"),
+    ("clamp VDS (V)", "vref", "clamp_vds_v"),
+    ("saturation margin (V)", "vref", "sat_margin_v"),
+    ("start-up settle (us)", "startup", "settle_us"),
+    ("TC after trim (ppm/C)", "tc", "tc_ppm"),
+    ("trim margin (LSB)", "tc", "trim_margin_lsb"),
+    ("trim error (mV)", "tc", "trim_error_mv"),
+)
+
+# the vref bench does not print the saturation margin yet, so its absence is shown and not counted as a failure
+OPTIONAL = {"sat_margin_v"}
+PARALLEL = 2
+
+
+def load_config():
+    config = tomllib.loads(CONFIG.read_text())
+    unsupported = set(config.get("spice", {})) - {"options"}
+    if unsupported:
+        raise SimulationError(f"[spice] {', '.join(sorted(unsupported))} in {CONFIG.name} is not built into the crossing runs")
+    benches = {bench["name"]: bench for bench in config["bench"]}
+    missing = [name for name in BENCHES if name not in benches]
+    if missing:
+        raise SimulationError(f"{CONFIG.name} has no bench {', '.join(missing)}")
+    return config, benches
+
+
+def expand(path, depth=0):
+    if depth > 8:
+        raise SimulationError(f"includes nested too deep at {path}")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = INCLUDE.match(line)
+        if not match:
+            lines.append(line)
+            continue
+        target = (path.parent / match[1]).resolve()
+
+        # the cells come from cells.spice, so a netlist keeps only its own cards
+        if target.parent == ROOT / "netlist":
+            lines.append(without_includes(target))
+        else:
+            lines.append(expand(target, depth + 1))
+    return "\n".join(lines)
+
+
+def read_figures(text):
+    figures = {}
+    for name, value in FIGURE.findall(text):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            figures[name] = math.nan
+    return figures
+
+
+def shell(command, folder, environment, log_name):
+    done = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", command], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    log = folder / log_name
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise SimulationError(f"'{command}' exited with {done.returncode}, see {log}")
+    return done.stdout
+
+
+def run_bench(name, bench, setting, folder, header, cells):
+    folder.mkdir(parents=True)
+    spiceinit(folder)
+    environment = {**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(cells),
+                   "SIGNOFF_CORNER": name, "SIGNOFF_PROCESS": setting["process"], "SIGNOFF_VDD": str(setting["vdd"]),
+                   "SIGNOFF_TEMP": str(setting["temp"])}
+
+    printed = ""
+    if "deck" in bench:
+        body = expand(ROOT / bench["deck"]).split("\n", 1)[1]
+        deck = "\n".join([f"* wraref {bench['name']} at {name}", f".include {header}", f".include {cells}", body, ""])
+        printed += run(folder, "run", deck)
+    if "post" in bench:
+        printed += shell(bench["post"], folder, environment, "post.log")
+    if "command" in bench:
+        printed += shell(bench["command"], folder, environment, "command.log")
+
+    figures = read_figures(printed)
+    wanted = [figure for _, owner, figure in COLUMNS if owner == bench["name"]]
+    missing = [figure for figure in wanted if figure not in figures and figure not in OPTIONAL]
+    if missing:
+        seen = ", ".join(f"{key} = {value:.6g}" for key, value in figures.items()) or "nothing"
+        raise SimulationError(f"printed no {', '.join(missing)} (printed {seen})")
+    garbled = [figure for figure in wanted if figure in figures and not math.isfinite(figures[figure])]
+    if garbled:
+        raise SimulationError(f"printed {', '.join(garbled)} that is not a number")
+    return figures
+
+
+def run_crossing(name, config, benches):
+    setting = CROSSINGS[name]
+    folder = BUILD / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+
+    try:
+        header = folder / "header.spice"
+        header.write_text("\n".join([
+            f"* {name}",
+            *model_libraries(setting["process"], setting["res"], setting["cap"], setting["hbt"]),
+            f".option seed=1 {config.get('spice', {}).get('options', '')}",
+            f".temp {setting['temp']}",
+            f".param vdd={setting['vdd']}",
+            "",
+        ]))
+        library = config["library"]
+        cells = folder / "cells.spice"
+        cells.write_text("\n".join(without_includes(ROOT / library["schematic"].format(cell=cell)) for cell in library["cells"]) + "\n")
+    except (OSError, KeyError, SimulationError) as error:
+        return {bench: f"no header or cells ({error})" for bench in BENCHES}
+
+    results = {}
+    for bench in BENCHES:
+        try:
+            results[bench] = run_bench(name, benches[bench], setting, folder / bench, header, cells)
+        except Exception as error:
+            results[bench] = str(error) or type(error).__name__
+    return results
+
+
+def table(outcomes):
+    rows = ["| crossing | " + " | ".join(title for title, *_ in COLUMNS) + " |", "|---" * (len(COLUMNS) + 1) + "|"]
+    for name, results in outcomes.items():
+        cells = []
+        for _, bench, figure in COLUMNS:
+            result = results[bench]
+            if isinstance(result, str):
+                cells.append("failed")
+            elif figure in result:
+                cells.append(f"{result[figure]:.4g}")
+            else:
+                cells.append("not printed")
+        rows.append(f"| {name} | " + " | ".join(cells) + " |")
+    return "\n".join(rows)
+
+
+def main():
+    # every ngspice run must read the .spiceinit of its own folder
+    os.environ.pop("SPICE_USERINIT_DIR", None)
+    config, benches = load_config()
+    BUILD.mkdir(parents=True, exist_ok=True)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        futures = {name: pool.submit(run_crossing, name, config, benches) for name in CROSSINGS}
+        outcomes = {name: future.result() for name, future in futures.items()}
+
+    failures = [f"- {name} {bench}: {result}" for name, results in outcomes.items()
+                for bench, result in results.items() if isinstance(result, str)]
+    text = table(outcomes) + "\n"
+    if failures:
+        text += "\nFailed runs:\n\n" + "\n".join(failures) + "\n"
+    print(text, end="")
+    (BUILD / "table.md").write_text(text)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (OSError, KeyError, SimulationError, tomllib.TOMLDecodeError) as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        sys.exit(1)

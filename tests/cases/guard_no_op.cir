@@ -1,0 +1,30 @@
+* stub core for bench/guard.inc whose operating point fails
+
+.temp 27
+
+.subckt stub_core vss
+vbe vq1 vss dc 0.65
+br0 vb vq1 v=45m+v(vq1)/0
+.ends stub_core
+
+.subckt stub_top vref vss
+xcore vss stub_core
+vout vref vss dc 1.2
+.ends stub_top
+
+xdut vref 0 stub_top
+vreference reference 0 dc 50m
+rreference reference 0 27.4k
+bthermal thermal 0 v={8.617333e-5*(temper+273.15)}
+
+.control
+op
+.include ../../bench/guard.inc
+if alive
+  echo "alive = 1"
+else
+  echo "alive = 0"
+end
+.endc
+
+.end
