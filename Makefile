@@ -16,6 +16,9 @@ signoff:
 sim:
 	signoff sim signoff/wraref.toml $(BENCH) --corner $(CORNER)
 
+.PHONY: crossings
+crossings:
+	$(PYTHON) bench/crossings.py
 
 curvature:
-	for corner in typical slow_cold fast_hot; do $(PYTHON) bench/curvature.py $$corner; done
+	@status=0; for corner in typical slow_cold fast_hot; do echo "$$corner:"; $(PYTHON) bench/curvature.py $$corner || status=1; done; exit $$status

@@ -1,100 +1,202 @@
 #!/usr/bin/env python3
-"""Sweep the twin ratio k of MTW at one corner and report the best box TC after trim."""
+"""Sweep the twin ratio k of MTW, trim every k ideally at 27 C and report its bow and box TC."""
 
-import concurrent.futures
 import os
 import re
 import sys
 import tempfile
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import minimize_scalar
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from wraref.design import CODE_MAX, CODE_MIN  # noqa: E402
-from wraref.deck import fixture, read_temperature_sweep, run, temperature_sweep  # noqa: E402
-from wraref.measure import box_tc_ppm  # noqa: E402
+from wraref.design import VTARGET  # noqa: E402
+from wraref.deck import (  # noqa: E402
+    INSTANCE, SimulationError, check_alive, fixture, model_libraries, read_temperature_sweep, run, spiceinit, temperature_sweep,
+    without_includes,
+)
+from wraref.measure import bow_mv, box_tc_ppm, ideal_trim  # noqa: E402
 
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-CORNERS = {
-    "typical": ("tt", "typ", 3.3),
-    "slow_cold": ("ss", "wcs", 3.0),
-    "fast_hot": ("ff", "bcs", 3.6),
-}
-TWIN = re.compile(r"^(XMTW .* w=)(\S+)u( .*)$", re.M)
-BASE = re.compile(r"^XMT .* w=(\S+)u ", re.M)
-RATIOS = [0.5, 0.8, 1.0, 1.1, 1.25, 1.4, 1.6, 2.0, 4.0]
+RATIOS = (0.5, 0.75, 1.0, 1.5, 2.0, 3.0)
 CODES = (12, 20)
+WORKERS = 2
+CELLS = ("wraref_bias", "wraref_startup", "wraref_core")
+
+VALUE = re.compile(r"^(\w+) = (\S+)$", re.M)
+TWIN = re.compile(r"^\.subckt\s+wraref\s[^\n]*?\btwin=(\S+)", re.M | re.I)
 
 
-def spiceinit(folder):
-    osdi = sorted(MODELS.parent.joinpath("osdi").glob("*.osdi"))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {path}\n" for path in osdi))
+def chosen_ratio():
+    match = TWIN.search((ROOT / "netlist" / "wraref.spice").read_text())
+    if not match:
+        raise SimulationError("no twin= default on the .subckt wraref line")
+    try:
+        return float(match[1])
+    except ValueError:
+        raise SimulationError(f"twin default {match[1]!r} is not a number") from None
 
 
-def netlist(folder, ratio):
-    bias = (ROOT / "netlist/wraref_bias.spice").read_text()
-    base = float(BASE.search(bias)[1])
-    (folder / "wraref_bias.spice").write_text(TWIN.sub(lambda match: f"{match[1]}{base * ratio:.4g}u{match[3]}", bias))
-    for name in ("wraref_startup.spice", "wraref_core.spice", "wraref.spice"):
-        (folder / name).write_text((ROOT / "netlist" / name).read_text())
+def tag(index, code):
+    return f"k{index}_code{code}"
 
 
-def sections(corner):
-    process, passives, _ = CORNERS[corner]
-    return [("MOSlv", f"mos_{process}"), ("MOShv", f"mos_{process}"), ("RES", f"res_{passives}"), ("CAP", f"cap_{passives}"),
-            ("HBT", f"hbt_{passives}"), ("DIO", f"dio_{process}" if process != "tt" else "dio_tt")]
+def deck(name, header, netlist, share):
+    guard = (ROOT / "bench" / "guard.inc").read_text()
+    instance = fixture(CODES[0])
+    if INSTANCE not in instance:
+        raise SimulationError("the fixture no longer holds the wraref instance")
 
+    control = []
+    for index, ratio in share:
+        for code in CODES:
+            label = tag(index, code)
+            control += [
+                f"alterparam ktwin={ratio}",
+                f"alterparam code={code}",
+                "reset",
+                "dc temp 27 27 1",
+                guard,
+                "if alive",
+                f"let vn_{label} = v(xdut.vn)",
+                f'echo "vn_{label} = $&vn_{label}"',
+                f'echo "vref_{label} = $&vref_op"',
+                temperature_sweep(label, "v(vref) r0_drop r0_nominal", lets=(
+                    "let r0_drop = v(xdut.xcore.vb) - v(xdut.xcore.vq1)",
+                    "let r0_nominal = 1.018*v(thermal)*ln(8)",
+                )),
+                "end",
+            ]
 
-def sweep(folder, corner, code):
-    deck = "\n".join([
-        "* curvature sweep",
-        *(f".lib {MODELS}/corner{file}.lib {section}" for file, section in sections(corner)),
-        f".param vdd={CORNERS[corner][2]}",
-        ".include wraref.spice",
-        fixture(code),
+    return "\n".join([
+        f"* wraref curvature bench, {name}",
+        f".include {header}",
+        f".include {netlist}",
+        without_includes(ROOT / "netlist" / "wraref.spice"),
+        instance.replace(INSTANCE, INSTANCE + " twin={ktwin}"),
+        f".param ktwin={share[0][1]}",
         ".control",
-        temperature_sweep(f"code{code}", "v(vref)"),
+        *control,
         ".endc",
         ".end",
         "",
     ])
-    run(folder, f"sweep_{code}", deck)
-    temps, (vref,) = read_temperature_sweep(folder, f"code{code}", 1)
+
+
+def read_sweep(folder, label):
+    temps, (vref, drop, nominal) = read_temperature_sweep(folder, label, 3)
+    try:
+        check_alive(vref, drop, nominal)
+    except SimulationError as error:
+        raise SimulationError(f"{label}: the core left its operating point during the temperature sweep ({error})") from None
     return temps, vref
 
 
-def best_trim(corner, ratio):
-    with tempfile.TemporaryDirectory() as name:
-        folder = Path(name)
-        spiceinit(folder)
-        netlist(folder, ratio)
-        temps, low = sweep(folder, corner, CODES[0])
-        _, high = sweep(folder, corner, CODES[1])
-    step = (high - low) / (CODES[1] - CODES[0])
+def trimmed(folder, values, index, ratio):
+    low, high = (tag(index, code) for code in CODES)
+    missing = [label for label in (low, high) if f"vn_{label}" not in values or f"vref_{label}" not in values]
+    if missing:
+        raise SimulationError(f"the core is off at 27 C ({', '.join(missing)})")
 
-    def vref(code):
-        return low + (code - CODES[0]) * step
+    temps, vref_low = read_sweep(folder, low)
+    temps_high, vref_high = read_sweep(folder, high)
+    if not np.array_equal(temps, temps_high):
+        raise SimulationError("the two codes were swept on different temperatures")
 
-    best = minimize_scalar(lambda code: box_tc_ppm(temps, vref(code)), bounds=(CODE_MIN, CODE_MAX), method="bounded")
-    curve = vref(best.x)
-    return ratio, best.x, best.fun, float(np.interp(27, temps, curve)), np.ptp(curve) * 1e3
+    code, curve = ideal_trim(temps, CODES[0], vref_low, CODES[1], vref_high, VTARGET)
+    fraction = (code - CODES[0]) / (CODES[1] - CODES[0])
+    return {
+        "k": ratio,
+        "code": code,
+        "tc": box_tc_ppm(temps, curve),
+        "bow": bow_mv(temps, curve),
+        "vref_27": values[f"vref_{low}"] + fraction * (values[f"vref_{high}"] - values[f"vref_{low}"]),
+        "vn": values[f"vn_{low}"],
+    }
+
+
+def simulate(folder, header, netlist, ratios):
+    shares = [list(enumerate(ratios))[start::WORKERS] for start in range(WORKERS)]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(run, folder, f"share{number}", deck(f"share{number}", header, netlist, share))
+                for number, share in enumerate(shares) if share]
+        logs = [job.result() for job in jobs]
+    values = {key: float(value) for log in logs for key, value in VALUE.findall(log)}
+
+    # every refused k is named before the bench gives up
+    rows, refused = [], []
+    for index, ratio in enumerate(ratios):
+        try:
+            rows.append(trimmed(folder, values, index, ratio))
+        except SimulationError as error:
+            refused.append(f"k = {ratio:g}: {error}")
+    if refused:
+        raise SimulationError("; ".join(refused))
+
+    # a twin ratio that does not reach the netlist leaves vn where it was
+    vn = np.array([row["vn"] for row in rows])
+    if np.any(np.abs(np.diff(vn)) < 1e-5):
+        raise SimulationError(f"vn does not move with k ({', '.join(f'{value:.6g}' for value in vn)} V)")
+    return rows
+
+
+def report(folder, header, netlist):
+    chosen = chosen_ratio()
+    ratios = sorted(set(RATIOS) | {chosen})
+    rows = simulate(folder, header, netlist, ratios)
+    by_ratio = {row["k"]: row for row in rows}
+    bows = [row["bow"] for row in rows]
+
+    print("| k | code | box TC (ppm/C) | bow (mV) | Vref at 27 C (V) | VN at 27 C (V) |")
+    print("|---|---|---|---|---|---|")
+    for row in rows:
+        print(f"| {row['k']:g} | {row['code']:.2f} | {row['tc']:.3f} | {row['bow']:.4f} | {row['vref_27']:.5f} | {row['vn']:.4f} |")
+
+    print(f"k_chosen = {chosen:.6g}")
+    print(f"lever_mv = {max(bows) - min(bows):.6g}")
+    print(f"tc_gain_ppm = {by_ratio[1.0]['tc'] - by_ratio[chosen]['tc']:.6g}")
+    print(f"bow_k1_mv = {by_ratio[1.0]['bow']:.6g}")
+    print(f"bow_chosen_mv = {by_ratio[chosen]['bow']:.6g}")
+    print(f"tc_k1_ppm = {by_ratio[1.0]['tc']:.6g}")
+    print(f"tc_chosen_ppm = {by_ratio[chosen]['tc']:.6g}")
+
+
+def own_corner(folder, corner):
+    limits = tomllib.loads((ROOT / "signoff" / "wraref.limits.toml").read_text())
+    corners = {entry["name"]: entry for entry in limits["corner"]}
+    if corner not in corners:
+        raise SimulationError(f"usage: curvature.py [{'|'.join(corners)}]")
+    entry = corners[corner]
+    libraries = model_libraries(entry["process"], *(entry.get(device, "typ") for device in ("res", "cap", "hbt")))
+
+    header = folder / "header.spice"
+    header.write_text("\n".join([f"* {corner}", *libraries, f".param vdd={entry['vdd']}", ""]))
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join(without_includes(ROOT / "netlist" / f"{cell}.spice") for cell in CELLS) + "\n")
+    spiceinit(folder)
+    return header, netlist
 
 
 def main():
-    corner = sys.argv[1] if len(sys.argv) > 1 else "typical"
-    if corner not in CORNERS:
-        sys.exit(f"usage: curvature.py [{'|'.join(CORNERS)}]")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=min(len(RATIOS), os.cpu_count() or 1)) as pool:
-        rows = list(pool.map(best_trim, [corner] * len(RATIOS), RATIOS))
-    print("| k | best code | box TC (ppm/C) | Vref at 27 C (V) | bow (mV) |")
-    print("|---|---|---|---|---|")
-    for ratio, code, tc, v27, bow in rows:
-        print(f"| {ratio:g} | {code:.2f} | {tc:.2f} | {v27:.5f} | {bow:.3f} |")
+    # by hand, with a corner name, the bench builds its own header from the kit
+    if len(sys.argv) > 1:
+        with tempfile.TemporaryDirectory() as name:
+            folder = Path(name)
+            report(folder, *own_corner(folder, sys.argv[1]))
+    else:
+        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+        if any(name not in os.environ for name in names):
+            raise SimulationError("usage: curvature.py CORNER, or run under signoff")
+        folder, header, netlist = (os.environ[name] for name in names)
+        report(Path(folder), header, netlist)
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except Exception as error:
+        print(f"curvature: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -27,9 +27,9 @@ rtrim0 drive0 trim0 1k
 cload vref 0 2p
 
 * the zero-current state is a valid solution, so every operating point is steered
-.nodeset v(xdut.vgn)=1.44 v(xdut.vnb)=1.93 v(xdut.vpb)={vdd-1.09} v(xdut.vgp)={vdd-1.04}
-.nodeset v(xdut.xbias.nqb)=0.7 v(xdut.xbias.nrb)=0.7 v(xdut.vcp)={vdd-1.8} v(xdut.vn)={vdd-1.8}
-.nodeset v(xdut.xcore.va)=0.7 v(xdut.xcore.vb)=0.7 v(xdut.xcore.vq1)=0.65 v(xdut.xcore.vq4)=0.7 v(vref)=1.02
+.nodeset v(xdut.vgn)=1.44 v(xdut.vnb)=1.90 v(xdut.vpb)={vdd-0.96} v(xdut.vgp)={vdd-0.92}
+.nodeset v(xdut.xbias.nqb)=0.7 v(xdut.xbias.nrb)=0.7 v(xdut.vcp)={vdd-1.3} v(xdut.vn)={vdd-1.3} v(xdut.ict)=0.98
+.nodeset v(xdut.xcore.va)=0.7 v(xdut.xcore.vb)=0.7 v(xdut.xcore.vq1)=0.65 v(xdut.xcore.vq4)=0.7 v(vref)=1.2
 
 * corner and temperature of r0 for the core-current guard
 vreference reference 0 dc 50m

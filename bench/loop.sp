@@ -4,10 +4,10 @@
 xdut vdda 0 vref trim4 trim3 trim2 trim1 trim0 wraref_tian
 
 * the top level with the probe in the wire from vdn to vgn
-.subckt wraref_tian VDDA VSSA VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 twin=1.1
-xbias VDDA VSSA VNB VPB VCP VN wraref_bias twin={twin}
+.subckt wraref_tian VDDA VSSA VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 twin=1.0
+xbias VDDA VSSA VGN VNB VPB VCP VN ICT wraref_bias twin={twin}
 xstartup VDDA VSSA VGP VNB VGN wraref_startup
-xcore VDDA VSSA VGN VDN VGP VCP VN VNB VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 wraref_core
+xcore VDDA VSSA VGN VDN VGP VCP VN VNB ICT VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 wraref_core
 vprobe VDN VGN dc 0 ac 1
 iprobe 0 VDN dc 0 ac 0
 .ends wraref_tian

@@ -1,31 +1,43 @@
 * wraref_bias
 
-.subckt wraref_bias VDDA VSSA VNB VPB VCP VN twin=1.1
+.subckt wraref_bias VDDA VSSA VGN VNB VPB VCP VN ICT twin=1.0
 
 * vbe across rb, ib = vbe/rb = 1 uA
-XQB  NQB NQB VSSA VSSA npn13G2 Nx=1                   ; one unit at 1 uA, vbe 0.66 V
-XNB1 VNB VNB NQB VSSA sg13_hv_nmos w=1u l=10u         ; narrow, so vnb = vbe + 1.26 V also biases the core's nmos cascodes
-XNB2 VPB VNB NRB VSSA sg13_hv_nmos w=1u l=10u         ; same density as nb1, so the drop on rb is vbe
-XRB  NRB VSSA VSSA rhigh w=2u l=930u                  ; 660 kohm, vbe/1 uA, 465 squares
-XPB1 VNB VPB VDDA VDDA sg13_hv_pmos w=4u l=10u        ; matches pb2, so both branches carry ib
-XPB2 VPB VPB VDDA VDDA sg13_hv_pmos w=4u l=10u        ; vsg 1.1 V at 1 uA
+XQB   NQB NQB VSSA VSSA npn13G2 Nx=1                  ; one unit at 1 uA, vbe 0.66 V
+XNB1a VNB VNB NB1 VSSA sg13_hv_nmos w=2u l=10u        ; 2 x 2/10 in series, w/l 0.1 so vnb = vbe + 1.24 V also biases nc0 and nc1
+XNB1b NB1 VNB NQB VSSA sg13_hv_nmos w=2u l=10u        ; segment of nb1, 40 um2 for 1.6 mV pair offset, 0.24 % of ib
+XNB2a VPB VNB NB2 VSSA sg13_hv_nmos w=2u l=10u        ; matches nb1, so the drop on rb is vbe
+XNB2b NB2 VNB NRB VSSA sg13_hv_nmos w=2u l=10u        ; segment of nb2
+XRB   NRB VSSA VSSA rhigh w=2u l=930u                 ; 660 kohm, vbe/1 uA
+XPB1a PB1 VPB VDDA VDDA sg13_hv_pmos w=16u l=10u      ; 2 x 16/10 in series, matches pb2
+XPB1b VNB VPB PB1 VDDA sg13_hv_pmos w=16u l=10u       ; segment of pb1
+XPB2a PB2 VPB VDDA VDDA sg13_hv_pmos w=16u l=10u      ; 320 um2, vov 0.27 V, 0.27 % pair error against pb3
+XPB2b VPB VPB PB2 VDDA sg13_hv_pmos w=16u l=10u       ; segment of pb2
 
-* vcp stack, 1 uA
-XPT1 NCP NCP VDDA VDDA sg13_hv_pmos w=20u l=2u ng=2   ; weak inversion, vsg 0.65 V sets the mirror's vds
-XMT  VCP VCP NCP VDDA sg13_hv_pmos w=5u l=2u          ; half of mcb at half its current
-XNB3 VCP VNB NQ3 VSSA sg13_hv_nmos w=1u l=10u         ; copy of nb1 and qb
-XQB3 NQ3 NQ3 VSSA VSSA npn13G2 Nx=1                   ; matches qb
+* ic = vbe/rb into tap y of r2
+XPB3a PB3 VPB VDDA VDDA sg13_hv_pmos w=16u l=10u      ; copy of pb2
+XPB3b PC3 VPB PB3 VDDA sg13_hv_pmos w=16u l=10u       ; segment of pb3
+XPC3  ICT VCP PC3 VDDA sg13_hv_pmos w=200u l=2u ng=8  ; weak inversion, low vsg leaves pb3 its vds on vcp
 
-* vn stack with the mis-sized twin
-XPT2 NVN NVN VDDA VDDA sg13_hv_pmos w=20u l=2u ng=2   ; matches pt1
-XMTW VN VN NVN VDDA sg13_hv_pmos w={5u*twin} l=2u    ; twin of mt at k = twin, raises vn above vcp
-XNB4 VN VNB NQ4 VSSA sg13_hv_nmos w=1u l=10u          ; copy of nb1 and qb
-XQB4 NQ4 NQ4 VSSA VSSA npn13G2 Nx=1                   ; matches qb
+* vcp stack at half the core current
+XRT1  VDDA NT1 VSSA rhigh w=2u l=360u                 ; 255 kohm, ptat drop of 0.26 V sets the mirror vds, more when hot
+XMTa  MT1 VCP NT1 VDDA sg13_hv_pmos w=16u l=8u ng=2   ; 2 x 16/8, the mirror's current density at ip/2
+XMTb  VCP VCP MT1 VDDA sg13_hv_pmos w=16u l=8u ng=2   ; segment of mt
+XNR1  VCP VGN NQR1 VSSA sg13_hv_nmos w=50u l=10u ng=5 ; half of nm0 over half of q0, so ip/2
+XQR1  NQR1 NQR1 VSSA VSSA npn13G2 Nx=1                ; half of q0
+
+* vn stack, the twin mtw at twin times mt
+XRT2  VDDA NT2 VSSA rhigh w=2u l=360u                 ; matches rt1
+XMTWa TW1 VN NT2 VDDA sg13_hv_pmos w={16u*twin} l=8u ng=2 ; vsg of mtw against mt offsets vn from vcp
+XMTWb VN VN TW1 VDDA sg13_hv_pmos w={16u*twin} l=8u ng=2  ; segment of mtw
+XNR2  VN VGN NQR2 VSSA sg13_hv_nmos w=50u l=10u ng=5  ; matches nr1
+XQR2  NQR2 NQR2 VSSA VSSA npn13G2 Nx=1                ; matches qr1
 
 * wire loads, estimate until drawn
 CW0 VNB VSSA 10f
 CW1 VPB VSSA 5f
 CW2 VCP VSSA 10f
 CW3 VN VSSA 5f
+CW4 ICT VSSA 10f
 
 .ends wraref_bias

@@ -1,6 +1,6 @@
 * wraref_core
 
-.subckt wraref_core VDDA VSSA VGN VDN VGP VCP VN VNB VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt wraref_core VDDA VSSA VGN VDN VGP VCP VN VNB ICT VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * q0:q1 = 2:16 units, every unit its own instance for its own area draw
 XQ0a VA VA VSSA VSSA npn13G2 Nx=1                     ; 1 uA per unit
@@ -26,51 +26,49 @@ XR0  VB VQ1 VSSA rhigh w=2u l=38.6u                   ; 27.4 kohm, 1.018*vt*ln(8
 * clamp pair, vdn joins vgn at the top level
 XNM0 NA VGN VA VSSA sg13_hv_nmos w=100u l=10u ng=10   ; 1000 um2 for 0.31 mV offset, weak inversion
 XNM1 NB VGN VB VSSA sg13_hv_nmos w=100u l=10u ng=10   ; matches nm0
-XNC0 VDN VNB NA VSSA sg13_hv_nmos w=10u l=1u          ; equal vds of 0.37 V on nm0 and nm1
-XNC1 VGP VNB NB VSSA sg13_hv_nmos w=10u l=1u          ; matches nc0
+XNC0 VDN VNB NA VSSA sg13_hv_nmos w=3u l=1u           ; equal vds of 0.30 V on nm0 and nm1, narrow so nc0 keeps its own vds when hot
+XNC1 VGP VNB NB VSSA sg13_hv_nmos w=3u l=1u           ; matches nc0
 XCC  VGN VSSA cap_cmim w=58u l=58u                    ; 5 pF, dominant pole of the clamp loop
 
 * cascode mirror
 * branch a
-XMPA1 PA1 VGP VDDA VDDA sg13_hv_pmos w=32u l=8u ng=4   ; 4 x 32/8 in series, 1024 um2, vov 0.3 V at 2 uA
-XMPA2 PA2 VGP PA1 VDDA sg13_hv_pmos w=32u l=8u ng=4   ; segment of mpa1
-XMPA3 PA3 VGP PA2 VDDA sg13_hv_pmos w=32u l=8u ng=4   ; segment of mpa1
-XMPA4 PA VGP PA3 VDDA sg13_hv_pmos w=32u l=8u ng=4    ; segment of mpa1
+XMPA1 PA1 VGP VDDA VDDA sg13_hv_pmos w=64u l=8u ng=4   ; 4 x 64/8 in series, 2048 um2, vov 0.23 V at 2 uA
+XMPA2 PA2 VGP PA1 VDDA sg13_hv_pmos w=64u l=8u ng=4   ; segment of mpa1
+XMPA3 PA3 VGP PA2 VDDA sg13_hv_pmos w=64u l=8u ng=4   ; segment of mpa1
+XMPA4 PA VGP PA3 VDDA sg13_hv_pmos w=64u l=8u ng=4    ; segment of mpa1
 * branch b, diode through mcb
-XMPB1 PB1 VGP VDDA VDDA sg13_hv_pmos w=32u l=8u ng=4   ; 4 x 32/8 in series, 1024 um2, vov 0.3 V at 2 uA
-XMPB2 PB2 VGP PB1 VDDA sg13_hv_pmos w=32u l=8u ng=4   ; segment of mpb1
-XMPB3 PB3 VGP PB2 VDDA sg13_hv_pmos w=32u l=8u ng=4   ; segment of mpb1
-XMPB4 PB VGP PB3 VDDA sg13_hv_pmos w=32u l=8u ng=4    ; segment of mpb1
+XMPB1 PB1 VGP VDDA VDDA sg13_hv_pmos w=64u l=8u ng=4   ; 4 x 64/8 in series, 2048 um2, vov 0.23 V at 2 uA
+XMPB2 PB2 VGP PB1 VDDA sg13_hv_pmos w=64u l=8u ng=4   ; segment of mpb1
+XMPB3 PB3 VGP PB2 VDDA sg13_hv_pmos w=64u l=8u ng=4   ; segment of mpb1
+XMPB4 PB VGP PB3 VDDA sg13_hv_pmos w=64u l=8u ng=4    ; segment of mpb1
 * output
-XMPO1 PO1 VGP VDDA VDDA sg13_hv_pmos w=32u l=8u ng=4   ; 4 x 32/8 in series, 1024 um2, vov 0.3 V at 2 uA
-XMPO2 PO2 VGP PO1 VDDA sg13_hv_pmos w=32u l=8u ng=4   ; segment of mpo1
-XMPO3 PO3 VGP PO2 VDDA sg13_hv_pmos w=32u l=8u ng=4   ; segment of mpo1
-XMPO4 PO VGP PO3 VDDA sg13_hv_pmos w=32u l=8u ng=4    ; segment of mpo1
-XMCA VDN VN  PA VDDA sg13_hv_pmos w=10u l=2u          ; gate from the twin, so mpa sees its own vds
-XMCB VGP VCP PB VDDA sg13_hv_pmos w=10u l=2u          ; vsg 0.8 V, leaves mpb 0.65 V
-XMCO VREF VCP PO VDDA sg13_hv_pmos w=10u l=2u         ; matches mcb
+XMPO1 PO1 VGP VDDA VDDA sg13_hv_pmos w=64u l=8u ng=4   ; 4 x 64/8 in series, 2048 um2, vov 0.23 V at 2 uA
+XMPO2 PO2 VGP PO1 VDDA sg13_hv_pmos w=64u l=8u ng=4   ; segment of mpo1
+XMPO3 PO3 VGP PO2 VDDA sg13_hv_pmos w=64u l=8u ng=4   ; segment of mpo1
+XMPO4 PO VGP PO3 VDDA sg13_hv_pmos w=64u l=8u ng=4    ; segment of mpo1
+XMCA VDN VN  PA VDDA sg13_hv_pmos w=80u l=2u ng=4     ; gate from the twin, so mpa sees its own vds
+XMCB VGP VCP PB VDDA sg13_hv_pmos w=80u l=2u ng=4     ; weak inversion, low vdsat for its own margin at slow_cold
+XMCO VREF VCP PO VDDA sg13_hv_pmos w=80u l=2u ng=4    ; matches mcb
 
-* r2, 148 kohm fixed plus the trim segments
-XR2a VREF R2A VSSA rhigh w=2u l=52.21u                ; 37.1 kohm each, same 2 um width as r0 for ratio and tc
-XR2b R2A  R2B VSSA rhigh w=2u l=52.21u                ; as r2a
-XR2c R2B  R2C VSSA rhigh w=2u l=52.21u                ; as r2a
-XR2d R2C  T4  VSSA rhigh w=2u l=52.21u                ; as r2a
+* r2a from vref down to tap y, ip only, 108 kohm at mid-scale
+XR2a VREF T4 VSSA rhigh w=2u l=112.92u                ; 80.1 kohm, centres code 16 on 1.200 V at typical
+XRT4 T4 T3  VSSA rhigh w=2u l=39.26u                  ; 16 lsb, lsb 1.74 kohm or 3.5 mV
+XRT3 T3 T2  VSSA rhigh w=2u l=19.57u                  ; 8 lsb
+XRT2 T2 T1  VSSA rhigh w=2u l=9.73u                   ; 4 lsb
+XRT1 T1 T0  VSSA rhigh w=2u l=4.81u                   ; 2 lsb
+XRT0 T0 ICT VSSA rhigh w=2u l=2.35u                   ; 1 lsb, smallest next to the tap
 
-* trim segments at the q4 end, lsb 1.8 kohm or 3.6 mV
-XRT4 T4 T3  VSSA rhigh w=2u l=40.55u                  ; 16 lsb
-XRT3 T3 T2  VSSA rhigh w=2u l=20.22u                  ; 8 lsb
-XRT2 T2 T1  VSSA rhigh w=2u l=10.05u                  ; 4 lsb
-XRT1 T1 T0  VSSA rhigh w=2u l=4.97u                   ; 2 lsb
-XRT0 T0 VQ4 VSSA rhigh w=2u l=2.43u                   ; 1 lsb
-XQ4a VQ4 VQ4 VSSA VSSA npn13G2 Nx=1                   ; two units at 1 uA each, as q0
+* r2b from tap y down to q4, ip + ic
+XR2b ICT VQ4 VSSA rhigh w=2u l=143.2u                 ; 101.5 kohm, a = r2b/rb = 0.154 from the sweep for the best trimmed tc at 1.200 V
+XQ4a VQ4 VQ4 VSSA VSSA npn13G2 Nx=1                   ; two units at 1.5 uA each
 XQ4b VQ4 VQ4 VSSA VSSA npn13G2 Nx=1                   ; as q4a
 
 * trim switches, a high bit opens its switch and inserts its segment
-XSW4 T4 G4 T3  VSSA sg13_hv_nmos w=20u l=0.45u        ; about 100 ohm on, 0.2 mV at 2 uA
+XSW4 T4 G4 T3  VSSA sg13_hv_nmos w=20u l=0.45u        ; about 150 ohm on with its source near 1.0 V, 0.3 mV at 2 uA
 XSW3 T3 G3 T2  VSSA sg13_hv_nmos w=20u l=0.45u        ; as sw4
 XSW2 T2 G2 T1  VSSA sg13_hv_nmos w=20u l=0.45u        ; as sw4
 XSW1 T1 G1 T0  VSSA sg13_hv_nmos w=20u l=0.45u        ; as sw4
-XSW0 T0 G0 VQ4 VSSA sg13_hv_nmos w=20u l=0.45u        ; as sw4
+XSW0 T0 G0 ICT VSSA sg13_hv_nmos w=20u l=0.45u        ; as sw4
 XIP4 G4 TRIM4 VDDA VDDA sg13_hv_pmos w=1u l=0.5u      ; minimum-size inverter, static input
 XIN4 G4 TRIM4 VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u    ; minimum-size inverter, static input
 XIP3 G3 TRIM3 VDDA VDDA sg13_hv_pmos w=1u l=0.5u      ; as ip4
@@ -90,5 +88,6 @@ CW3 VA VSSA 10f
 CW4 VB VSSA 10f
 CW5 VREF VSSA 20f
 CW6 T4 VSSA 10f
+CW7 ICT VSSA 10f
 
 .ends wraref_core

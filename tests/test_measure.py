@@ -5,7 +5,9 @@ import pytest
 
 from wraref.measure import (
     MeasureError,
+    bow_mv,
     box_tc_ppm,
+    ideal_trim,
     integrated_noise,
     phase_margin,
     read_wrdata,
@@ -382,3 +384,163 @@ def test_read_wrdata_bad_count_raises(tmp_path, count):
     path.write_text(" 0.0 1.0\n")
     with pytest.raises(MeasureError, match="count"):
         read_wrdata(path, count)
+
+
+# bow
+
+TEMPS = np.arange(-40.0, 126.0, 5.0)
+
+
+def _parabola(temps, curvature):
+    return 1.02 + curvature * (np.asarray(temps) - 42.5) ** 2
+
+
+def test_bow_parabola_matches_discrete_least_squares():
+    volts = _parabola(TEMPS, 2e-7)
+    slope, offset = np.polyfit(TEMPS, volts, 1)
+    residual = volts - (offset + slope * TEMPS)
+    expected = -np.ptp(residual) * 1e3
+    assert expected == pytest.approx(-1.3603, abs=1e-3)
+    assert bow_mv(TEMPS, volts) == pytest.approx(expected, rel=1e-9)
+
+
+def test_bow_parabola_on_fine_grid_is_c_h_squared():
+    temps = np.linspace(-40.0, 125.0, 16501)
+    assert bow_mv(temps, _parabola(temps, 2e-7)) == pytest.approx(-2e-7 * 82.5**2 * 1e3, rel=1e-9)
+    assert bow_mv(temps, _parabola(temps, -2e-7)) == pytest.approx(2e-7 * 82.5**2 * 1e3, rel=1e-9)
+
+
+def test_bow_ignores_point_order():
+    volts = _parabola(TEMPS, 2e-7) + 3e-5 * TEMPS
+    expected = bow_mv(TEMPS, volts)
+    assert bow_mv(TEMPS[::-1], volts[::-1]) == pytest.approx(expected, rel=1e-12)
+    shuffle = np.random.default_rng(7).permutation(TEMPS.size)
+    assert bow_mv(TEMPS[shuffle], volts[shuffle]) == pytest.approx(expected, rel=1e-12)
+
+
+def test_bow_cap_is_positive_and_cup_negative():
+    cap = bow_mv(TEMPS, _parabola(TEMPS, -1e-7) - 2e-5 * TEMPS)
+    cup = bow_mv(TEMPS, _parabola(TEMPS, 1e-7) + 2e-5 * TEMPS)
+    assert cap > 0.5
+    assert cup < -0.5
+    assert cap == pytest.approx(-cup, rel=1e-9)
+
+
+def test_bow_scales_with_curvature():
+    single = bow_mv(TEMPS, _parabola(TEMPS, 1e-7))
+    double = bow_mv(TEMPS, _parabola(TEMPS, 2e-7))
+    assert double == pytest.approx(2 * single, rel=1e-9)
+    assert single == pytest.approx(-0.68015, abs=1e-3)
+
+
+def test_bow_of_a_line_is_zero():
+    assert bow_mv(TEMPS, 1.02 + 4e-5 * TEMPS) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_bow_of_an_asymmetric_curve():
+    # three points, the line through the ends passes 1 mV above the middle one
+    temps = [0.0, 50.0, 100.0]
+    volts = [1.0, 1.0, 1.002]
+    # residuals of the least-squares line are +1/3, -2/3, +1/3 of 1 mV
+    assert bow_mv(temps, volts) == pytest.approx(-1.0, rel=1e-9)
+    assert bow_mv(temps, [1.002, 1.002, 1.0]) == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "temps, volts",
+    [
+        ([], []),
+        ([-40.0, 125.0], [1.02, 1.03]),
+        ([-40.0, 27.0, 125.0], [1.02, 1.03]),
+        ([-40.0, 27.0, 125.0, 85.0], [1.02, 1.03, 1.02]),
+        ([-40.0, NAN, 125.0], [1.02, 1.03, 1.02]),
+        ([-40.0, 27.0, 125.0], [1.02, NAN, 1.02]),
+        ([-40.0, 27.0, 125.0], [1.02, float("inf"), 1.02]),
+        ([-40.0, 27.0, 125.0], ["1.02", "1.03", "1.02"]),
+        (["-40", "27", "125"], [1.02, 1.03, 1.02]),
+        ([-40.0, 27.0, 125.0], [1.02, None, 1.02]),
+        ([27.0, 27.0, 27.0], [1.02, 1.03, 1.04]),
+        ([-40.0, -40.0, 125.0], [1.02, 1.03, 1.04]),
+        ([[-40.0, 27.0, 125.0]], [[1.02, 1.03, 1.02]]),
+    ],
+)
+def test_bow_bad_input_raises(temps, volts):
+    with pytest.raises(MeasureError):
+        bow_mv(temps, volts)
+
+
+# ideal trim
+
+def _trim_curves():
+    # 2 mV per LSB at 27 C from code 12 to code 20, and a steeper slope at code 20
+    low = 1.010 + 2e-5 * (TEMPS - 27.0)
+    high = 1.026 + 3e-5 * (TEMPS - 27.0)
+    return low, high
+
+
+def test_ideal_trim_known_answer():
+    low, high = _trim_curves()
+    code, volts = ideal_trim(TEMPS, 12, low, 20, high, 1.0218)
+    assert code == pytest.approx(17.9, abs=1e-9)
+    fraction = 5.9 / 8
+    assert volts[-1] == pytest.approx(1.0218 + (2e-5 + fraction * 1e-5) * 98.0, rel=1e-12)
+    assert volts[0] == pytest.approx(1.0218 - (2e-5 + fraction * 1e-5) * 67.0, rel=1e-12)
+
+
+def test_ideal_trim_codes_in_either_order_agree():
+    low, high = _trim_curves()
+    forward = ideal_trim(TEMPS, 12, low, 20, high, 1.0218)
+    backward = ideal_trim(TEMPS, 20, high, 12, low, 1.0218)
+    assert forward[0] == pytest.approx(backward[0], rel=1e-12)
+    np.testing.assert_allclose(forward[1], backward[1], rtol=1e-12)
+
+
+def test_ideal_trim_falling_slope_and_extrapolation():
+    low, high = _trim_curves()
+    code, _ = ideal_trim(TEMPS, 12, high, 20, low, 1.0218)
+    assert code == pytest.approx(14.1, abs=1e-9)
+    code, _ = ideal_trim(TEMPS, 12, low, 20, high, 1.030)
+    assert code == pytest.approx(22.0, abs=1e-9)
+    code, _ = ideal_trim(TEMPS, 12, low, 20, high, 1.000)
+    assert code == pytest.approx(7.0, abs=1e-9)
+
+
+def test_ideal_trim_hits_the_target_at_27c():
+    # curved, so 27 C lies between grid points of different slope
+    low = _parabola(TEMPS, 1e-7) - 0.012
+    high = _parabola(TEMPS, 1.5e-7) + 0.004
+    shuffle = np.random.default_rng(3).permutation(TEMPS.size)
+    code, volts = ideal_trim(TEMPS[shuffle], 12, low[shuffle], 20, high[shuffle], 1.0218)
+    order = np.argsort(TEMPS[shuffle])
+    assert np.interp(27.0, TEMPS[shuffle][order], volts[order]) == pytest.approx(1.0218, abs=1e-12)
+
+    # linear interpolation between 25 C and 30 C, not the exact curve
+    at_low = 0.4 * low[TEMPS == 30.0][0] + 0.6 * low[TEMPS == 25.0][0]
+    at_high = 0.4 * high[TEMPS == 30.0][0] + 0.6 * high[TEMPS == 25.0][0]
+    assert code == pytest.approx(12 + 8 * (1.0218 - at_low) / (at_high - at_low), rel=1e-12)
+
+    # the trimmed curve keeps the order of the points given
+    fraction = (code - 12) / 8
+    np.testing.assert_allclose(volts, (low + fraction * (high - low))[shuffle], rtol=1e-12)
+
+
+@pytest.mark.parametrize(
+    "temps, code_a, volts_a, code_b, volts_b, target",
+    [
+        ([-40.0, 125.0], 12, [1.00, 1.01], 12, [1.02, 1.03], 1.0218),
+        ([-40.0, 125.0], 12, [1.00, 1.01], 20, [1.00, 1.01], 1.0218),
+        ([30.0, 125.0], 12, [1.00, 1.01], 20, [1.02, 1.03], 1.0218),
+        ([-40.0, 25.0], 12, [1.00, 1.01], 20, [1.02, 1.03], 1.0218),
+        ([-40.0, -40.0, 125.0], 12, [1.00, 1.00, 1.01], 20, [1.02, 1.02, 1.03], 1.0218),
+        ([-40.0, 125.0], 12, [1.00, NAN], 20, [1.02, 1.03], 1.0218),
+        ([-40.0, 125.0], NAN, [1.00, 1.01], 20, [1.02, 1.03], 1.0218),
+        ([-40.0, 125.0], "12", [1.00, 1.01], 20, [1.02, 1.03], 1.0218),
+        ([-40.0, 125.0], 12, [1.00, 1.01], 20, [1.02, 1.03], None),
+        ([-40.0, 125.0], 12, [1.00, 1.01], 20, [1.02, 1.03, 1.04], 1.0218),
+        ([-40.0, 125.0], 12, ["1.00", "1.01"], 20, [1.02, 1.03], 1.0218),
+        ([27.0], 12, [1.00], 20, [1.02], 1.0218),
+    ],
+)
+def test_ideal_trim_bad_input_raises(temps, code_a, volts_a, code_b, volts_b, target):
+    with pytest.raises(MeasureError):
+        ideal_trim(temps, code_a, volts_a, code_b, volts_b, target)

@@ -1,5 +1,5 @@
-# trim target, from the typical-corner temperature sweep
-VTARGET = 1.0218
+# trim target
+VTARGET = 1.200
 
 # 5-bit trim code
 CODE_MIN = 0

@@ -1,4 +1,5 @@
 import math
+import numbers
 
 import numpy as np
 
@@ -327,3 +328,69 @@ def read_tian(voltage_path, current_path):
     if freq.size != current_freq.size or not np.allclose(freq, current_freq, rtol=1e-9, atol=0):
         raise MeasureError("the two Tian runs are not on the same frequencies")
     return freq, tian_return_ratio(v_x, v_y, i_probe)
+
+
+def bow_mv(temps, volts):
+    """Bow of Vref(T) in mV, signed.
+
+    The magnitude is the peak-to-peak deviation of volts from their
+    least-squares straight line over temps, in any order. The sign is that of
+    the curvature: positive when the middle of the range lies above the line
+    and the ends below it (a cap), negative for a cup. It is decided by the
+    residuals r as the sign of -sum(r * (T - Tmean)**2), which is also the sign
+    of -c for the least-squares parabola a + b*T + c*T**2.
+    """
+    temps = _array("temps", temps, 3)
+    volts = _array("volts", volts, 3)
+    _same_length(temps=temps, volts=volts)
+    if np.unique(temps).size < 3:
+        raise MeasureError("temps must cover at least three different temperatures")
+
+    centred = temps - temps.mean()
+    slope = np.dot(centred, volts - volts.mean()) / np.dot(centred, centred)
+    residual = volts - volts.mean() - slope * centred
+
+    sign = -1.0 if np.dot(residual, centred**2) > 0 else 1.0
+    return float(sign * np.ptp(residual) * 1e3)
+
+
+def _real(name, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise MeasureError(f"{name} must be a real number, got {value!r}")
+    return _scalar(name, value)
+
+
+def ideal_trim(temps, code_a, volts_a, code_b, volts_b, target, temp=27.0):
+    """Continuous trim code that puts Vref at temp on target, and Vref(T) there.
+
+    volts_a and volts_b are Vref on temps at the trim codes code_a and
+    code_b. Vref at temp is interpolated linearly in temperature, and Vref is
+    taken as linear in the code, also beyond the two codes. Returns the code
+    and the trimmed Vref on temps, in the order given.
+    """
+    temps = _array("temps", temps, 2)
+    volts_a = _array("volts_a", volts_a, 2)
+    volts_b = _array("volts_b", volts_b, 2)
+    _same_length(temps=temps, volts_a=volts_a, volts_b=volts_b)
+    code_a = _real("code_a", code_a)
+    code_b = _real("code_b", code_b)
+    target = _real("target", target)
+    temp = _real("temp", temp)
+    if code_a == code_b:
+        raise MeasureError(f"both curves are at code {code_a}")
+
+    order = np.argsort(temps)
+    if np.any(np.diff(temps[order]) == 0):
+        raise MeasureError("temps hold a temperature twice")
+    if not temps[order[0]] <= temp <= temps[order[-1]]:
+        raise MeasureError(f"temps cover {temps.min()} to {temps.max()}, not {temp}")
+
+    at_a = np.interp(temp, temps[order], volts_a[order])
+    at_b = np.interp(temp, temps[order], volts_b[order])
+    slope = (at_b - at_a) / (code_b - code_a)
+    if slope == 0:
+        raise MeasureError(f"Vref at {temp} is {at_a} V at both codes, so the slope is zero")
+
+    code = code_a + (target - at_a) / slope
+    step = (volts_b - volts_a) / (code_b - code_a)
+    return float(code), volts_a + (code - code_a) * step
