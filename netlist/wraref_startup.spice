@@ -3,7 +3,7 @@
 .subckt wraref_startup VDDA VSSA VGP VNB VGN
 
 * sense and timer
-XP1  VC0 VGP VDDA VDDA sg13_hv_pmos w=1u l=10u        ; w/l 0.1 against the mirror's 1, about 0.2 uA into c0 once the core runs
+XP1  VC0 VGP VDDA VDDA sg13_hv_pmos w=2u l=10u        ; w/l 0.2 against the mirror's 2, about 0.2 uA into c0 once the core runs
 XC0  VC0 VSSA cap_cmim w=26u l=26u                    ; 1.0 pF, full in about 15 us at 0.2 uA
 
 * injection, off once c0 reaches vdda
