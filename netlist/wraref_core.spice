@@ -59,7 +59,7 @@ XRT1 T1 T0  VSSA rhigh w=2u l=4.81u                   ; 2 lsb
 XRT0 T0 ICT VSSA rhigh w=2u l=2.35u                   ; 1 lsb, smallest next to the tap
 
 * r2b from tap y down to q4, ip + ic
-XR2b ICT VQ4 VSSA rhigh w=2u l=143.2u                 ; 101.5 kohm, a = r2b/rb = 0.154 from the sweep for the best trimmed tc at 1.200 V
+XR2b ICT VQ4 VSSA rhigh w=2u l=143.1u                 ; 101.4 kohm, a = r2b/rb = 0.154 from the sweep for the best trimmed tc at 1.200 V
 XQ4a VQ4 VQ4 VSSA VSSA npn13G2 Nx=1                   ; two units at 1.5 uA each
 XQ4b VQ4 VQ4 VSSA VSSA npn13G2 Nx=1                   ; as q4a
 
