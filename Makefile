@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 
-.PHONY: check test signoff sim curvature
+.PHONY: check test signoff sim curvature lambda
 
 check: test signoff
 
@@ -22,3 +22,6 @@ crossings:
 
 curvature:
 	@status=0; for corner in typical slow_cold fast_hot; do echo "$$corner:"; $(PYTHON) bench/curvature.py $$corner || status=1; done; exit $$status
+
+lambda:
+	$(PYTHON) bench/lambda.py

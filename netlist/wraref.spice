@@ -4,7 +4,7 @@
 .include wraref_startup.spice
 .include wraref_core.spice
 
-.subckt wraref VDDA VSSA VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 twin=0.5
+.subckt wraref VDDA VSSA VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 twin=1.0
 xbias VDDA VSSA VGN VNB VPB VCP VN ICT wraref_bias twin={twin}
 xstartup VDDA VSSA VGP VNB VGN wraref_startup
 xcore VDDA VSSA VGN VGN VGP VCP VN VNB ICT VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 wraref_core
