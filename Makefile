@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 
-.PHONY: check test signoff sim curvature lambda
+.PHONY: check test signoff sim curvature lambda tap crossings
 
 check: test signoff
 
@@ -16,7 +16,6 @@ signoff:
 sim:
 	signoff sim signoff/wraref.toml $(BENCH) --corner $(CORNER)
 
-.PHONY: crossings
 crossings:
 	$(PYTHON) bench/crossings.py
 
@@ -25,3 +24,6 @@ curvature:
 
 lambda:
 	$(PYTHON) bench/lambda.py
+
+tap:
+	$(PYTHON) bench/tap_sweep.py typical

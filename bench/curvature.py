@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Sweep the twin ratio k of MTW, trim every k ideally at 27 C and report its bow and box TC."""
 
 import os
 import re

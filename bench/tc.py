@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Production trim at 27 C, then the box TC from -40 C to 125 C at the chosen code."""
 
 import os
 import re
