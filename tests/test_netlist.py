@@ -145,7 +145,7 @@ def test_wiring_check_sees_a_stale_copy():
     unprobed = Subcircuit(probed.name, probed.ports, probed.params, dict(top.cards))
     assert wiring_differences(top, unprobed, core_ports)
 
-    detuned = Subcircuit(probed.name, probed.ports, dict(probed.params, twin="1.0"), dict(probed.cards))
+    detuned = Subcircuit(probed.name, probed.ports, dict(probed.params, twin=str(float(probed.params["twin"]) + 0.5)), dict(probed.cards))
     assert any("parameters" in problem for problem in wiring_differences(top, detuned, core_ports))
 
     swapped = Subcircuit(probed.name, probed.ports, probed.params, dict(probed.cards))
