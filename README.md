@@ -2,16 +2,19 @@
 
 wraref is a curvature-compensated bandgap voltage reference for IHP SG13G2, built as a hard macro on the kit's 3.3 V devices (sg13_hv MOS, npn13G2, rhigh and cap_cmim). It is the shared reference of the ADCs and bias generators of a low-power image-sensor chip and runs from a 3.0 V to 3.6 V analog supply.
 
-A self-biased ΔVBE/R core with no operational amplifier makes a PTAT current. An NMOS clamp pair forces the tops of two diode-connected npn13G2 branches (2 and 16 units, R0 in series with the larger) to the same voltage, and a cascode PMOS mirror closes the loop. The mirrored current flows into a trimmable rhigh resistor R2 above a diode-connected npn13G2 (Q4), and Vref is the sum of the two drops. The curvature term comes from a deliberately mis-sized twin (MTW) in the bias block. It sets the cascode gate of one core mirror branch, so the two mirror branches run at slightly different VDS and carry a small temperature-dependent current difference. The design notes give its measured strength at each corner. A production trim at 27 °C sets R2 through a 5-bit array.
+A self-biased ΔVBE/R core with no operational amplifier makes a PTAT current IP. An NMOS clamp pair forces the tops of two diode-connected npn13G2 branches (2 and 16 units, R0 in series with the larger) to the same voltage, and a cascode PMOS mirror closes the loop. The mirrored current flows into a trimmable rhigh resistor R2 above a diode-connected npn13G2 (Q4). A copy of the bias loop's VBE/Rb current IC joins it at tap Y, so R2b below the tap carries IP + IC and R2a above it carries IP alone. Vref is the scaled bandgap sum VBE(Q4) + IP·R2a + (IP + IC)·R2b, 1.200 V after trim, where the kit's first-order zero-TC voltage is only about 1.02 V. The 5-bit trim array sits in R2a just above the tap, so every trim step is a pure PTAT voltage and the production trim at 27 °C sets the slope as well as the voltage.
+
+The cascode gates come from stacks that run at half the core current, so the mirror keeps its saturation margin from 1.1 µA per branch at slow_cold to 4.5 µA at fast_hot. The VN stack holds a twin MTW whose width ratio k is the design's curvature knob. Its measured lever after trim is 0.018 mV, far below the random and quantization errors, so k is held at 1 and the curvature lever is listed as unmet (see the design notes).
 
 ```
 VDDA ─┬────────────────┬──────────────────────────┬─────────────────────────────┐
       │ wraref_startup │ wraref_bias              │ wraref_core                 │
-      │ P1, P2B, P2C,  │ VBE/Rb loop, VCP stack,  │ clamp pair and cascodes,    │
-      │ C0             │ VN stack with twin MTW   │ cascode mirror, Cc, Q0:Q1 = │
-      │  VNB ─────────►│────── VCP, VN ──────────►│ 2:16 units, R0, Q4, R2 with │
-      │                │────── VNB (cascodes) ───►│ trim array ─────────────────┼──► VREF
-      │  VGN ──────────┼─────────────────────────►│                             │
+      │ P1, P2B, P2C,  │ VBE/Rb loop, IC copy,    │ clamp pair and cascodes,    │
+      │ C0             │ VCP stack, VN stack with │ cascode mirror, Cc, Q0:Q1 = │
+      │                │ twin MTW                 │ 2:16 units, R0, Q4, R2b,    │
+      │  VNB ─────────►│────── VCP, VN, VNB ─────►│ tap Y, R2a with trim array ─┼──► VREF
+      │                │────── ICT (IC into Y) ──►│                             │
+      │  VGN ──────────┼──────────────────────────┼─► VGN (also into the bias)  │
       │  ◄──── VGP ────┼──────────────────────────│ ◄── TRIM[4:0]               │
 VSSA ─┴────────────────┴──────────────────────────┴─────────────────────────────┘
 ```
@@ -22,24 +25,28 @@ Every figure below is from the schematic (no block is drawn yet), produced by `s
 
 | Figure | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Vref at 27 °C, 3.3 V, code 16 | 0.95 V to 1.25 V | 1.0217 V | typical | schematic |
-| Vref against about 1.2 V (own row, unmet) | 1.14 V to 1.26 V | 1.0217 V | typical | schematic |
-| clamp-pair VDS (own row) | ≥ 0.2 V | 0.34 V | slow_cold | schematic |
-| Vref error after trim | ≤ 3 mV | 1.97 mV | slow_cold | schematic |
-| TC after trim, box method, −40 °C to 125 °C | ≤ 20 ppm/°C | 8.03 ppm/°C | slow_cold | schematic |
-| worst TC of 30 mismatch samples | ≤ 30 ppm/°C | 17.1 ppm/°C | typical | schematic |
-| TC at typical (stretch) | ≤ 10 ppm/°C | 2.82 ppm/°C | typical | schematic |
-| trim code margin inside the range | ≥ 0 LSB | 4.0 LSB | typical, 30 samples per corner | schematic |
-| untrimmed Vref, mean ± 3σ of 30 samples | reported | 0.969 V to 1.082 V | all | schematic |
-| line regulation, 3.0 V to 3.6 V | ≤ 1.5 mV/V | 0.31 mV/V | fast_hot | schematic |
-| PSRR at 10 kHz, 2 pF load | ≥ 40 dB | 55.5 dB | slow_cold | schematic |
-| supply current at 3.3 V, 27 °C | ≤ 16 µA | 10.1 µA | typical | schematic |
-| start-up from a 10 µs supply ramp | ≤ 50 µs | 31.8 µs | slow_cold | schematic |
-| clamp-loop phase margin | ≥ 50° | 93° | fast_hot | schematic |
-| output noise, 10 Hz to 100 kHz (stretch) | ≤ 250 µV | 82 µV rms | typical | schematic, estimated from .noise |
+| Vref at 27 °C, 3.3 V, code 16 | 0.95 V to 1.25 V | 1.2001 V | typical | schematic |
+| Vref against about 1.2 V (own row) | 1.14 V to 1.26 V | 1.2001 V | typical | schematic |
+| clamp-pair VDS (own row) | ≥ 0.2 V | 0.289 V | slow_cold | schematic |
+| mirror and cascode VDS − VDSAT (own row) | ≥ 0.1 V | 0.131 V | fast_hot | schematic |
+| Vref error after trim | ≤ 3 mV | 1.74 mV | fast_hot | schematic |
+| TC after trim, box method, −40 °C to 125 °C | ≤ 20 ppm/°C | 6.81 ppm/°C | fast_hot | schematic |
+| worst TC of 30 mismatch samples | ≤ 30 ppm/°C | 17.7 ppm/°C | typical | schematic |
+| TC at typical (stretch) | ≤ 10 ppm/°C | 1.98 ppm/°C | typical | schematic |
+| trim code margin inside the range | ≥ 0 LSB | 4.6 LSB | slow_cold, 30 samples per corner | schematic |
+| untrimmed Vref, mean ± 3σ of 30 samples | reported | 1.153 V to 1.254 V | all | schematic |
+| line regulation, 3.0 V to 3.6 V | ≤ 1.5 mV/V | 0.54 mV/V | fast_hot | schematic |
+| PSRR at 10 kHz, 2 pF load | ≥ 40 dB | 45.1 dB | slow_cold | schematic |
+| supply current at 3.3 V, 27 °C | ≤ 16 µA | 11.1 µA | typical | schematic |
+| start-up from a 10 µs supply ramp | ≤ 50 µs | 38.0 µs | slow_cold | schematic |
+| recovery from a supply dip to 0 V, 1.0 V, 1.8 V or 2.5 V (own row) | ≤ 50 µs | 25.8 µs | slow_cold | schematic |
+| clamp-loop phase margin | ≥ 50° | 94.6° | fast_hot | schematic |
+| output noise, 10 Hz to 100 kHz (stretch) | ≤ 250 µV | 94.5 µV rms | typical | schematic, estimated from .noise |
+| curvature lever after an ideal trim (own row, unmet) | ≥ 0.3 mV | 0.018 mV | typical | schematic |
+| TC gain of the chosen k over k = 1 (own row) | ≥ 0 ppm/°C | 0 ppm/°C, k = 1 | all | schematic |
 | model against transistors | ≤ 1 mV | not measured | | model not built |
 
-The trim target VTARGET is 1.0218 V, the zero-TC voltage of this topology on this kit, and not the 1.2 V of the specification. That row and every other part not yet built are listed in `signoff/pending`, which CI prints.
+The start-up overshoots its final value by up to 31.7 % (slow_cold), because P2 injects into the clamp gates until C0 is full. No row bounds it. The curvature lever and every part not yet built are listed in `signoff/pending`, which CI prints.
 
 ## Pins
 
@@ -47,7 +54,7 @@ The trim target VTARGET is 1.0218 V, the zero-TC voltage of this topology on thi
 |---|---|---|
 | VDDA | supply | 3.0 V to 3.6 V analog supply |
 | VSSA | ground | ground and substrate |
-| VREF | output | reference, about 190 kΩ source impedance, for loads up to 2 pF and no DC current |
+| VREF | output | 1.200 V after trim, about 210 kΩ source impedance, for loads up to 2 pF and no DC current |
 | TRIM4 to TRIM0 | input | static trim code at VDDA levels, never floating, code 16 is mid-scale and a high bit inserts its R2 segment |
 
 ## Running the design
@@ -59,14 +66,21 @@ bash .ci/run     # installs the packages, then runs make check
 make check       # Python tests, signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-One bench at one corner is run with `make sim BENCH=tc CORNER=slow_cold`. The sweep of the curvature twin over k at all three corners is `make curvature`, which is not part of CI.
+One bench at one corner is run with `make sim BENCH=tc CORNER=slow_cold`. The following targets are not part of CI. Their results are recorded in the design notes.
+
+| Target | Runs |
+|---|---|
+| `make curvature` | the curvature bench by hand at all three corners, with its table over k |
+| `make tap` | the sweep of R2b for the best TC after an ideal trim at typical |
+| `make lambda` | the channel-length modulation of the mirror candidates at three temperatures |
+| `make crossings` | the vref, start-up and TC benches at four crossings of the supply, temperature and process ranges |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | netlist/ | the leaf blocks and the top level, hand-written SPICE |
-| bench/ | ngspice decks for each row, the TC command bench and the curvature sweep |
+| bench/ | ngspice decks for each row, the TC and curvature command benches, and the scripts of the make targets above |
 | wraref/ | the trim procedure, the measurements and the benches' post-processing |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
 | tests/ | Python tests, the decks they run (tests/cases) and the planted faults (tests/faults) |
