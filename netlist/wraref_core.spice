@@ -64,7 +64,7 @@ XQ4a VQ4 VQ4 VSSA VSSA npn13G2 Nx=1                   ; two units at 1.5 uA each
 XQ4b VQ4 VQ4 VSSA VSSA npn13G2 Nx=1                   ; as q4a
 
 * trim switches, a high bit opens its switch and inserts its segment
-XSW4 T4 G4 T3  VSSA sg13_hv_nmos w=20u l=0.45u        ; about 150 ohm on with its source near 1.0 V, 0.3 mV at 2 uA
+XSW4 T4 G4 T3  VSSA sg13_hv_nmos w=20u l=0.45u        ; about 100 ohm on with its source near 1.0 V, 0.2 mV at 2 uA
 XSW3 T3 G3 T2  VSSA sg13_hv_nmos w=20u l=0.45u        ; as sw4
 XSW2 T2 G2 T1  VSSA sg13_hv_nmos w=20u l=0.45u        ; as sw4
 XSW1 T1 G1 T0  VSSA sg13_hv_nmos w=20u l=0.45u        ; as sw4
