@@ -108,7 +108,7 @@ From the operating point of ``bench/vref.sp`` at code 16.
 Saturation margin
 -----------------
 
-The mirror stacks are four 64/8 um segments (W/L 2, 2048 um2), so their overdrive stays near 0.4 V at fast_hot, where the core runs at 4.5 uA. The cascode gates come from stacks at IP/2, fed by NR1 and NR2, half-size copies of NM0 over one npn unit. Each stack is an rhigh resistor RT over a copy MT of the mirror at the same current density. MT and the cascodes MCA, MCB and MCO see the same body bias, so the mirror VDS is the PTAT drop on RT plus the overdrive difference of MT and MCB. The drop grows from 0.20 V at slow_cold to 0.35 V at fast_hot, which is the direction in which the mirror's VDSAT grows. The cascodes are wide (80/2 um) and in weak inversion, so their own VDSAT is small. ``bench/vref.sp`` prints the smallest VDS - VDSAT over the drain-end mirror segments, the cascodes, PB1, PB3, PC3, NC0, NC1, NR1 and NR2, held at 0.1 V by the row sat_margin.
+The mirror stacks are four 64/8 um segments (W/L 2, 2048 um2), so their overdrive stays near 0.4 V at fast_hot, where the core runs at 4.5 uA. The cascode gates come from stacks at IP/2, fed by NR1 and NR2, half-size copies of NM0 over one npn unit. Each stack is an rhigh resistor RT over a copy MT of the mirror at the same current density. MT and the cascodes MCA, MCB and MCO see the same body bias, so the mirror VDS is the PTAT drop on RT plus the overdrive difference of MT and MCB. The drop grows from 0.20 V at slow_cold to 0.35 V at fast_hot, which is the direction in which the mirror's VDSAT grows. The cascodes are wide (80/2 um) and in weak inversion, so their own VDSAT is small. ``bench/vref.sp`` prints the smallest VDS - VDSAT over the drain-end mirror segments, the cascodes, PB1, PB3, PC3, NC0, NC1, NR1 and NR2, held at 0.1 V by the row sat_margin. The same bench at both temperature ends of each corner (``signoff sim`` vref with ``--at temp=-40,125``) gives at least 0.131 V of margin and 0.255 V of clamp VDS, the latter at slow_cold process and 125 C.
 
 Curvature lever
 ---------------
