@@ -38,8 +38,6 @@ COLUMNS = (
     ("trim error (mV)", "tc", "trim_error_mv"),
 )
 
-# the vref bench does not print the saturation margin yet, so its absence is shown and not counted as a failure
-OPTIONAL = {"sat_margin_v"}
 PARALLEL = 2
 
 
@@ -113,7 +111,7 @@ def run_bench(name, bench, setting, folder, header, cells):
 
     figures = read_figures(printed)
     wanted = [figure for _, owner, figure in COLUMNS if owner == bench["name"]]
-    missing = [figure for figure in wanted if figure not in figures and figure not in OPTIONAL]
+    missing = [figure for figure in wanted if figure not in figures]
     if missing:
         seen = ", ".join(f"{key} = {value:.6g}" for key, value in figures.items()) or "nothing"
         raise SimulationError(f"printed no {', '.join(missing)} (printed {seen})")
@@ -161,12 +159,7 @@ def table(outcomes):
         cells = []
         for _, bench, figure in COLUMNS:
             result = results[bench]
-            if isinstance(result, str):
-                cells.append("failed")
-            elif figure in result:
-                cells.append(f"{result[figure]:.4g}")
-            else:
-                cells.append("not printed")
+            cells.append("failed" if isinstance(result, str) else f"{result[figure]:.4g}")
         rows.append(f"| {name} | " + " | ".join(cells) + " |")
     return "\n".join(rows)
 
