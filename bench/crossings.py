@@ -13,11 +13,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from wraref.deck import SimulationError, model_libraries, run, spiceinit, without_includes  # noqa: E402
+from wraref.deck import SimulationError, model_libraries, printed_values, run, spiceinit, without_includes  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "wraref.toml"
 BUILD = ROOT / "build" / "crossings"
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 INCLUDE = re.compile(r"^\s*\.include\s+['\"]?([^'\"\s]+)['\"]?\s*$", re.I)
 
 CROSSINGS = {
@@ -72,16 +71,6 @@ def expand(path, depth=0):
     return "\n".join(lines)
 
 
-def read_figures(text):
-    figures = {}
-    for name, value in FIGURE.findall(text):
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            figures[name] = math.nan
-    return figures
-
-
 def shell(command, folder, environment, log_name):
     done = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", command], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
@@ -109,7 +98,7 @@ def run_bench(name, bench, setting, folder, header, cells):
     if "command" in bench:
         printed += shell(bench["command"], folder, environment, "command.log")
 
-    figures = read_figures(printed)
+    figures = printed_values(printed)
     wanted = [figure for _, owner, figure in COLUMNS if owner == bench["name"]]
     missing = [figure for figure in wanted if figure not in figures]
     if missing:

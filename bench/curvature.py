@@ -15,8 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 from wraref.design import VTARGET  # noqa: E402
 from wraref.deck import (  # noqa: E402
-    INSTANCE, SimulationError, check_alive, fixture, model_libraries, read_temperature_sweep, run, spiceinit, temperature_sweep,
-    without_includes,
+    INSTANCE, SimulationError, check_alive, fixture, model_libraries, printed_values, read_temperature_sweep, run, spiceinit,
+    temperature_sweep, without_includes,
 )
 from wraref.measure import bow_mv, box_tc_ppm, ideal_trim  # noqa: E402
 
@@ -25,7 +25,6 @@ CODES = (12, 20)
 WORKERS = 2
 CELLS = ("wraref_bias", "wraref_startup", "wraref_core")
 
-VALUE = re.compile(r"^(\w+) = (\S+)$", re.M)
 TWIN = re.compile(r"^\.subckt\s+wraref\s[^\n]*?\btwin=(\S+)", re.M | re.I)
 
 
@@ -123,7 +122,7 @@ def simulate(folder, header, netlist, ratios):
         jobs = [pool.submit(run, folder, f"share{number}", deck(f"share{number}", header, netlist, share))
                 for number, share in enumerate(shares) if share]
         logs = [job.result() for job in jobs]
-    values = {key: float(value) for log in logs for key, value in VALUE.findall(log)}
+    values = printed_values("\n".join(logs))
 
     # every refused k is named before the bench gives up
     rows, refused = [], []

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 
 import math
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -9,10 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from wraref.deck import SimulationError, model_libraries, run, spiceinit  # noqa: E402
+from wraref.deck import SimulationError, model_libraries, printed_values, run, spiceinit  # noqa: E402
 
 BUILD = ROOT / "build" / "lambda"
-VALUE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 WORKERS = 2
 SUPPLY = 3.3
 FIXED_VSD = 0.6
@@ -108,7 +106,7 @@ def measure(candidate, corner, temperature, current):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     log = run(folder, name, deck(candidate, corner, temperature, current))
-    values = {key: float(value) for key, value in VALUE.findall(log)}
+    values = printed_values(log)
 
     tags = [f"offset{index}" for index in range(len(OFFSETS))] + ["fixed"]
     wanted = ["vsg", "vdsat", "gm", *(f"{kind}_{tag}" for tag in tags for kind in ("current", "conductance"))]

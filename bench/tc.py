@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -11,11 +10,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from wraref.design import CODE_MAX, CODE_MID, CODE_MIN, VTARGET  # noqa: E402
-from wraref.deck import SimulationError, check_alive, fixture, read_temperature_sweep, run, temperature_sweep, without_includes  # noqa: E402
+from wraref.deck import SimulationError, check_alive, fixture, printed_values, read_temperature_sweep, run, temperature_sweep, without_includes  # noqa: E402
 from wraref.measure import box_tc_ppm  # noqa: E402
 from wraref.trim import choose_code  # noqa: E402
 
-VALUE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
 def simulate(folder, name, code, control):
@@ -36,7 +34,7 @@ def simulate(folder, name, code, control):
         ".end",
         "",
     ])
-    values = {key: float(value) for key, value in VALUE.findall(run(folder, name, deck))}
+    values = printed_values(run(folder, name, deck))
     if "core_ua" not in values:
         raise SimulationError(f"{name}: no operating point figures")
     return values

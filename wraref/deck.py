@@ -12,6 +12,7 @@ from .measure import read_wrdata
 ROOT = Path(__file__).resolve().parent.parent
 FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|transient op|no such vector", re.I | re.M)
 INSTANCE = "xdut vdda 0 vref trim4 trim3 trim2 trim1 trim0 wraref"
+VALUE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 # core guard, also in bench/guard.inc
 R0_DROP_RATIO = (0.5, 1.5)
@@ -48,6 +49,17 @@ def check_alive(vref, r0_drop, r0_nominal):
     if np.any((vref <= low) | (vref >= high)):
         worst = vref[np.argmax(np.abs(vref - (low + high) / 2))]
         raise SimulationError(f"core off: vref is {worst:.4g} V, outside {low} V to {high} V")
+
+
+def printed_values(text):
+    """Figures printed as name = number. A value that is not a number raises SimulationError."""
+    values = {}
+    for name, value in VALUE.findall(text):
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise SimulationError(f"{name} = {value} is not a number") from None
+    return values
 
 
 def without_includes(path):
