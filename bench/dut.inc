@@ -30,8 +30,17 @@ cload vref 0 2p
 .nodeset v(xdut.vgn)=1.44 v(xdut.vnb)=1.90 v(xdut.vpb)={vdd-0.96} v(xdut.vgp)={vdd-0.92}
 .nodeset v(xdut.xbias.nqb)=0.7 v(xdut.xbias.nrb)=0.7 v(xdut.vcp)={vdd-1.3} v(xdut.vn)={vdd-1.3} v(xdut.ict)=0.98
 .nodeset v(xdut.xcore.va)=0.7 v(xdut.xcore.vb)=0.7 v(xdut.xcore.vq1)=0.65 v(xdut.xcore.vq4)=0.7 v(vref)=1.2
+* the long unit chains of r2a and the trim array leave the matrix singular at some samples without this one
+.nodeset v(xdut.xcore.t4)=1.04
 
-* corner and temperature of r0 for the core-current guard
+* corner and temperature of r0 for the core-current guard, eight units as r0
 vreference reference 0 dc 50m
-xreference reference 0 0 rhigh w=2u l=38.6u
+xreference1 reference reference1 0 rhigh w=2u l=4.725u
+xreference2 reference1 reference2 0 rhigh w=2u l=4.725u
+xreference3 reference2 reference3 0 rhigh w=2u l=4.725u
+xreference4 reference3 reference4 0 rhigh w=2u l=4.725u
+xreference5 reference4 reference5 0 rhigh w=2u l=4.725u
+xreference6 reference5 reference6 0 rhigh w=2u l=4.725u
+xreference7 reference6 reference7 0 rhigh w=2u l=4.725u
+xreference8 reference7 0 0 rhigh w=2u l=4.725u
 bthermal thermal 0 v={8.617333e-5*(temper+273.15)}

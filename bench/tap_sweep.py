@@ -6,28 +6,35 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "netlist"))
 
 from curvature import chosen_ratio, own_corner, simulate  # noqa: E402
+from units import BIAS, group  # noqa: E402
 from wraref.deck import SimulationError  # noqa: E402
 
-# r2b lengths in um around the chosen one, about 0.15 % a step near it
-LENGTHS = (141.1, 142.4, 142.8, 143.1, 143.4, 143.8, 145.0)
-R2B = re.compile(r"^(XR2b ICT VQ4 VSSA rhigh w=2u l=)(\S+)u", re.M)
+# rb segment lengths in um around the chosen one, a 5 nm step moves rb by 0.1 %
+LENGTHS = (4.65, 4.695, 4.71, 4.715, 4.72, 4.725, 4.73, 4.745, 4.79)
+RB = re.compile(r"^XRB_1 .*\n(?:XRB_\d+ .*\n)*", re.M)
+
+
+def chain(length):
+    name, upper, lower, _, series, parallel, _, _ = BIAS[0]
+    return "\n".join(group(name, upper, lower, f"{length}u", series, parallel, None, None)) + "\n"
 
 
 def sweep(corner):
-    print("| R2b length (um) | code | box TC (ppm/C) | bow (mV) |")
+    print("| Rb segment length (um) | code | box TC (ppm/C) | bow (mV) |")
     print("|---|---|---|---|")
     for length in LENGTHS:
         with tempfile.TemporaryDirectory() as name:
             folder = Path(name)
             header, netlist = own_corner(folder, corner)
-            cells, count = R2B.subn(rf"\g<1>{length}u", netlist.read_text())
+            cells, count = RB.subn(chain(length), netlist.read_text())
             if count != 1:
-                raise SimulationError("R2b is not found in wraref_core")
+                raise SimulationError("the Rb chain is not found in wraref_bias")
             netlist.write_text(cells)
             (row,) = simulate(folder, header, netlist, [chosen_ratio()])
-        print(f"| {length:.1f} | {row['code']:.2f} | {row['tc']:.3f} | {row['bow']:.4f} |")
+        print(f"| {length:.3f} | {row['code']:.2f} | {row['tc']:.3f} | {row['bow']:.4f} |")
 
 
 if __name__ == "__main__":
