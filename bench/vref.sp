@@ -3,6 +3,37 @@
 .include dut.inc
 xdut vdda 0 vref trim4 trim3 trim2 trim1 trim0 wraref
 
+* core replicas, sized as the core devices
+* the extracted core renumbers its devices, so the margins of the core stacks are read from
+* these copies, held by their own sources at the terminal voltages of the core devices
+* keep the schematic size here when the layout splits a device into halves, because each half
+* keeps the device's L and finger width
+xreplica_mpa4 replica_pa replica_vgp replica_pa3 replica_vdda sg13_hv_pmos w=64u l=8u ng=4
+xreplica_mpb4 replica_pb replica_vgp replica_pb3 replica_vdda sg13_hv_pmos w=64u l=8u ng=4
+xreplica_mpo4 replica_po replica_vgp replica_po3 replica_vdda sg13_hv_pmos w=64u l=8u ng=4
+xreplica_mca replica_vdn replica_vn replica_pa replica_vdda sg13_hv_pmos w=80u l=2u ng=4
+xreplica_mcb replica_vgp replica_vcp replica_pb replica_vdda sg13_hv_pmos w=80u l=2u ng=4
+xreplica_mco replica_vref replica_vcp replica_po replica_vdda sg13_hv_pmos w=80u l=2u ng=4
+xreplica_nc0 replica_vdn replica_vnb replica_na 0 sg13_hv_nmos w=3u l=1u
+xreplica_nc1 replica_vgp replica_vnb replica_nb 0 sg13_hv_nmos w=3u l=1u
+
+* replica terminals, set from the core nets after the first operating point
+vreplica_pa replica_pa 0 0
+vreplica_pa3 replica_pa3 0 0
+vreplica_pb replica_pb 0 0
+vreplica_pb3 replica_pb3 0 0
+vreplica_po replica_po 0 0
+vreplica_po3 replica_po3 0 0
+vreplica_na replica_na 0 0
+vreplica_nb replica_nb 0 0
+vreplica_vgp replica_vgp 0 0
+vreplica_vcp replica_vcp 0 0
+vreplica_vn replica_vn 0 0
+vreplica_vnb replica_vnb 0 0
+vreplica_vdn replica_vdn 0 0
+vreplica_vref replica_vref 0 0
+vreplica_vdda replica_vdda 0 0
+
 .control
 op
 .include guard.inc
@@ -17,16 +48,47 @@ if alive
 
   * saturation margin, the drain-end segment of each mirror stack
   let sat_margin = 10
-  foreach device xcore.xmpa4 xcore.xmpb4 xcore.xmpo4 xcore.xmca xcore.xmcb xcore.xmco xbias.xpb1b xbias.xpb3b xbias.xpc3
-    let margin = abs(@n.xdut.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xdut.{$device}.nsg13_hv_pmos[vdss])
-    echo "margin of $device: $&margin V"
+  foreach device xpb1b xpb3b xpc3
+    let margin = abs(@n.xdut.xbias.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xdut.xbias.{$device}.nsg13_hv_pmos[vdss])
+    echo "margin of xbias.$device: $&margin V"
     if margin lt sat_margin
       let sat_margin = margin
     end
   end
-  foreach device xcore.xnc0 xcore.xnc1 xbias.xnr1 xbias.xnr2
-    let margin = @n.xdut.{$device}.nsg13_hv_nmos[vds] - @n.xdut.{$device}.nsg13_hv_nmos[vdss]
-    echo "margin of $device: $&margin V"
+  foreach device xnr1 xnr2
+    let margin = @n.xdut.xbias.{$device}.nsg13_hv_nmos[vds] - @n.xdut.xbias.{$device}.nsg13_hv_nmos[vdss]
+    echo "margin of xbias.$device: $&margin V"
+    if margin lt sat_margin
+      let sat_margin = margin
+    end
+  end
+
+  * core replicas at the core voltages
+  foreach net pa pa3 pb pb3 po po3 na nb
+    alter vreplica_$net dc = v(xdut.xcore.$net)
+  end
+  foreach net vgp vcp vn vnb
+    alter vreplica_$net dc = v(xdut.$net)
+  end
+  * vdn is joined to vgn in wraref, outside the core
+  alter vreplica_vdn dc = v(xdut.vgn)
+  alter vreplica_vref dc = v(vref)
+  alter vreplica_vdda dc = v(vdda)
+
+  * the second op opens a plot of its own, and setplot returns to the first, which holds sat_margin
+  set operating = $curplot
+  op
+  setplot $operating
+  foreach device mpa4 mpb4 mpo4 mca mcb mco
+    let margin = abs(@n.xreplica_{$device}.nsg13_hv_pmos[vds]) - abs(@n.xreplica_{$device}.nsg13_hv_pmos[vdss])
+    echo "margin of xcore.x$device: $&margin V"
+    if margin lt sat_margin
+      let sat_margin = margin
+    end
+  end
+  foreach device nc0 nc1
+    let margin = @n.xreplica_{$device}.nsg13_hv_nmos[vds] - @n.xreplica_{$device}.nsg13_hv_nmos[vdss]
+    echo "margin of xcore.x$device: $&margin V"
     if margin lt sat_margin
       let sat_margin = margin
     end
