@@ -1,15 +1,23 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KIT_KLAYOUT = $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 
-.PHONY: check test signoff sim curvature lambda tap crossings
+.PHONY: check test layout picture signoff sim curvature lambda tap crossings
 
 check: test signoff
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff:
+layout:
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT_PYTHON) layout/wraref_core.py
+
+picture: layout
+	$(KLAYOUT_PYTHON) layout/picture.py build/gds/wraref_core.gds doc/wraref_core_layout.png
+
+signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -17,6 +17,7 @@ from wraref.deck import SimulationError, model_libraries, printed_values, run, s
 
 CONFIG = ROOT / "signoff" / "wraref.toml"
 BUILD = ROOT / "build" / "crossings"
+EXTRACTED = ROOT / "build" / "extracted"
 INCLUDE = re.compile(r"^\s*\.include\s+['\"]?([^'\"\s]+)['\"]?\s*$", re.I)
 
 CROSSINGS = {
@@ -127,9 +128,8 @@ def run_crossing(name, config, benches):
             f".param vdd={setting['vdd']}",
             "",
         ]))
-        library = config["library"]
         cells = folder / "cells.spice"
-        cells.write_text("\n".join(without_includes(ROOT / library["schematic"].format(cell=cell)) for cell in library["cells"]) + "\n")
+        cells.write_text("\n".join(without_includes(netlist(config, cell)) for cell in config["library"]["cells"]) + "\n")
     except (OSError, KeyError, SimulationError) as error:
         return {bench: f"no header or cells ({error})" for bench in BENCHES}
 
@@ -140,6 +140,17 @@ def run_crossing(name, config, benches):
         except Exception as error:
             results[bench] = str(error) or type(error).__name__
     return results
+
+
+def drawn(config):
+    return [entry["name"] for entry in config.get("cell", []) if entry.get("layout")]
+
+
+def netlist(config, cell):
+    """The extracted netlist of a drawn cell, else its schematic."""
+    if cell in drawn(config):
+        return EXTRACTED / f"{cell}.spice"
+    return ROOT / config["library"]["schematic"].format(cell=cell)
 
 
 def table(outcomes):
@@ -158,6 +169,8 @@ def main():
     os.environ.pop("SPICE_USERINIT_DIR", None)
     config, benches = load_config()
     BUILD.mkdir(parents=True, exist_ok=True)
+    if drawn(config):
+        subprocess.run(["signoff", "extract", str(CONFIG), *drawn(config)], cwd=ROOT, check=True)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         futures = {name: pool.submit(run_crossing, name, config, benches) for name in CROSSINGS}
@@ -176,6 +189,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (OSError, KeyError, SimulationError, tomllib.TOMLDecodeError) as error:
+    except (OSError, KeyError, SimulationError, tomllib.TOMLDecodeError, subprocess.CalledProcessError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         sys.exit(1)

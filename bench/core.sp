@@ -1,0 +1,15 @@
+* wraref core clamp offset
+
+.include dut.inc
+xdut vdda 0 vref trim4 trim3 trim2 trim1 trim0 wraref
+
+.control
+op
+.include guard.inc
+if alive
+  let offset = 1000*abs(v(xdut.xcore.va) - v(xdut.xcore.vb))
+  echo "clamp_offset_mv = $&offset"
+end
+.endc
+
+.end
