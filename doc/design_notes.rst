@@ -1,57 +1,123 @@
 Design notes
 ============
 
-Every figure in these notes is from the schematic. The run that made it is named beside it: a bench of ``signoff/wraref.toml`` run by ``signoff sim`` at one corner (the same decks and seeds that ``signoff run`` uses), or a make target.
+Every figure in these notes names the run that made it: a bench of ``signoff/wraref.toml`` run by ``signoff sim`` at one corner (the same decks and seeds that ``signoff run`` uses), or a make target. Since the core is drawn, ``signoff sim`` simulates its extracted netlist with the bias and start-up blocks as schematic, and ``signoff sim --schematic`` the schematic of all three. Figures are from the schematic unless they are marked as from the extracted core. The section on the curvature lever keeps its schematic figures from before the unit resistors.
 
 Output voltage
 --------------
 
 The kit's first-order zero-TC voltage is about 1.02 V, so the core delivers 1.200 V as a scaled bandgap sum. The bias block copies its VBE/Rb current IC into tap Y of R2 through PB3 and its cascode PC3. Below Y, R2b carries IP + IC into Q4. Above Y, R2a carries IP alone and holds every trim segment, so a trim step is a pure PTAT voltage and trimming the voltage at 27 C also trims the slope.
 
-a = R2b/Rb sets the zero-TC voltage of the sum. R2b was swept for the best box TC after an ideal trim to 1.200 V (``make tap``, typical, k = 1). The TC rises by about 2 ppm/C for each 0.3 % that R2b moves from its best length, 143.1 um (101.4 kohm, a = 0.154).
+a = R2b/Rb sets the zero-TC voltage of the sum. R0, R2a, R2b and the trim segments are built from one unit resistor, rhigh 2 x 4.725 um, which is 3.43 kohm at typical. Every unit is its own instance, and ``netlist/units.py`` writes the unit lines of both netlists. The unit length is the one on the 5 nm grid for which eight units come closest to 27.42 kohm at typical, the value of the single R0 they replace (27.415 kohm, from an operating point of both at the bias of R0).
 
-.. list-table:: Box TC after an ideal trim against the length of R2b (typical)
+.. list-table:: Resistors built from units
    :header-rows: 1
 
-   * - R2b length (um)
+   * - resistor
+     - nets
+     - units
+     - value at typical
+   * - R0
+     - VB to VQ1
+     - 8 in series
+     - 27.4 kohm
+   * - R2a
+     - VREF to T4
+     - 23 in series
+     - 78.8 kohm
+   * - RT4, RT3, RT2, RT1
+     - T4 to T0
+     - 8, 4, 2 and 1 in series
+     - 16, 8, 4 and 2 LSB
+   * - RT0
+     - T0 to ICT
+     - 2 in parallel
+     - 1 LSB, 1.71 kohm
+   * - R2b
+     - ICT to VQ4
+     - 30 in series
+     - 102.8 kohm
+   * - Rb
+     - NRB to VSSA
+     - 195 in series
+     - 668 kohm
+
+R2b is the count nearest 101.4 kohm, the best value of the earlier sweep of a continuous R2b. R2a is the count that puts the ideal code nearest mid-scale, 16.26 at typical, where one unit moves it by 2 LSB. Each unit carries 80 ohm of head resistance that does not follow the sheet resistance, 2.3 % of its value. Rb is therefore a chain of 195 units, so that R2b and Rb carry the same share of head resistance and a = 30/195 = 0.1538 holds at every resistor corner. A single 942 um Rb, best at typical, moved a by -0.5 % at slow_cold and +0.8 % at fast_hot, and the box TC after an ideal trim rose to 3.2 ppm/C and 4.1 ppm/C there (``bench/tap_sweep.py`` at those corners on a copy of the netlist that was not kept).
+
+The segment length of Rb was swept for the best box TC after an ideal trim to 1.200 V (``make tap``, typical, k = 1). A step of 5 nm moves Rb by 0.1 %. The best length is 4.720 um, and the TC rises by about 1.2 ppm/C for each 0.3 % that Rb moves from it. Rb is built from the unit itself (4.725 um), which costs 0.2 ppm/C at typical and keeps a an exact ratio of unit counts, which a drawn Rb will keep too.
+
+.. list-table:: Box TC after an ideal trim against the segment length of Rb (typical)
+   :header-rows: 1
+
+   * - Rb segment length (um)
      - code
      - box TC (ppm/C)
      - bow (mV)
-   * - 141.1
-     - 17.26
-     - 7.10
-     - 0.409
-   * - 142.4
-     - 16.47
-     - 2.74
-     - 0.418
-   * - 142.8
-     - 16.22
-     - 2.08
-     - 0.421
-   * - 143.1
-     - 16.04
-     - 1.83
-     - 0.423
-   * - 143.4
-     - 15.86
-     - 2.42
-     - 0.425
-   * - 143.8
-     - 15.61
+   * - 4.650
+     - 15.77
+     - 7.12
+     - 0.438
+   * - 4.695
+     - 16.09
      - 3.31
-     - 0.427
-   * - 145.0
-     - 14.88
-     - 6.41
-     - 0.436
+     - 0.424
+   * - 4.710
+     - 16.19
+     - 2.27
+     - 0.419
+   * - 4.715
+     - 16.23
+     - 1.95
+     - 0.417
+   * - 4.720
+     - 16.26
+     - 1.78
+     - 0.416
+   * - 4.725
+     - 16.30
+     - 1.97
+     - 0.414
+   * - 4.730
+     - 16.33
+     - 2.17
+     - 0.413
+   * - 4.745
+     - 16.43
+     - 3.31
+     - 0.408
+   * - 4.790
+     - 16.74
+     - 7.98
+     - 0.394
 
-The trim LSB is 1.74 kohm, 3.5 mV at Vref. The 30 mismatch samples of ``bench/tc.py`` need codes 5 to 24, which leaves at least 4.6 LSB inside the range at every corner. The IC copy is sized for about 0.35 % one-sigma error: NB1 and NB2 are 40 um2 each (0.24 %) and PB2 and PB3 are 320 um2 each at 0.27 V overdrive (0.27 %).
+With the production trim, the tc bench gives the figures below (``signoff sim`` tc with ``--schematic``), and the vref bench gives 1.1993 V at code 16 (typical). At slow_cold the ideal code is 15.53, near the middle of a step, so the chosen code leaves 1.8 mV of PTAT error, which sets most of the TC there.
+
+.. list-table:: TC bench with the unit resistors
+   :header-rows: 1
+
+   * - corner
+     - code
+     - trim error (mV)
+     - box TC (ppm/C)
+   * - typical
+     - 16
+     - 0.70
+     - 2.11
+   * - slow_cold
+     - 16
+     - 1.80
+     - 7.34
+   * - fast_hot
+     - 16
+     - 0.97
+     - 4.94
+
+The trim LSB is half a unit, 1.71 kohm or 3.4 mV at Vref. The 30 mismatch samples of ``bench/tc.py`` need codes 9 to 29 at typical and 9 to 28 at slow_cold, which leaves at least 2.3 LSB inside the range. At fast_hot, sample 18 does not reach its operating point at code 16 and 27 C (a singular matrix in the RT4 chain), so that corner has no trim-range figure. With a node set on T4 in the testbench it converges, and the corner needs codes 9 to 28 (on a copy of the testbench that was not kept). The IC copy is sized for about 0.35 % one-sigma error: NB1 and NB2 are 40 um2 each (0.24 %) and PB2 and PB3 are 320 um2 each at 0.27 V overdrive (0.27 %).
 
 Operating point
 ---------------
 
-From the operating point of ``bench/vref.sp`` at code 16.
+From the operating point of the vref bench at code 16, on the extracted core (``signoff sim`` of ``bench/vref.sp`` and of a copy that prints the nodes, at each corner). The supply current is the idd row of ``signoff run``, which runs at typical only.
 
 .. list-table::
    :header-rows: 1
@@ -62,53 +128,93 @@ From the operating point of ``bench/vref.sp`` at code 16.
      - fast_hot
    * - core branch current
      - 2.01 uA
-     - 1.06 uA
-     - 4.54 uA
+     - 1.07 uA
+     - 4.51 uA
    * - VA, VB
-     - 0.666 V
+     - 0.665 V
      - 0.750 V
      - 0.543 V
    * - VGN
      - 1.444 V
-     - 1.624 V
-     - 1.207 V
+     - 1.625 V
+     - 1.206 V
    * - VNB
-     - 1.910 V
-     - 2.042 V
-     - 1.749 V
+     - 1.906 V
+     - 2.040 V
+     - 1.740 V
    * - VDDA - VGP
      - 0.920 V
      - 0.945 V
-     - 0.957 V
+     - 0.955 V
    * - VDDA - VCP
      - 1.301 V
-     - 1.237 V
-     - 1.472 V
-   * - drop on RT1
-     - 0.259 V
-     - 0.199 V
-     - 0.349 V
+     - 1.239 V
+     - 1.467 V
    * - tap Y
-     - 0.983 V
-     - 1.035 V
-     - 0.908 V
+     - 0.985 V
+     - 1.037 V
+     - 0.911 V
    * - clamp VDS
-     - 0.302 V
-     - 0.289 V
-     - 0.312 V
+     - 0.299 V
+     - 0.287 V
+     - 0.306 V
    * - smallest saturation margin
-     - 0.200 V (MPB)
-     - 0.156 V (MPB)
-     - 0.131 V (NC0)
+     - 0.201 V (MPB)
+     - 0.157 V (MPB)
+     - 0.137 V (NC0)
    * - supply current (``bench/idd.sp``)
-     - 11.09 uA
-     - 6.63 uA
-     - 22.23 uA
+     - 11.05 uA
+     - not run
+     - not run
 
 Saturation margin
 -----------------
 
-The mirror stacks are four 64/8 um segments (W/L 2, 2048 um2), so their overdrive stays near 0.4 V at fast_hot, where the core runs at 4.5 uA. The cascode gates come from stacks at IP/2, fed by NR1 and NR2, half-size copies of NM0 over one npn unit. Each stack is an rhigh resistor RT over a copy MT of the mirror at the same current density. MT and the cascodes MCA, MCB and MCO see the same body bias, so the mirror VDS is the PTAT drop on RT plus the overdrive difference of MT and MCB. The drop grows from 0.20 V at slow_cold to 0.35 V at fast_hot, which is the direction in which the mirror's VDSAT grows. The cascodes are wide (80/2 um) and in weak inversion, so their own VDSAT is small. ``bench/vref.sp`` prints the smallest VDS - VDSAT over the drain-end mirror segments, the cascodes, PB1, PB3, PC3, NC0, NC1, NR1 and NR2, held at 0.1 V by the row sat_margin. The same bench at both temperature ends of each corner (``signoff sim`` vref with ``--at temp=-40,125``) gives at least 0.131 V of margin and 0.255 V of clamp VDS, the latter at slow_cold process and 125 C.
+The mirror stacks are four 64/8 um segments (W/L 2, 2048 um2), so their overdrive stays near 0.4 V at fast_hot, where the core runs at 4.5 uA. The cascode gates come from stacks at IP/2, fed by NR1 and NR2, half-size copies of NM0 over one npn unit. Each stack is an rhigh resistor RT over a copy MT of the mirror at the same current density. MT and the cascodes MCA, MCB and MCO see the same body bias, so the mirror VDS is the PTAT drop on RT plus the overdrive difference of MT and MCB. The drop grows from 0.20 V at slow_cold to 0.35 V at fast_hot, which is the direction in which the mirror's VDSAT grows. The cascodes are wide (80/2 um) and in weak inversion, so their own VDSAT is small. ``bench/vref.sp`` prints the smallest VDS - VDSAT over the drain-end mirror segments, the cascodes, PB1, PB3, PC3, NC0, NC1, NR1 and NR2, held at 0.1 V by the row sat_margin. The same bench at both temperature ends of each corner (``signoff sim`` vref with ``--schematic --at temp=-40,125``) gives at least 0.134 V of margin and 0.251 V of clamp VDS, the latter at slow_cold process and 125 C.
+
+The extracted core keeps its net names but renumbers its MOS devices, so the bench cannot probe them by name. The margins of the core devices are read from replicas instead. Each replica is a bench-level copy of one core device with its W, L and finger count, connected only to its own voltage sources and to ground. After the first operating point these sources are set to the voltages of the device's gate, source, drain and bulk nets, and a second operating point solves the replicas. The bias devices keep their schematic names and are still probed directly. Where the layout draws a device as parallel parts (two 40/2 um halves of MCA, or single fingers), each part keeps the L and the finger width, and with them the current density and VDSAT of the replica.
+
+On the schematic, a copy of the bench that also probes the core devices by name gave the margins below at each corner (``signoff sim`` vref with ``--schematic`` and ``--corner typical``, ``slow_cold`` or ``fast_hot``). Replica and direct probe differ by less than 1e-12 V for every device, and Vref, the clamp VDS and sat_margin are unchanged in all six printed digits from the bench with direct probes alone. In a mismatch sample every replica draws its own mismatch. Three typical samples run directly in ngspice (the kit's mismatch model sections, seeds 1 to 3) moved the replica margins of NC0 and NC1 by up to 4.7 mV and those of the wide PMOS devices by up to 0.2 mV. The row sat_margin is not sampled.
+
+.. list-table:: VDS - VDSAT of the core devices, replica and direct probe
+   :header-rows: 1
+
+   * - device
+     - typical
+     - slow_cold
+     - fast_hot
+   * - MPA4
+     - 0.201 V
+     - 0.157 V
+     - 0.263 V
+   * - MPB4
+     - 0.201 V
+     - 0.157 V
+     - 0.263 V
+   * - MPO4
+     - 0.201 V
+     - 0.157 V
+     - 0.263 V
+   * - MCA
+     - 1.294 V
+     - 0.958 V
+     - 1.581 V
+   * - MCB
+     - 0.359 V
+     - 0.528 V
+     - 0.143 V
+   * - MCO
+     - 1.539 V
+     - 1.382 V
+     - 1.585 V
+   * - NC0
+     - 0.333 V
+     - 0.480 V
+     - 0.134 V
+   * - NC1
+     - 1.262 V
+     - 0.907 V
+     - 1.563 V
 
 Curvature lever
 ---------------
@@ -190,7 +296,7 @@ The kit's own bow after trim is +0.42 mV at k = 1 (cap-shaped, from the curvatur
 Corner crossings
 ----------------
 
-``make crossings`` runs the vref operating point, the start-up and the TC bench (nominal, no mismatch) once at four crossings of the specification's ranges, outside CI. Every block works and every row that applies is met.
+``make crossings`` runs the vref operating point, the start-up and the TC bench (nominal, no mismatch) once at four crossings of the specification's ranges, outside CI. It extracts the drawn core with ``signoff extract`` first and simulates that netlist with the bias and start-up blocks as schematic. Every block works and every row that applies is met.
 
 .. list-table::
    :header-rows: 1
@@ -205,41 +311,77 @@ Corner crossings
      - trim margin (LSB)
      - trim error (mV)
    * - sf, -40 C, 3.6 V, bcs passives, wcs HBT
-     - 1.767
-     - 1.214
-     - 0.356
-     - 0.153
-     - 27.7
-     - 2.52
-     - 10.8
-     - 0.65
+     - 1.755
+     - 1.213
+     - 0.352
+     - 0.154
+     - 28.2
+     - 2.01
+     - 10.9
+     - 0.07
    * - fs, 125 C, 3.0 V, wcs passives, bcs HBT
-     - 2.728
-     - 1.181
-     - 0.235
-     - 0.172
-     - 30.9
-     - 3.03
-     - 10.8
-     - 0.35
+     - 2.740
+     - 1.180
+     - 0.232
+     - 0.171
+     - 31.3
+     - 4.61
+     - 10.5
+     - 1.43
    * - ff, 125 C, 3.0 V, bcs
-     - 4.540
-     - 1.203
-     - 0.312
-     - 0.132
-     - 21.7
-     - 8.47
-     - 15.4
-     - 1.84
-   * - ss, -40 C, 3.6 V, wcs
-     - 1.061
+     - 4.511
      - 1.202
-     - 0.290
-     - 0.158
-     - 37.6
-     - 6.77
+     - 0.306
+     - 0.138
+     - 21.9
+     - 7.02
+     - 15.2
+     - 0.95
+   * - ss, -40 C, 3.6 V, wcs
+     - 1.066
+     - 1.201
+     - 0.288
+     - 0.159
+     - 38.0
+     - 6.56
      - 15.4
-     - 1.55
+     - 1.61
+
+Layout
+------
+
+The core is drawn by ``layout/wraref_core.py`` (``make layout``), which places the kit's PCells one at a time and the npn13G2 cell of ``sg13g2_pr.gds``, draws every wire itself and writes ``build/gds/wraref_core.gds``. The block is 368 x 235 um (86 539 um2, from ``signoff run signoff/wraref_core.toml``). ``make picture`` renders ``doc/wraref_core_layout.png``.
+
+.. image:: wraref_core_layout.png
+   :width: 100 %
+
+.. list-table:: Floorplan, top to bottom
+   :header-rows: 1
+
+   * - group
+     - arrangement
+   * - mirror, MPA1 to MPO4
+     - two rows of eight 64/8 um segments at 38 um pitch, D A1 B1 O1 O2 B2 A2 D over D O3 B3 A3 A4 B4 O4 D, so every stack has two segments in each row, placed symmetrically about the centre line. Well ties between segments.
+   * - cascodes MCA, MCB, MCO
+     - 40/2 um halves, D A B O O B A D, well ties between devices
+   * - clamp pair NM0, NM1
+     - 50/10 um halves, D A B B A D, a substrate tie strip under the row
+   * - NMOS cascodes NC0, NC1
+     - D NC0 NC1 D, substrate ties between devices
+   * - trim switches and inverters
+     - five columns on the right, bit 4 first, each with its switch, its inverters and ties
+   * - Q0, Q1, Q4
+     - 4 x 5 units at 8 um pitch in a ring of 22 dummies. Q0 and Q4 sit on the diagonals of the centre (rows 2 and 3, columns 2 and 4), so all three share one centroid.
+   * - Cc
+     - one 58 x 58 um cap_cmim beside the npn array
+   * - R0, R2a, R2b, RT4 to RT0
+     - one row of 82 units at 3 um pitch. Each resistor is split into groups (R0 in four groups of 2, R2a in four, R2b in four, RT4 in two) spread symmetrically along the row, the small trim segments in the middle, two dummies at each end.
+
+Devices are wired in Metal1 and Metal2 (the gate bar below each MOS, its source and drain bars above), nets run as Metal3 drops onto Metal4 tracks, and Metal3 risers at the block edges join tracks of one net. Cc uses Metal5 and TopMetal1 only. The script refuses to write a layout in which a Metal2 to Metal4 wire comes within 0.25 um of another net's, which keeps shorts out before LVS. The resistor row's tracks are a fixed table in the script.
+
+Every npn13G2 unit's substrate ring is contacted and joined to its emitter, because the kit's cell leaves it without contacts, so each unit is its own substrate tie. Dummies are drawn with every terminal on VSSA or VDDA and are dropped by LVS. The schematic follows the drawing device for device: NM0 and NM1 are two 50/10 um halves each, the cascodes two 40/2 um halves each and the trim switches four fingers of 5 um, and the core has no wire-load capacitors.
+
+``wraref/layout_rules.py`` measures the specification's LU.b rule and the wide-line spacing rules on the drawing. It reads the kit's layers as the kit's DRC deck derives them, counts every part of an N+ area outside a well that lies more than 20 um (Euclidean) from a tie, and measures the space beside each wide Metal1 to Metal5 and TopMetal2 line over its parallel run. The kit's deck flags only an N+ area with no tie in reach at all, and its wide-line rules compare a line with its own wide part, so two wide lines that face each other pass it. The script compares the metal with itself. The drawn core has no violation of either rule, and it has no TopMetal2.
 
 Design failures
 ---------------
@@ -273,3 +415,24 @@ Temperature sweeps from -40 C lost the operating point
 
 Mismatch samples at slow_cold needed the transient fallback
    Four of 30 samples at slow_cold converged only through the transient operating point, which the TC bench refuses. Node sets were added on the bias npn, Rb, VCP, VN, VA, VB, Q1, Q4, tap Y and Vref, next to the four loop nodes.
+
+PCell instances rotated in the first probe cell
+   ``pya.DTrans(x, y)`` with two numbers is read as a rotation and a mirror flag, so the first probe cell placed its devices rotated about the origin and Magic saw shorted transistors. Every placement now passes a ``DVector``.
+
+Risers open at their lower end
+   A riser from a lower track to a higher one asked for vias from Metal4 down to Metal3 as an empty range, so no via was drawn at its lower end. LVS found 63 nets in the layout against 43. The via stack now takes its levels in either order.
+
+Well ties beside thick oxide
+   The cascode row's n-well ties sat 0.19 um from the ThickGateOx edge of the neighbouring device, against 0.27 um (TGO.b). They moved 0.2 um.
+
+Via pads under the minimum metal area
+   Pads of 0.29 um left Metal2 and Metal4 islands of 0.084 um2 where a drop starts on Metal1 or ends on Metal5 (M2.d, M4.d, 0.144 um2). Pads above Metal1 are now 0.38 um.
+
+Saturation margin lost its probes in the extracted core
+   The extracted core renumbers its MOS devices, so the vref bench's probes of MPA4 and the other core devices failed. The core devices' margins now come from replicas (see Saturation margin).
+
+Unit chains stopped the operating point
+   With R2a and the trim array as chains of units, one fast_hot mismatch sample of the TC bench ended in a singular matrix at code 16. A node set on T4 in ``bench/dut.inc`` steers every bench and every sweep of the TC bench.
+
+Head resistance of a single Rb
+   A single Rb against R2b in 30 units moved a by -0.5 % at slow_cold and +0.8 % at fast_hot, because each unit's 80 ohm head does not follow the sheet resistance. Rb is now 195 units.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, a second set of cases was raised against the first circuit, and the plan was reviewed again when the output moved to 1.200 V. Each row gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Figures come from the schematic, in ``signoff run signoff/wraref.toml``, unless a row names another run.
+The plan was reviewed before any design work, a second set of cases was raised against the first circuit, and the plan was reviewed again when the output moved to 1.200 V. Rows L1 to L7 are the cases that the drawing of the core met. Each row gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Figures come from ``signoff run signoff/wraref.toml``, on the schematic for rows R1 to S3 and on the extracted core for rows L1 to L7, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +40,8 @@ The plan was reviewed before any design work, a second set of cases was raised a
    * - R6
      - No check looks at a drawn core, so a short or an open would pass.
      - serious
-     - Not built yet. The core layout, its analog configuration and the planted layout fault are listed in signoff/pending.
-     - signoff/pending (core_layout, layout_fault)
+     - The core is drawn, and ``signoff/wraref_core.toml`` runs drc, lvs and pex on it. Its layout key in ``signoff/wraref.toml`` makes every row simulate the extracted core.
+     - checks drc, lvs and pex of ``signoff/wraref_core.toml``, fault layout_mirror_segment
    * - R7
      - The curvature term had the wrong sign and little strength, about 0.2 % per volt on a long-L PMOS.
      - moderate
@@ -55,7 +55,7 @@ The plan was reviewed before any design work, a second set of cases was raised a
    * - R9
      - With IC = VBE/Rb added to R2, Q4 carries IP + IC and QB runs at nearly constant current, so both VBE terms curve more and the zero-TC point rises. At a = R2b/Rb = 0.174 the sum is zero-TC near 1.224 V, and a trim to 1.200 V leaves about 69 ppm/C at every corner.
      - serious
-     - R2b was swept for the best box TC after an ideal trim to 1.200 V, which gives a = 0.154 (101.4 kohm). The TC rises by about 2 ppm/C for each 0.3 % of R2b, so the sweep steps are 0.2 % to 0.3 %. The trim segments sit above tap Y, so a trim step is pure PTAT.
+     - A sweep for the best box TC after an ideal trim to 1.200 V gave a = 0.154. R2b is now 30 unit resistors and Rb 195 of the same unit, so a = 30/195 holds at every resistor corner, and the sweep of the unit length in Rb confirms it within 0.2 ppm/C. The TC rises by about 1.2 ppm/C for each 0.3 % of Rb. The trim segments sit above tap Y, so a trim step is pure PTAT.
      - rows tc, tc_typical_stretch, vref_nominal, ``make tap``
    * - R10
      - A curvature term acts after the trim only through its part that is not linear in T. A strong-inversion mirror with the matching area that tc_mismatch needs has about 0.2 %/V of channel-length modulation, and a weak-inversion twin makes the term PTAT, which the trim erases.
@@ -87,3 +87,38 @@ The plan was reviewed before any design work, a second set of cases was raised a
      - serious
      - NC0/NC1 take VNB, the gate of the narrow diode NB1 above QB in the bias loop (VBE plus 1.24 V at typical). This adds no branch and starts with the bias loop.
      - row clamp_headroom (0.29 V at slow_cold), rows line_regulation and tc at slow_cold
+   * - L1
+     - R2b is 30 units, each with an 80 ohm head that does not follow the sheet resistance, while a single Rb has one head. a = R2b/Rb then moves by -0.5 % at slow_cold and +0.8 % at fast_hot, and the TC after trim at slow_cold rises to 8.1 ppm/C.
+     - serious
+     - Rb is 195 units of the same element, so a = 30/195 at every resistor corner.
+     - row tc at every corner, ``make tap``
+   * - L2
+     - The extracted core renumbers its MOS devices, so the saturation margin probes of the core devices stop the vref bench at every corner.
+     - serious
+     - Bench replicas at each core device's own terminal voltages give its margin. On the schematic they agree with the direct probes to 1e-12 V.
+     - row sat_margin on the extracted core, design notes (Saturation margin)
+   * - L3
+     - The kit's LU.b check passes an N+ area that reaches from 10 um to 40 um away from its only tie (the kit's ``run_drc.py`` on a scratch layout), and its wide-line rules pass two 0.4 um Metal1 lines 0.2 um apart over 5 um.
+     - serious
+     - The project's own script measures both rules on the drawn core, and its tests draw both cases.
+     - rows latchup_ties, metal1_wide_space, metal2_5_wide_space, wide10_space, topmetal2_wide_space, tests/test_layout_rules.py
+   * - L4
+     - The kit's npn13G2 cell has no contacts on its substrate ring, so an array of 42 units has no tie inside it.
+     - moderate
+     - Every unit's ring is contacted and joined to its emitter.
+     - row latchup_ties, check lvs
+   * - L5
+     - A typing slip in the order of the mirror segments (A3 drawn twice, A4 left out) leaves the A stack one segment short and PA without its mirror device.
+     - serious
+     - Caught by LVS, which compares the drawing with the schematic device for device.
+     - fault layout_mirror_segment (check lvs)
+   * - L6
+     - With R2a and the trim array as chains of units, a fast_hot mismatch sample stops at a singular matrix and its corner gives no trim-range figure.
+     - moderate
+     - A node set on T4 in every bench.
+     - rows tc_mismatch and trim_range (30 samples at every corner)
+   * - L7
+     - Wiring adds capacitance that the schematic estimated with eight lumped loads, on VGN (the clamp loop's dominant node), VGP and VREF.
+     - moderate
+     - The rows are judged on the extracted core with its coupling capacitances.
+     - rows loop, psrr, startup and brownout at every corner

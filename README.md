@@ -4,6 +4,10 @@ wraref is a curvature-compensated bandgap voltage reference for IHP SG13G2, buil
 
 A self-biased ΔVBE/R core with no operational amplifier makes a PTAT current IP. An NMOS clamp pair forces the tops of two diode-connected npn13G2 branches (2 and 16 units, R0 in series with the larger) to the same voltage, and a cascode PMOS mirror closes the loop. The mirrored current flows into a trimmable rhigh resistor R2 above a diode-connected npn13G2 (Q4). A copy of the bias loop's VBE/Rb current IC joins it at tap Y, so R2b below the tap carries IP + IC and R2a above it carries IP alone. Vref is the scaled bandgap sum VBE(Q4) + IP·R2a + (IP + IC)·R2b, 1.200 V after trim, where the kit's first-order zero-TC voltage is only about 1.02 V. The 5-bit trim array sits in R2a just above the tap, so every trim step is a pure PTAT voltage and the production trim at 27 °C sets the slope as well as the voltage.
 
+The core is drawn in KLayout from the kit's device cells, 368 x 235 um, with the bipolars in a common centroid, the clamp pair, the cascodes and the mirror interdigitated or common-centroid with dummies, and R0, R2a, R2b and the trim segments interdigitated in one row of unit resistors. Every row of the specification is judged on the extracted core. The bias and start-up blocks are still schematic.
+
+![wraref_core layout](doc/wraref_core_layout.png)
+
 The cascode gates come from stacks that run at half the core current, so the mirror keeps its saturation margin from 1.1 µA per branch at slow_cold to 4.5 µA at fast_hot. The VN stack holds a twin MTW whose width ratio k is the design's curvature knob. Its measured lever after trim is 0.018 mV, far below the random and quantization errors, so k is held at 1 and the curvature lever is listed as unmet (see the design notes).
 
 ```
@@ -21,32 +25,40 @@ VSSA ─┴────────────────┴──────
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), produced by `signoff run signoff/wraref.toml` over the corners typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, −40 °C) and fast_hot (ff, bcs passives, 3.6 V, 125 °C). Mismatch rows use 30 fixed-seed samples.
+Every figure below comes from `signoff run signoff/wraref.toml` in `.ci/run`, with the drawn core extracted by Magic (capacitance only) and the bias and start-up blocks as schematic. signoff's own table marks these rows "on the schematic", and its run notes that wraref_bias and wraref_startup are simulated from their SPICE netlists with no layout. The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, −40 °C) and fast_hot (ff, bcs passives, 3.6 V, 125 °C). Mismatch rows use 30 fixed-seed samples.
 
 | Figure | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Vref at 27 °C, 3.3 V, code 16 | 0.95 V to 1.25 V | 1.2001 V | typical | schematic |
-| Vref against about 1.2 V (own row) | 1.14 V to 1.26 V | 1.2001 V | typical | schematic |
-| clamp-pair VDS (own row) | ≥ 0.2 V | 0.289 V | slow_cold | schematic |
-| mirror and cascode VDS − VDSAT (own row) | ≥ 0.1 V | 0.131 V | fast_hot | schematic |
-| Vref error after trim | ≤ 3 mV | 1.74 mV | fast_hot | schematic |
-| TC after trim, box method, −40 °C to 125 °C | ≤ 20 ppm/°C | 6.81 ppm/°C | fast_hot | schematic |
-| worst TC of 30 mismatch samples | ≤ 30 ppm/°C | 17.7 ppm/°C | typical | schematic |
-| TC at typical (stretch) | ≤ 10 ppm/°C | 1.98 ppm/°C | typical | schematic |
-| trim code margin inside the range | ≥ 0 LSB | 4.6 LSB | slow_cold, 30 samples per corner | schematic |
-| untrimmed Vref, mean ± 3σ of 30 samples | reported | 1.153 V to 1.254 V | all | schematic |
-| line regulation, 3.0 V to 3.6 V | ≤ 1.5 mV/V | 0.54 mV/V | fast_hot | schematic |
-| PSRR at 10 kHz, 2 pF load | ≥ 40 dB | 45.1 dB | slow_cold | schematic |
-| supply current at 3.3 V, 27 °C | ≤ 16 µA | 11.1 µA | typical | schematic |
-| start-up from a 10 µs supply ramp | ≤ 50 µs | 38.0 µs | slow_cold | schematic |
-| recovery from a supply dip to 0 V, 1.0 V, 1.8 V or 2.5 V (own row) | ≤ 50 µs | 25.8 µs | slow_cold | schematic |
-| clamp-loop phase margin | ≥ 50° | 94.6° | fast_hot | schematic |
-| output noise, 10 Hz to 100 kHz (stretch) | ≤ 250 µV | 94.5 µV rms | typical | schematic, estimated from .noise |
-| curvature lever after an ideal trim (own row, unmet) | ≥ 0.3 mV | 0.018 mV | typical | schematic |
-| TC gain of the chosen k over k = 1 (own row) | ≥ 0 ppm/°C | 0 ppm/°C, k = 1 | all | schematic |
+| Vref at 27 °C, 3.3 V, code 16 | 0.95 V to 1.25 V | 1.1992 V | typical | extracted core |
+| Vref against about 1.2 V (own row) | 1.14 V to 1.26 V | 1.1992 V | typical | extracted core |
+| clamp-pair VDS (own row) | ≥ 0.2 V | 0.287 V | slow_cold | extracted core |
+| mirror and cascode VDS − VDSAT (own row) | ≥ 0.1 V | 0.137 V | fast_hot | extracted core |
+| Vref error after trim | ≤ 3 mV | 1.68 mV | slow_cold | extracted core |
+| TC after trim, box method, −40 °C to 125 °C | ≤ 20 ppm/°C | 7.72 ppm/°C | slow_cold | extracted core |
+| worst TC of 30 mismatch samples | ≤ 30 ppm/°C | 15.9 ppm/°C | typical | extracted core |
+| TC at typical (stretch) | ≤ 10 ppm/°C | 1.87 ppm/°C | typical | extracted core |
+| trim code margin inside the range | ≥ 0 LSB | 1.38 LSB | slow_cold, 30 samples per corner | extracted core |
+| untrimmed Vref, mean ± 3σ of 30 samples | reported | 1.148 V to 1.258 V | typical | extracted core |
+| line regulation, 3.0 V to 3.6 V | ≤ 1.5 mV/V | 0.53 mV/V | fast_hot | extracted core |
+| PSRR at 10 kHz, 2 pF load | ≥ 40 dB | 44.4 dB | slow_cold | extracted core |
+| supply current at 3.3 V, 27 °C | ≤ 16 µA | 11.0 µA | typical | extracted core |
+| start-up from a 10 µs supply ramp | ≤ 50 µs | 38.5 µs | slow_cold | extracted core |
+| recovery from a supply dip to 0 V, 1.0 V, 1.8 V or 2.5 V (own row) | ≤ 50 µs | 26.1 µs | slow_cold | extracted core |
+| clamp-loop phase margin | ≥ 50° | 94.0° | fast_hot | extracted core |
+| output noise, 10 Hz to 100 kHz (stretch) | ≤ 250 µV | 93.7 µV rms | typical | extracted core, estimated from .noise |
+| curvature lever after an ideal trim (own row, unmet) | ≥ 0.3 mV | 0.018 mV | typical | extracted core |
+| TC gain of the chosen k over k = 1 (own row) | ≥ 0 ppm/°C | 0 ppm/°C, k = 1 | all | extracted core |
+| LU.b and wide-line spacing violations on the drawn core (own rows) | 0 | 0 | drawing | layout |
 | model against transistors | ≤ 1 mV | not measured | | model not built |
 
-The start-up overshoots its final value by up to 31.7 % (slow_cold), because P2 injects into the clamp gates until C0 is full. No row bounds it. The curvature lever and every part not yet built are listed in `signoff/pending`, which CI prints.
+`signoff run signoff/wraref_core.toml` runs the kit's DRC (no error), LVS (match) and extraction on the core alone, and holds two rows of its own.
+
+| Figure | Limit | Value | Corner | Source |
+|---|---|---|---|---|
+| systematic clamp offset, \|V(VA) − V(VB)\|, whole macro at code 16 | ≤ 1 mV | 0.032 mV | fast_hot | extracted core |
+| core area, bounding box | ≤ 100 000 µm² | 86 539 µm² | | layout |
+
+The start-up overshoots its final value by up to 31.3 % (slow_cold), because P2 injects into the clamp gates until C0 is full. No row bounds it. The curvature lever and every part not yet built are listed in `signoff/pending`, which CI prints.
 
 ## Pins
 
@@ -59,11 +71,12 @@ The start-up overshoots its final value by up to 31.7 % (slow_cold), because P2 
 
 ## Running the design
 
-The machine needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, which judges every figure. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
+The machine needs ngspice, KLayout's Python module, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, which judges every figure. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
 
 ```
 bash .ci/run     # installs the packages, then runs make check
-make check       # Python tests, signoff run on every configuration in signoff/, then signoff/pending
+make check       # Python tests, the layout, signoff run on every configuration in signoff/, then signoff/pending
+make layout      # build/gds/wraref_core.gds from layout/wraref_core.py
 ```
 
 One bench at one corner is run with `make sim BENCH=tc CORNER=slow_cold`. The following targets are not part of CI. Their results are recorded in the design notes.
@@ -71,17 +84,19 @@ One bench at one corner is run with `make sim BENCH=tc CORNER=slow_cold`. The fo
 | Target | Runs |
 |---|---|
 | `make curvature` | the curvature bench by hand at all three corners, with its table over k |
-| `make tap` | the sweep of R2b for the best TC after an ideal trim at typical |
+| `make tap` | the sweep of Rb's unit length for the best TC after an ideal trim at typical |
+| `make picture` | the layout picture in doc/ |
 | `make lambda` | the channel-length modulation of the mirror candidates at three temperatures |
-| `make crossings` | the vref, start-up and TC benches at four crossings of the supply, temperature and process ranges |
+| `make crossings` | the vref, start-up and TC benches at four crossings of the supply, temperature and process ranges, on the extracted core |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| netlist/ | the leaf blocks and the top level, hand-written SPICE |
+| netlist/ | the leaf blocks and the top level, hand-written SPICE, with the unit resistor lines typed out by netlist/units.py |
+| layout/ | the drawing script of wraref_core and the script of its picture |
 | bench/ | ngspice decks for each row, the TC and curvature command benches, and the scripts of the make targets above |
-| wraref/ | the trim procedure, the measurements and the benches' post-processing |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| wraref/ | the trim procedure, the measurements, the benches' post-processing and the layout rule script |
+| signoff/ | the configurations (wraref.toml for the macro, wraref_core.toml for the drawn core), the copy of the locked limits and the pending list |
 | tests/ | Python tests, the decks they run (tests/cases) and the planted faults (tests/faults) |
 | doc/ | the design review table and the design notes |
