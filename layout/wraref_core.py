@@ -189,14 +189,19 @@ def tie(kind, x, y, length, width=1.0):
     return Terminal(1, x + 0.08, y + 0.03, x + width - 0.08, y + length - 0.03)
 
 
-RISER = {}
+# riser columns, 1 um apart, at the left edge and between the resistor row and the trim columns
+COLUMNS = {"left": (4.0, {}), "right": (280.5, {})}
+
+# trim nets over the switch row
+TRIM_TRACKS = {"T4": 113, "T3": 114, "T2": 115, "T1": 116, "T0": 117, "ICT": 118}
 
 
-def riser(name, low, high):
-    """Join two tracks of a net on its own column left of the block."""
-    if name not in RISER:
-        RISER[name] = 4.0 + 1.0 * len(RISER)
-    net(name).riser(RISER[name], low, high)
+def riser(name, low, high, side="left"):
+    """Join two tracks of a net on its own column at one side of the block."""
+    first, taken = COLUMNS[side]
+    if name not in taken:
+        taken[name] = first + 1.0 * len(taken)
+    net(name).riser(taken[name], low, high)
 
 
 def mirror():
@@ -310,18 +315,9 @@ def cascode_pair():
     riser("VSSA", 95.5, 122)
 
 
-RIGHT = {}
-
-
-def right_riser(name, low, high):
-    if name not in RIGHT:
-        RIGHT[name] = 280.5 + 1.0 * len(RIGHT)
-    net(name).riser(RIGHT[name], low, high)
-
-
 def trim():
     """Five switch columns, each with its switch, its inverter and a tie, bit 4 nearest the resistors."""
-    tracks = {"T4": 113, "T3": 114, "T2": 115, "T1": 116, "T0": 117, "ICT": 118}
+    tracks = TRIM_TRACKS
     for column, bit in enumerate((4, 3, 2, 1, 0)):
         x = 292 + 16 * column
         upper, lower = f"T{bit}", f"T{bit - 1}" if bit else "ICT"
@@ -369,14 +365,15 @@ def resistors():
         low, high = heads[side]
         rect(METAL[1], x + 1.9, low, x + 3.1, high)
 
-    position = 0
-    for dummy in range(2):
+    def dummy(position):
         place(unit, 30 + 3.0 * position, y)
         for side in ("bottom", "top"):
             terminal, x = head(position, side)
             terminal.to("VSSA", x, -7.0 if side == "bottom" else 24.8)
-        position += 1
 
+    dummy(0)
+    dummy(1)
+    position = 2
     done = {name: 0 for name in ENDS}
     entry_side = {name: "bottom" for name in ENDS}
     links = []
@@ -404,12 +401,8 @@ def resistors():
         links.append((exit_net, exit_side, first + count - 1))
         entry_side[name] = exit_side
 
-    for dummy in range(2):
-        place(unit, 30 + 3.0 * position, y)
-        for side in ("bottom", "top"):
-            terminal, x = head(position, side)
-            terminal.to("VSSA", x, -7.0 if side == "bottom" else 24.8)
-        position += 1
+    dummy(position)
+    dummy(position + 1)
     return links, head
 
 
@@ -512,9 +505,9 @@ def main():
         elif name == "VQ4":
             net(name).riser(86.5, slot, min(npn_tracks["VQ4"]))
         elif name in ("T4", "T3", "T2", "T1", "T0", "ICT"):
-            right_riser(name, slot, {"T4": 113, "T3": 114, "T2": 115, "T1": 116, "T0": 117, "ICT": 118}[name])
+            riser(name, slot, TRIM_TRACKS[name], "right")
         elif name == "VREF":
-            right_riser(name, slot, 162)
+            riser(name, slot, 162, "right")
     net("VA").riser(83.5, max(npn_tracks["VA"]), 118)
 
     # supplies
