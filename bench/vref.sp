@@ -3,17 +3,15 @@
 .include dut.inc
 xdut vdda 0 vref trim4 trim3 trim2 trim1 trim0 wraref
 
-* core replicas, sized as the core devices
+* core replicas, sized as the core devices (one half of each cascode)
 * the extracted core renumbers its devices, so the margins of the core stacks are read from
 * these copies, held by their own sources at the terminal voltages of the core devices
-* keep the schematic size here when the layout splits a device into halves, because each half
-* keeps the device's L and finger width
 xreplica_mpa4 replica_pa replica_vgp replica_pa3 replica_vdda sg13_hv_pmos w=64u l=8u ng=4
 xreplica_mpb4 replica_pb replica_vgp replica_pb3 replica_vdda sg13_hv_pmos w=64u l=8u ng=4
 xreplica_mpo4 replica_po replica_vgp replica_po3 replica_vdda sg13_hv_pmos w=64u l=8u ng=4
-xreplica_mca replica_vdn replica_vn replica_pa replica_vdda sg13_hv_pmos w=80u l=2u ng=4
-xreplica_mcb replica_vgp replica_vcp replica_pb replica_vdda sg13_hv_pmos w=80u l=2u ng=4
-xreplica_mco replica_vref replica_vcp replica_po replica_vdda sg13_hv_pmos w=80u l=2u ng=4
+xreplica_mca replica_vdn replica_vn replica_pa replica_vdda sg13_hv_pmos w=40u l=2u ng=2
+xreplica_mcb replica_vgp replica_vcp replica_pb replica_vdda sg13_hv_pmos w=40u l=2u ng=2
+xreplica_mco replica_vref replica_vcp replica_po replica_vdda sg13_hv_pmos w=40u l=2u ng=2
 xreplica_nc0 replica_vdn replica_vnb replica_na 0 sg13_hv_nmos w=3u l=1u
 xreplica_nc1 replica_vgp replica_vnb replica_nb 0 sg13_hv_nmos w=3u l=1u
 
