@@ -90,29 +90,33 @@ The segment length of Rb was swept for the best box TC after an ideal trim to 1.
      - 7.98
      - 0.394
 
-With the production trim, the tc bench gives the figures below (``signoff sim`` tc with ``--schematic``), and the vref bench gives 1.1993 V at code 16 (typical). At slow_cold the ideal code is 15.53, near the middle of a step, so the chosen code leaves 1.8 mV of PTAT error, which sets most of the TC there.
+With the production trim, the tc bench gives the figures below on the extracted core (``signoff run signoff/wraref.toml``), and the vref bench gives 1.1992 V at code 16 (typical). At slow_cold the ideal code lies near the middle of a step, so the chosen code leaves 1.7 mV of PTAT error, which sets most of the TC there.
 
-.. list-table:: TC bench with the unit resistors
+.. list-table:: TC bench with the unit resistors, extracted core
    :header-rows: 1
 
    * - corner
      - code
      - trim error (mV)
      - box TC (ppm/C)
+     - worst box TC of 30 samples (ppm/C)
    * - typical
      - 16
-     - 0.70
-     - 2.11
+     - 0.82
+     - 1.87
+     - 15.9
    * - slow_cold
      - 16
-     - 1.80
-     - 7.34
+     - 1.68
+     - 7.72
+     - 11.6
    * - fast_hot
      - 16
-     - 0.97
-     - 4.94
+     - 0.86
+     - 5.30
+     - 14.2
 
-The trim LSB is half a unit, 1.71 kohm or 3.4 mV at Vref. The 30 mismatch samples of ``bench/tc.py`` need codes 9 to 29 at typical and 9 to 28 at slow_cold, which leaves at least 2.3 LSB inside the range. At fast_hot, sample 18 does not reach its operating point at code 16 and 27 C (a singular matrix in the RT4 chain), so that corner has no trim-range figure. With a node set on T4 in the testbench it converges, and the corner needs codes 9 to 28 (on a copy of the testbench that was not kept). The IC copy is sized for about 0.35 % one-sigma error: NB1 and NB2 are 40 um2 each (0.24 %) and PB2 and PB3 are 320 um2 each at 0.27 V overdrive (0.27 %).
+The trim LSB is half a unit, 1.71 kohm or 3.4 mV at Vref. The 30 mismatch samples of ``bench/tc.py`` need codes 2 to 24 at typical, 1 to 23 at slow_cold and 2 to 23 at fast_hot, which leaves at least 1.4 LSB inside the range (slow_cold). One sample sets the low end at every corner, and the next lowest code is 7 or 8. With the unit chains, one fast_hot sample first stopped at a singular matrix in the RT4 chain, and the node set on T4 in ``bench/dut.inc`` now steers it. The IC copy is sized for about 0.35 % one-sigma error: NB1 and NB2 are 40 um2 each (0.24 %) and PB2 and PB3 are 320 um2 each at 0.27 V overdrive (0.27 %).
 
 Operating point
 ---------------

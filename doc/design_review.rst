@@ -88,7 +88,7 @@ The plan was reviewed before any design work, a second set of cases was raised a
      - NC0/NC1 take VNB, the gate of the narrow diode NB1 above QB in the bias loop (VBE plus 1.24 V at typical). This adds no branch and starts with the bias loop.
      - row clamp_headroom (0.29 V at slow_cold), rows line_regulation and tc at slow_cold
    * - L1
-     - R2b is 30 units, each with an 80 ohm head that does not follow the sheet resistance, while a single Rb has one head. a = R2b/Rb then moves by -0.5 % at slow_cold and +0.8 % at fast_hot, and the TC after trim at slow_cold rises to 8.1 ppm/C.
+     - R2b is 30 units, each with an 80 ohm head that does not follow the sheet resistance, while a single Rb has one head. a = R2b/Rb then moves by -0.5 % at slow_cold and +0.8 % at fast_hot, and the TC after trim at slow_cold rises to 8.1 ppm/C (schematic, tc bench on a copy of the netlist with a single 942 um Rb).
      - serious
      - Rb is 195 units of the same element, so a = 30/195 at every resistor corner.
      - row tc at every corner, ``make tap``
