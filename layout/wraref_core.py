@@ -214,9 +214,10 @@ def mirror():
     upper = ["D", "A1", "B1", "O1", "O2", "B2", "A2", "D"]  # two segments of each stack a row, mirrored about the centre
     lower = ["D", "O3", "B3", "A3", "A4", "B4", "O4", "D"]  # a inside, o outside, the reverse of the upper row
     tracks = {
-        "upper": {"VDDA": 224.5, "PA1": 225.5, "PB1": 226.5, "PO1": 227.5, "PA2": 195, "PB2": 196, "PO2": 197, "gate": 202.5, "dummy": 201},
+        "upper": {"VDDA": 224.5, "PA1": 225.5, "PB1": 226.5, "PO1": 227.5, "PA2": 195, "PB2": 196, "PO2": 197,
+                  "gate": 202.5, "dummy gate": 201},
         "lower": {"PA2": 195, "PB2": 196, "PO2": 197, "PA3": 198, "PB3": 199, "PO3": 200, "VDDA": 201,
-                  "PA": 167, "PB": 168, "PO": 169, "gate": 172.5, "dummy": 201},
+                  "PA": 167, "PB": 168, "PO": 169, "gate": 172.5, "dummy gate": 201},
     }
     offsets = {"upper": (9, 14), "lower": (20, 25)}
     for row, y, pattern in (("upper", 205, upper), ("lower", 175, lower)):
@@ -226,18 +227,18 @@ def mirror():
             x = 30 + 38 * column
             device = mos("pmosHV", "64u", "8u", 4, x, y)
             tie_strip = tie("ntap1", x - 2.2, y, 16)  # a well tie beside every segment, at most 17 um from any p+
-            tie_strip.to("VDDA", x - 1.7, track["VDDA"] if row == "upper" else track["dummy"])
+            tie_strip.to("VDDA", x - 1.7, track["VDDA"])
             if name == "D":
-                device["gate"].to("VDDA", x + 3, track["dummy"])
-                device["outer"].to("VDDA", x + outer_x, track["dummy"] if row == "lower" else track["VDDA"])
-                device["inner"].to("VDDA", x + inner_x, track["dummy"] if row == "lower" else track["VDDA"])
+                device["gate"].to("VDDA", x + 3, track["dummy gate"])
+                device["outer"].to("VDDA", x + outer_x, track["VDDA"])
+                device["inner"].to("VDDA", x + inner_x, track["VDDA"])
                 continue
             stack_nodes, segment = nodes[name[0]], int(name[1])
             device["gate"].to("VGP", x + 3, track["gate"])
             device["outer"].to(stack_nodes[segment - 1], x + outer_x, track[stack_nodes[segment - 1]])
             device["inner"].to(stack_nodes[segment], x + inner_x, track[stack_nodes[segment]])
         last = tie("ntap1", 30 + 38 * len(pattern) - 2.2, y, 16)
-        last.to("VDDA", 30 + 38 * len(pattern) - 1.7, track["VDDA"] if row == "upper" else track["dummy"])
+        last.to("VDDA", 30 + 38 * len(pattern) - 1.7, track["VDDA"])
     rect(NWELL, 26, 172.5, 30 + 38 * 8, 223.5)
     riser("VDDA", 201, 224.5)
     riser("VGP", 172.5, 202.5)
@@ -446,7 +447,6 @@ def npn_array():
             Terminal(1, cx - 0.925, cy + 1.11, cx + 0.925, cy + 1.25).to(name, cx + 0.7, track)
             if track not in tracks[name]:
                 tracks[name].append(track)
-                net(name).spans.setdefault(track, []).append(risers[name])
 
     # emitters and dummies on one Metal3 stripe a column
     for column in range(columns):
@@ -459,7 +459,7 @@ def npn_array():
     for name, ys in tracks.items():
         ys.sort()
         for low, high in zip(ys, ys[1:]):
-            net(name).drop(risers[name], low, 4, high)
+            net(name).riser(risers[name], low, high)
     return tracks
 
 
@@ -468,18 +468,12 @@ def capacitor():
     x, y = 200.0, 30.0
     place(pcell("cmim", w="58u", l="58u"), x, y)
     rect(METAL[5], x - 4.0, y + 10.0, x - 0.5, y + 12.0)
-    stack("VSSA", x - 3.0, y + 11.0, 3, 5)
-    wire(3, "VSSA", x - 3.15, 24.8 - 0.145, x - 2.85, y + 11.0)
-    stack("VSSA", x - 3.0, 24.8, 3, 4)
-    net("VSSA").spans.setdefault(24.8, []).append(x - 3.0)
+    net("VSSA").drop(x - 3.0, y + 11.0, 5, 24.8)
 
     rect(TOPMETAL1, x + 57.0, y + 26.0, x + 63.0, y + 29.0)
     rect(TOPVIA1, x + 61.29, y + 27.29, x + 61.71, y + 27.71)
     rect(METAL[5], x + 60.5, y + 26.5, x + 62.5, y + 28.5)
-    stack("VGN", x + 61.5, y + 27.5, 3, 5)
-    wire(3, "VGN", x + 61.35, y + 27.5, x + 61.65, 103 + 0.145)
-    stack("VGN", x + 61.5, 103, 3, 4)
-    net("VGN").spans.setdefault(103, []).append(x + 61.5)
+    net("VGN").drop(x + 61.5, y + 27.5, 5, 103)
 
 
 def main():
