@@ -3,8 +3,9 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KIT_KLAYOUT = $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
+CORNERS := typical slow_cold fast_hot
 
-.PHONY: check test layout picture signoff sim curvature lambda tap crossings
+.PHONY: check test layout picture signoff sim curvature lambda tap crossings yield datasheet
 
 check: test signoff
 
@@ -28,10 +29,17 @@ crossings:
 	$(PYTHON) bench/crossings.py
 
 curvature:
-	@status=0; for corner in typical slow_cold fast_hot; do echo "$$corner:"; $(PYTHON) bench/curvature.py $$corner || status=1; done; exit $$status
+	@status=0; for corner in $(CORNERS); do echo "$$corner:"; $(PYTHON) bench/curvature.py $$corner || status=1; done; exit $$status
 
 lambda:
 	$(PYTHON) bench/lambda.py
 
 tap:
 	$(PYTHON) bench/tap_sweep.py typical
+
+yield:
+	@for corner in $(CORNERS); do $(PYTHON) -m wraref.mismatch $$corner || exit 1; done
+	$(PYTHON) -m wraref.trim_yield
+
+datasheet: yield picture
+	$(PYTHON) doc/figures.py

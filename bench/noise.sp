@@ -8,6 +8,8 @@ op
 .include guard.inc
 if alive
   noise v(vref) vsupply dec 20 10 100k
+  setplot noise1
+  wrdata noise.dat onoise_spectrum
   setplot noise2
   let vn = 1e6*onoise_total
   echo "vn_uvrms = $&vn"

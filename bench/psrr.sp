@@ -9,12 +9,16 @@ op
 if alive
   ac dec 20 100 1meg
   meas ac gain_mid find vdb(vref) at=10k
+  let gain_db = vdb(vref)
+  wrdata psrr_mid.dat gain_db
   set gain_mid = "$&gain_mid"
   alterparam code=0
   reset
   op
   ac dec 20 100 1meg
   meas ac gain_zero find vdb(vref) at=10k
+  let gain_db = vdb(vref)
+  wrdata psrr_code0.dat gain_db
   let psrr_mid = -$gain_mid
   let psrr_zero = -gain_zero
   let psrr_worst = psrr_mid

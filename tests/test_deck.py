@@ -19,3 +19,17 @@ def test_printed_values_refuses_a_garbled_number():
 
 def test_printed_values_of_nothing_is_empty():
     assert printed_values("") == {}
+
+
+def test_model_libraries_picks_the_mismatch_sections():
+    from wraref.deck import model_libraries
+
+    def sections(*corner, **options):
+        return [line.split()[-1] for line in model_libraries(*corner, **options)]
+
+    assert sections("ss", "wcs", "wcs", "wcs") == ["mos_ss", "mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", "dio_ss"]
+    assert sections("ss", "wcs", "wcs", "wcs", mismatch=True) == [
+        "mos_ss_mismatch", "mos_ss_mismatch", "res_wcs_mismatch", "cap_wcs_mismatch", "hbt_wcs_mismatch", "dio_ss"]
+    assert sections("tt", "typ", "typ", "typ", mismatch=True) == [
+        "mos_tt_mismatch", "mos_tt_mismatch", "res_typ_mismatch", "cap_typ_mismatch", "hbt_typ_mismatch", "dio_tt"]
+    assert sections("fs", "wcs", "wcs", "bcs", mismatch=True)[-1] == "dio_tt"

@@ -79,6 +79,22 @@ def temperature_sweep(tag, vectors, lets=()):
     return "\n".join(lines)
 
 
+def guarded_sweep(tag, vectors="", lets=()):
+    """Control lines of a -40 C to 125 C sweep of Vref and the core guard's vectors, then any others."""
+    guard = ("let r0_drop = v(xdut.xcore.vb) - v(xdut.xcore.vq1)", "let r0_nominal = 1.018*v(thermal)*ln(8)")
+    return temperature_sweep(tag, f"v(vref) r0_drop r0_nominal {vectors}".strip(), lets=(*guard, *lets))
+
+
+def read_guarded_sweep(folder, tag, count=0):
+    """Temperatures, Vref and the count other vectors of a guarded sweep. Raises if the core left its operating point."""
+    temps, (vref, drop, nominal, *others) = read_temperature_sweep(folder, tag, 3 + count)
+    try:
+        check_alive(vref, drop, nominal)
+    except SimulationError as error:
+        raise SimulationError(f"the core left its operating point during the temperature sweep ({error})") from None
+    return temps, vref, others
+
+
 def read_temperature_sweep(folder, tag, count):
     """Temperatures from -40 C to 125 C and the saved vectors, joined at 25 C."""
     halves = []
@@ -97,11 +113,15 @@ def kit_models():
     return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
 
 
-def model_libraries(process, res, cap, hbt):
-    """The .lib lines of one corner. The diode library has only tt, ss and ff, so sf and fs take its tt section."""
+def model_libraries(process, res, cap, hbt, mismatch=False):
+    """The .lib lines of one corner, with the kit's mismatch sections if mismatch is true.
+
+    The diode library has only tt, ss and ff, so sf and fs take its tt section. It has no mismatch section.
+    """
     diode = process if process in ("ss", "ff") else "tt"
-    sections = (("MOSlv", f"mos_{process}"), ("MOShv", f"mos_{process}"), ("RES", f"res_{res}"), ("CAP", f"cap_{cap}"),
-                ("HBT", f"hbt_{hbt}"), ("DIO", f"dio_{diode}"))
+    suffix = "_mismatch" if mismatch else ""
+    sections = (("MOSlv", f"mos_{process}{suffix}"), ("MOShv", f"mos_{process}{suffix}"), ("RES", f"res_{res}{suffix}"),
+                ("CAP", f"cap_{cap}{suffix}"), ("HBT", f"hbt_{hbt}{suffix}"), ("DIO", f"dio_{diode}"))
     lines = []
     for part, section in sections:
         path = kit_models() / f"corner{part}.lib"
@@ -130,3 +150,38 @@ def run(folder, name, deck):
     if done.returncode != 0 or FAILED.search(log):
         raise SimulationError(f"ngspice failed in {name}, see {path}")
     return log
+
+
+def whole_circuit(folder, name, code, control):
+    """Run the macro at one trim code through the signoff header and netlist. The control lines run only while the core guard holds."""
+    guard = (ROOT / "bench" / "guard.inc").read_text()
+    deck = "\n".join([
+        f"* wraref {name}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        without_includes(ROOT / "netlist" / "wraref.spice"),
+        fixture(code),
+        ".control",
+        "op",
+        guard,
+        "if alive",
+        control,
+        "end",
+        ".endc",
+        ".end",
+        "",
+    ])
+    values = printed_values(run(folder, name, deck))
+    if "core_ua" not in values:
+        raise SimulationError(f"{name}: no operating point figures")
+    return values
+
+
+def at_27(code, tag):
+    """Control lines that print vref_TAG, Vref at 27 C and the given code."""
+    return f"""alterparam code={code}
+reset
+dc temp 27 27 1
+let vref_{tag} = v(vref)
+echo "vref_{tag} = $&vref_{tag}"
+"""
