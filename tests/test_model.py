@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from wraref.model import CHAINS, BOLTZMANN, Draw, Loop, Model, ModelError, Noise, Npn, Quadratic, Resistor, Switch
+from wraref.model import CHAINS, BOLTZMANN, Draw, Loop, Model, ModelError, Noise, Npn, Quadratic, Resistor, Switch, settle
 
 IDEAL = Npn(ln_is=math.log(1e-17), nf=1.0, tnf=0.0, ea=1.1, xis=3.0, re=0.0, ln_base_share=-50.0, ln_leak=-80.0, leak_ea=1.2)
 UNIT = Resistor(3430.0, -2.3e-3, 2.1e-6)
@@ -199,3 +199,8 @@ def test_noise_fit_recovers_a_known_spectrum():
 def test_noise_fit_refuses_too_few_spots():
     with pytest.raises(ModelError):
         Noise.fit([10.0, 100.0, 1e3], [1e-6, 5e-7, 4e-7])
+
+
+def test_settle_refuses_a_step_that_never_converges():
+    with pytest.raises(ModelError, match="swing"):
+        settle(lambda current: -current, 1.0, "swing")

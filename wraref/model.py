@@ -205,6 +205,17 @@ class Draw:
 NOMINAL = Draw()
 
 
+def settle(step, start, name):
+    """Fixed-point steps current = step(current) until they move it by under 1 ppb."""
+    current = start
+    for _ in range(100):
+        updated = step(current)
+        if np.all(np.abs(updated - current) < 1e-9 * np.abs(current)):
+            return updated
+        current = updated
+    raise ModelError(f"{name} did not converge")
+
+
 @dataclass(frozen=True)
 class Model:
     npn: Npn
@@ -218,14 +229,12 @@ class Model:
         r0 = self.resistor.chain("R0", celsius, draw.resistor("R0"))
         ratio = 1 + self.loop.at("mirror_a", celsius) + draw.at("mirror_a", celsius)
         offset = self.loop.at("clamp_offset", celsius) + draw.at("clamp_offset", celsius)
-        current = 1.018 * thermal_voltage(celsius) * math.log(8) / r0
-        for _ in range(100):
+
+        def step(current):
             delta_vbe = self.npn.vbe(current * ratio, celsius, UNITS_Q0, draw.ln_area_q0) - self.npn.vbe(current, celsius, UNITS_Q1, draw.ln_area_q1)
-            updated = (delta_vbe - offset) / r0
-            if np.all(np.abs(updated - current) < 1e-9 * np.abs(current)):
-                return updated
-            current = updated
-        raise ModelError("core current did not converge")
+            return (delta_vbe - offset) / r0
+
+        return settle(step, 1.018 * thermal_voltage(celsius) * math.log(8) / r0, "core current")
 
     def output_current(self, celsius, draw=NOMINAL):
         mirror = 1 + self.loop.at("mirror_o", celsius) + draw.at("mirror_o", celsius)
@@ -236,13 +245,7 @@ class Model:
         celsius = np.asarray(celsius, dtype=float)
         rb = self.resistor.chain("RB", celsius, draw.resistor("RB"))
         offset = self.loop.at("bias_offset", celsius) + draw.at("bias_offset", celsius)
-        current = np.full(celsius.shape, 1e-6)
-        for _ in range(100):
-            updated = (self.npn.vbe(current, celsius, UNITS_QB, draw.ln_area_qb) + offset) / rb
-            if np.all(np.abs(updated - current) < 1e-9 * np.abs(current)):
-                return updated
-            current = updated
-        raise ModelError("bias current did not converge")
+        return settle(lambda current: (self.npn.vbe(current, celsius, UNITS_QB, draw.ln_area_qb) + offset) / rb, np.full(celsius.shape, 1e-6), "bias current")
 
     def tap_current(self, celsius, draw=NOMINAL):
         error = 1 + self.loop.at("copy_error", celsius) + draw.at("copy_error", celsius)
