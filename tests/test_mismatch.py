@@ -78,8 +78,8 @@ def test_sigmas_of_a_run_folder(tmp_path):
         write_op(tmp_path / f"pb_{tag}.dat", 1e-6 * (1 + 2e-3 * spread))
 
     result = sigmas(tmp_path, copies)
-    expected = {"npn_ln_is": 0.1, "r_unit_rel": 0.0165, "clamp_vgs_v": 0.25e-3,
-                "mirror_current_rel": 1e-3 / math.sqrt(2), "nb_vgs_v": 1.2e-3, "pb_current_rel": 2e-3 / math.sqrt(2)}
+    expected = {"npn_ln_is": 0.1, "r_unit_rel": 0.0165, "clamp_offset_v": 0.25e-3,
+                "mirror_current_rel": 1e-3 / math.sqrt(2), "nb_offset_v": 1.2e-3, "pb_current_rel": 2e-3 / math.sqrt(2)}
     assert list(result) == list(SOURCES)
     for name, value in expected.items():
         assert result[name] == pytest.approx([value] * 3, rel=1e-6), name
@@ -167,4 +167,4 @@ def test_few_copies_at_typical(tmp_path):
     # loose, five copies only
     assert 0.03 < first["npn_ln_is"][1] < 0.3
     assert 0.002 < first["r_unit_rel"][1] < 0.05
-    assert 0.05e-3 < first["clamp_vgs_v"][1] < 1e-3
+    assert 0.05e-3 < first["clamp_offset_v"][1] < 1e-3

@@ -13,8 +13,8 @@ IDEAL = Model(
     Switch(100.0, 0.0, 0.0),
     Loop(**{name: (0.0,) for name in ("mirror_a", "mirror_o", "clamp_offset", "bias_offset", "copy_error")}),
 )
-SIGMAS = {"temps_c": [-40, 27, 125], "npn_ln_is": [0.1] * 3, "r_unit_rel": [0.01] * 3, "clamp_vgs_v": [3e-4] * 3,
-          "mirror_current_rel": [2e-3, 1.5e-3, 1e-3], "nb_vgs_v": [1e-3] * 3, "pb_current_rel": [2e-3] * 3}
+SIGMAS = {"temps_c": [-40, 27, 125], "npn_ln_is": [0.1] * 3, "r_unit_rel": [0.01] * 3, "clamp_offset_v": [3e-4] * 3,
+          "mirror_current_rel": [2e-3, 1.5e-3, 1e-3], "nb_offset_v": [1e-3] * 3, "pb_current_rel": [2e-3] * 3}
 
 
 class Fixed:
@@ -56,7 +56,7 @@ def test_read_sigmas_known_answer(tmp_path):
     assert np.polyval(sigmas["mirror_current_rel"], -0.67) == pytest.approx(2e-3)
 
 
-@pytest.mark.parametrize("changes", [{"clamp_vgs_v": [3e-4, 3e-4]}, {"nb_vgs_v": [1e-3, -1e-3, 1e-3]}, {"pb_current_rel": [1e-3, None, 1e-3]}, {"temps_c": [27]}])
+@pytest.mark.parametrize("changes", [{"clamp_offset_v": [3e-4, 3e-4]}, {"nb_offset_v": [1e-3, -1e-3, 1e-3]}, {"pb_current_rel": [1e-3, None, 1e-3]}, {"temps_c": [27]}])
 def test_read_sigmas_refuses_bad_entries(tmp_path, changes):
     with pytest.raises((trim_yield.YieldError, TypeError, ValueError)):
         trim_yield.read_sigmas(write_sigmas(tmp_path, **changes))
@@ -112,6 +112,7 @@ def test_summary_known_answer():
     assert result["tc_within_limit"] == pytest.approx(59 / 60)
     assert result["in_range"] == pytest.approx(59 / 60)
     assert result["worst_of_first_30_ppm"] == 5.0
+    assert result["worst_of_30_groups"] == [5.0, 25.0]
     assert result["tc_max_ppm"] == 25.0
 
 
@@ -131,4 +132,11 @@ def test_breakdown_isolates_each_source(tmp_path):
     result = trim_yield.breakdown(IDEAL, sigmas, count=40)
     assert set(result) == set(trim_yield.SOURCES)
     assert result["r_unit_rel"]["untrimmed_sigma_mv"] == pytest.approx(0.0, abs=1e-9)
-    assert result["npn_ln_is"]["untrimmed_sigma_mv"] > 2 * result["clamp_vgs_v"]["untrimmed_sigma_mv"]
+    assert result["npn_ln_is"]["untrimmed_sigma_mv"] > 2 * result["clamp_offset_v"]["untrimmed_sigma_mv"]
+
+
+def test_trim_range_spans_31_steps():
+    result = trim_yield.trim_range(IDEAL)
+    step = IDEAL.output_current(27.0) * 0.5 * IDEAL.resistor.at(27.0)
+    assert result["lsb_mv"] == pytest.approx(step * 1e3, rel=0.02)
+    assert result["vref_code31_v"] > result["vref_code0_v"]

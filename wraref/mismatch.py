@@ -20,20 +20,23 @@ TEMPS = (-40, 27, 125)
 NF = 1.018
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 
-# bias of the unit benches, as in the circuit
+# bias of the unit benches, as in the circuit. The clamp and NB devices are read as source followers at a
+# common gate, as the loops use them, so body effect scales their threshold mismatch down by about 1/n.
 NPN_CURRENT = 1e-6
 RES_CURRENT = 1e-6
 RES_LOW = 1.0
 CLAMP_CURRENT = 2e-6
-CLAMP_SOURCE = 0.7
+CLAMP_GATE = 1.44
+CLAMP_DRAIN = 1.3
 MIRROR_CURRENT = 2e-6
 NB_CURRENT = 1e-6
-NB_SOURCE = 0.66
+NB_GATE = 1.9
+NB_DRAIN = 2.3
 PB_CURRENT = 1e-6
 COPY_VSD = 0.6
 
 GROUPS = ("npn", "res", "clamp", "mirror", "nb", "pb")
-SOURCES = ("npn_ln_is", "r_unit_rel", "clamp_vgs_v", "mirror_current_rel", "nb_vgs_v", "pb_current_rel")
+SOURCES = ("npn_ln_is", "r_unit_rel", "clamp_offset_v", "mirror_current_rel", "nb_offset_v", "pb_current_rel")
 
 CLAMP = ("sg13_hv_nmos", "w=50u l=10u ng=5")
 MIRROR = ("sg13_hv_pmos", "w=64u l=8u ng=4")
@@ -109,8 +112,8 @@ def mirror_pair(tag, index, device, segments, current, vdd):
 
 def circuit(copies, vdd):
     """Instances of every device group, each its own mismatch draw, and the vectors read from each group."""
-    lines = [f"vdd vdd 0 {vdd:g}", f"vrlow rlow 0 {RES_LOW:g}", f"vcsource csource 0 {CLAMP_SOURCE:g}",
-             f"vbsource bsource 0 {NB_SOURCE:g}"]
+    lines = [f"vdd vdd 0 {vdd:g}", f"vrlow rlow 0 {RES_LOW:g}", f"vcgate cgate 0 {CLAMP_GATE:g}", f"vcdrain cdrain 0 {CLAMP_DRAIN:g}",
+             f"vbgate bgate 0 {NB_GATE:g}", f"vbdrain bdrain 0 {NB_DRAIN:g}"]
     indices = range(1, copies + 1)
 
     for index in indices:
@@ -118,13 +121,13 @@ def circuit(copies, vdd):
     for index in indices:
         lines += [f"ir{index} 0 r{index} {RES_CURRENT:g}", f"xr{index} r{index} rlow 0 rhigh w=2u l=4.725u"]
     for index in indices:
-        lines += [f"ic{index} 0 c{index} {CLAMP_CURRENT:g}",
-                  *(f"xc{index}{half} c{index} c{index} csource 0 {CLAMP[0]} {CLAMP[1]}" for half in "ab")]
+        lines += [f"ic{index} c{index} 0 {CLAMP_CURRENT:g}",
+                  *(f"xc{index}{half} cdrain cgate c{index} 0 {CLAMP[0]} {CLAMP[1]}" for half in "ab")]
     for index in indices:
         lines += mirror_pair("m", index, MIRROR, 4, MIRROR_CURRENT, vdd)
     for index in indices:
-        lines += [f"ib{index} 0 b{index} {NB_CURRENT:g}",
-                  *stack(f"b{index}", *NB, f"b{index}", f"b{index}", "bsource", "0", 2)]
+        lines += [f"ib{index} b{index} 0 {NB_CURRENT:g}",
+                  *stack(f"b{index}", *NB, "bdrain", "bgate", f"b{index}", "0", 2)]
     for index in indices:
         lines += mirror_pair("p", index, PB, 2, PB_CURRENT, vdd)
 
@@ -183,9 +186,9 @@ def sigmas(folder, copies, temps=TEMPS):
         group = {name: readings(Path(folder) / f"{name}_{temp_tag(temp)}.dat", copies) for name in GROUPS}
         result["npn_ln_is"].append(ln_is_sigma(group["npn"], temp))
         result["r_unit_rel"].append(relative_sigma((group["res"] - RES_LOW) / RES_CURRENT))
-        result["clamp_vgs_v"].append(sigma(group["clamp"] - CLAMP_SOURCE))
+        result["clamp_offset_v"].append(sigma(group["clamp"]))
         result["mirror_current_rel"].append(mirror_sigma(group["mirror"], MIRROR_CURRENT))
-        result["nb_vgs_v"].append(sigma(group["nb"] - NB_SOURCE))
+        result["nb_offset_v"].append(sigma(group["nb"]))
         result["pb_current_rel"].append(mirror_sigma(group["pb"], PB_CURRENT))
     return result
 

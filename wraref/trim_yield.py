@@ -21,7 +21,7 @@ DICE = 1000
 SEED = 20261225
 TC_LIMIT = 20.0
 TEMPS = np.arange(-40.0, 126.0, 5.0)
-SOURCES = ("npn_ln_is", "r_unit_rel", "clamp_vgs_v", "mirror_current_rel", "nb_vgs_v", "pb_current_rel")
+SOURCES = ("npn_ln_is", "r_unit_rel", "clamp_offset_v", "mirror_current_rel", "nb_offset_v", "pb_current_rel")
 
 
 class YieldError(ValueError):
@@ -82,10 +82,10 @@ def draw_die(generator, sigmas):
         ln_area_q4=mean_area(generator, area, UNITS_Q4),
         ln_area_qb=mean_area(generator, area, UNITS_QB),
         resistors={name: chain_factor(generator, unit, series, parallel) for name, (series, parallel) in {**CORE_UNITS, **BIAS_UNITS}.items()},
-        clamp_offset=pair("clamp_vgs_v"),
+        clamp_offset=pair("clamp_offset_v"),
         mirror_a=tuple((mirror_a - mirror_b) * sigmas["mirror_current_rel"]),
         mirror_o=tuple((mirror_o - mirror_b) * sigmas["mirror_current_rel"]),
-        bias_offset=pair("nb_vgs_v"),
+        bias_offset=pair("nb_offset_v"),
         copy_error=pair("pb_current_rel"),
     )
 
@@ -108,7 +108,7 @@ def dice(model, sigmas, count=DICE, seed=SEED):
 
 
 def summary(rows, limit=TC_LIMIT, group=SAMPLES):
-    """Fractions in range and within the TC limit, TC percentiles and the worst of each group of 30."""
+    """Fractions in range and within the TC limit, TC percentiles, and the worst of each group of 30 with its 10th, 50th and 90th percentiles."""
     if not rows:
         raise YieldError("no dice")
     tc = np.array([row["tc_ppm"] for row in rows])
@@ -122,7 +122,8 @@ def summary(rows, limit=TC_LIMIT, group=SAMPLES):
         "tc_p99_ppm": float(np.percentile(tc, 99)),
         "tc_max_ppm": float(tc.max()),
         "worst_of_first_30_ppm": float(worst[0]) if worst.size else math.nan,
-        "worst_of_30_median_ppm": float(np.median(worst)) if worst.size else math.nan,
+        "worst_of_30_ppm": [float(value) for value in np.percentile(worst, [10, 50, 90])] if worst.size else [],
+        "worst_of_30_groups": [float(value) for value in worst],
         "untrimmed_mean_v": float(untrimmed.mean()),
         "untrimmed_sigma_mv": float(untrimmed.std(ddof=1) * 1e3),
         "codes": [int(code) for code in (min(row["code"] for row in rows), max(row["code"] for row in rows))],
@@ -141,6 +142,12 @@ def breakdown(model, sigmas, count=DICE, seed=SEED):
     return result
 
 
+def trim_range(model):
+    """Vref of the nominal die at 27 C at both ends of the code range, and the mean step."""
+    low, high = (float(model.vref(27.0, code)) for code in (CODE_MIN, CODE_MAX))
+    return {"vref_code0_v": low, "vref_code31_v": high, "lsb_mv": (high - low) / (CODE_MAX - CODE_MIN) * 1e3}
+
+
 def write_dice(path, table):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -153,7 +160,7 @@ def write_dice(path, table):
 def transistors(run):
     """The 30-sample transistor run at typical: worst TC and the untrimmed spread."""
     untrimmed, tc = transistor_samples(Path(run) / "spec")
-    return {"tc_max_ppm": float(tc.max()), "untrimmed_mean_v": float(untrimmed.mean()), "untrimmed_sigma_mv": float(untrimmed.std(ddof=1) * 1e3)}
+    return {"tc_max_ppm": float(tc.max()), "tc_median_ppm": float(np.median(tc)), "untrimmed_mean_v": float(untrimmed.mean()), "untrimmed_sigma_mv": float(untrimmed.std(ddof=1) * 1e3)}
 
 
 def main(argv=None):
@@ -171,7 +178,7 @@ def main(argv=None):
             model = read_model(Path(args.run) / "spec/model" / corner / "model.json")
             sigmas = read_sigmas(Path(args.sigmas) / f"sigmas_{corner}.json")
             table[corner] = dice(model, sigmas, args.dice, args.seed)
-            results[corner] = summary(table[corner])
+            results[corner] = {**summary(table[corner]), **trim_range(model)}
         results["transistors_typical"] = transistors(args.run)
         results["sources_typical"] = breakdown(read_model(Path(args.run) / "spec/model/typical/model.json"),
                                                read_sigmas(Path(args.sigmas) / "sigmas_typical.json"), args.dice, args.seed)
@@ -190,7 +197,12 @@ def main(argv=None):
         print(f"{corner:10} {row['in_range']:9.3f} {row['tc_within_limit']:8.3f} {row['tc_median_ppm']:8.2f} {row['tc_p99_ppm']:8.2f} "
               f"{row['tc_max_ppm']:8.2f} {row['worst_of_first_30_ppm']:8.2f} {row['untrimmed_sigma_mv']:9.2f} {row['codes'][0]:>3}..{row['codes'][1]}")
     measured = results["transistors_typical"]
-    print(f"transistors, typical, 30 samples: worst tc {measured['tc_max_ppm']:.2f} ppm/C, untrimmed {measured['untrimmed_mean_v']:.4f} V, sigma {measured['untrimmed_sigma_mv']:.2f} mV")
+    groups = np.array(results["typical"]["worst_of_30_groups"])
+    low, middle, high = results["typical"]["worst_of_30_ppm"]
+    print(f"transistors, typical, 30 samples: worst tc {measured['tc_max_ppm']:.2f} ppm/C, median {measured['tc_median_ppm']:.2f} ppm/C, "
+          f"untrimmed {measured['untrimmed_mean_v']:.4f} V, sigma {measured['untrimmed_sigma_mv']:.2f} mV")
+    print(f"model, typical, worst of each of {groups.size} groups of 30 dice: {low:.2f}, {middle:.2f} and {high:.2f} ppm/C at 10, 50 and 90 %, "
+          f"{np.mean(groups <= measured['tc_max_ppm']) * 100:.0f} % at or below the transistors' worst")
     print(f"{'source alone, typical':24} {'sigma mV':>9} {'tc median':>10} {'tc p99':>8}")
     for name, row in results["sources_typical"].items():
         print(f"{name:24} {row['untrimmed_sigma_mv']:9.2f} {row['tc_median_ppm']:10.2f} {row['tc_p99_ppm']:8.2f}")
