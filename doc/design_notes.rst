@@ -351,6 +351,151 @@ Corner crossings
      - 15.4
      - 1.61
 
+Error and noise model
+---------------------
+
+``wraref/model.py`` is the mismatch and trim table made executable. It predicts Vref from the scaled sum
+
+.. code-block:: text
+
+   VREF(T) = VBE4(IP + IC) + IP·(R2a + Rtrim(code)) + (IP + IC)·R2b
+   IB·R0 = VBE0(IA) - VBE1(IB) - Voffset,   IA = IB·(1 + mirror_a),   IP = IB·(1 + mirror_o)
+   Ib·Rb = VBEb(Ib) + bias_offset,           IC = Ib·(1 + copy_error)
+
+with every unit count taken from the table of ``netlist/units.py``. A trim segment whose bit is low is shunted by its switch. Each parameter is fitted at each corner, in the same ``signoff run``, by the command bench ``model`` (``bench/model.py``), from five block benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block bench
+     - parameters
+     - fit at typical
+   * - npn, eight npn13G2 units at 0.0625 uA to 4 uA, -40 C to 125 C
+     - VBE(I, T) of one unit: NF(T), IS(T) with EA and XIS, RE, the base current's share and the collector-substrate leakage
+     - largest residual 3.0 uV, leakage 0.087 nA a unit at 125 C
+   * - resistor, one rhigh unit at 1.0 V and 2 uA
+     - R27, TC1, TC2 of the unit
+     - 3427 ohm, -2300 ppm/K, +2.1 ppm/K2
+   * - loop, the whole macro at code 0 (every switch on), -40 C to 125 C
+     - mirror_a (the lever's IA/IB - 1), mirror_o, clamp_offset, bias_offset, copy_error, each a cubic in T
+     - mirror_a 0.001 % to 0.004 %, clamp_offset -0.01 mV to -0.03 mV, bias_offset 0.26 mV to 0.63 mV, copy_error -0.15 % to +0.09 %
+   * - switch, one trim switch on, its source at the tap voltage of the loop bench
+     - Ron(T)
+     - 99.8 ohm at 27 C, +3500 ppm/K
+   * - noise, .noise of the whole macro at the trimmed code
+     - spot densities at 10 Hz, 100 Hz, 1 kHz, 10 kHz and 100 kHz
+     - 393 nV/sqrt(Hz) white, flicker slope 1.04, pole 53 kHz
+
+The bench then trims the whole macro with the production procedure (readings at codes 0 and 31), sweeps it from -40 C to 125 C at the chosen code and prints the largest difference from the model as ``agree_mv``. The loop bench runs at code 0 and the comparison at the trimmed code (16 at every corner), so the model must carry the 16 LSB segment and the four closed switches that lie between them. The noise model integrates its fitted density from 10 Hz to 100 kHz. The pole is the clamp loop's bandwidth, which filters the core current noise, and not the output resistance with the 2 pF load (about 380 kHz).
+
+.. list-table:: Model bench (``signoff run signoff/wraref.toml`` of the commit that added these notes, extracted core)
+   :header-rows: 1
+
+   * - corner
+     - agree_mv
+     - closure at code 0 (mV)
+     - Vref at 27 C, transistors and model (V)
+     - noise, .noise and model (uV rms)
+   * - typical
+     - 0.053
+     - 0.052
+     - 1.19918, 1.19918
+     - 93.7, 96.8
+   * - slow_cold
+     - 0.050
+     - 0.050
+     - 1.20168, 1.20167
+     - 94.4, 98.8
+   * - fast_hot
+     - 0.054
+     - 0.052
+     - 1.20086, 1.20085
+     - 89.0, 90.7
+
+The row model_agreement holds ``agree_mv`` to 1 mV at every corner. The planted fault ``bias_diode_length`` places QB with the kit's double-length emitter. The trim hides the offset on the transistors, but the model holds QB at one unit, and ``agree_mv`` rises to 4.44 mV at every corner.
+
+Trim yield
+----------
+
+``make yield`` draws 1000 dice from the model at each corner with a fixed seed (20261225), trims each with the production procedure and writes ``build/yield/dice.csv`` and ``summary.json``. The sigmas come from ``python3 -m wraref.mismatch CORNER``, which simulates 200 copies of each unit device with the kit's mismatch models (seed 1) at -40 C, 27 C and 125 C. Every npn unit, every resistor unit, each clamp device, each mirror stack and NB1, NB2, PB2 and PB3 get their own draw. The cascodes, the NMOS cascodes NC0 and NC1, the VCP and VN stacks and the trim switches get none, and their share of the spread has not been measured.
+
+.. list-table:: Unit sigmas at typical, -40 C, 27 C and 125 C (``python3 -m wraref.mismatch typical``)
+   :header-rows: 1
+
+   * - source
+     - sigma
+   * - npn13G2 unit, ln IS
+     - 0.098, 0.099, 0.101
+   * - rhigh unit
+     - 1.66 %
+   * - clamp device NM0 or NM1, source voltage at a common gate
+     - 0.187, 0.186, 0.184 mV
+   * - mirror stack, current at a common gate
+     - 0.084, 0.073, 0.061 %
+   * - NB1 or NB2, source voltage at a common gate
+     - 0.93, 0.93, 0.94 mV
+   * - PB2 or PB3, current at a common gate
+     - 0.19, 0.17, 0.14 %
+
+.. list-table:: Model dice (``make yield`` after the ``signoff run`` above)
+   :header-rows: 1
+
+   * - corner
+     - code in range
+     - TC after trim at most 20 ppm/C
+     - TC median, 99th percentile (ppm/C)
+     - worst of the first 30 dice (ppm/C)
+     - untrimmed sigma (mV)
+   * - typical
+     - 99.9 %
+     - 98.8 %
+     - 5.5, 20.3
+     - 22.5
+     - 16.2
+   * - slow_cold
+     - 99.9 %
+     - 99.2 %
+     - 5.1, 19.6
+     - 19.1
+     - 16.2
+   * - fast_hot
+     - 99.9 %
+     - 99.1 %
+     - 5.4, 19.4
+     - 17.4
+     - 16.1
+
+The trim code runs from 1.1443 V (code 0) to 1.2500 V (code 31) at typical, 3.41 mV a step. The untrimmed mean is 1.1993 V, so the range reaches 3.4 sigma below it and 3.1 sigma above. One die in 1000 (die 540) needs code 35.1 to 35.9, gets code 31 and ends at 39 to 46 ppm/C. It is the only die above 30 ppm/C at any corner. Moving the range by one unit of R2a moves it by 2 codes, which would leave the low end short instead.
+
+The 30-sample transistor run at typical (the row tc_mismatch of the same ``signoff run``) gives a worst TC of 15.9 ppm/C, a median of 4.2 ppm/C and an untrimmed sigma of 17.8 mV. The model's first 30 dice give 22.5 ppm/C. The two runs draw different dice, and the worst of 30 is itself a wide statistic. Over the model's 33 groups of 30 dice it is 13.8, 17.2 and 22.2 ppm/C at the 10th, 50th and 90th percentiles, and 36 % of the groups lie at or below the transistors' 15.9 ppm/C. The difference is therefore within the sampling spread of the statistic. The model's median TC (5.5 ppm/C) is 1.2 ppm/C above the transistors' 4.2 ppm/C, which 30 samples cannot resolve, and the sources that the model leaves out could only widen the transistors' spread. Before the clamp offset was read at the source (see Design failures), the first ``make yield`` gave a median of 6.1 ppm/C at typical.
+
+An error that the trim does not see as PTAT costs up to a full code of slope, because a 3.4 mV PTAT step changes the slope by 11 uV/K, about 9 ppm/C over the box. An error that is constant in temperature therefore costs nothing until it moves the chosen code, and then a full step. Drawing one source at a time (``make yield`` prints the table) puts the tail on the clamp offset, the resistor ratios and the PB copy.
+
+.. list-table:: One source at a time, typical, 1000 dice
+   :header-rows: 1
+
+   * - source
+     - untrimmed sigma (mV)
+     - TC median, 99th percentile (ppm/C)
+   * - npn areas (Q0, Q1, Q4, QB)
+     - 15.7
+     - 3.2, 7.9
+   * - resistor units
+     - 2.8
+     - 3.6, 9.8
+   * - clamp offset
+     - 2.1
+     - 1.9, 18.6
+   * - mirror stacks
+     - 0.6
+     - 1.9, 7.7
+   * - NB offset
+     - 0.2
+     - 1.8, 2.0
+   * - PB copy
+     - 0.3
+     - 2.0, 10.5
+
 Layout
 ------
 
@@ -437,6 +582,18 @@ Saturation margin lost its probes in the extracted core
 
 Unit chains stopped the operating point
    With R2a and the trim array as chains of units, one fast_hot mismatch sample of the TC bench ended in a singular matrix at code 16. A node set on T4 in ``bench/dut.inc`` steers every bench and every sweep of the TC bench.
+
+Model without the collector-substrate leakage
+   The first npn fit had no leakage term. Its largest residual was 32 uV, and the error of VBE0 - VBE1 (13 uV at 125 C) is multiplied by about 7.5 in Vref, so the model's closure at code 0 was 0.10 mV to 0.17 mV. A leakage current with its own activation energy (1.23 eV) took the residual to 3 uV.
+
+Switch bench at a fixed source voltage
+   The switch bench first held the switch's source at 1.0 V. The tap falls to about 0.91 V at 125 C, so the real switches had about 5 % less resistance than the model, which was 0.09 mV high at 125 C with every switch on. The bench now drives the source with a quadratic of the loop bench's tap voltage.
+
+Noise pole at the output
+   The first noise model placed its pole at the output resistance with the 2 pF load (about 380 kHz) and predicted 123 uV rms against 94 uV from .noise. The spectrum falls from 53 kHz, the clamp loop's bandwidth, because most of the output noise is core current noise. The pole is now fitted from a fifth spot density at 100 kHz.
+
+Clamp offset taken at the gate
+   The first yield run took the clamp devices' threshold spread at a fixed source (0.235 mV a device) and put it into Vref whole. In the circuit NM0 and NM1 share a gate and their sources follow it with the body effect. A 1 mV source in series with NM0's gate (a copy of the schematic that was not kept, ``signoff sim --schematic`` of the core and tc benches at typical) moved VA - VB by 0.783 mV, Vref by -6.4 mV and the TC after trim to 19.3 ppm/C. The model with a 0.783 mV offset gives -6.2 mV, the same code (18) and 18.1 ppm/C. The mismatch bench now reads the clamp devices and NB1 and NB2 as source followers at a common gate (0.186 mV and 0.93 mV a device). The model's 99th percentile of TC at typical fell from 22.8 to 20.3 ppm/C.
 
 Head resistance of a single Rb
    A single Rb against R2b in 30 units moved a by -0.5 % at slow_cold and +0.8 % at fast_hot, because each unit's 80 ohm head does not follow the sheet resistance. Rb is now 195 units.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, a second set of cases was raised against the first circuit, and the plan was reviewed again when the output moved to 1.200 V. Rows L1 to L7 are the cases that the drawing of the core met. Each row gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Figures come from ``signoff run signoff/wraref.toml``, on the schematic for rows R1 to S3 and on the extracted core for rows L1 to L7, unless a row names another run.
+The plan was reviewed before any design work, a second set of cases was raised against the first circuit, and the plan was reviewed again when the output moved to 1.200 V. Rows L1 to L7 are the cases that the drawing of the core met, and rows M1 and M2 those that the error model and the trim yield found. Each row gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Figures come from ``signoff run signoff/wraref.toml``, on the schematic for rows R1 to S3 and on the extracted core for rows L1 to M2, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,13 @@ The plan was reviewed before any design work, a second set of cases was raised a
      - moderate
      - The rows are judged on the extracted core with its coupling capacitances.
      - rows loop, psrr, startup and brownout at every corner
+   * - M1
+     - The trim range reaches 3.1 sigma above the untrimmed mean at typical and 3.4 sigma below it. One model die in 1000 needs code 35 to 36, gets code 31 and ends at 39 to 46 ppm/C, so about 3 % of runs of 30 samples would hold one die above the tc_mismatch limit.
+     - moderate
+     - None. One unit of R2a moves the range by two codes and would leave the low end short by as much.
+     - ``make yield`` (design notes, Trim yield), row trim_range
+   * - M2
+     - The clamp devices' threshold spread, taken at a fixed source, overstates the offset between VA and VB by 1.28 times, because NM0 and NM1 share a gate and their sources follow it through the body effect. The model then put the 99th percentile of TC at 22.8 ppm/C.
+     - minor
+     - The mismatch bench reads the clamp devices and NB1 and NB2 as source followers at a common gate. A 1 mV gate offset on the schematic moves VA - VB by 0.783 mV, and the model with that offset lands on the same trim code.
+     - ``make yield`` (design notes, Design failures)

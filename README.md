@@ -8,6 +8,8 @@ The core is drawn in KLayout from the kit's device cells, 368 x 235 um, with the
 
 ![wraref_core layout](doc/wraref_core_layout.png)
 
+The chip's users read the datasheet, `doc/datasheet.rst`, with its electrical characteristics, the production trim procedure and the main curves.
+
 The cascode gates come from stacks that run at half the core current, so the mirror keeps its saturation margin from 1.1 µA per branch at slow_cold to 4.5 µA at fast_hot. The VN stack holds a twin MTW whose width ratio k is the design's curvature knob. Its measured lever after trim is 0.018 mV, far below the random and quantization errors, so k is held at 1 and the curvature lever is listed as unmet (see the design notes).
 
 ```
@@ -49,7 +51,7 @@ Every figure below comes from `signoff run signoff/wraref.toml` in `.ci/run`, wi
 | curvature lever after an ideal trim (own row, unmet) | ≥ 0.3 mV | 0.018 mV | typical | extracted core |
 | TC gain of the chosen k over k = 1 (own row) | ≥ 0 ppm/°C | 0 ppm/°C, k = 1 | all | extracted core |
 | LU.b and wide-line spacing violations on the drawn core (own rows) | 0 | 0 | drawing | layout |
-| model against transistors | ≤ 1 mV | not measured | | model not built |
+| model against transistors, Vref from −40 °C to 125 °C at the trimmed code | ≤ 1 mV | 0.054 mV | fast_hot | model and extracted core |
 
 `signoff run signoff/wraref_core.toml` runs the kit's DRC (no error), LVS (match) and extraction on the core alone, and holds two rows of its own.
 
@@ -58,7 +60,9 @@ Every figure below comes from `signoff run signoff/wraref.toml` in `.ci/run`, wi
 | systematic clamp offset, \|V(VA) − V(VB)\|, whole macro at code 16 | ≤ 1 mV | 0.032 mV | fast_hot | extracted core |
 | core area, bounding box | ≤ 100 000 µm² | 86 539 µm² | | layout |
 
-The start-up overshoots its final value by up to 31.3 % (slow_cold), because P2 injects into the clamp gates until C0 is full. No row bounds it. The curvature lever and every part not yet built are listed in `signoff/pending`, which CI prints.
+The start-up overshoots its final value by up to 31.3 % (slow_cold), because P2 injects into the clamp gates until C0 is full. No row bounds it. The curvature lever is listed in `signoff/pending`, which CI prints, with its best figure, and it is the only row that `signoff run --release` refuses.
+
+The error and noise model (`wraref/model.py`) predicts Vref from the scaled sum with parameters that the command bench `model` fits at each corner from its block benches: VBE of the npn13G2 units, one rhigh unit, one trim switch, the core and bias loops at code 0, and spot noise densities from .noise. It agrees with the extracted transistors at the trimmed code within 0.054 mV at every corner. Its integrated noise from 10 Hz to 100 kHz is 96.8 µV rms against 93.7 µV from .noise at typical. The planted fault `bias_diode_length` moves that agreement to 4.44 mV. `make yield` trims 1000 model dice a corner with the production procedure. At typical 99.9 % have a code in range and 98.8 % a TC after trim of at most 20 ppm/°C. The design notes compare these dice with the 30 transistor samples.
 
 ## Pins
 
@@ -71,7 +75,7 @@ The start-up overshoots its final value by up to 31.3 % (slow_cold), because P2 
 
 ## Running the design
 
-The machine needs ngspice, KLayout's Python module, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, which judges every figure. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
+The machine needs ngspice, KLayout's Python module, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, which judges every figure. The scripts use numpy, scipy and, for the datasheet's plots, matplotlib, which `.ci/run` installs. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
 
 ```
 bash .ci/run     # installs the packages, then runs make check
@@ -79,7 +83,7 @@ make check       # Python tests, the layout, signoff run on every configuration 
 make layout      # build/gds/wraref_core.gds from layout/wraref_core.py
 ```
 
-One bench at one corner is run with `make sim BENCH=tc CORNER=slow_cold`. The following targets are not part of CI. Their results are recorded in the design notes.
+One bench at one corner is run with `make sim BENCH=tc CORNER=slow_cold`. The following targets are not part of CI. Their results are recorded in the design notes and the datasheet. `make yield` and `make datasheet` read the run that `make check` leaves in `build/signoff/wraref`.
 
 | Target | Runs |
 |---|---|
@@ -88,6 +92,8 @@ One bench at one corner is run with `make sim BENCH=tc CORNER=slow_cold`. The fo
 | `make picture` | the layout picture in doc/ |
 | `make lambda` | the channel-length modulation of the mirror candidates at three temperatures |
 | `make crossings` | the vref, start-up and TC benches at four crossings of the supply, temperature and process ranges, on the extracted core |
+| `make yield` | the unit mismatch benches at every corner (`python3 -m wraref.mismatch`), then 1000 model dice a corner trimmed with the production procedure (`python3 -m wraref.trim_yield`), into build/yield |
+| `make datasheet` | `make yield` and `make picture`, then the datasheet's plots in doc/datasheet from `doc/figures.py` |
 
 ## Layout of the repository
 
@@ -96,7 +102,7 @@ One bench at one corner is run with `make sim BENCH=tc CORNER=slow_cold`. The fo
 | netlist/ | the leaf blocks and the top level, hand-written SPICE, with the unit resistor lines typed out by netlist/units.py |
 | layout/ | the drawing script of wraref_core and the script of its picture |
 | bench/ | ngspice decks for each row, the TC and curvature command benches, and the scripts of the make targets above |
-| wraref/ | the trim procedure, the measurements, the benches' post-processing and the layout rule script |
+| wraref/ | the trim procedure, the measurements, the benches' post-processing, the layout rule script, the error and noise model, the trim yield and the unit mismatch benches |
 | signoff/ | the configurations (wraref.toml for the macro, wraref_core.toml for the drawn core), the copy of the locked limits and the pending list |
 | tests/ | Python tests, the decks they run (tests/cases) and the planted faults (tests/faults) |
-| doc/ | the design review table and the design notes |
+| doc/ | the datasheet with its plots and their generator, the design review table and the design notes |
