@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from wraref.design import CODE_MAX, CODE_MIN  # noqa: E402
-from wraref.deck import at_27, guarded_sweep, read_guarded_sweep, read_temperature_sweep, run, temperature_sweep, whole_circuit  # noqa: E402
+from wraref.deck import SimulationError, at_27, guarded_sweep, read_guarded_sweep, read_temperature_sweep, run, temperature_sweep, whole_circuit  # noqa: E402
 from wraref.measure import read_wrdata  # noqa: E402
 from wraref.model import Loop, Model, Noise, Npn, Resistor, Switch, UNITS_Q0  # noqa: E402
 from wraref.trim import choose_code  # noqa: E402
@@ -111,6 +111,8 @@ def noise_bench(folder, code):
     ])
     total = whole_circuit(folder, "noise", code, control)["vn_uvrms"]
     frequency, (density,) = read_wrdata(Path(folder) / "noise_spectrum.dat", 1)
+    if frequency[0] > SPOTS[0] * 1.001 or frequency[-1] < SPOTS[-1] * 0.999:
+        raise SimulationError(f"the noise spectrum covers {frequency[0]:.4g} Hz to {frequency[-1]:.4g} Hz, not every spot frequency")
     return frequency, density, total
 
 

@@ -412,7 +412,7 @@ The bench then trims the whole macro with the production procedure (readings at 
      - 1.20086, 1.20085
      - 89.0, 90.7
 
-The row model_agreement holds ``agree_mv`` to 1 mV at every corner. The planted fault ``bias_diode_length`` places QB with the kit's double-length emitter. The trim hides the offset on the transistors, but the model holds QB at one unit, and ``agree_mv`` rises to 4.44 mV at every corner.
+The row model_agreement holds ``agree_mv`` to 1 mV at every corner. The planted fault ``bias_diode_emitters`` places QB with two emitters (Nx=2). The trim hides the offset on the transistors, but the model holds QB at one unit, and ``agree_mv`` rises to 4.44 mV at every corner.
 
 Trim yield
 ----------

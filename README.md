@@ -62,7 +62,7 @@ Every figure below comes from `signoff run signoff/wraref.toml` in `.ci/run`, wi
 
 The start-up overshoots its final value by up to 31.3 % (slow_cold), because P2 injects into the clamp gates until C0 is full. No row bounds it. The curvature lever is listed in `signoff/pending`, which CI prints, with its best figure, and it is the only row that `signoff run --release` refuses.
 
-The error and noise model (`wraref/model.py`) predicts Vref from the scaled sum with parameters that the command bench `model` fits at each corner from its block benches: VBE of the npn13G2 units, one rhigh unit, one trim switch, the core and bias loops at code 0, and spot noise densities from .noise. It agrees with the extracted transistors at the trimmed code within 0.054 mV at every corner. Its integrated noise from 10 Hz to 100 kHz is 96.8 µV rms against 93.7 µV from .noise at typical. The planted fault `bias_diode_length` moves that agreement to 4.44 mV. `make yield` trims 1000 model dice a corner with the production procedure. At typical 99.9 % have a code in range and 98.8 % a TC after trim of at most 20 ppm/°C. The design notes compare these dice with the 30 transistor samples.
+The error and noise model (`wraref/model.py`) predicts Vref from the scaled sum with parameters that the command bench `model` fits at each corner from its block benches: VBE of the npn13G2 units, one rhigh unit, one trim switch, the core and bias loops at code 0, and spot noise densities from .noise. It agrees with the extracted transistors at the trimmed code within 0.054 mV at every corner. Its integrated noise from 10 Hz to 100 kHz is 96.8 µV rms against 93.7 µV from .noise at typical. The planted fault `bias_diode_emitters` moves that agreement to 4.44 mV. `make yield` trims 1000 model dice a corner with the production procedure. At typical 99.9 % have a code in range and 98.8 % a TC after trim of at most 20 ppm/°C. The design notes compare these dice with the 30 transistor samples.
 
 ## Pins
 
