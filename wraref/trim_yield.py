@@ -13,7 +13,7 @@ from .design import CODE_MAX, CODE_MID, CODE_MIN
 from .measure import box_tc_ppm
 from .model import CORE_UNITS, BIAS_UNITS, Draw, Model, ModelError, UNITS_Q0, UNITS_Q1, UNITS_Q4, UNITS_QB, scaled
 from .run_files import RunError, SAMPLES, transistor_samples
-from .trim import choose_code
+from .trim import TrimError, choose_code
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("typical", "slow_cold", "fast_hot")
@@ -171,6 +171,8 @@ def main(argv=None):
     parser.add_argument("--dice", type=int, default=DICE)
     parser.add_argument("--seed", type=int, default=SEED)
     args = parser.parse_args(argv)
+    if args.dice < SAMPLES:
+        parser.error(f"--dice must be at least {SAMPLES}, one group of {SAMPLES} samples")
 
     try:
         table, results = {}, {}
@@ -182,7 +184,7 @@ def main(argv=None):
         results["transistors_typical"] = transistors(args.run)
         results["sources_typical"] = breakdown(read_model(Path(args.run) / "spec/model/typical/model.json"),
                                                read_sigmas(Path(args.sigmas) / "sigmas_typical.json"), args.dice, args.seed)
-    except (YieldError, ModelError, RunError, OSError) as error:
+    except (YieldError, ModelError, RunError, TrimError, OSError) as error:
         print(f"yield: {error}", file=sys.stderr)
         return 1
 
