@@ -1,6 +1,9 @@
+import math
+
+import numpy as np
 import pytest
 
-from wraref.deck import SimulationError, printed_values
+from wraref.deck import HALVES, SimulationError, model_libraries, printed_values, read_guarded_sweep
 
 
 def test_printed_values_reads_only_name_equals_number_lines():
@@ -22,8 +25,6 @@ def test_printed_values_of_nothing_is_empty():
 
 
 def test_model_libraries_picks_the_mismatch_sections():
-    from wraref.deck import model_libraries
-
     def sections(*corner, **options):
         return [line.split()[-1] for line in model_libraries(*corner, **options)]
 
@@ -33,3 +34,28 @@ def test_model_libraries_picks_the_mismatch_sections():
     assert sections("tt", "typ", "typ", "typ", mismatch=True) == [
         "mos_tt_mismatch", "mos_tt_mismatch", "res_typ_mismatch", "cap_typ_mismatch", "hbt_typ_mismatch", "dio_tt"]
     assert sections("fs", "wcs", "wcs", "bcs", mismatch=True)[-1] == "dio_tt"
+
+
+def write_sweep(folder, vref, drop_ratio=1.0):
+    """Both halves of a guarded sweep as wrdata writes them, with one more vector, the temperature doubled."""
+    for half, start, stop, step in HALVES:
+        temps = np.arange(start, stop + step / 2, step)
+        nominal = 1.018 * 8.617333e-5 * (temps + 273.15) * math.log(8)
+        columns = [vref(temps), drop_ratio * nominal, nominal, 2 * temps]
+        rows = [" ".join(f"{temp:.9e} {value:.9e}" for value in values) for temp, values in zip(temps, zip(*columns))]
+        (folder / f"sweep_{half}.dat").write_text("\n".join(rows) + "\n")
+
+
+def test_guarded_sweep_joins_its_halves(tmp_path):
+    write_sweep(tmp_path, lambda temps: 1.2 + 1e-6 * temps)
+    temps, vref, (doubled,) = read_guarded_sweep(tmp_path, "sweep", 1)
+    assert temps[0] == -40 and temps[-1] == 125 and np.all(np.diff(temps) == 5)
+    assert vref == pytest.approx(1.2 + 1e-6 * temps)
+    assert doubled == pytest.approx(2 * temps)
+
+
+@pytest.mark.parametrize("vref, ratio", [(lambda temps: 1.2 + 0 * temps, 0.3), (lambda temps: 0.9 + 0 * temps, 1.0)])
+def test_guarded_sweep_refuses_a_dead_core(tmp_path, vref, ratio):
+    write_sweep(tmp_path, vref, ratio)
+    with pytest.raises(SimulationError, match="left its operating point"):
+        read_guarded_sweep(tmp_path, "sweep", 1)
