@@ -77,9 +77,9 @@ Electrical characteristics
 
 The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, −40 °C) and fast_hot (ff, bcs passives, 3.6 V, 125 °C). Min and max are the extremes over the three corners, or over the model's 1000 dice where the conditions say so. The source column tells where each figure comes from.
 
-- **extracted** is the macro with the drawn core extracted by Magic (capacitance only) and the bias and start-up blocks as schematic, simulated in ngspice. Run A is ``signoff run signoff/wraref.toml`` in ``make check`` at 2026-12-25 09:03 UTC, whose tables are ``build/signoff/wraref/spec/table.md`` and ``values.csv``.
-- **model** is ``wraref/model.py`` with the parameters that the model bench fitted in run A. Run B is ``make yield`` after run A (1000 dice a corner, seed 20261225, unit sigmas from ``python3 -m wraref.mismatch``, 200 copies, seed 1).
-- **layout** is ``signoff run signoff/wraref_core.toml`` in the same ``make check``.
+- **extracted** is the macro with the drawn core extracted by Magic (capacitance only) and the bias and start-up blocks as schematic, simulated in ngspice. Run A is ``signoff run signoff/wraref.toml`` in ``.ci/run`` on a clean clone of commit 9744af3, finished at 2026-12-25 09:46 UTC, whose tables are ``build/signoff/wraref/spec/table.md`` and ``values.csv``.
+- **model** is ``wraref/model.py`` with the parameters that the model bench fitted in run A. Run B is ``make yield`` in the same clone after run A (1000 dice a corner, seed 20261225, unit sigmas from ``python3 -m wraref.mismatch``, 200 copies, seed 1).
+- **layout** is ``signoff run signoff/wraref_core.toml`` in the same ``.ci/run``.
 
 .. list-table::
    :header-rows: 1

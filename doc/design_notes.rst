@@ -388,7 +388,7 @@ with every unit count taken from the table of ``netlist/units.py``. A trim segme
 
 The bench then trims the whole macro with the production procedure (readings at codes 0 and 31), sweeps it from -40 C to 125 C at the chosen code and prints the largest difference from the model as ``agree_mv``. The loop bench runs at code 0 and the comparison at the trimmed code (16 at every corner), so the model must carry the 16 LSB segment and the four closed switches that lie between them. The noise model integrates its fitted density from 10 Hz to 100 kHz. The pole is the clamp loop's bandwidth, which filters the core current noise, and not the output resistance with the 2 pF load (about 380 kHz).
 
-.. list-table:: Model bench (``signoff run signoff/wraref.toml`` of the commit that added these notes, extracted core)
+.. list-table:: Model bench (``signoff run signoff/wraref.toml`` in ``.ci/run`` on a clean clone of commit 9744af3, extracted core)
    :header-rows: 1
 
    * - corner
@@ -437,7 +437,7 @@ Trim yield
    * - PB2 or PB3, current at a common gate
      - 0.19, 0.17, 0.14 %
 
-.. list-table:: Model dice (``make yield`` after the ``signoff run`` above)
+.. list-table:: Model dice (``make yield`` in the same clone after the ``signoff run`` above)
    :header-rows: 1
 
    * - corner
