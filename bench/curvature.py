@@ -15,8 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 from wraref.design import VTARGET  # noqa: E402
 from wraref.deck import (  # noqa: E402
-    INSTANCE, SimulationError, check_alive, fixture, model_libraries, printed_values, read_temperature_sweep, run, spiceinit,
-    temperature_sweep, without_includes,
+    INSTANCE, SimulationError, fixture, guarded_sweep, model_libraries, printed_values, read_guarded_sweep, run, spiceinit,
+    without_includes,
 )
 from wraref.measure import bow_mv, box_tc_ppm, ideal_trim  # noqa: E402
 
@@ -62,10 +62,7 @@ def deck(name, header, netlist, share):
                 f"let vn_{label} = v(xdut.vn)",
                 f'echo "vn_{label} = $&vn_{label}"',
                 f'echo "vref_{label} = $&vref_op"',
-                temperature_sweep(label, "v(vref) r0_drop r0_nominal", lets=(
-                    "let r0_drop = v(xdut.xcore.vb) - v(xdut.xcore.vq1)",
-                    "let r0_nominal = 1.018*v(thermal)*ln(8)",
-                )),
+                guarded_sweep(label),
                 "end",
             ]
 
@@ -84,23 +81,14 @@ def deck(name, header, netlist, share):
     ])
 
 
-def read_sweep(folder, label):
-    temps, (vref, drop, nominal) = read_temperature_sweep(folder, label, 3)
-    try:
-        check_alive(vref, drop, nominal)
-    except SimulationError as error:
-        raise SimulationError(f"{label}: the core left its operating point during the temperature sweep ({error})") from None
-    return temps, vref
-
-
 def trimmed(folder, values, index, ratio):
     low, high = (tag(index, code) for code in CODES)
     missing = [label for label in (low, high) if f"vn_{label}" not in values or f"vref_{label}" not in values]
     if missing:
         raise SimulationError(f"the core is off at 27 C ({', '.join(missing)})")
 
-    temps, vref_low = read_sweep(folder, low)
-    temps_high, vref_high = read_sweep(folder, high)
+    temps, vref_low, _ = read_guarded_sweep(folder, low)
+    temps_high, vref_high, _ = read_guarded_sweep(folder, high)
     if not np.array_equal(temps, temps_high):
         raise SimulationError("the two codes were swept on different temperatures")
 

@@ -29,6 +29,7 @@ PASSIVE_CURRENT = 2e-6
 SPOTS = (10.0, 100.0, 1e3, 10e3, 100e3)
 BAND = (10.0, 100e3)
 
+
 def block(folder, name, lines, control):
     deck = "\n".join([f"* wraref model, {name} bench", f".include {os.environ['SIGNOFF_HEADER']}", *lines, ".control", control, ".endc", ".end", ""])
     run(folder, name, deck)

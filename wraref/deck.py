@@ -91,7 +91,7 @@ def read_guarded_sweep(folder, tag, count=0):
     try:
         check_alive(vref, drop, nominal)
     except SimulationError as error:
-        raise SimulationError(f"the core left its operating point during the temperature sweep ({error})") from None
+        raise SimulationError(f"{tag}: the core left its operating point during the temperature sweep ({error})") from None
     return temps, vref, others
 
 

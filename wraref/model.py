@@ -99,8 +99,9 @@ class Npn:
         vbe = np.asarray(vbe, dtype=float)
         current = np.full(np.broadcast(vbe, np.asarray(celsius)).shape, 1e-6)
         for _ in range(50):
-            error = self.vbe(current, celsius, units) - vbe
-            slope = (self.vbe(current * 1.001, celsius, units) - self.vbe(current, celsius, units)) / (current * 0.001)
+            present = self.vbe(current, celsius, units)
+            error = present - vbe
+            slope = (self.vbe(current * 1.001, celsius, units) - present) / (current * 0.001)
             current = np.clip(current - error / slope, current / 4, current * 4)
             if np.all(np.abs(error) < 1e-9):
                 return current

@@ -175,15 +175,14 @@ def main(argv=None):
         parser.error(f"--dice must be at least {SAMPLES}, one group of {SAMPLES} samples")
 
     try:
-        table, results = {}, {}
+        table, results, inputs = {}, {}, {}
         for corner in CORNERS:
-            model = read_model(Path(args.run) / "spec/model" / corner / "model.json")
-            sigmas = read_sigmas(Path(args.sigmas) / f"sigmas_{corner}.json")
+            inputs[corner] = model, sigmas = (read_model(Path(args.run) / "spec/model" / corner / "model.json"),
+                                              read_sigmas(Path(args.sigmas) / f"sigmas_{corner}.json"))
             table[corner] = dice(model, sigmas, args.dice, args.seed)
             results[corner] = {**summary(table[corner]), **trim_range(model)}
         results["transistors_typical"] = transistors(args.run)
-        results["sources_typical"] = breakdown(read_model(Path(args.run) / "spec/model/typical/model.json"),
-                                               read_sigmas(Path(args.sigmas) / "sigmas_typical.json"), args.dice, args.seed)
+        results["sources_typical"] = breakdown(*inputs["typical"], args.dice, args.seed)
     except (YieldError, ModelError, RunError, TrimError, OSError) as error:
         print(f"yield: {error}", file=sys.stderr)
         return 1
