@@ -24,6 +24,8 @@ rtrim3 drive3 trim3 1k
 rtrim2 drive2 trim2 1k
 rtrim1 drive1 trim1 1k
 rtrim0 drive0 trim0 1k
+eenable drive_en 0 vdda 0 1
+renable drive_en en 1k
 cload vref 0 2p
 
 * the zero-current state is a valid solution, so every operating point is steered

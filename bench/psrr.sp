@@ -1,7 +1,7 @@
 * wraref psrr at 10 kHz, 2 pF load, mid-scale and code 0
 
 .include dut.inc
-xdut vdda 0 vref trim4 trim3 trim2 trim1 trim0 wraref
+xdut vdda 0 en vref trim4 trim3 trim2 trim1 trim0 wraref
 
 .control
 op

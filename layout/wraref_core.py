@@ -30,7 +30,7 @@ ENDS = {name: (upper, lower) for name, upper, lower, *_ in CORE}
 RESISTOR_TRACKS = {
     ("ICT", "bottom"): 8.0, ("R2b_8", "bottom"): 7.1, ("R0_4", "bottom"): 7.1, ("R0_6", "bottom"): 7.1,
     ("VB", "bottom"): 6.2, ("R2a_12", "bottom"): 6.2, ("R2a_18", "bottom"): 6.2,
-    ("R0_2", "bottom"): 5.3, ("T3", "bottom"): 5.3, ("VREF", "bottom"): 4.4,
+    ("R0_2", "bottom"): 5.3, ("T3", "bottom"): 5.3, ("VREFC", "bottom"): 4.4,
     ("R2a_6", "bottom"): 3.5, ("T2", "bottom"): 3.5, ("T4", "bottom"): 2.6, ("RT4_4", "bottom"): 1.7,
     ("T1", "bottom"): 0.8, ("R2b_22", "bottom"): -0.1, ("VQ1", "bottom"): -1.0, ("VQ4", "bottom"): -1.9,
     ("R2b_15", "top"): 17.5, ("T4", "top"): 17.5, ("T0", "top"): 18.4,
@@ -247,8 +247,8 @@ def mirror():
 def cascodes():
     """Cascode halves 40/2 um in the pattern A B O O B A with dummies."""
     pattern = ["D", "A", "B", "O", "O", "B", "A", "D"]  # every cascode's centroid on the centre line
-    nets = {"A": ("VN", "PA", "VDN"), "B": ("VCP", "PB", "VGP"), "O": ("VCP", "PO", "VREF")}
-    tracks = {"VN": 132.5, "VCP": 131.5, "PA": 167, "PB": 168, "PO": 169, "VDN": 161, "VGP": 172.5, "VREF": 162, "VDDA": 163}
+    nets = {"A": ("VN", "PA", "VDN"), "B": ("VCP", "PB", "VGP"), "O": ("VCP", "PO", "VREFC")}
+    tracks = {"VN": 132.5, "VCP": 131.5, "PA": 167, "PB": 168, "PO": 169, "VDN": 161, "VGP": 172.5, "VREFC": 162, "VDDA": 163}
     y = 135
     for column, name in enumerate(pattern):
         x = 30 + 8 * column
@@ -500,7 +500,7 @@ def main():
             net(name).riser(86.5, slot, min(npn_tracks["VQ4"]))
         elif name in ("T4", "T3", "T2", "T1", "T0", "ICT"):
             riser(name, slot, TRIM_TRACKS[name], "right")
-        elif name == "VREF":
+        elif name == "VREFC":
             riser(name, slot, 162, "right")
     net("VA").riser(83.5, max(npn_tracks["VA"]), 118)
 
@@ -513,7 +513,7 @@ def main():
     for item in Net.nets.values():
         item.draw()
     for name, track in (("VDDA", 224.5), ("VSSA", -7.0), ("VGN", 103), ("VDN", 161), ("VGP", 172.5), ("VCP", 131.5),
-                        ("VN", 132.5), ("VNB", 89.5), ("ICT", 118), ("VREF", 162)):
+                        ("VN", 132.5), ("VNB", 89.5), ("ICT", 118), ("VREFC", 162)):
         net(name).label(track)
     OUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUT))

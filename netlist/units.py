@@ -11,7 +11,7 @@ NOTE_COLUMN = 54
 CORE = (
     ("R0", "VB", "VQ1", UNIT, 8, 1, "r0 from vb to q1",
      "27.4 kohm, 1.018*vt*ln(8)/2 uA"),
-    ("R2a", "VREF", "T4", UNIT, 23, 1, "r2a from vref down to the trim array, ip only",
+    ("R2a", "VREFC", "T4", UNIT, 23, 1, "r2a from vrefc down to the trim array, ip only",
      "78.8 kohm, ideal code 16.3 at typical, one unit moves it by 2 lsb"),
     ("RT4", "T4", "T3", UNIT, 8, 1, "trim segments, a unit is 2 lsb",
      "16 lsb, lsb 1.71 kohm or 3.4 mV"),

@@ -1,17 +1,27 @@
 * wraref_startup
 
-.subckt wraref_startup VDDA VSSA VGP VNB VGN
+.subckt wraref_startup VDDA VSSA EN ENB VGP VNB VGN
 
 * sense and timer
 XP1  VC0 VGP VDDA VDDA sg13_hv_pmos w=2u l=10u        ; w/l 0.2 against the mirror's 2, about 0.2 uA into c0 once the core runs
 XC0  VC0 VSSA cap_cmim w=26u l=26u                    ; 1.0 pF, full in about 15 us at 0.2 uA
 
 * injection, off once c0 reaches vdda
-XP2B VNB VC0 VDDA VDDA sg13_hv_pmos w=0.5u l=10u      ; about 1 uA into the bias loop while c0 is empty
-XP2C VGN VC0 VDDA VDDA sg13_hv_pmos w=0.5u l=10u      ; about 1 uA into the clamp gates while c0 is empty
+XP2S PS ENB VDDA VDDA sg13_hv_pmos w=1u l=0.5u        ; series switch, so an empty c0 injects nothing while en is low
+XP2B VNB VC0 PS VDDA sg13_hv_pmos w=0.5u l=10u        ; about 1 uA into the bias loop while c0 is empty
+XP2C VGN VC0 PS VDDA sg13_hv_pmos w=0.5u l=10u        ; about 1 uA into the clamp gates while c0 is empty
+
+* enable
+XIEP ENB EN VDDA VDDA sg13_hv_pmos w=1u l=0.5u        ; minimum-size inverter, about 20 fF of switch gates
+XIEN ENB EN VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u      ; minimum-size inverter
+XND0 VC0 ENB VSSA VSSA sg13_hv_nmos w=4u l=0.5u       ; about 1 kohm on, c0 empty in 5 ns, before the 5 pF on vgn lets go
+XPUG VGP EN VDDA VDDA sg13_hv_pmos w=2u l=1u          ; mirror gates to vdda, about 10 kohm on
+XNDG VGN ENB VSSA VSSA sg13_hv_nmos w=2u l=1u         ; clamp gates to vssa, about 5 kohm on
+XNDB VNB ENB VSSA VSSA sg13_hv_nmos w=2u l=1u         ; bias gates to vssa
 
 * wire loads, estimate until drawn
 CW0 VC0 VSSA 5f
 CW1 VGP VSSA 5f
+CW2 ENB VSSA 5f
 
 .ends wraref_startup
