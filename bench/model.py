@@ -70,16 +70,16 @@ LOOP_NODES = ("va", "vb", "vq1", "t4", "vq4")
 
 def loop_bench(folder, npn, resistor):
     """Core and bias loops at code 0, every trim switch on, over temperature."""
-    nodes = " ".join(f"v(xdut.xcore.{node})" for node in LOOP_NODES) + " v(xdut.ict) v(xdut.xbias.nqb) v(xdut.xbias.nrb)"
+    nodes = " ".join(f"v(xdut.xcore.{node})" for node in LOOP_NODES) + " v(xdut.ict) v(xdut.xbias.nqb) v(xdut.xbias.nrb) v(xdut.vrefc)"
     control = "\n".join([
         f"save v(vref) v(xdut.xcore.vb) v(xdut.xcore.vq1) v(thermal) {nodes} @n.xdut.xbias.xnb2b.nsg13_hv_nmos[ids]",
         guarded_sweep("loop", f"{nodes} bias_current", lets=("let bias_current = abs(@n.xdut.xbias.xnb2b.nsg13_hv_nmos[ids])",)),
     ])
     whole_circuit(folder, "loop", CODE_MIN, control)
-    temps, vref, (va, vb, vq1, t4, vq4, ict, nqb, nrb, bias_current) = read_guarded_sweep(folder, "loop", 9)
+    temps, vref, (va, vb, vq1, t4, vq4, ict, nqb, nrb, core_output, bias_current) = read_guarded_sweep(folder, "loop", 10)
 
     core = (vb - vq1) / resistor.chain("R0", temps)
-    output = (vref - t4) / resistor.chain("R2a", temps)
+    output = (core_output - t4) / resistor.chain("R2a", temps)
     tap = (ict - vq4) / resistor.chain("R2b", temps) - output
     loop = Loop.fit(
         temps,
@@ -88,6 +88,7 @@ def loop_bench(folder, npn, resistor):
         clamp_offset=va - vb,
         bias_offset=nrb - nqb,
         copy_error=tap / bias_current - 1,
+        buffer_offset=vref - core_output,
     )
     return temps, vref, ict, loop
 

@@ -36,12 +36,13 @@ def test_model_libraries_picks_the_mismatch_sections():
     assert sections("fs", "wcs", "wcs", "bcs", mismatch=True)[-1] == "dio_tt"
 
 
-def write_sweep(folder, vref, drop_ratio=1.0):
+def write_sweep(folder, vref, drop_ratio=1.0, core_output=None):
     """Both halves of a guarded sweep as wrdata writes them, with one more vector, the temperature doubled."""
+    core_output = core_output or vref
     for half, start, stop, step in HALVES:
         temps = np.arange(start, stop + step / 2, step)
         nominal = 1.018 * 8.617333e-5 * (temps + 273.15) * math.log(8)
-        columns = [vref(temps), drop_ratio * nominal, nominal, 2 * temps]
+        columns = [vref(temps), core_output(temps), drop_ratio * nominal, nominal, 2 * temps]
         rows = [" ".join(f"{temp:.9e} {value:.9e}" for value in values) for temp, values in zip(temps, zip(*columns))]
         (folder / f"sweep_{half}.dat").write_text("\n".join(rows) + "\n")
 
@@ -57,5 +58,15 @@ def test_guarded_sweep_joins_its_halves(tmp_path):
 @pytest.mark.parametrize("vref, ratio", [(lambda temps: 1.2 + 0 * temps, 0.3), (lambda temps: 0.9 + 0 * temps, 1.0)])
 def test_guarded_sweep_refuses_a_dead_core(tmp_path, vref, ratio):
     write_sweep(tmp_path, vref, ratio)
+    with pytest.raises(SimulationError, match="left its operating point"):
+        read_guarded_sweep(tmp_path, "sweep", 1)
+
+
+def test_guarded_sweep_guards_the_core_node_and_returns_the_pin(tmp_path):
+    write_sweep(tmp_path, lambda temps: 0.9 + 0 * temps, core_output=lambda temps: 1.2 + 0 * temps)
+    _, vref, _ = read_guarded_sweep(tmp_path, "sweep", 1)
+    assert vref == pytest.approx(0.9)
+
+    write_sweep(tmp_path, lambda temps: 1.2 + 0 * temps, core_output=lambda temps: 0.9 + 0 * temps)
     with pytest.raises(SimulationError, match="left its operating point"):
         read_guarded_sweep(tmp_path, "sweep", 1)

@@ -8,7 +8,7 @@ from wraref.model import CHAINS, BOLTZMANN, Draw, Loop, Model, ModelError, Noise
 IDEAL = Npn(ln_is=math.log(1e-17), nf=1.0, tnf=0.0, ea=1.1, xis=3.0, re=0.0, ln_base_share=-50.0, ln_leak=-80.0, leak_ea=1.2)
 UNIT = Resistor(3430.0, -2.3e-3, 2.1e-6)
 SHORT = Switch(1e-9, 0.0, 0.0)
-ZERO = Loop(**{name: (0.0,) for name in ("mirror_a", "mirror_o", "clamp_offset", "bias_offset", "copy_error")})
+ZERO = Loop(**{name: (0.0,) for name in ("mirror_a", "mirror_o", "clamp_offset", "bias_offset", "copy_error", "buffer_offset")})
 
 
 def vt(celsius):
@@ -119,13 +119,13 @@ def test_core_current_is_delta_vbe_over_r0():
 
 
 def test_mirror_error_raises_the_core_current():
-    loop = Loop(mirror_a=(0.01,), mirror_o=(0.0,), clamp_offset=(0.0,), bias_offset=(0.0,), copy_error=(0.0,))
+    loop = Loop(mirror_a=(0.01,), mirror_o=(0.0,), clamp_offset=(0.0,), bias_offset=(0.0,), copy_error=(0.0,), buffer_offset=(0.0,))
     expected = vt(27.0) * math.log(8 * 1.01) / (8 * 3430.0)
     assert ideal_model(loop).core_current(27.0) == pytest.approx(expected, rel=1e-6)
 
 
 def test_clamp_offset_lowers_the_core_current():
-    loop = Loop(mirror_a=(0.0,), mirror_o=(0.0,), clamp_offset=(1e-3,), bias_offset=(0.0,), copy_error=(0.0,))
+    loop = Loop(mirror_a=(0.0,), mirror_o=(0.0,), clamp_offset=(1e-3,), bias_offset=(0.0,), copy_error=(0.0,), buffer_offset=(0.0,))
     expected = (vt(27.0) * math.log(8) - 1e-3) / (8 * 3430.0)
     assert ideal_model(loop).core_current(27.0) == pytest.approx(expected, rel=1e-6)
 
@@ -142,6 +142,13 @@ def test_vref_is_the_scaled_sum():
     unit = UNIT.at(27.0)
     expected = IDEAL.vbe(output + tap, 27.0, units=2) + output * (23 + 8) * unit + (output + tap) * 30 * unit
     assert model.vref(27.0, 16) == pytest.approx(expected, rel=1e-9)
+
+
+def test_buffer_offset_adds_to_the_core_output():
+    loop = Loop(mirror_a=(0.0,), mirror_o=(0.0,), clamp_offset=(0.0,), bias_offset=(0.0,), copy_error=(0.0,), buffer_offset=(1e-3, -2e-4))
+    model = ideal_model(loop)
+    assert model.vref(127.0, 16) - model.core_output(127.0, 16) == pytest.approx(0.8e-3, abs=1e-12)
+    assert model.vref(27.0, 16, Draw(buffer_offset=(-5e-4,))) - model.core_output(27.0, 16) == pytest.approx(-0.7e-3, abs=1e-12)
 
 
 def test_vref_rises_one_lsb_a_code():
@@ -161,7 +168,8 @@ def test_draw_moves_vref_the_right_way():
 def test_loop_fit_reproduces_a_cubic():
     temps = np.arange(-40.0, 126.0, 5.0)
     x = (temps - 27.0) / 100.0
-    terms = {"mirror_a": 1e-3 * x**3, "mirror_o": 2e-3 + 0 * x, "clamp_offset": 1e-5 * x, "bias_offset": 1e-4 * x**2, "copy_error": -1e-3 * x}
+    terms = {"mirror_a": 1e-3 * x**3, "mirror_o": 2e-3 + 0 * x, "clamp_offset": 1e-5 * x, "bias_offset": 1e-4 * x**2, "copy_error": -1e-3 * x,
+             "buffer_offset": 2e-4 - 1e-4 * x**2}
     loop = Loop.fit(temps, **terms)
     for name, values in terms.items():
         assert loop.at(name, temps) == pytest.approx(values, abs=1e-12)

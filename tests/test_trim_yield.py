@@ -11,7 +11,7 @@ IDEAL = Model(
     Npn(ln_is=math.log(1.2e-17), nf=1.018, tnf=1.5e-4, ea=1.056, xis=2.3, re=0.0, ln_base_share=-50.0, ln_leak=-80.0, leak_ea=1.2),
     Resistor(3430.0, -2.3e-3, 2.1e-6),
     Switch(100.0, 0.0, 0.0),
-    Loop(**{name: (0.0,) for name in ("mirror_a", "mirror_o", "clamp_offset", "bias_offset", "copy_error")}),
+    Loop(**{name: (0.0,) for name in ("mirror_a", "mirror_o", "clamp_offset", "bias_offset", "copy_error", "buffer_offset")}),
 )
 SIGMAS = {"temps_c": [-40, 27, 125], "npn_ln_is": [0.1] * 3, "r_unit_rel": [0.01] * 3, "clamp_offset_v": [3e-4] * 3,
           "mirror_current_rel": [2e-3, 1.5e-3, 1e-3], "nb_offset_v": [1e-3] * 3, "pb_current_rel": [2e-3] * 3}

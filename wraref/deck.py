@@ -27,7 +27,7 @@ class SimulationError(RuntimeError):
 
 
 def check_alive(vref, r0_drop, r0_nominal):
-    """Raise SimulationError unless the drop on r0 is within 50 % of nf*vt*ln(8) and vref is inside its window, at every point."""
+    """Raise SimulationError unless the drop on r0 is within 50 % of nf*vt*ln(8) and the core's vref is inside its window, at every point."""
     try:
         vref, r0_drop, r0_nominal = (np.atleast_1d(np.asarray(value, dtype=float)) for value in (vref, r0_drop, r0_nominal))
     except (TypeError, ValueError) as error:
@@ -80,16 +80,16 @@ def temperature_sweep(tag, vectors, lets=()):
 
 
 def guarded_sweep(tag, vectors="", lets=()):
-    """Control lines of a -40 C to 125 C sweep of Vref and the core guard's vectors, then any others."""
+    """Control lines of a -40 C to 125 C sweep of Vref at the pin and the core guard's vectors, then any others."""
     guard = ("let r0_drop = v(xdut.xcore.vb) - v(xdut.xcore.vq1)", "let r0_nominal = 1.018*v(thermal)*ln(8)")
-    return temperature_sweep(tag, f"v(vref) r0_drop r0_nominal {vectors}".strip(), lets=(*guard, *lets))
+    return temperature_sweep(tag, f"v(vref) v(xdut.vrefc) r0_drop r0_nominal {vectors}".strip(), lets=(*guard, *lets))
 
 
 def read_guarded_sweep(folder, tag, count=0):
-    """Temperatures, Vref and the count other vectors of a guarded sweep. Raises if the core left its operating point."""
-    temps, (vref, drop, nominal, *others) = read_temperature_sweep(folder, tag, 3 + count)
+    """Temperatures, Vref at the pin and the count other vectors of a guarded sweep. Raises if the core left its operating point."""
+    temps, (vref, core_output, drop, nominal, *others) = read_temperature_sweep(folder, tag, 4 + count)
     try:
-        check_alive(vref, drop, nominal)
+        check_alive(core_output, drop, nominal)
     except SimulationError as error:
         raise SimulationError(f"{tag}: the core left its operating point during the temperature sweep ({error})") from None
     return temps, vref, others

@@ -1,6 +1,8 @@
 """Error and noise model of wraref.
 
-VREF(T) = VBE4(IP + IC) + IP * (R2a + Rtrim(code)) + (IP + IC) * R2b
+VREF(T) = VREFC(T) + Vbuffer(T), the core's output and the offset of the unity-gain buffer, with
+
+VREFC(T) = VBE4(IP + IC) + IP * (R2a + Rtrim(code)) + (IP + IC) * R2b
 
 with the core current from the clamped delta-VBE loop,
 
@@ -159,7 +161,7 @@ class Loop:
     """Systematic terms of the core and bias loops (loop bench, code 0), each a cubic in (T - 27 C) / 100 C.
 
     mirror_a is the lever's IA/IB - 1, mirror_o the output's IP/IB - 1, clamp_offset VA - VB,
-    bias_offset the drop on Rb minus VBE(QB), copy_error IC/Ib - 1.
+    bias_offset the drop on Rb minus VBE(QB), copy_error IC/Ib - 1, buffer_offset VREF - VREFC.
     """
 
     mirror_a: tuple
@@ -167,6 +169,7 @@ class Loop:
     clamp_offset: tuple
     bias_offset: tuple
     copy_error: tuple
+    buffer_offset: tuple
 
     def at(self, name, celsius):
         return np.polyval(getattr(self, name), scaled(celsius))
@@ -195,6 +198,7 @@ class Draw:
     mirror_o: tuple = (0.0,)
     bias_offset: tuple = (0.0,)
     copy_error: tuple = (0.0,)
+    buffer_offset: tuple = (0.0,)
 
     def resistor(self, name):
         return self.resistors.get(name, 1.0)
@@ -266,13 +270,17 @@ class Model:
                 total = total + segment * switch / (segment + switch)
         return total
 
-    def vref(self, celsius, code, draw=NOMINAL):
+    def core_output(self, celsius, code, draw=NOMINAL):
         celsius = np.asarray(celsius, dtype=float)
         output = self.output_current(celsius, draw)
         tap = self.tap_current(celsius, draw)
         upper = self.resistor.chain("R2a", celsius, draw.resistor("R2a")) + self.trim_resistance(code, celsius, draw)
         lower = self.resistor.chain("R2b", celsius, draw.resistor("R2b"))
         return self.npn.vbe(output + tap, celsius, UNITS_Q4, draw.ln_area_q4) + output * upper + (output + tap) * lower
+
+    def vref(self, celsius, code, draw=NOMINAL):
+        offset = self.loop.at("buffer_offset", celsius) + draw.at("buffer_offset", celsius)
+        return self.core_output(celsius, code, draw) + offset
 
     def to_dict(self):
         return {"npn": asdict(self.npn), "resistor": asdict(self.resistor), "switch": asdict(self.switch),
