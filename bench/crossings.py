@@ -26,16 +26,33 @@ CROSSINGS = {
     "ff_hot_3v0": {"process": "ff", "temp": 125, "vdd": 3.0, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
     "ss_cold_3v6": {"process": "ss", "temp": -40, "vdd": 3.6, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
 }
-BENCHES = ("vref", "startup", "tc")
+# run name, bench, and the deck parameters it overrides
+RUNS = (
+    ("vref", "vref", {}),
+    ("startup", "startup", {}),
+    ("startup_20p", "startup", {"cload": "20p"}),
+    ("tc", "tc", {}),
+    ("buffer_2p", "buffer_loop", {}),
+    ("buffer_20p", "buffer_loop", {"cload": "20p"}),
+    ("enable", "enable", {}),
+)
+BENCHES = tuple(dict.fromkeys(bench for _, bench, _ in RUNS))
 COLUMNS = (
     ("core current (uA)", "vref", "core_ua"),
     ("Vref (V)", "vref", "vref_v"),
     ("clamp VDS (V)", "vref", "clamp_vds_v"),
     ("saturation margin (V)", "vref", "sat_margin_v"),
     ("start-up settle (us)", "startup", "settle_us"),
+    ("start-up settle at 20 pF (us)", "startup_20p", "settle_us"),
+    ("overshoot at 20 pF (%)", "startup_20p", "overshoot_pct"),
     ("TC after trim (ppm/C)", "tc", "tc_ppm"),
     ("trim margin (LSB)", "tc", "trim_margin_lsb"),
     ("trim error (mV)", "tc", "trim_error_mv"),
+    ("buffer margin at 2 pF (deg)", "buffer_2p", "pm_deg"),
+    ("buffer margin at 20 pF (deg)", "buffer_20p", "pm_deg"),
+    ("buffer output resistance (ohm)", "buffer_2p", "rout_ohm"),
+    ("enable settle (us)", "enable", "settle_us"),
+    ("EN pulse recovery (us)", "enable", "pulse_recovery_us"),
 )
 
 PARALLEL = 2
@@ -82,7 +99,16 @@ def shell(command, folder, environment, log_name):
     return done.stdout
 
 
-def run_bench(name, bench, setting, folder, header, cells):
+def override(deck, parameters):
+    """The deck with each named .param line set to its new value. A parameter that the deck does not set raises."""
+    for parameter, value in parameters.items():
+        deck, count = re.subn(rf"^\.param\s+{parameter}\s*=.*$", f".param {parameter}={value}", deck, flags=re.I | re.M)
+        if count != 1:
+            raise SimulationError(f"the deck sets .param {parameter} {count} times, not once")
+    return deck
+
+
+def run_bench(run_name, name, bench, setting, folder, header, cells, parameters):
     folder.mkdir(parents=True)
     spiceinit(folder)
     environment = {**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(cells),
@@ -91,16 +117,18 @@ def run_bench(name, bench, setting, folder, header, cells):
 
     printed = ""
     if "deck" in bench:
-        body = expand(ROOT / bench["deck"]).split("\n", 1)[1]
-        deck = "\n".join([f"* wraref {bench['name']} at {name}", f".include {header}", f".include {cells}", body, ""])
+        body = override(expand(ROOT / bench["deck"]).split("\n", 1)[1], parameters)
+        deck = "\n".join([f"* wraref {run_name} at {name}", f".include {header}", f".include {cells}", body, ""])
         printed += run(folder, "run", deck)
     if "post" in bench:
         printed += shell(bench["post"], folder, environment, "post.log")
     if "command" in bench:
+        if parameters:
+            raise SimulationError(f"{run_name}: a command bench takes no deck parameters")
         printed += shell(bench["command"], folder, environment, "command.log")
 
     figures = printed_values(printed)
-    wanted = [figure for _, owner, figure in COLUMNS if owner == bench["name"]]
+    wanted = [figure for _, owner, figure in COLUMNS if owner == run_name]
     missing = [figure for figure in wanted if figure not in figures]
     if missing:
         seen = ", ".join(f"{key} = {value:.6g}" for key, value in figures.items()) or "nothing"
@@ -131,14 +159,14 @@ def run_crossing(name, config, benches):
         cells = folder / "cells.spice"
         cells.write_text("\n".join(without_includes(netlist(config, cell)) for cell in config["library"]["cells"]) + "\n")
     except (OSError, KeyError, SimulationError) as error:
-        return {bench: f"no header or cells ({error})" for bench in BENCHES}
+        return {run_name: f"no header or cells ({error})" for run_name, _, _ in RUNS}
 
     results = {}
-    for bench in BENCHES:
+    for run_name, bench, parameters in RUNS:
         try:
-            results[bench] = run_bench(name, benches[bench], setting, folder / bench, header, cells)
+            results[run_name] = run_bench(run_name, name, benches[bench], setting, folder / run_name, header, cells, parameters)
         except Exception as error:
-            results[bench] = str(error) or type(error).__name__
+            results[run_name] = str(error) or type(error).__name__
     return results
 
 
