@@ -6,6 +6,8 @@
 .param code=16
 .param rsupply=10
 .param tramp=10u
+.param cload=2p
+.param iload=0
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)}
@@ -26,12 +28,14 @@ rtrim1 drive1 trim1 1k
 rtrim0 drive0 trim0 1k
 eenable drive_en 0 vdda 0 1
 renable drive_en en 1k
-cload vref 0 2p
+cload vref 0 {cload}
+iload vref 0 dc {iload}
 
 * the zero-current state is a valid solution, so every operating point is steered
 .nodeset v(xdut.vgn)=1.44 v(xdut.vnb)=1.90 v(xdut.vpb)={vdd-0.96} v(xdut.vgp)={vdd-0.92}
 .nodeset v(xdut.xbias.nqb)=0.7 v(xdut.xbias.nrb)=0.7 v(xdut.vcp)={vdd-1.3} v(xdut.vn)={vdd-1.3} v(xdut.ict)=0.98
-.nodeset v(xdut.xcore.va)=0.7 v(xdut.xcore.vb)=0.7 v(xdut.xcore.vq1)=0.65 v(xdut.xcore.vq4)=0.7 v(vref)=1.2
+.nodeset v(xdut.xcore.va)=0.7 v(xdut.xcore.vb)=0.7 v(xdut.xcore.vq1)=0.65 v(xdut.xcore.vq4)=0.7 v(xdut.vrefc)=1.2
+.nodeset v(vref)=1.2 v(xdut.xbuffer.vs)=1.9 v(xdut.xbuffer.vm)=0.9 v(xdut.xbuffer.vx)=0.6
 * the long unit chains of r2a and the trim array leave the matrix singular at some samples without this one
 .nodeset v(xdut.xcore.t4)=1.04
 

@@ -7,7 +7,8 @@ xdut vdda 0 en vref trim4 trim3 trim2 trim1 trim0 wraref_tian
 .subckt wraref_tian VDDA VSSA EN VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 twin=1.0
 xbias VDDA VSSA EN VGN VNB VPB VCP VN ICT wraref_bias twin={twin}
 xstartup VDDA VSSA EN ENB VGP VNB VGN wraref_startup
-xcore VDDA VSSA VGN VDN VGP VCP VN VNB ICT VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 wraref_core
+xcore VDDA VSSA VGN VDN VGP VCP VN VNB ICT VREFC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 wraref_core
+xbuffer VDDA VSSA ENB VPB VREFC VREF VREF wraref_buffer
 vprobe VDN VGN dc 0 ac 1
 iprobe 0 VDN dc 0 ac 0
 .ends wraref_tian

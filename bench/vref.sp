@@ -70,7 +70,7 @@ if alive
   end
   * vdn is joined to vgn in wraref, outside the core
   alter vreplica_vdn dc = v(xdut.vgn)
-  alter vreplica_vref dc = v(vref)
+  alter vreplica_vref dc = v(xdut.vrefc)
   alter vreplica_vdda dc = v(vdda)
 
   * the second op opens a plot of its own, and setplot returns to the first, which holds sat_margin

@@ -71,7 +71,20 @@ def netlist_subcircuits():
     return found
 
 
-def wiring_differences(real, probed, core_ports):
+@dataclass
+class Probe:
+    """Where a bench's Tian probe opens a loop: one pin of one cell, taken off the net it shares with another pin."""
+    model: str
+    moved: str
+    joined: str
+    moved_drives: bool
+
+
+CORE_PROBE = Probe("wraref_core", "vdn", "vgn", moved_drives=True)
+BUFFER_PROBE = Probe("wraref_buffer", "vfb", "vref", moved_drives=False)
+
+
+def wiring_differences(real, probed, cell_ports, probe=CORE_PROBE):
     """What differs between the top level and its copy with the Tian probe, other than the probe itself."""
     problems = []
     if real.ports != probed.ports:
@@ -79,17 +92,18 @@ def wiring_differences(real, probed, core_ports):
     if real.params != probed.params:
         problems.append(f"parameters {real.params} against {probed.params}")
 
-    cores = [card for card in real.cards.values() if card.model == "wraref_core"]
-    if len(cores) != 1 or cores[0].name not in probed.cards:
-        return problems + ["the core instance is not found once in both"]
-    core = cores[0].name
-    drain, gate = core_ports.index("vdn"), core_ports.index("vgn")
-    real_core, probed_core = real.cards[core], probed.cards[core]
-    if real_core.nodes[drain] != real_core.nodes[gate]:
-        problems.append(f"{core} pin vdn is on {real_core.nodes[drain]}, not on its vgn net {real_core.nodes[gate]}")
-    probe_node, gate_net = probed_core.nodes[drain], probed_core.nodes[gate]
-    if probe_node == gate_net:
-        problems.append(f"{core} pin vdn is still on {gate_net} in the probed copy")
+    cells = [card for card in real.cards.values() if card.model == probe.model]
+    if len(cells) != 1 or cells[0].name not in probed.cards:
+        return problems + [f"the {probe.model} instance is not found once in both"]
+    cell = cells[0].name
+    moved, joined = cell_ports.index(probe.moved), cell_ports.index(probe.joined)
+    real_cell, probed_cell = real.cards[cell], probed.cards[cell]
+    if real_cell.nodes[moved] != real_cell.nodes[joined]:
+        problems.append(f"{cell} pin {probe.moved} is on {real_cell.nodes[moved]}, not on its {probe.joined} net {real_cell.nodes[joined]}")
+    probe_node, joined_net = probed_cell.nodes[moved], probed_cell.nodes[joined]
+    if probe_node == joined_net:
+        problems.append(f"{cell} pin {probe.moved} is still on {joined_net} in the probed copy")
+    driver, receiver = (probe_node, joined_net) if probe.moved_drives else (joined_net, probe_node)
 
     extra = {name: probed.cards[name] for name in set(probed.cards) - set(real.cards)}
     voltage = [card for card in extra.values() if card.name[0] == "v"]
@@ -97,22 +111,22 @@ def wiring_differences(real, probed, core_ports):
     if len(extra) != 2 or len(voltage) != 1 or len(current) != 1:
         problems.append(f"the probed copy adds {sorted(extra)}, not one voltage and one current source")
     else:
-        if voltage[0].nodes != (probe_node, gate_net):
-            problems.append(f"{voltage[0].name} is on {voltage[0].nodes}, not from {probe_node} to {gate_net}")
-        if probe_node not in current[0].nodes:
-            problems.append(f"{current[0].name} is on {current[0].nodes}, not into {probe_node}")
+        if voltage[0].nodes != (driver, receiver):
+            problems.append(f"{voltage[0].name} is on {voltage[0].nodes}, not from {driver} to {receiver}")
+        if driver not in current[0].nodes:
+            problems.append(f"{current[0].name} is on {current[0].nodes}, not into {driver}")
     for name in sorted(set(real.cards) - set(probed.cards)):
         problems.append(f"{name} is missing from the probed copy")
 
     for name in sorted(set(real.cards) & set(probed.cards)):
         expected = real.cards[name]
-        if name == core:
+        if name == cell:
             nodes = list(expected.nodes)
-            nodes[drain] = probe_node
+            nodes[moved] = probe_node
             expected = Card(name, tuple(nodes), expected.model, expected.params)
         if expected != probed.cards[name]:
             problems.append(f"{name}: {expected} against {probed.cards[name]}")
-        elif name != core and probe_node in expected.nodes:
+        elif name != cell and probe_node in expected.nodes:
             problems.append(f"{name} uses the probe node {probe_node}")
     return problems
 
@@ -124,10 +138,35 @@ def loop_bench_pair():
     return top, probed, core_ports
 
 
+def buffer_bench_pair():
+    top = subcircuits(ROOT / "netlist" / "wraref.spice")["wraref"]
+    probed = subcircuits(ROOT / "bench" / "buffer_loop.sp")["wraref_tian"]
+    buffer_ports = subcircuits(ROOT / "netlist" / "wraref_buffer.spice")["wraref_buffer"].ports
+    return top, probed, buffer_ports
+
+
 def test_loop_bench_copies_the_top_level():
     top, probed, core_ports = loop_bench_pair()
-    assert len(top.cards) >= 3
+    assert len(top.cards) >= 4
     assert wiring_differences(top, probed, core_ports) == []
+
+
+def test_buffer_loop_bench_copies_the_top_level():
+    top, probed, buffer_ports = buffer_bench_pair()
+    assert wiring_differences(top, probed, buffer_ports, BUFFER_PROBE) == []
+
+
+def test_buffer_wiring_check_sees_a_probe_the_wrong_way_round():
+    top, probed, buffer_ports = buffer_bench_pair()
+    swapped = Subcircuit(probed.name, probed.ports, probed.params, dict(probed.cards))
+    probe = next(card for card in probed.cards.values() if card.name[0] == "v")
+    swapped.cards[probe.name] = Card(probe.name, probe.nodes[::-1], probe.model, probe.params)
+    assert any(probe.name in problem for problem in wiring_differences(top, swapped, buffer_ports, BUFFER_PROBE))
+
+    rewired = Subcircuit(probed.name, probed.ports, probed.params, dict(probed.cards))
+    buffer = next(name for name, card in top.cards.items() if card.model == "wraref_buffer")
+    rewired.cards[buffer] = top.cards[buffer]
+    assert any("still on" in problem for problem in wiring_differences(top, rewired, buffer_ports, BUFFER_PROBE))
 
 
 def test_wiring_check_sees_a_stale_copy():

@@ -17,6 +17,9 @@ BROWNOUT_LEVELS = (0.0, 1.0, 1.8, 2.5)
 BROWNOUT_BAND = 0.01
 SUPPLY_TOLERANCE = 1e-3
 
+# dc loads of the buffer loop bench, as the deck names its files
+BUFFER_LOADS_UA = (0, 1)
+
 
 def startup(folder):
     time, (vref, p2_current, final) = read_wrdata(folder / "startup.dat", 3)
@@ -92,8 +95,12 @@ def brownout(folder):
     return 0
 
 
+def return_ratio(folder, tag):
+    return read_tian(folder / f"{tag}_voltage.dat", folder / f"{tag}_current.dat")
+
+
 def loop(folder):
-    freq, ratio = read_tian(folder / "loop_voltage.dat", folder / "loop_current.dat")
+    freq, ratio = return_ratio(folder, "loop")
     print(f"t0_db = {20 * np.log10(abs(ratio[0])):.6g}")
     if abs(ratio[0]) < 1:
         print("return ratio below 1 at the lowest frequency, so no margin is given")
@@ -103,9 +110,26 @@ def loop(folder):
     return 0
 
 
+def buffer_loop(folder):
+    margins, gains = {}, {}
+    for load in BUFFER_LOADS_UA:
+        freq, ratio = return_ratio(folder, f"buffer_{load}ua")
+        gains[load] = 20 * np.log10(abs(ratio[0]))
+        if abs(ratio[0]) < 1:
+            print(f"return ratio below 1 at the lowest frequency with {load} uA of load, so no margin is given")
+            return 1
+        margins[load] = phase_margin(freq, ratio)
+        print(f"gain_{load}ua_db = {gains[load]:.6g}")
+        print(f"ugf_{load}ua_khz = {unity_gain_frequency(freq, ratio) / 1e3:.6g}")
+        print(f"pm_{load}ua_deg = {margins[load]:.6g}")
+    print(f"gain_db = {min(gains.values()):.6g}")
+    print(f"pm_deg = {min(margins.values()):.6g}")
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    benches = {"startup": startup, "brownout": brownout, "loop": loop}
+    benches = {"startup": startup, "brownout": brownout, "loop": loop, "buffer_loop": buffer_loop}
     if len(argv) != 1 or argv[0] not in benches:
         print(f"usage: python3 -m wraref.post {'|'.join(benches)}", file=sys.stderr)
         return 2

@@ -7,6 +7,7 @@ vr0 vb vq1 dc {drop}
 
 .subckt stub_top vref vss
 xcore vss stub_core
+vcore vrefc vss dc {level}
 vout vref vss dc {level}
 .ends stub_top
 
