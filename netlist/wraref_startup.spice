@@ -3,13 +3,13 @@
 .subckt wraref_startup VDDA VSSA EN ENB VGP VNB VGN
 
 * sense and timer
-XP1  VC0 VGP VDDA VDDA sg13_hv_pmos w=2u l=10u        ; w/l 0.2 against the mirror's 2, about 0.2 uA into c0 once the core runs
-XC0  VC0 VSSA cap_cmim w=26u l=26u                    ; 1.0 pF, full in about 15 us at 0.2 uA
+XP1  VC0 VGP VDDA VDDA sg13_hv_pmos w=20u l=10u       ; w/l 2 as the mirror, the core current into c0, 1.1 uA cold to 4.5 uA hot
+XC0  VC0 VSSA cap_cmim w=26u l=26u                    ; 1.0 pF, the 2.2 V that turns p2 off in 2 us at 1.1 uA
 
 * injection, off once c0 reaches vdda
 XP2S PS ENB VDDA VDDA sg13_hv_pmos w=1u l=0.5u        ; series switch, so an empty c0 injects nothing while en is low
-XP2B VNB VC0 PS VDDA sg13_hv_pmos w=0.5u l=10u        ; about 1 uA into the bias loop while c0 is empty
-XP2C VGN VC0 PS VDDA sg13_hv_pmos w=0.5u l=10u        ; about 1 uA into the clamp gates while c0 is empty
+XP2B VNB VC0 PS VDDA sg13_hv_pmos w=0.5u l=10u        ; about 2 uA into the bias loop while c0 is empty, 4 pA hot when off
+XP2C VGN VC0 PS VDDA sg13_hv_pmos w=0.5u l=10u        ; about 3.6 uA into the clamp gates while c0 is empty, 5 pA hot when off
 
 * enable
 XIEP ENB EN VDDA VDDA sg13_hv_pmos w=1u l=0.5u        ; minimum-size inverter, about 20 fF of switch gates
