@@ -26,7 +26,9 @@ rtrim3 drive3 trim3 1k
 rtrim2 drive2 trim2 1k
 rtrim1 drive1 trim1 1k
 rtrim0 drive0 trim0 1k
-eenable drive_en 0 vdda 0 1
+* en at the supply's level; a bench pulls it low by setting venable to the supply voltage
+eenable enable_high 0 vdda 0 1
+venable enable_high drive_en dc 0 pwl(0 0 1 0)
 renable drive_en en 1k
 cload vref 0 {cload}
 iload vref 0 dc {iload}

@@ -182,3 +182,136 @@ def test_brownout_swapped_dip_fails(tmp_path, monkeypatch, capsys):
     write_dip(tmp_path, 1.0, 1e-6)
     assert post.main(["brownout"]) == 1
     assert "brownout_us" not in capsys.readouterr().out
+
+
+# the enable run: en low from 1 us to 61 us, then vref climbs back with its own time constant
+EN_FALL = 1e-6
+EN_RISE = 61e-6
+OFF_CURRENT = 12e-9
+PULSES = {"10n": 10e-9, "100n": 100e-9, "1u": 1e-6, "10u": 10e-6}
+
+
+def enable_level(time, fall, rise, high=3.3, edge=1e-9):
+    return np.interp(time, [0, fall, fall + edge, rise, rise + edge, 1], [high, high, 0, 0, high, high])
+
+
+def vref_after(time, rise, tau, low=0.4, bump=0.0, target=1.02):
+    # the bump peaks at bump volts 20 tau after the edge, where the recovery has long ended
+    after = np.clip(time - rise, 0, None)
+    recovered = target - (target - low) * np.exp(-after / tau) + bump * np.exp(-((after - 20 * tau) / tau) ** 2)
+    return np.where(time < rise, np.where(time < EN_FALL, 1.02, low), recovered)
+
+
+def enable_start_columns(tau=3e-6, bump=0.0, release=0.0, p2_late=1e-12, fall=EN_FALL, rise=EN_RISE, target=1.02):
+    time = np.unique(np.concatenate([np.linspace(0, 161e-6, 16101), [fall + 1e-9, rise + 1e-9]]))
+    vref = vref_after(time, rise, tau, bump=bump, target=target)
+    p2 = np.where((time >= rise) & (time < rise + release), 1e-6, p2_late)
+    final = np.full_like(time, 1.02)
+    supply = np.where((time > fall) & (time <= rise), OFF_CURRENT + 4e-9 * (time < rise - 10e-6), 11e-6)
+    return time, vref, p2, final, enable_level(time, fall, rise), supply
+
+
+def write_enable(folder, start=None, taus=None, widths=None, p2_late=None):
+    start = start or {}
+    columns = enable_start_columns(**start)
+    np.savetxt(folder / "enable_start", np.column_stack([column for vector in columns[1:] for column in (columns[0], vector)]))
+    taus = taus or dict(zip(PULSES, (1e-6, 2e-6, 3e-6, 4e-6)))
+    widths = widths or PULSES
+    p2_late = p2_late or {}
+    for name, width in widths.items():
+        time = np.unique(np.concatenate([np.linspace(0, 2e-6 + width + 80e-6, 8201), 2e-6 + np.array([0, 1e-9, width, width + 1e-9])]))
+        end = 2e-6 + width + 1e-9
+        vref = np.where(time < 2e-6, 1.02, 1.02 - 0.62 * np.exp(-np.clip(time - end, 0, None) / taus[name]))
+        p2 = np.full_like(time, p2_late.get(name, 1e-12))
+        final = np.full_like(time, 1.02)
+        vectors = [vref, p2, final, enable_level(time, 2e-6, 2e-6 + width), np.full_like(time, 11e-6)]
+        np.savetxt(folder / f"enable_pulse_{name}", np.column_stack([column for vector in vectors for column in (time, vector)]))
+
+
+def test_enable_prints_off_current_settling_and_overshoot(tmp_path, capsys):
+    write_enable(tmp_path, start={"tau": 3e-6, "bump": 0.0612})
+    assert post.enable(tmp_path) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["off_current_na"] == pytest.approx(OFF_CURRENT * 1e9, rel=1e-3)
+    assert printed["overshoot_pct"] == pytest.approx(6.0, abs=0.05)
+    assert printed["settle_us"] == pytest.approx(3 * (20 + np.sqrt(np.log(0.0612 / (0.01 * 1.02)))), abs=0.02)
+
+
+def test_enable_settles_from_the_rising_edge(tmp_path, capsys):
+    write_enable(tmp_path, start={"tau": 3e-6})
+    assert post.enable(tmp_path) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["settle_us"] == pytest.approx(recovery_us(3e-6), abs=0.02)
+    assert printed["overshoot_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_enable_waits_for_a_late_release(tmp_path, capsys):
+    write_enable(tmp_path, start={"tau": 1e-6, "release": 30e-6})
+    assert post.enable(tmp_path) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["settle_us"] == pytest.approx(30, abs=0.02)
+
+
+def test_enable_still_injecting_gives_the_record_length(tmp_path, capsys):
+    write_enable(tmp_path, start={"p2_late": 20e-9})
+    assert post.enable(tmp_path) == 0
+    out = capsys.readouterr().out
+    assert "still injects at the end of the record after the rising edge of en" in out
+    assert figures(out)["settle_us"] == pytest.approx(100, abs=0.01)
+
+
+@pytest.mark.parametrize("taus", [(1e-6, 2e-6, 3e-6, 4e-6), (4e-6, 3e-6, 2e-6, 1e-6), (2e-6, 5e-6, 1e-6, 3e-6)])
+def test_enable_prints_each_pulse_recovery_and_the_worst(tmp_path, capsys, taus):
+    write_enable(tmp_path, taus=dict(zip(PULSES, taus)))
+    assert post.enable(tmp_path) == 0
+    printed = figures(capsys.readouterr().out)
+    for name, tau in zip(PULSES, taus):
+        assert printed[f"recover_{name}s_us"] == pytest.approx(recovery_us(tau), abs=0.02)
+    assert printed["pulse_recovery_us"] == pytest.approx(recovery_us(max(taus)), abs=0.02)
+
+
+def test_enable_pulse_still_injecting_gives_the_record_length(tmp_path, capsys):
+    write_enable(tmp_path, p2_late={"100n": 20e-9})
+    assert post.enable(tmp_path) == 0
+    out = capsys.readouterr().out
+    printed = figures(out)
+    assert "recover_100ns_us" not in printed
+    assert "after the 100ns pulse" in out
+    assert printed["pulse_recovery_us"] == pytest.approx(80, abs=0.01)
+
+
+def test_enable_short_off_time_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_enable(tmp_path, start={"fall": 20e-6})
+    assert post.main(["enable"]) == 1
+    assert "off_current_na" not in capsys.readouterr().out
+
+
+def test_enable_swapped_pulse_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_enable(tmp_path, widths={**PULSES, "100n": 1e-6, "1u": 100e-9})
+    assert post.main(["enable"]) == 1
+    assert "pulse_recovery_us" not in capsys.readouterr().out
+
+
+def test_enable_missing_or_garbled_data_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_enable(tmp_path)
+    (tmp_path / "enable_pulse_1u").unlink()
+    assert post.main(["enable"]) == 1
+
+    write_enable(tmp_path)
+    with open(tmp_path / "enable_start", "a", encoding="utf-8") as handle:
+        handle.write("1.62e-04 1.02 1.62e-04 garbled\n")
+    assert post.main(["enable"]) == 1
+    assert "settle_us" not in capsys.readouterr().out
+
+
+def test_enable_run_away_from_its_operating_point_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_enable(tmp_path, start={"target": 1.02})
+    columns = list(enable_start_columns())
+    columns[1] = columns[1] * 0.5
+    np.savetxt(tmp_path / "enable_start", np.column_stack([column for vector in columns[1:] for column in (columns[0], vector)]))
+    assert post.main(["enable"]) == 1
+    assert "off_current_na" not in capsys.readouterr().out
