@@ -19,6 +19,9 @@ op
 if alive
   let offset = 1e3*(vref_op - core_vref)
   echo "offset_mv = $&offset"
+  * the buffer's supply current, its tail and its output stage
+  let buffer_ua = 1e6*(abs(@n.xdut.xbuffer.xpt1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xbuffer.xpo.nsg13_hv_pmos[ids]))
+  echo "buffer_ua = $&buffer_ua"
   set core_unloaded = "$&core_vref"
   alter vsupply ac = 0
   save v(xdut.vfb) v(vref) v(xdut.vrefc) i(v.xdut.vprobe)

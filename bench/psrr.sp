@@ -1,4 +1,5 @@
-* wraref psrr at 10 kHz at the load cload, mid-scale and code 0, on vref and on the core node vrefc
+* wraref psrr at 10 kHz at the load cload, on vref and on the core node vrefc, at mid-scale, code 0 and code 31
+* code 0 has every trim switch on and code 31 none, so the two ends of the switches' gate coupling are both run
 
 .include dut.inc
 xdut vdda 0 en vref trim4 trim3 trim2 trim1 trim0 wraref
@@ -7,45 +8,51 @@ xdut vdda 0 en vref trim4 trim3 trim2 trim1 trim0 wraref
 op
 .include guard.inc
 if alive
-  ac dec 20 100 1meg
-  meas ac gain_mid find vdb(vref) at=10k
-  meas ac core_mid find vdb(xdut.vrefc) at=10k
-  let gain_db = vdb(vref)
-  let core_db = vdb(xdut.vrefc)
-  wrdata psrr_mid.dat gain_db
-  wrdata psrr_core_mid.dat core_db
-  set gain_mid = "$&gain_mid"
-  set core_mid = "$&core_mid"
-  alterparam code=0
-  reset
-  op
-  ac dec 20 100 1meg
-  meas ac gain_zero find vdb(vref) at=10k
-  meas ac core_zero find vdb(xdut.vrefc) at=10k
-  let gain_db = vdb(vref)
-  let core_db = vdb(xdut.vrefc)
-  wrdata psrr_code0.dat gain_db
-  wrdata psrr_core_code0.dat core_db
+  foreach code 16 0 31
+    if $code ne 16
+      alterparam code=$code
+      reset
+      op
+    end
+    ac dec 20 100 1meg
+    meas ac gain find vdb(vref) at=10k
+    meas ac core find vdb(xdut.vrefc) at=10k
+    let gain_db = vdb(vref)
+    let core_db = vdb(xdut.vrefc)
+    if $code eq 16
+      wrdata psrr_mid.dat gain_db
+      wrdata psrr_core_mid.dat core_db
+      set tag = mid
+    else
+      wrdata psrr_code{$code}.dat gain_db
+      wrdata psrr_core_code{$code}.dat core_db
+      set tag = code{$code}
+    end
+    let psrr_code = -gain
+    let psrr_core_code = -core
+    echo "psrr_{$tag}_db = $&psrr_code"
+    echo "psrr_core_{$tag}_db = $&psrr_core_code"
+    set psrr_{$tag} = "$&psrr_code"
+    set core_{$tag} = "$&psrr_core_code"
+  end
 
-  * worst of the two codes
-  let psrr_mid = -$gain_mid
-  let psrr_zero = -gain_zero
-  let psrr_worst = psrr_mid
-  if psrr_zero lt psrr_mid
-    let psrr_worst = psrr_zero
+  * the worst of the three codes
+  let psrr_worst = $psrr_mid
+  let core_worst = $core_mid
+  if $psrr_code0 lt psrr_worst
+    let psrr_worst = $psrr_code0
   end
-  let core_psrr_mid = -$core_mid
-  let core_psrr_zero = -core_zero
-  let core_psrr_worst = core_psrr_mid
-  if core_psrr_zero lt core_psrr_mid
-    let core_psrr_worst = core_psrr_zero
+  if $psrr_code31 lt psrr_worst
+    let psrr_worst = $psrr_code31
   end
-  echo "psrr_mid_db = $&psrr_mid"
-  echo "psrr_code0_db = $&psrr_zero"
+  if $core_code0 lt core_worst
+    let core_worst = $core_code0
+  end
+  if $core_code31 lt core_worst
+    let core_worst = $core_code31
+  end
   echo "psrr_db = $&psrr_worst"
-  echo "psrr_core_mid_db = $&core_psrr_mid"
-  echo "psrr_core_code0_db = $&core_psrr_zero"
-  echo "psrr_core_db = $&core_psrr_worst"
+  echo "psrr_core_db = $&core_worst"
 end
 .endc
 

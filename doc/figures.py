@@ -129,7 +129,7 @@ def gather(run, dice_path):
 
         psrr = spec / "psrr" / corner
         curves = []
-        for name in ("psrr_mid.dat", "psrr_code0.dat"):
+        for name in ("psrr_mid.dat", "psrr_code0.dat", "psrr_code31.dat"):
             freq, (gain,) = read_wrdata(require(psrr / name), 1)
             curves.append((freq, -gain))
         data["psrr"][corner] = curves
@@ -235,17 +235,19 @@ def tc_distribution(data, stamp):
 def psrr(data, stamp):
     figure, ax = new_figure()
     for corner in CORNERS:
-        (freq, mid), (freq_zero, zero) = data["psrr"][corner]
+        (freq, mid), (freq_zero, zero), (freq_full, full) = data["psrr"][corner]
         ax.semilogx(freq, mid, color=COLOURS[corner], label=corner)
         ax.semilogx(freq_zero, zero, color=COLOURS[corner], linestyle="--")
+        ax.semilogx(freq_full, full, color=COLOURS[corner], linestyle=":")
     ax.plot(10e3, data["limits"]["psrr"], "v", color="black", label=f"limit at 10 kHz ({data['limits']['psrr']:g} dB)")
     handles, _ = ax.get_legend_handles_labels()
-    handles[3:3] = [Line2D([], [], color="0.3", label="mid-scale"), Line2D([], [], color="0.3", linestyle="--", label="code 0")]
+    handles[3:3] = [Line2D([], [], color="0.3", label="mid-scale"), Line2D([], [], color="0.3", linestyle="--", label="code 0"),
+                    Line2D([], [], color="0.3", linestyle=":", label="code 31")]
     ax.legend(handles=handles, fontsize=8)
     ax.set_xlim(100, 1e6)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("PSRR (dB)")
-    ax.set_title("PSRR with a 2 pF load")
+    ax.set_title("PSRR at VREF with a 2 pF load")
     return finish(figure, TRANSISTORS, stamp)
 
 

@@ -43,8 +43,8 @@ XCC VX VZ cap_cmim w=58u l=58u                        ; 5.0 pF
 XRZ VZ VREF VSSA rhigh w=1u l=250u                    ; 340 kohm, 17 x 1/gm_no
 
 * enable
-XNDX VX ENB VSSA VSSA sg13_hv_nmos w=1u l=1u          ; output stage off
-XNDV VREF ENB VSSA VSSA sg13_hv_nmos w=1u l=0.5u      ; vref to vssa, about 10 kohm on
+XNDX VX ENB VSSA VSSA sg13_hv_nmos w=1u l=1u          ; output stage off, 21 pA off at ff 125 C
+XNDV VREF ENB VSSA VSSA sg13_hv_nmos w=1u l=0.5u      ; vref to vssa, about 10 kohm on, 87 pA off at ff 125 C against the 2.2 uA output stage
 
 * wire loads, estimate until drawn
 CW0 VS VSSA 100f

@@ -7,17 +7,17 @@ XP1  VC0 VGP VDDA VDDA sg13_hv_pmos w=20u l=10u       ; w/l 2 as the mirror, the
 XC0  VC0 VSSA cap_cmim w=26u l=26u                    ; 1.0 pF, the 2.2 V that turns p2 off in 2 us at 1.1 uA
 
 * injection, off once c0 reaches vdda
-XP2S PS ENB VDDA VDDA sg13_hv_pmos w=1u l=0.5u        ; series switch, so an empty c0 injects nothing while en is low
+XP2S PS ENB VDDA VDDA sg13_hv_pmos w=1u l=0.5u        ; series switch, so an empty c0 injects nothing while en is low, 0.1 nA off at ff 125 C
 XP2B VNB VC0 PS VDDA sg13_hv_pmos w=0.5u l=10u        ; about 2 uA into the bias loop while c0 is empty, 4 pA hot when off
 XP2C VGN VC0 PS VDDA sg13_hv_pmos w=0.5u l=10u        ; about 3.6 uA into the clamp gates while c0 is empty, 5 pA hot when off
 
-* enable
+* enable; off currents from an op of each switch at vgs = 0, vds = 3.6 V, ff, 125 C
 XIEP ENB EN VDDA VDDA sg13_hv_pmos w=1u l=0.5u        ; minimum-size inverter, about 20 fF of switch gates
 XIEN ENB EN VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u      ; minimum-size inverter
-XND0 VC0 ENB VSSA VSSA sg13_hv_nmos w=4u l=0.5u       ; about 1 kohm on, c0 empty in 5 ns, before the 5 pF on vgn lets go
-XPUG VGP EN VDDA VDDA sg13_hv_pmos w=2u l=1u          ; mirror gates to vdda, about 10 kohm on
-XNDG VGN ENB VSSA VSSA sg13_hv_nmos w=2u l=1u         ; clamp gates to vssa, about 5 kohm on
-XNDB VNB ENB VSSA VSSA sg13_hv_nmos w=2u l=1u         ; bias gates to vssa
+XND0 VC0 ENB VSSA VSSA sg13_hv_nmos w=4u l=0.5u       ; about 1 kohm on, c0 empty in 5 ns, before the 5 pF on vgn lets go; 0.26 nA off at ff 125 C against p1's 4.5 uA
+XPUG VGP EN VDDA VDDA sg13_hv_pmos w=2u l=1u          ; mirror gates to vdda, about 10 kohm on, 45 pA off at ff 125 C
+XNDG VGN ENB VSSA VSSA sg13_hv_nmos w=2u l=1u         ; clamp gates to vssa, about 5 kohm on, 35 pA off at ff 125 C against 4.5 uA
+XNDB VNB ENB VSSA VSSA sg13_hv_nmos w=2u l=1u         ; bias gates to vssa, 35 pA off at ff 125 C
 
 * wire loads, estimate until drawn
 CW0 VC0 VSSA 5f
