@@ -36,7 +36,8 @@ XNM7 NM6 VM NM7 VSSA sg13_hv_nmos w=4u l=10u
 XNM8 NM7 VM VSSA VSSA sg13_hv_nmos w=4u l=10u
 
 * output stage and miller compensation
-* gbw = gm1/(2 pi cc) = 2.6 uS/(2 pi 5 pF), about 140 kHz. the second pole gm_no/cl = 50 uS/20 pF is 400 kHz,
+* gbw = gm1/(2 pi cc) = 2.6 uS/(2 pi 5 pF) = 83 kHz, and the zero of rz and cc at 99 kHz lifts the crossover to about
+* 140 kHz. the second pole gm_no/cl = 50 uS/20 pF is 400 kHz,
 * 25 uS with 1 uA of load, and rz above 1/gm_no moves the zero into the left half plane
 XNO VREF VX VSSA VSSA sg13_hv_nmos w=20u l=1u         ; weak inversion at 2.2 uA, gm 50 uS, vx 0.6 V
 XCC VX VZ cap_cmim w=58u l=58u                        ; 5.0 pF
