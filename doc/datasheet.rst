@@ -1,19 +1,22 @@
 wraref datasheet
 ================
 
-wraref is a curvature-compensated bandgap voltage reference for IHP SG13G2, delivered as a hard macro on the kit's 3.3 V devices. It gives 1.200 V after a production trim at 27 °C and holds it within 7.7 ppm/°C from −40 °C to 125 °C at every process corner. It is the shared reference of the ADCs and bias generators of a low-power image-sensor chip.
+wraref is a trimmed bandgap voltage reference for IHP SG13G2, delivered as a hard macro on the kit's 3.3 V devices. It gives 1.200 V after a production trim at 27 °C and holds it within 6.7 ppm/°C from −40 °C to 125 °C at every process corner. A unity-gain buffer drives the output VREF, which takes 2 pF to 20 pF and sources up to 1 µA, and an enable input stops every current. It is the shared reference of the ADCs and bias generators of a low-power image-sensor chip.
 
-A self-biased ΔVBE/R core with no operational amplifier makes a PTAT current IP, which flows into a trimmable rhigh resistor R2 above a diode-connected npn13G2. A copy of the bias loop's VBE/Rb current joins it at a tap in R2, so Vref is the scaled bandgap sum VBE + IP·R2 + IC·R2b. The 5-bit trim array sits above the tap, where only IP flows, so every trim step is a pure PTAT voltage and the trim at one temperature sets the slope as well as the voltage.
+A self-biased ΔVBE/R core with no operational amplifier makes a PTAT current IP, which flows into a trimmable rhigh resistor R2 above a diode-connected npn13G2. A copy of the bias loop's VBE/Rb current joins it at a tap in R2, so the core node VREFC is the scaled bandgap sum VBE + IP·R2 + IC·R2b. The 5-bit trim array sits above the tap, where only IP flows, so every trim step is a pure PTAT voltage and the trim at one temperature sets the slope as well as the voltage. A two-stage Miller amplifier copies VREFC to VREF.
+
+wraref has no curvature correction. The twin device of the specification's curvature technique moves the bow after trim by only 0.019 mV in this kit, so it is held at its neutral size (k = 1), and the remaining bow is the kit's own VBE curvature, about 0.44 mV at typical.
 
 Features
 --------
 
-- 1.200 V after trim, 1.7 mV at most from the target at 27 °C
-- TC after trim 1.9 ppm/°C typical, 7.7 ppm/°C at most over the process corners
-- 11.0 µA from 3.3 V
-- 3.0 V to 3.6 V supply, PSRR 44 dB at 10 kHz or better
-- 94 µV rms output noise from 10 Hz to 100 kHz
-- self-starting, settled within 39 µs of a 10 µs supply ramp, and recovers from supply dips to 0 V
+- 1.200 V after trim, 1.61 mV at most from the target at 27 °C
+- TC after trim 2.4 ppm/°C typical, 6.7 ppm/°C at most over the process corners
+- buffered output for 2 pF to 20 pF and 0 to 1 µA, 59 Ω or less of output resistance
+- 14.0 µA from 3.3 V, 2.3 nA with EN low
+- 3.0 V to 3.6 V supply, PSRR 58 dB at 10 kHz or better
+- 91 µV rms output noise from 10 Hz to 100 kHz
+- self-starting, settled within 28 µs of a 10 µs supply ramp or within 19 µs of EN, and recovers from supply dips to 0 V
 - 5-bit static trim, two readings at 27 °C choose the code
 - core of 368 µm by 235 µm, 0.087 mm²
 
@@ -32,9 +35,12 @@ Pins
    * - VSSA
      - ground
      - ground and substrate
+   * - EN
+     - input
+     - enable at VDDA or VSSA level, high to run. Low stops every current and pulls VREF to VSSA.
    * - VREF
      - output
-     - reference voltage, about 210 kΩ source impedance
+     - buffered reference voltage
    * - TRIM4 to TRIM0
      - input
      - static trim code at VDDA or VSSA level, never floating. Code 16 is mid-scale, and a high bit inserts its segment of R2.
@@ -58,28 +64,28 @@ Operating conditions
      - 125
      - °C
    * - load capacitance on VREF
-     - 0
      - 2
+     - 20
      - pF
-   * - DC load current on VREF
+   * - DC load current, sourced from VREF
      - 0
-     - 0
+     - 1
      - µA
    * - supply ramp time from 0 V
      -
      - 10
      - µs
 
-VREF has a source impedance of about 210 kΩ and must drive only a capacitive input, such as the gate of a buffer. A DC load of 10 nA moves it by about 2 mV.
+The DC load current is the current that VREF sources into its load. The buffer bench runs at both ends of its range, 0 and 1 µA. A load that returns current into VREF has not been simulated.
 
 Electrical characteristics
 --------------------------
 
-The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, −40 °C) and fast_hot (ff, bcs passives, 3.6 V, 125 °C). Min and max are the extremes over the three corners, or over the model's 1000 dice where the conditions say so. The source column tells where each figure comes from.
+The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, −40 °C) and fast_hot (ff, bcs passives, 3.6 V, 125 °C). Min and max are the extremes over the three corners, or over the model's 1000 dice where the conditions say so. Every figure is at VREF with a 2 pF load unless the conditions say otherwise. The source column tells where each figure comes from.
 
-- **extracted** is the macro with the drawn core extracted by Magic (capacitance only) and the bias and start-up blocks as schematic, simulated in ngspice. Run A is ``signoff run signoff/wraref.toml`` in ``.ci/run`` on a clean clone of commit 9744af3, finished at 2026-12-25 09:46 UTC, whose tables are ``build/signoff/wraref/spec/table.md`` and ``values.csv``.
-- **model** is ``wraref/model.py`` with the parameters that the model bench fitted in run A. Run B is ``make yield`` in the same clone after run A (1000 dice a corner, seed 20261225, unit sigmas from ``python3 -m wraref.mismatch``, 200 copies, seed 1).
-- **layout** is ``signoff run signoff/wraref_core.toml`` in the same ``.ci/run``.
+- **extracted** is the macro with the drawn core extracted by Magic (capacitance only) and the bias, start-up and buffer blocks as schematic, simulated in ngspice. Run A is ``signoff run signoff/wraref.toml`` on commit 7888cc8, whose tables are ``build/signoff/wraref/spec/table.md`` and ``values.csv``. ``.ci/run`` runs the same configuration.
+- **model** is ``wraref/model.py`` with the parameters that the model bench fitted in run A. Run B is ``make yield`` after run A (1000 dice a corner, seed 20261225, unit sigmas from ``python3 -m wraref.mismatch``, 200 copies, seed 1). The model's dice draw no offset for the buffer.
+- **layout** is ``signoff run signoff/wraref_core.toml`` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -95,25 +101,25 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
      - run
    * - output voltage after trim
      - 27 °C, code from the production trim
-     - 1.19918
-     - 1.19918
-     - 1.20168
+     - 1.19910
+     - 1.19910
+     - 1.20161
      - V
      - extracted
      - A
    * - error after trim
      - 27 °C
      -
-     - 0.82
-     - 1.68
+     - 0.90
+     - 1.61
      - mV
      - extracted
      - A
    * - TC after trim, box method
      - −40 °C to 125 °C, every corner
      -
-     - 1.87
-     - 7.72
+     - 2.38
+     - 6.73
      - ppm/°C
      - extracted
      - A
@@ -121,21 +127,21 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
      - typical, 30 fixed-seed samples, worst
      -
      -
-     - 15.9
+     - 13.8
      - ppm/°C
      - extracted
      - A
    * - TC after trim over mismatch
      - typical, 1000 dice, median and 99th percentile
      -
-     - 5.5
-     - 20.3
+     - 5.3
+     - 19.5
      - ppm/°C
      - model
      - B
    * - dice with TC after trim at most 20 ppm/°C
      - 1000 dice a corner
-     - 98.8
+     - 99.1
      -
      -
      - %
@@ -144,7 +150,7 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
    * - untrimmed output
      - 27 °C, code 16, typical
      -
-     - 1.1992
+     - 1.1991
      -
      - V
      - extracted
@@ -167,7 +173,7 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
      - B
    * - trim range
      - 27 °C, typical, codes 0 and 31
-     - 1.1443
+     - 1.1442
      -
      - 1.2500
      - V
@@ -181,58 +187,130 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
      - %
      - model
      - B
+   * - buffer offset, VREF − VREFC
+     - 27 °C, typical, 30 fixed-seed samples, mean and sigma
+     -
+     - −0.08
+     - 0.37
+     - mV
+     - extracted
+     - A
    * - line regulation
      - VDDA 3.0 V to 3.6 V
      - 0.055
      - 0.12
-     - 0.53
+     - 0.55
      - mV/V
      - extracted
      - A
    * - PSRR
-     - 10 kHz, 2 pF load, code 16 and code 0
-     - 44.4
-     - 47.4
-     - 51.5
+     - 10 kHz, 2 pF and 20 pF, codes 0, 16 and 31
+     - 58.5
+     - 61.1
+     - 62.0
      - dB
      - extracted
      - A
    * - supply current
-     - 3.3 V, 27 °C, typical
+     - 3.3 V, 27 °C, typical, EN high
      -
-     - 11.0
+     - 14.03
      -
      - µA
      - extracted
      - A
+   * - supply current
+     - EN low, every corner
+     - 2.0
+     - 2.3
+     - 7.2
+     - nA
+     - extracted
+     - A
+   * - output resistance
+     - closed loop, 0 to 1 µA sourced
+     - 7.0
+     - 8.2
+     - 59.3
+     - Ω
+     - extracted
+     - A
+   * - buffer phase margin
+     - 2 pF and 20 pF, 0 and 1 µA
+     - 69.3
+     - 80.4
+     -
+     - °
+     - extracted
+     - A
+   * - buffer open-loop gain
+     - 0 and 1 µA
+     - 93.4
+     - 113.3
+     -
+     - dB
+     - extracted
+     - A
    * - start-up time
-     - 10 µs ramp from 0 V, to within 1 % of the final value
-     - 23.4
-     - 30.7
-     - 38.5
+     - 10 µs ramp from 0 V, 2 pF, to within 1 % of the final value
+     - 19.9
+     - 23.1
+     - 26.1
+     - µs
+     - extracted
+     - A
+   * - start-up time
+     - 10 µs ramp from 0 V, 20 pF
+     - 21.7
+     - 21.7
+     - 27.8
+     - µs
+     - extracted
+     - A
+   * - start-up overshoot
+     - 2 pF and 20 pF
+     -
+     - 0
+     - 3.48
+     - %
+     - extracted
+     - A
+   * - settling from EN high
+     - EN low for 60 µs, to within 1 %
+     - 15.1
+     - 15.1
+     - 18.8
+     - µs
+     - extracted
+     - A
+   * - recovery from an EN-low pulse
+     - 10 ns to 10 µs low, to within 1 %
+     -
+     - 15.0
+     - 20.6
      - µs
      - extracted
      - A
    * - recovery from a supply dip
      - 5 µs dip to 0 V, 1.0 V, 1.8 V or 2.5 V, to within 1 %
      - 14.7
-     - 20.5
-     - 26.1
+     - 17.8
+     - 17.8
      - µs
      - extracted
      - A
    * - clamp-loop phase margin
      -
-     - 94.0
-     - 96.3
-     - 98.6
+     - 93.2
+     - 95.4
+     - 97.6
      - °
      - extracted
      - A
    * - output noise
      - 10 Hz to 100 kHz, typical, from .noise
      -
-     - 93.7
+     - 91.3
      -
      - µV rms
      - extracted
@@ -240,7 +318,7 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
    * - output noise
      - 10 Hz to 100 kHz, typical, from five spot densities
      -
-     - 96.8
+     - 94.0
      -
      - µV rms
      - model
@@ -248,24 +326,16 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
    * - output noise density
      - 10 kHz, typical
      -
-     - 391
+     - 403
      -
      - nV/√Hz
      - extracted
-     - A
-   * - output resistance
-     - 27 °C, code 16
-     - 158
-     - 209
-     - 261
-     - kΩ
-     - model
      - A
    * - model against transistors
      - −40 °C to 125 °C at the trimmed code, largest difference
      -
      -
-     - 0.054
+     - 0.025
      - mV
      - model
      - A
@@ -278,12 +348,12 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
      - layout
      - A
 
-Note that the untrimmed output spans 1.148 V to 1.258 V (mean ± 3σ of the 30 transistor samples, run A), and that the curvature of the kit's VBE, not the trim, limits the TC at typical. The twin device that was meant to correct that curvature moves the bow by only 0.018 mV (extracted, run A), so it is held at its neutral size.
+The untrimmed output spans 1.156 V to 1.248 V (mean ± 3σ of the 30 transistor samples, run A), and the curvature of the kit's VBE, not the trim, limits the TC at typical.
 
 Production trim
 ---------------
 
-The trim is done once per die at 27 °C with VDDA at 3.3 V. VREF must be read with an input resistance of 10 GΩ or more, because a 100 MΩ meter on the 210 kΩ output reads 2.5 mV low.
+The trim is done once per die at 27 °C with VDDA at 3.3 V and EN high. VREF is buffered, so a meter of 10 MΩ input resistance reads it within 10 µV. The readings include the buffer's offset, which the trim removes at 27 °C.
 
 1. Set TRIM4 to TRIM0 low (code 0), wait 100 µs and read VREF.
 2. Set them high (code 31), wait 100 µs and read VREF.
@@ -295,9 +365,44 @@ A die whose ideal code lies outside 0 to 31 (``in_range no``) is set to the near
 Load, start-up and brown-out
 ----------------------------
 
-VREF is the top of R2 and has no drive of its own. A capacitive load of up to 2 pF is allowed. It forms the output pole with the source impedance. A resistive load draws current from R2 and lowers VREF.
+VREF is driven by a two-stage amplifier in unity gain from the core node, with a closed-loop output resistance of 7 Ω to 59 Ω. A load capacitance of 2 pF to 20 pF keeps at least 69° of phase margin with 0 to 1 µA of load.
 
-At power-up, a start-up device injects current into the bias loop and the clamp gates until a 1 pF capacitor has charged through a mirror of the core current, and then turns off with zero gate drive, so it draws no current in operation. VREF overshoots its final value by 13 % to 31 % during start-up and settles within 38.5 µs of the start of a 10 µs ramp. After a supply dip the capacitor discharges through the drain junction of its charging device toward the falling supply. Dips to 0 V, 1.0 V, 1.8 V and 2.5 V for 5 µs recover within 26.1 µs at every corner.
+At power-up, a start-up device injects current into the bias loop and the clamp gates until a 1 pF capacitor has charged through a copy of the core current, and then turns off with zero gate drive. The capacitor charges only once that copy exceeds a fraction of the bias current, so a core that comes back from a supply dip near zero current is still started. VREF overshoots its final value by 3.48 % at most (slow_cold, 20 pF) and settles within 27.8 µs of the start of a 10 µs ramp. Dips to 0 V, 1.0 V, 1.8 V and 2.5 V for 5 µs recover within 17.8 µs at every corner.
+
+Enable
+------
+
+EN is driven at VDDA levels. With EN low every current of the macro stops, the start-up capacitor is emptied so that the next rising edge starts the core again, and VREF is pulled to VSSA through about 10 kΩ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - unit
+   * - supply current with EN low
+     - averaged from 50 µs to 60 µs after EN falls, every corner
+     - 2.0
+     - 2.3
+     - 7.2
+     - nA
+   * - settling from the rising edge of EN
+     - to within 1 % of the final value, 2 pF
+     - 15.1
+     - 15.1
+     - 18.8
+     - µs
+   * - recovery after an EN-low pulse
+     - pulses of 10 ns to 10 µs, from the end of the pulse
+     -
+     - 15.0
+     - 20.6
+     - µs
+
+Any EN-low pulse from 10 ns to 10 µs may stop the core, and VREF is back within 1 % no later than 20.6 µs after EN returns high. A system must wait for that time, or for the settling time after a longer EN-low, before it uses VREF.
 
 Typical characteristics
 -----------------------
@@ -318,7 +423,7 @@ TC after trim, typical: the model's 1000 dice (run B) and the 30 transistor samp
 
 .. image:: datasheet/psrr.png
 
-PSRR against frequency with a 2 pF load at code 16 and code 0, extracted, run A.
+PSRR of VREF against frequency with a 2 pF load at codes 16, 0 and 31, extracted, run A.
 
 .. image:: datasheet/noise.png
 
@@ -326,7 +431,7 @@ Output noise density, typical, extracted, run A.
 
 .. image:: datasheet/startup.png
 
-Start-up from a 10 µs supply ramp, extracted, run A.
+Start-up of VREF from a 10 µs supply ramp with a 2 pF load, extracted, run A.
 
 .. image:: datasheet/brownout.png
 
@@ -335,6 +440,6 @@ Recovery from supply dips at slow_cold, the corner of the slowest recovery, extr
 Layout
 ------
 
-The core is 368.2 µm by 235.0 µm (86 539 µm²) and passes the kit's DRC and LVS (run A). The bipolars sit in a common-centroid array with dummies, the clamp pair, the cascodes and the mirror are interdigitated with dummies, and R0, R2 and the trim segments are interdigitated in one row of unit resistors. The core uses Metal1 to Metal4 for wiring and Metal5 and TopMetal1 for the compensation capacitor only, and has no TopMetal2. The bias and start-up blocks are not drawn yet, so the macro's final outline is larger than the core.
+The core is 368.2 µm by 235.0 µm (86 539 µm²) and passes the kit's DRC and LVS (``signoff run signoff/wraref_core.toml`` on commit 7888cc8). The bipolars sit in a common-centroid array with dummies, the clamp pair, the cascodes and the mirror are interdigitated with dummies, and R0, R2 and the trim segments are interdigitated in one row of unit resistors. The core uses Metal1 to Metal4 for wiring and Metal5 and TopMetal1 for the compensation capacitor only, and has no TopMetal2. The bias, start-up and buffer blocks are not drawn yet, so the macro's final outline is larger than the core.
 
 .. image:: wraref_core_layout.png

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Every figure in these notes names the run that made it: a bench of ``signoff/wraref.toml`` run by ``signoff sim`` at one corner (the same decks and seeds that ``signoff run`` uses), or a make target. Since the core is drawn, ``signoff sim`` simulates its extracted netlist with the bias and start-up blocks as schematic, and ``signoff sim --schematic`` the schematic of all three. Figures are from the schematic unless they are marked as from the extracted core. The section on the curvature lever keeps its schematic figures from before the unit resistors.
+Every figure in these notes names the run that made it: a bench of ``signoff/wraref.toml`` run by ``signoff sim`` at one corner (the same decks and seeds that ``signoff run`` uses), or a make target. Since the core is drawn, ``signoff sim`` simulates its extracted netlist with the bias, start-up and buffer blocks as schematic, and ``signoff sim --schematic`` the schematic of all four. Figures are from the schematic unless they are marked as from the extracted core. Run A is ``signoff run signoff/wraref.toml`` on commit 7888cc8, which simulates the extracted core with the other blocks as schematic. Every row measures the pin VREF, behind the buffer, except the core's own figures (saturation margin, clamp headroom and the clamp loop), which stay on the core. The section on the curvature lever keeps its schematic figures from before the unit resistors.
 
 Output voltage
 --------------
@@ -166,8 +166,8 @@ From the operating point of the vref bench at code 16, on the extracted core (``
      - 0.201 V (MPB)
      - 0.157 V (MPB)
      - 0.137 V (NC0)
-   * - supply current (``bench/idd.sp``)
-     - 11.05 uA
+   * - supply current (``bench/idd.sp``, run A)
+     - 14.03 uA
      - not run
      - not run
 
@@ -219,6 +219,190 @@ On the schematic, a copy of the bench that also probes the core devices by name 
      - 1.262 V
      - 0.907 V
      - 1.563 V
+
+Output buffer
+-------------
+
+The core's output VREFC is the top of R2, with about 210 kohm of source impedance. The buffer wraref_buffer copies it to the pin VREF in unity gain, so VREF can drive 2 pF to 20 pF and source up to 1 uA. It is a two-stage Miller amplifier on sg13_hv devices. The hand analysis is kept beside each device in ``netlist/wraref_buffer.spice``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Reason
+   * - input pair
+     - PMOS, two 30/10 um segments a device (600 um2), wells on the common source VS
+     - VREFC at 1.14 V to 1.26 V leaves an NMOS pair no tail headroom at slow_cold. The wells on VS keep the input side off VDDA.
+   * - load mirror
+     - NMOS, eight 4/10 um segments a side (320 um2), W/L 0.05
+     - strong inversion, so its offset reaches the input at about 0.2 mV
+   * - tail
+     - PMOS copy of PB2 at half its width, 0.5 uA
+     - bias from the core's bias loop (VPB), so the buffer has no zero-current state of its own
+   * - output stage
+     - NMOS 20/1 um common source, PMOS 18/10 um current source at 2.2 uA
+     - sources the 1 uA load and slews 20 pF at 0.11 V/us
+   * - compensation
+     - 5 pF cap_cmim with 340 kohm of rhigh in series
+     - the resistor puts the zero at 99 kHz in the left half plane
+
+By hand, gm1/(2π·Cc) is 83 kHz with the pair at 2.6 uS, and the zero lifts the crossover to about 140 kHz. The output pole gm/CL is 400 kHz at 20 pF with 50 uS in the output device, and half that with 1 uA of load.
+
+The loop is broken by a Tian probe in the wire from VREF to the inverting input (``bench/buffer_loop.sp``). The bench runs with no load and with 1 uA sourced, and prints the worse phase margin and gain of the two. The closed-loop output resistance is the change of VREF between the two loads, taken from the two operating points' vectors. Figures from run A (schematic buffer, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - phase margin, 2 pF (0 / 1 uA)
+     - phase margin, 20 pF (0 / 1 uA)
+     - crossover, 20 pF, 1 uA
+     - open-loop gain
+     - output resistance
+     - offset
+   * - typical
+     - 107.2 / 104.3 deg
+     - 90.0 / 80.4 deg
+     - 120 kHz
+     - 113.3 dB
+     - 8.2 ohm
+     - -0.081 mV
+   * - slow_cold
+     - 110.1 / 106.1 deg
+     - 88.0 / 77.8 deg
+     - 146 kHz
+     - 115.5 dB
+     - 7.0 ohm
+     - -0.055 mV
+   * - fast_hot
+     - 89.9 / 87.7 deg
+     - 76.0 / 69.3 deg
+     - 100 kHz
+     - 93.4 dB
+     - 59.3 ohm
+     - -0.197 mV
+
+The systematic offset is the difference of VREF and VREFC at the operating point. Its random part was read from the 30 mismatch samples of the TC bench at typical in run A, whose sweep files hold both nodes: a standard deviation of 0.37 mV about a mean of -0.08 mV, and 0.86 mV in the largest sample. A constant offset becomes slope after trim, about 2.8 ppm/C per mV, so the largest sample costs about 2.4 ppm/C. The model holds the buffer's offset as its own term.
+
+The buffer draws 2.73 uA at typical and 3.57 uA at fast_hot, where the bias current that it copies is highest. The own row buffer_current holds it to 3 uA at typical, the conditions of the supply current.
+
+Enable
+------
+
+EN is a VDDA-level input, high to run. An inverter of minimum size gives ENB. With EN low every current of the macro stops:
+
+- XPUG and XPUB pull the mirror gates VGP and VPB to VDDA, which turns off every PMOS mirror, the buffer's tail and its output current source.
+- XNDG and XNDB pull VGN and VNB to VSSA.
+- XND0 empties C0 in about 5 ns, so the start-up re-arms after any pulse that stops the loop.
+- P2S, in series with P2's source, is off, so the empty C0 injects nothing into the pull-downs.
+- XNDX turns the buffer's output stage off and XNDV pulls VREF to VSSA through about 10 kohm.
+
+Each switch on a high-impedance node was sized with its off current at ff, 125 C and 3.6 V (an operating point of each device at VGS = 0 with the kit's models). The largest is XND0 at 0.26 nA against P1's 4.5 uA. The others are 21 pA to 0.1 nA, beside each device in the netlists.
+
+The bench ``bench/enable.sp`` holds EN low for 60 us and averages the supply current over its last 10 us, then raises EN and times the settling of VREF to within 1 % of its operating point, with P2 off. It then applies EN-low pulses of 10 ns, 100 ns, 1 us and 10 us, each from the operating point in its own transient, and prints the slowest recovery. EN is driven from VDDA through 1 kohm with 1 ns edges. Figures from run A:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - supply current, EN low
+     - settling from EN high
+     - recovery after 10 ns / 100 ns / 1 us / 10 us low
+   * - typical
+     - 2.28 nA
+     - 15.1 us
+     - 11.4 / 12.4 / 14.5 / 15.0 us
+   * - slow_cold
+     - 2.01 nA
+     - 18.1 us
+     - 13.0 / 19.5 / 20.6 / 19.1 us
+   * - fast_hot
+     - 7.18 nA
+     - 18.8 us
+     - 13.1 / 17.7 / 18.8 / 18.8 us
+
+Start-up
+--------
+
+P2 injects into the bias loop (VNB) and the clamp gates (VGN) while C0 is empty. P1 is a copy of the mirror at its W/L of 2, so it passes the core current into C0. A bias-current sink (NS over its own npn unit, gate on VNB) takes 0.21 uA at slow_cold to 0.38 uA at fast_hot from C0, so C0 fills only once P1's current passes it. When C0 is within about 0.8 V of VDDA, P2 stops with zero gate drive.
+
+The sink sets a threshold on the core current. After a dip of the supply to 1 V the core can sit near zero current while VGP has already come back close to its operating level, and P1 then passes about 0.15 uA at slow_cold. Without the sink, C0 filled in about 4 us and P2 stopped before the core ran. The sink adds about 0.28 uA to the supply current at typical.
+
+Figures from run A, with the start-up from a 10 us supply ramp and the supply dips of 5 us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - start-up, 2 pF
+     - start-up, 20 pF
+     - overshoot, 2 pF / 20 pF
+     - P2 released
+     - slowest dip recovery
+   * - typical
+     - 23.1 us
+     - 21.7 us
+     - 0 / 0 %
+     - 16.2 us
+     - 17.8 us (1.0 V)
+   * - slow_cold
+     - 19.9 us
+     - 27.8 us
+     - 0.71 / 3.48 %
+     - 19.6 us
+     - 14.7 us (0 V)
+   * - fast_hot
+     - 26.1 us
+     - 25.8 us
+     - 0 / 0 %
+     - 13.6 us
+     - 17.5 us (0 V)
+
+At typical and fast_hot, VREF rises to its final value without passing it. At slow_cold the overshoot grows with the load, from 0.71 % at 2 pF to 3.48 % at 20 pF.
+
+PSRR
+----
+
+The PSRR of VREF at 10 kHz had fallen to 44.4 dB at slow_cold on the extracted core. Three paths from VDDA into the tap and into the clamp loop were found, and each was measured by undoing its fix alone in a copy of the netlist (``signoff sim`` psrr at slow_cold with 2 pF, mid-scale and code 0, copies not kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Fix
+     - PSRR without the fix
+   * - The gates of the trim switches that are on sit at VDDA through their inverters, and each couples about 45 fF of supply ripple into R2, about 145 kohm above Q4.
+     - XCPC, 0.38 pF cap_cmim from PC3's source to VSSA. PB3 is a current source, so the capacitor's current is taken from IC and cancels the charge that the gates push into the tap.
+     - 46.1 dB
+   * - NR1 and NR2 had their drains on VCP and VN, which follow VDDA, and their gates on VGN, the clamp loop's dominant node.
+     - NMOS cascodes NCR1 and NCR2 (3/1 um, gates on VNB) hold their drains near 0.3 V above their sources.
+     - 56.5 dB
+   * - PC3, 200/2 um with eight fingers, had its drain on the tap and its gate on VCP.
+     - PC3 is 25/0.5 um with two fingers, an eighth of the width, in weak inversion.
+     - 57.8 dB
+
+The cancellation depends on how many switches are on, so the bench runs code 0 (every switch on), code 16 and code 31 (none on). Figures from run A:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VREF, code 16 / 0 / 31
+     - VREFC, worst code
+     - VREF, worst code, 20 pF
+   * - typical
+     - 61.5 / 61.2 / 63.4 dB
+     - 61.0 dB
+     - 61.1 dB
+   * - slow_cold
+     - 61.3 / 61.6 / 58.5 dB
+     - 58.4 dB
+     - 58.5 dB
+   * - fast_hot
+     - 63.0 / 62.1 / 64.0 dB
+     - 61.9 dB
+     - 62.0 dB
 
 Curvature lever
 ---------------
@@ -275,9 +459,9 @@ In weak inversion lambda is nearly flat with temperature, but gm/I is almost fou
 
 Attempts 2 and 3 were run with ``signoff sim`` (curvature and tc benches) on copies of the netlists that were not kept. In attempt 2 the trimmed curve rises by 0.15 to 0.33 mV between 105 C and 125 C at k of 0.75 and below. The rise grows with the width of the mirror and with the VDS of MPA, so it is the drain junction leakage of the 2000 um wide devices. It cancels between branches only at k = 1.
 
-The kit's own bow after trim is +0.42 mV at k = 1 (cap-shaped, from the curvature bench at typical), worth about 2 ppm/C, while trim quantization leaves up to 6.8 ppm/C at the extreme corners. The strong-inversion mirror is kept and the twin is held at k = 1. The lever row stays listed in signoff/pending with its best figure.
+The kit's own bow after trim is +0.44 mV at k = 1 (cap-shaped, from the curvature bench at typical in run A), worth about 2 ppm/C, while trim quantization leaves up to 6.8 ppm/C at the extreme corners. The strong-inversion mirror is kept and the twin is held at k = 1. The lever row stays listed in signoff/pending with its best figure.
 
-.. list-table:: Curvature bench at k = 1 (``signoff sim``, curvature)
+.. list-table:: Curvature bench at k = 1 on VREF (run A)
    :header-rows: 1
 
    * - corner
@@ -285,17 +469,17 @@ The kit's own bow after trim is +0.42 mV at k = 1 (cap-shaped, from the curvatur
      - bow (mV)
      - TC after an ideal trim (ppm/C)
    * - typical
-     - 0.018
-     - 0.423
-     - 1.83
+     - 0.019
+     - 0.439
+     - 1.96
    * - slow_cold
-     - 0.015
-     - 0.426
-     - 1.83
+     - 0.016
+     - 0.441
+     - 2.09
    * - fast_hot
-     - 0.023
-     - 0.404
-     - 1.71
+     - 0.025
+     - 0.431
+     - 1.98
 
 Corner crossings
 ----------------
@@ -354,11 +538,12 @@ Corner crossings
 Error and noise model
 ---------------------
 
-``wraref/model.py`` is the mismatch and trim table made executable. It predicts Vref from the scaled sum
+``wraref/model.py`` is the mismatch and trim table made executable. It predicts VREF from the scaled sum at the core node and the buffer's offset
 
 .. code-block:: text
 
-   VREF(T) = VBE4(IP + IC) + IP·(R2a + Rtrim(code)) + (IP + IC)·R2b
+   VREF(T) = VREFC(T) + Vbuffer(T)
+   VREFC(T) = VBE4(IP + IC) + IP·(R2a + Rtrim(code)) + (IP + IC)·R2b
    IB·R0 = VBE0(IA) - VBE1(IB) - Voffset,   IA = IB·(1 + mirror_a),   IP = IB·(1 + mirror_o)
    Ib·Rb = VBEb(Ib) + bias_offset,           IC = Ib·(1 + copy_error)
 
@@ -377,42 +562,42 @@ with every unit count taken from the table of ``netlist/units.py``. A trim segme
      - R27, TC1, TC2 of the unit
      - 3427 ohm, -2300 ppm/K, +2.1 ppm/K2
    * - loop, the whole macro at code 0 (every switch on), -40 C to 125 C
-     - mirror_a (the lever's IA/IB - 1), mirror_o, clamp_offset, bias_offset, copy_error, each a cubic in T
-     - mirror_a 0.001 % to 0.004 %, clamp_offset -0.01 mV to -0.03 mV, bias_offset 0.26 mV to 0.63 mV, copy_error -0.15 % to +0.09 %
+     - mirror_a (the lever's IA/IB - 1), mirror_o, clamp_offset, bias_offset, copy_error and buffer_offset (VREF - VREFC), each a cubic in T
+     - mirror_a -0.001 % to 0.003 %, clamp_offset -0.025 mV to -0.010 mV, bias_offset 0.26 mV to 0.63 mV, copy_error -0.12 % to -0.01 %, buffer_offset -0.13 mV to -0.06 mV
    * - switch, one trim switch on, its source at the tap voltage of the loop bench
      - Ron(T)
      - 99.8 ohm at 27 C, +3500 ppm/K
    * - noise, .noise of the whole macro at the trimmed code
      - spot densities at 10 Hz, 100 Hz, 1 kHz, 10 kHz and 100 kHz
-     - 393 nV/sqrt(Hz) white, flicker slope 1.04, pole 53 kHz
+     - 408 nV/sqrt(Hz) white, flicker slope 1.04, pole 43 kHz
 
-The bench then trims the whole macro with the production procedure (readings at codes 0 and 31), sweeps it from -40 C to 125 C at the chosen code and prints the largest difference from the model as ``agree_mv``. The loop bench runs at code 0 and the comparison at the trimmed code (16 at every corner), so the model must carry the 16 LSB segment and the four closed switches that lie between them. The noise model integrates its fitted density from 10 Hz to 100 kHz. The pole is the clamp loop's bandwidth, which filters the core current noise, and not the output resistance with the 2 pF load (about 380 kHz).
+The bench then trims the whole macro with the production procedure (readings at codes 0 and 31), sweeps it from -40 C to 125 C at the chosen code and prints the largest difference from the model as ``agree_mv``. The loop bench runs at code 0 and the comparison at the trimmed code (16 at every corner), so the model must carry the 16 LSB segment and the four closed switches that lie between them. The noise model integrates its fitted density from 10 Hz to 100 kHz. The pole is the clamp loop's bandwidth, which filters the core current noise. The buffer's crossover (100 kHz to 220 kHz) lies above it.
 
-.. list-table:: Model bench (``signoff run signoff/wraref.toml`` in ``.ci/run`` on a clean clone of commit 9744af3, extracted core)
+.. list-table:: Model bench on VREF (run A, extracted core)
    :header-rows: 1
 
    * - corner
      - agree_mv
      - closure at code 0 (mV)
-     - Vref at 27 C, transistors and model (V)
+     - VREF at 27 C, transistors and model (V)
      - noise, .noise and model (uV rms)
    * - typical
-     - 0.053
-     - 0.052
-     - 1.19918, 1.19918
-     - 93.7, 96.8
+     - 0.025
+     - 0.022
+     - 1.19910, 1.19910
+     - 91.3, 94.0
    * - slow_cold
-     - 0.050
-     - 0.050
-     - 1.20168, 1.20167
-     - 94.4, 98.8
+     - 0.021
+     - 0.019
+     - 1.20161, 1.20161
+     - 89.9, 95.8
    * - fast_hot
-     - 0.054
-     - 0.052
-     - 1.20086, 1.20085
-     - 89.0, 90.7
+     - 0.023
+     - 0.020
+     - 1.20076, 1.20076
+     - 91.9, 92.4
 
-The row model_agreement holds ``agree_mv`` to 1 mV at every corner. The planted fault ``bias_diode_emitters`` places QB with two emitters (Nx=2). The trim hides the offset on the transistors, but the model holds QB at one unit, and ``agree_mv`` rises to 4.44 mV at every corner.
+The row model_agreement holds ``agree_mv`` to 1 mV at every corner. The planted fault ``bias_diode_emitters`` places QB with two emitters (Nx=2). The trim hides the offset on the transistors, but the model holds QB at one unit, and ``agree_mv`` rises to 4.46 mV to 4.47 mV at the three corners (run A).
 
 Trim yield
 ----------
@@ -437,7 +622,7 @@ Trim yield
    * - PB2 or PB3, current at a common gate
      - 0.19, 0.17, 0.14 %
 
-.. list-table:: Model dice (``make yield`` in the same clone after the ``signoff run`` above)
+.. list-table:: Model dice (``make yield`` after run A)
    :header-rows: 1
 
    * - corner
@@ -448,30 +633,32 @@ Trim yield
      - untrimmed sigma (mV)
    * - typical
      - 99.9 %
-     - 98.8 %
-     - 5.5, 20.3
-     - 22.5
+     - 99.1 %
+     - 5.3, 19.5
+     - 23.5
      - 16.2
    * - slow_cold
      - 99.9 %
-     - 99.2 %
-     - 5.1, 19.6
-     - 19.1
+     - 99.1 %
+     - 5.1, 19.8
+     - 18.4
      - 16.2
    * - fast_hot
      - 99.9 %
      - 99.1 %
-     - 5.4, 19.4
-     - 17.4
-     - 16.1
+     - 5.4, 19.6
+     - 18.6
+     - 16.2
 
-The trim code runs from 1.1443 V (code 0) to 1.2500 V (code 31) at typical, 3.41 mV a step. The untrimmed mean is 1.1993 V, so the range reaches 3.4 sigma below it and 3.1 sigma above. One die in 1000 (die 540) needs code 35.1 to 35.9, gets code 31 and ends at 39 to 46 ppm/C. It is the only die above 30 ppm/C at any corner. Moving the range by one unit of R2a moves it by 2 codes, which would leave the low end short instead.
+The trim code runs from 1.1442 V (code 0) to 1.2500 V (code 31) at typical, 3.41 mV a step. The untrimmed mean is 1.1993 V, so the range reaches 3.4 sigma below it and 3.1 sigma above. One die in 1000 (die 540) needs code 35.1 to 35.9, gets code 31 and ends at 40 to 47 ppm/C. It is the only die above 30 ppm/C at any corner. Moving the range by one unit of R2a moves it by 2 codes, which would leave the low end short instead.
 
-The 30-sample transistor run at typical (the row tc_mismatch of the same ``signoff run``) gives a worst TC of 15.9 ppm/C, a median of 4.2 ppm/C and an untrimmed sigma of 17.8 mV. The model's first 30 dice give 22.5 ppm/C. The two runs draw different dice, and the worst of 30 is itself a wide statistic. Over the model's 33 groups of 30 dice it is 13.8, 17.2 and 22.2 ppm/C at the 10th, 50th and 90th percentiles, and 36 % of the groups lie at or below the transistors' 15.9 ppm/C. The difference is therefore within the sampling spread of the statistic. The model's median TC (5.5 ppm/C) is 1.2 ppm/C above the transistors' 4.2 ppm/C, which 30 samples cannot resolve, and the sources that the model leaves out could only widen the transistors' spread. Before the clamp offset was read at the source (see Design failures), the first ``make yield`` gave a median of 6.1 ppm/C at typical.
+The buffer's offset is left out of the dice. Its sigma of 0.37 mV on the 30 transistor samples (see Output buffer) adds about 1 ppm/C a sigma after trim.
+
+The 30-sample transistor run at typical (the row tc_mismatch of run A, which draws the buffer too) gives a worst TC of 13.8 ppm/C, a median of 6.5 ppm/C and an untrimmed sigma of 15.4 mV. The model's first 30 dice give 23.5 ppm/C. The two runs draw different dice, and the worst of 30 is itself a wide statistic. Over the model's 33 groups of 30 dice it is 13.2, 16.8 and 22.5 ppm/C at the 10th, 50th and 90th percentiles, and 18 % of the groups lie at or below the transistors' 13.8 ppm/C. The difference is therefore within the sampling spread of the statistic. Before the clamp offset was read at the source (see Design failures), the first ``make yield`` gave a median of 6.1 ppm/C at typical.
 
 An error that the trim does not see as PTAT costs up to a full code of slope, because a 3.4 mV PTAT step changes the slope by 11 uV/K, about 9 ppm/C over the box. An error that is constant in temperature therefore costs nothing until it moves the chosen code, and then a full step. Drawing one source at a time (``make yield`` prints the table) puts the tail on the clamp offset, the resistor ratios and the PB copy.
 
-.. list-table:: One source at a time, typical, 1000 dice
+.. list-table:: One source at a time, typical, 1000 dice (``make yield`` after run A)
    :header-rows: 1
 
    * - source
@@ -479,22 +666,22 @@ An error that the trim does not see as PTAT costs up to a full code of slope, be
      - TC median, 99th percentile (ppm/C)
    * - npn areas (Q0, Q1, Q4, QB)
      - 15.7
-     - 3.2, 7.9
+     - 3.3, 7.7
    * - resistor units
      - 2.8
-     - 3.6, 9.8
+     - 3.5, 9.3
    * - clamp offset
      - 2.1
-     - 1.9, 18.6
+     - 2.5, 17.6
    * - mirror stacks
      - 0.6
-     - 1.9, 7.7
+     - 2.4, 6.8
    * - NB offset
      - 0.2
-     - 1.8, 2.0
+     - 2.4, 7.2
    * - PB copy
      - 0.3
-     - 2.0, 10.5
+     - 2.5, 9.5
 
 Layout
 ------
@@ -597,3 +784,24 @@ Clamp offset taken at the gate
 
 Head resistance of a single Rb
    A single Rb against R2b in 30 units moved a by -0.5 % at slow_cold and +0.8 % at fast_hot, because each unit's 80 ohm head does not follow the sheet resistance. Rb is now 195 units.
+
+Start-up overshoot of 31 %
+   With P1 at W/L 0.2, C0 filled at a tenth of the core current, so P2 went on injecting into the clamp gates for about 15 us after the core ran. VREFC peaked near 1.58 V at slow_cold, 31 % above its final value, and the buffer would have passed that to every load. P1 is now W/L 2, as the mirror, and C0 fills about 2.5 us after the core reaches its current.
+
+Dip to 1 V with the wider sense device
+   With P1 at W/L 2 and no threshold, the recovery from a 5 us dip to 1.0 V took 58.3 us at slow_cold (``signoff run`` on commit d070a7e in the working checkout). The core came back near zero current while VGP was already close to its operating level, P1 passed about 0.15 uA, and C0 filled before the core ran, so P2 stopped and the core started on its own over about 50 us. The sink NS now holds C0 empty until P1's current passes 0.21 uA (slow_cold). Without a sink, P1 at W/L 0.5 and 1 recovered from the 1 V dip in 14.5 us and 27.7 us but overshot by 16.3 % and 8.6 % at 20 pF, and a sink of two 0.5/20 um segments took 30.0 us (``signoff sim`` brownout and startup at slow_cold on copies not kept).
+
+PSRR of 44.4 dB at slow_cold
+   Supply ripple reached the tap through the gates of the trim switches that are on, and the clamp gates through NR1 and NR2. See PSRR for the three paths and their fixes.
+
+False point in the supply sweep
+   The line bench stepped the supply in 50 mV steps. At slow_cold the point at 3.1 V lost Newton convergence, gmin and source stepping failed, and ngspice's transient fallback returned a point with 10 mA through the supply resistor and C0 half empty, so line regulation read 331.7 mV/V. The sweep now takes 10 mV steps, and every point is checked as the operating point is, with VDDA within 1 mV of the source, so that a false point fails the row without a figure.
+
+Output resistance quantized by echoed values
+   The first buffer bench took the output resistance from two echoed values of VREF, which keep six significant digits, so the figure moved in steps of 10 ohm. It is now the difference of the two operating points' vectors.
+
+Mismatch sample without an operating point
+   In a TC run at typical on commit 8a95296, sample 5 found no operating point at 25 C at the start of either half of its temperature sweep (gmin and source stepping failed). Since the PSRR repair every sample converges at every corner. The kit's mismatch draws follow the order of the devices in the netlist, so that die was not drawn again and the cause was not found. The bench still refuses a sample without an operating point.
+
+Worst mismatch sample moved with the netlist
+   The worst TC of the 30 samples at typical was 26.3 ppm/C on commit 33d6997 (sample 25, clamp-pair offset 0.61 mV against a sigma of 0.32 mV, ``signoff sim`` tc at typical) and 13.8 ppm/C in run A, after the start-up gained three devices. Because every device added before the core changes the draws of the core's devices, each run of 30 samples is a fresh draw, and the model's yield (see Trim yield) is the figure to plan with.

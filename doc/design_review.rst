@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, a second set of cases was raised against the first circuit, and the plan was reviewed again when the output moved to 1.200 V. Rows L1 to L7 are the cases that the drawing of the core met, and rows M1 and M2 those that the error model and the trim yield found. Each row gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Figures come from ``signoff run signoff/wraref.toml``, on the schematic for rows R1 to S3 and on the extracted core for rows L1 to M2, unless a row names another run.
+The plan was reviewed before any design work, a second set of cases was raised against the first circuit, and the plan was reviewed again when the output moved to 1.200 V. Rows L1 to L9 are the cases that the drawing of the core met, and rows M1 and M2 those that the error model and the trim yield found. Rows X1 to X5 were raised against the plan of the output buffer, the enable and the trim register's level shifters, before their netlists. Each row gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Figures come from ``signoff run signoff/wraref.toml``, on the schematic for rows R1 to S3 and on the extracted core for rows L1 to X5, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +122,16 @@ The plan was reviewed before any design work, a second set of cases was raised a
      - moderate
      - The rows are judged on the extracted core with its coupling capacitances.
      - rows loop, psrr, startup and brownout at every corner
+   * - L8
+     - PSRR at 10 kHz fell from 55.5 dB to 44.4 dB at slow_cold on the extracted core, below the 46 dB that the buffered output needs.
+     - serious
+     - XCPC on PC3's source cancels the charge that the on trim switches' gates push into the tap, NMOS cascodes keep VCP and VN off the clamp gates, and PC3 is an eighth of its former width. The bench runs codes 0, 16 and 31.
+     - rows psrr_buffered and psrr_core at every corner
+   * - L9
+     - The start-up overshot by 31 % (VREF near 1.58 V at slow_cold), and a buffer would pass that to every ADC.
+     - serious
+     - P1 is W/L 2, as the mirror, so C0 fills within a few microseconds of the core running. A bias-current sink on C0 keeps the start-up going when the core comes back from a dip near zero current.
+     - rows overshoot and startup_20p (2 pF and 20 pF) and brownout at every corner
    * - M1
      - The trim range reaches 3.1 sigma above the untrimmed mean at typical and 3.4 sigma below it. One model die in 1000 needs code 35 to 36, gets code 31 and ends at 39 to 46 ppm/C, so about 3 % of runs of 30 samples would hold one die above the tc_mismatch limit.
      - moderate
@@ -132,3 +142,28 @@ The plan was reviewed before any design work, a second set of cases was raised a
      - minor
      - The mismatch bench reads the clamp devices and NB1 and NB2 as source followers at a common gate. A 1 mV gate offset on the schematic moves VA - VB by 0.783 mV, and the model with that offset lands on the same trim code.
      - ``make yield`` (design notes, Design failures)
+   * - X1
+     - With EN low, C0 held at VSSA and VNB and VGN pulled to VSSA, P2 sees its whole VSG and sinks microamperes into the pull-downs, 10 to 100 times the EN-low budget. An EN-low pulse that stops the loop but leaves C0 charged leaves P2 off when EN returns, and the macro stays at zero current.
+     - serious
+     - A series hv PMOS (P2S) in P2's source is off while EN is low. XND0 empties C0 in about 5 ns, so every pulse that stops the loop re-arms the start-up.
+     - rows enable_off_current, enable_settle and enable_pulse (EN-low pulses of 10 ns to 10 us) at every corner
+   * - X2
+     - With DVDD at 0 V, symmetric level shifters power up at code 0, 31 or a random code.
+     - serious
+     - Open. The shifters belong to the trim register's interface, which is not built yet.
+     - open: the shifter bench of the trim register (listed in signoff/pending as wraref_level)
+   * - X3
+     - A single-stage buffer's closed-loop output resistance near 1/gm1 (about 66 kohm) moves VREF by tens of millivolts at 1 uA of load, and follows R0's temperature coefficient.
+     - serious
+     - A two-stage Miller buffer with its NMOS output stage inside the loop.
+     - rows buffer_rout, buffer_gain and buffer_pm (2 pF and 20 pF, 0 and 1 uA) at every corner
+   * - X4
+     - A trim step is a pure PTAT voltage, so the buffer's constant offset after trim leaves about 2.8 ppm/C per mV. A pair sized for offset drift alone (sigma about 3 mV) would add about 17 ppm/C to the worst of 30 samples.
+     - serious
+     - PMOS input devices of 600 um2 and NMOS loads of 320 um2 a side, for a whole input-referred sigma of about 0.33 mV by hand. The buffer's devices are in the TC bench's mismatch draw.
+     - row tc_mismatch on VREF (30 samples at every corner)
+   * - X5
+     - VREFC has about 210 kohm of source impedance, so a PMOS pair in a well tied to VDDA (about 0.5 pF) would take the buffered PSRR to about 39 dB.
+     - moderate
+     - The PMOS pair's wells sit on its common source, so the input side follows VREFC, not VDDA. The PSRR bench keeps the buffer's real input on VREFC.
+     - rows psrr_core (on VREFC) and psrr_buffered (on VREF, 2 pF and 20 pF) at every corner
