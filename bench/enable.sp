@@ -3,7 +3,8 @@
 .include dut.inc
 xdut vdda 0 en vref trim4 trim3 trim2 trim1 trim0 wraref
 
-* c0 has no dc path of its own while p1 is off, so every node gets 1 Tohm to ground
+* with en low some nodes are held only by off devices (p2's source between p2s and p2), so every node
+* gets 1 Tohm to ground, at most 3.6 pA against the 2 nA that the bench measures
 .option rshunt=1e12
 
 .control
