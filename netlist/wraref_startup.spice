@@ -4,7 +4,7 @@
 
 * sense and timer
 XP1  VC0 VGP VDDA VDDA sg13_hv_pmos w=20u l=10u       ; w/l 2 as the mirror, the core current into c0, 1.1 uA cold to 4.5 uA hot
-XC0  VC0 VSSA cap_cmim w=26u l=26u                    ; 1.0 pF, the 2.2 V that turns p2 off in 2.5 us at 1.1 - 0.21 uA cold
+XC0  VC0 VSSA cap_cmim w=18.4u l=18.4u                ; 0.5 pF, the 2.2 V that turns p2 off in 1.2 us at 1.1 - 0.21 uA cold
 
 * threshold: c0 fills only once p1's copy of the core current passes a copy of the bias current. after a dip
 * to 1 V the core can sit near zero current (about 0.15 uA in p1 at slow_cold) while vgp is already near its
