@@ -10,6 +10,7 @@ from wraref.mismatch import (
     NF,
     SOURCES,
     TEMPS,
+    buffer_chunks,
     ln_is_sigma,
     main,
     measure,
@@ -53,6 +54,12 @@ def test_per_device_share_of_a_pair():
     assert per_device(2e-3) == pytest.approx(2e-3 / math.sqrt(2), rel=1e-12)
 
 
+def test_buffer_chunks_cover_every_copy():
+    assert buffer_chunks(5) == [5]
+    assert buffer_chunks(50) == [20, 20, 10]
+    assert sum(buffer_chunks(200)) == 200
+
+
 def test_mirror_sigma_is_the_ratio_spread_per_device():
     copies = 2e-6 * (1.004 + 1e-3 * unit_spread(200))
     assert mirror_sigma(copies, 2e-6) == pytest.approx(1e-3 / math.sqrt(2), rel=1e-9)
@@ -76,10 +83,15 @@ def test_sigmas_of_a_run_folder(tmp_path):
         write_op(tmp_path / f"mirror_{tag}.dat", 2e-6 * (1 + 1e-3 * spread))
         write_op(tmp_path / f"nb_{tag}.dat", 1.9 + 1.2e-3 * spread)
         write_op(tmp_path / f"pb_{tag}.dat", 1e-6 * (1 + 2e-3 * spread))
+        start = 0
+        for chunk, size in enumerate(buffer_chunks(copies)):
+            write_op(tmp_path / f"chunk{chunk}_buffer_{tag}.dat", 1.2 + 0.4e-3 * spread[start:start + size])
+            start += size
 
     result = sigmas(tmp_path, copies)
     expected = {"npn_ln_is": 0.1, "r_unit_rel": 0.0165, "clamp_offset_v": 0.25e-3,
-                "mirror_current_rel": 1e-3 / math.sqrt(2), "nb_offset_v": 1.2e-3, "pb_current_rel": 2e-3 / math.sqrt(2)}
+                "mirror_current_rel": 1e-3 / math.sqrt(2), "nb_offset_v": 1.2e-3, "pb_current_rel": 2e-3 / math.sqrt(2),
+                "buffer_offset_v": 0.4e-3}
     assert list(result) == list(SOURCES)
     for name, value in expected.items():
         assert result[name] == pytest.approx([value] * 3, rel=1e-6), name
@@ -142,6 +154,15 @@ def test_sigmas_refuse_a_missing_group(tmp_path):
         sigmas(tmp_path, 3)
 
 
+def test_sigmas_refuse_a_missing_buffer_deck(tmp_path):
+    for temp in TEMPS:
+        for group in GROUPS:
+            write_op(tmp_path / f"{group}_{temp_tag(temp)}.dat", [1.0] * 30 + [1.1])
+        write_op(tmp_path / f"chunk0_buffer_{temp_tag(temp)}.dat", [1.2] * 19 + [1.201])
+    with pytest.raises(SimulationError, match="chunk1_buffer"):
+        sigmas(tmp_path, 31)
+
+
 def test_unknown_corner_fails(tmp_path):
     out = tmp_path / "sigmas.json"
     assert main(["nocorner", "--out", str(out)]) == 1
@@ -168,3 +189,4 @@ def test_few_copies_at_typical(tmp_path):
     assert 0.03 < first["npn_ln_is"][1] < 0.3
     assert 0.002 < first["r_unit_rel"][1] < 0.05
     assert 0.05e-3 < first["clamp_offset_v"][1] < 1e-3
+    assert 0.1e-3 < first["buffer_offset_v"][1] < 2e-3

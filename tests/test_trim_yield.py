@@ -14,7 +14,8 @@ IDEAL = Model(
     Loop(**{name: (0.0,) for name in ("mirror_a", "mirror_o", "clamp_offset", "bias_offset", "copy_error", "buffer_offset")}),
 )
 SIGMAS = {"temps_c": [-40, 27, 125], "npn_ln_is": [0.1] * 3, "r_unit_rel": [0.01] * 3, "clamp_offset_v": [3e-4] * 3,
-          "mirror_current_rel": [2e-3, 1.5e-3, 1e-3], "nb_offset_v": [1e-3] * 3, "pb_current_rel": [2e-3] * 3}
+          "mirror_current_rel": [2e-3, 1.5e-3, 1e-3], "nb_offset_v": [1e-3] * 3, "pb_current_rel": [2e-3] * 3,
+          "buffer_offset_v": [4e-4] * 3}
 
 
 class Fixed:

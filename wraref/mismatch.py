@@ -35,8 +35,15 @@ NB_DRAIN = 2.3
 PB_CURRENT = 1e-6
 COPY_VSD = 0.6
 
+# the buffers share one copy of PB2 as their bias and one source as VREFC, so each copy's output
+# moves by its own input-referred offset alone. Their op points converge only a few loops at a time,
+# so they run in decks of BUFFER_CHUNK copies, each deck with its own seed.
+BUFFER_INPUT = 1.2
+BUFFER_CHUNK = 20
+BUFFER_NETLIST = ROOT / "netlist" / "wraref_buffer.spice"
+
 GROUPS = ("npn", "res", "clamp", "mirror", "nb", "pb")
-SOURCES = ("npn_ln_is", "r_unit_rel", "clamp_offset_v", "mirror_current_rel", "nb_offset_v", "pb_current_rel")
+SOURCES = ("npn_ln_is", "r_unit_rel", "clamp_offset_v", "mirror_current_rel", "nb_offset_v", "pb_current_rel", "buffer_offset_v")
 
 CLAMP = ("sg13_hv_nmos", "w=50u l=10u ng=5")
 MIRROR = ("sg13_hv_pmos", "w=64u l=8u ng=4")
@@ -142,18 +149,37 @@ def circuit(copies, vdd):
     return lines, vectors
 
 
+def buffer_circuit(copies, vdd):
+    """Copies of the buffer in unity gain on one bias and one input, and the output of each."""
+    lines = [f"vdd vdd 0 {vdd:g}", f"ibias vpb 0 {PB_CURRENT:g}", *stack("bias", *PB, "vpb", "vpb", "vdd", "vdd", 2),
+             f"vinput input 0 {BUFFER_INPUT:g}"]
+    for index in range(1, copies + 1):
+        lines += [f"xu{index} vdd 0 0 vpb input u{index} u{index} wraref_buffer",
+                  f".nodeset v(u{index})={BUFFER_INPUT:g} v(xu{index}.vs)=1.9 v(xu{index}.vm)=0.9 v(xu{index}.vx)=0.6"]
+    return lines, [f"v(u{index})" for index in range(1, copies + 1)]
+
+
+def buffer_chunks(copies):
+    """Sizes of the buffer decks that together hold copies buffers."""
+    return [min(BUFFER_CHUNK, copies - start) for start in range(0, copies, BUFFER_CHUNK)]
+
+
 def temp_tag(temp):
     return f"m{-temp}" if temp < 0 else str(temp)
+
+
+def control_lines(vectors, prefix=""):
+    lines = []
+    for temp in TEMPS:
+        # clear the last op point first, so a failed one makes wrdata fail instead of writing the last temperature again
+        lines += ["destroy all", f"option temp={temp}", "op"]
+        lines += [f"wrdata {prefix}{group}_{temp_tag(temp)}.dat {' '.join(names)}" for group, names in vectors.items()]
+    return lines
 
 
 def deck(corner, setting, copies, seed):
     libraries = model_libraries(setting["process"], setting["res"], setting["cap"], setting["hbt"], mismatch=True)
     lines, vectors = circuit(copies, setting["vdd"])
-    control = []
-    for temp in TEMPS:
-        # clear the last op point first, so a failed one makes wrdata fail instead of writing the last temperature again
-        control += ["destroy all", f"option temp={temp}", "op"]
-        control += [f"wrdata {group}_{temp_tag(temp)}.dat {' '.join(names)}" for group, names in vectors.items()]
     return "\n".join([
         f"* wraref unit mismatch at {corner}, {copies} copies, seed {seed}",
         *libraries,
@@ -161,7 +187,25 @@ def deck(corner, setting, copies, seed):
         *lines,
         *(f".save {' '.join(names)}" for names in vectors.values()),
         ".control",
-        *control,
+        *control_lines(vectors),
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def buffer_deck(corner, setting, chunk, copies, seed):
+    libraries = model_libraries(setting["process"], setting["res"], setting["cap"], setting["hbt"], mismatch=True)
+    lines, outputs = buffer_circuit(copies, setting["vdd"])
+    return "\n".join([
+        f"* wraref buffer mismatch at {corner}, deck {chunk}, {copies} copies, seed {seed}",
+        *libraries,
+        f".include {BUFFER_NETLIST}",
+        f".option seed={seed}",
+        *lines,
+        f".save {' '.join(outputs)}",
+        ".control",
+        *control_lines({"buffer": outputs}, prefix=f"chunk{chunk}_"),
         ".endc",
         ".end",
         "",
@@ -190,6 +234,9 @@ def sigmas(folder, copies, temps=TEMPS):
         result["mirror_current_rel"].append(mirror_sigma(group["mirror"], MIRROR_CURRENT))
         result["nb_offset_v"].append(sigma(group["nb"]))
         result["pb_current_rel"].append(mirror_sigma(group["pb"], PB_CURRENT))
+        outputs = np.concatenate([readings(Path(folder) / f"chunk{chunk}_buffer_{temp_tag(temp)}.dat", size)
+                                  for chunk, size in enumerate(buffer_chunks(copies))])
+        result["buffer_offset_v"].append(sigma(outputs))
     return result
 
 
@@ -214,6 +261,8 @@ def measure(corner, copies=200, seed=1, folder=None):
 
     spiceinit(folder)
     run(folder, "mismatch", deck(corner, settings[corner], copies, seed))
+    for chunk, size in enumerate(buffer_chunks(copies)):
+        run(folder, f"buffer{chunk}", buffer_deck(corner, settings[corner], chunk, size, seed * 1000 + chunk))
     return {"corner": corner, "seed": seed, "copies": copies, "temps_c": list(TEMPS), **sigmas(folder, copies)}
 
 

@@ -21,7 +21,7 @@ DICE = 1000
 SEED = 20261225
 TC_LIMIT = 20.0
 TEMPS = np.arange(-40.0, 126.0, 5.0)
-SOURCES = ("npn_ln_is", "r_unit_rel", "clamp_offset_v", "mirror_current_rel", "nb_offset_v", "pb_current_rel")
+SOURCES = ("npn_ln_is", "r_unit_rel", "clamp_offset_v", "mirror_current_rel", "nb_offset_v", "pb_current_rel", "buffer_offset_v")
 
 
 class YieldError(ValueError):
@@ -87,6 +87,7 @@ def draw_die(generator, sigmas):
         mirror_o=tuple((mirror_o - mirror_b) * sigmas["mirror_current_rel"]),
         bias_offset=pair("nb_offset_v"),
         copy_error=pair("pb_current_rel"),
+        buffer_offset=tuple(generator.standard_normal() * sigmas["buffer_offset_v"]),
     )
 
 
