@@ -16,7 +16,7 @@ Features
 - 14.0 µA from 3.3 V, 2.3 nA with EN low
 - 3.0 V to 3.6 V supply, PSRR 58 dB at 10 kHz or better
 - 91 µV rms output noise from 10 Hz to 100 kHz
-- self-starting, settled within 28 µs of a 10 µs supply ramp or within 19 µs of EN, and recovers from supply dips to 0 V
+- self-starting, settled within 28 µs of a 10 µs supply ramp or within 21 µs of EN, and recovers from supply dips to 0 V
 - 5-bit static trim, two readings at 27 °C choose the code
 - core of 368 µm by 235 µm, 0.087 mm²
 
@@ -83,8 +83,8 @@ Electrical characteristics
 
 The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, −40 °C) and fast_hot (ff, bcs passives, 3.6 V, 125 °C). Min and max are the extremes over the three corners, or over the model's 1000 dice where the conditions say so. Every figure is at VREF with a 2 pF load unless the conditions say otherwise. The source column tells where each figure comes from.
 
-- **extracted** is the macro with the drawn core extracted by Magic (capacitance only) and the bias, start-up and buffer blocks as schematic, simulated in ngspice. Run A is ``signoff run signoff/wraref.toml`` on commit 7888cc8, whose tables are ``build/signoff/wraref/spec/table.md`` and ``values.csv``. ``.ci/run`` runs the same configuration.
-- **model** is ``wraref/model.py`` with the parameters that the model bench fitted in run A. Run B is ``make yield`` after run A (1000 dice a corner, seed 20261225, unit sigmas from ``python3 -m wraref.mismatch``, 200 copies, seed 1). The model's dice draw no offset for the buffer.
+- **extracted** is the macro with the drawn core extracted by Magic (capacitance only) and the bias, start-up and buffer blocks as schematic, simulated in ngspice. Run A is ``signoff run signoff/wraref.toml`` on commit 8f0d901, whose tables are ``build/signoff/wraref/spec/table.md`` and ``values.csv``. ``.ci/run`` runs the same configuration.
+- **model** is ``wraref/model.py`` with the parameters that the model bench fitted in run A. Run B is ``make yield`` after run A (1000 dice a corner, seed 20261225, unit sigmas from ``python3 -m wraref.mismatch``, 200 copies, seed 1). The model's dice draw the buffer's offset as well.
 - **layout** is ``signoff run signoff/wraref_core.toml`` on the same commit.
 
 .. list-table::
@@ -134,14 +134,14 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
    * - TC after trim over mismatch
      - typical, 1000 dice, median and 99th percentile
      -
-     - 5.3
-     - 19.5
+     - 5.7
+     - 20.6
      - ppm/°C
      - model
      - B
    * - dice with TC after trim at most 20 ppm/°C
      - 1000 dice a corner
-     - 99.1
+     - 98.8
      -
      -
      - %
@@ -158,7 +158,7 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
    * - untrimmed output spread
      - 27 °C, code 16, typical, 1000 dice, one sigma
      -
-     - 16.2
+     - 16.1
      -
      - mV
      - model
@@ -205,9 +205,9 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
      - A
    * - PSRR
      - 10 kHz, 2 pF and 20 pF, codes 0, 16 and 31
-     - 58.5
-     - 61.1
-     - 62.0
+     - 58.2
+     - 61.2
+     - 62.1
      - dB
      - extracted
      - A
@@ -253,17 +253,17 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
      - A
    * - start-up time
      - 10 µs ramp from 0 V, 2 pF, to within 1 % of the final value
-     - 19.9
-     - 23.1
-     - 26.1
+     - 26.8
+     - 27.5
+     - 27.5
      - µs
      - extracted
      - A
    * - start-up time
      - 10 µs ramp from 0 V, 20 pF
-     - 21.7
-     - 21.7
-     - 27.8
+     - 24.6
+     - 27.0
+     - 27.3
      - µs
      - extracted
      - A
@@ -271,31 +271,31 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
      - 2 pF and 20 pF
      -
      - 0
-     - 3.48
+     - 0.003
      - %
      - extracted
      - A
    * - settling from EN high
      - EN low for 60 µs, to within 1 %
-     - 15.1
-     - 15.1
-     - 18.8
+     - 17.7
+     - 19.5
+     - 20.2
      - µs
      - extracted
      - A
    * - recovery from an EN-low pulse
      - 10 ns to 10 µs low, to within 1 %
      -
-     - 15.0
-     - 20.6
+     - 19.5
+     - 20.2
      - µs
      - extracted
      - A
    * - recovery from a supply dip
      - 5 µs dip to 0 V, 1.0 V, 1.8 V or 2.5 V, to within 1 %
-     - 14.7
-     - 17.8
-     - 17.8
+     - 14.6
+     - 26.2
+     - 26.2
      - µs
      - extracted
      - A
@@ -367,7 +367,7 @@ Load, start-up and brown-out
 
 VREF is driven by a two-stage amplifier in unity gain from the core node, with a closed-loop output resistance of 7 Ω to 59 Ω. A load capacitance of 2 pF to 20 pF keeps at least 69° of phase margin with 0 to 1 µA of load.
 
-At power-up, a start-up device injects current into the bias loop and the clamp gates until a 1 pF capacitor has charged through a copy of the core current, and then turns off with zero gate drive. The capacitor charges only once that copy exceeds a fraction of the bias current, so a core that comes back from a supply dip near zero current is still started. VREF overshoots its final value by 3.48 % at most (slow_cold, 20 pF) and settles within 27.8 µs of the start of a 10 µs ramp. Dips to 0 V, 1.0 V, 1.8 V and 2.5 V for 5 µs recover within 17.8 µs at every corner.
+At power-up, a start-up device injects current into the bias loop and the clamp gates until a 0.5 pF capacitor has charged through a copy of the core current, and then turns off with zero gate drive. The capacitor charges only once that copy exceeds a fraction of the bias current, so a core that comes back from a supply dip near zero current is still started. VREF overshoots its final value by 0.003 % at most at the corners and settles within 27.5 µs of the start of a 10 µs ramp. Dips to 0 V, 1.0 V, 1.8 V and 2.5 V for 5 µs recover within 26.2 µs at every corner.
 
 Enable
 ------
@@ -391,23 +391,23 @@ EN is driven at VDDA levels. With EN low every current of the macro stops, the s
      - nA
    * - settling from the rising edge of EN
      - to within 1 % of the final value, 2 pF
-     - 15.1
-     - 15.1
-     - 18.8
+     - 17.7
+     - 19.5
+     - 20.2
      - µs
    * - recovery after an EN-low pulse
      - pulses of 10 ns to 10 µs, from the end of the pulse
      -
-     - 15.0
-     - 20.6
+     - 19.5
+     - 20.2
      - µs
 
-Any EN-low pulse from 10 ns to 10 µs may stop the core, and VREF is back within 1 % no later than 20.6 µs after EN returns high. A system must wait for that time, or for the settling time after a longer EN-low, before it uses VREF.
+Any EN-low pulse from 10 ns to 10 µs may stop the core, and VREF is back within 1 % no later than 20.2 µs after EN returns high. A system must wait for that time, or for the settling time after a longer EN-low, before it uses VREF.
 
 Typical characteristics
 -----------------------
 
-Every plot is made by ``make datasheet`` (``doc/figures.py``) from run A and run B. Its footer names the run and the commit.
+Every plot is made by ``make datasheet`` (``doc/figures.py``) from run A and run B. Its footer names the time of the signoff run and the commit checked out when the plot was drawn (ae89304, which differs from run A's commit only in the trim yield).
 
 .. image:: datasheet/vref_temperature.png
 
@@ -435,11 +435,11 @@ Start-up of VREF from a 10 µs supply ramp with a 2 pF load, extracted, run A.
 
 .. image:: datasheet/brownout.png
 
-Recovery from supply dips at slow_cold, the corner of the slowest recovery, extracted, run A.
+Recovery from supply dips at typical, the corner of the slowest recovery, extracted, run A.
 
 Layout
 ------
 
-The core is 368.2 µm by 235.0 µm (86 539 µm²) and passes the kit's DRC and LVS (``signoff run signoff/wraref_core.toml`` on commit 7888cc8). The bipolars sit in a common-centroid array with dummies, the clamp pair, the cascodes and the mirror are interdigitated with dummies, and R0, R2 and the trim segments are interdigitated in one row of unit resistors. The core uses Metal1 to Metal4 for wiring and Metal5 and TopMetal1 for the compensation capacitor only, and has no TopMetal2. The bias, start-up and buffer blocks are not drawn yet, so the macro's final outline is larger than the core.
+The core is 368.2 µm by 235.0 µm (86 539 µm²) and passes the kit's DRC and LVS (``signoff run signoff/wraref_core.toml`` on commit 8f0d901). The bipolars sit in a common-centroid array with dummies, the clamp pair, the cascodes and the mirror are interdigitated with dummies, and R0, R2 and the trim segments are interdigitated in one row of unit resistors. The core uses Metal1 to Metal4 for wiring and Metal5 and TopMetal1 for the compensation capacitor only, and has no TopMetal2. The bias, start-up and buffer blocks are not drawn yet, so the macro's final outline is larger than the core.
 
 .. image:: wraref_core_layout.png

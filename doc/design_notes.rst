@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Every figure in these notes names the run that made it: a bench of ``signoff/wraref.toml`` run by ``signoff sim`` at one corner (the same decks and seeds that ``signoff run`` uses), or a make target. Since the core is drawn, ``signoff sim`` simulates its extracted netlist with the bias, start-up and buffer blocks as schematic, and ``signoff sim --schematic`` the schematic of all four. Figures are from the schematic unless they are marked as from the extracted core. Run A is ``signoff run signoff/wraref.toml`` on commit 7888cc8, which simulates the extracted core with the other blocks as schematic. Every row measures the pin VREF, behind the buffer, except the core's own figures (saturation margin, clamp headroom and the clamp loop), which stay on the core. The section on the curvature lever keeps its schematic figures from before the unit resistors.
+Every figure in these notes names the run that made it: a bench of ``signoff/wraref.toml`` run by ``signoff sim`` at one corner (the same decks and seeds that ``signoff run`` uses), or a make target. Since the core is drawn, ``signoff sim`` simulates its extracted netlist with the bias, start-up and buffer blocks as schematic, and ``signoff sim --schematic`` the schematic of all four. Figures are from the schematic unless they are marked as from the extracted core. Run A is ``signoff run signoff/wraref.toml`` on commit 8f0d901, which simulates the extracted core with the other blocks as schematic. Every row measures the pin VREF, behind the buffer, except the core's own figures (saturation margin, clamp headroom and the clamp loop), which stay on the core. The section on the curvature lever keeps its schematic figures from before the unit resistors.
 
 Output voltage
 --------------
@@ -285,6 +285,8 @@ The loop is broken by a Tian probe in the wire from VREF to the inverting input 
 
 The systematic offset is the difference of VREF and VREFC at the operating point. Its random part was read from the 30 mismatch samples of the TC bench at typical in run A, whose sweep files hold both nodes: a standard deviation of 0.37 mV about a mean of -0.08 mV, and 0.86 mV in the largest sample. A constant offset becomes slope after trim, about 2.8 ppm/C per mV, so the largest sample costs about 2.4 ppm/C. The model holds the buffer's offset as its own term.
 
+The input range covers the whole trim range. At slow_cold (ss, 3.0 V, -40 C), codes 0 and 31 put VREFC at 1.159 V and 1.240 V, the offset stays within 1 uV of -0.055 mV and the tail keeps at least 0.92 V of VSD (a copy of the TC bench's trim deck at -40 C, run with ngspice and not kept).
+
 The buffer draws 2.73 uA at typical and 3.57 uA at fast_hot, where the bias current that it copies is highest. The own row buffer_current holds it to 3 uA at typical, the conditions of the supply current.
 
 Enable
@@ -311,23 +313,23 @@ The bench ``bench/enable.sp`` holds EN low for 60 us and averages the supply cur
      - recovery after 10 ns / 100 ns / 1 us / 10 us low
    * - typical
      - 2.28 nA
-     - 15.1 us
-     - 11.4 / 12.4 / 14.5 / 15.0 us
+     - 19.5 us
+     - 18.4 / 17.7 / 19.3 / 19.5 us
    * - slow_cold
      - 2.01 nA
-     - 18.1 us
-     - 13.0 / 19.5 / 20.6 / 19.1 us
+     - 17.7 us
+     - 5.5 / 13.1 / 16.1 / 17.4 us
    * - fast_hot
      - 7.18 nA
-     - 18.8 us
-     - 13.1 / 17.7 / 18.8 / 18.8 us
+     - 20.2 us
+     - 14.3 / 18.9 / 20.2 / 20.2 us
 
 Start-up
 --------
 
-P2 injects into the bias loop (VNB) and the clamp gates (VGN) while C0 is empty. P1 is a copy of the mirror at its W/L of 2, so it passes the core current into C0. A bias-current sink (NS over its own npn unit, gate on VNB) takes 0.21 uA at slow_cold to 0.38 uA at fast_hot from C0, so C0 fills only once P1's current passes it. When C0 is within about 0.8 V of VDDA, P2 stops with zero gate drive.
+P2 injects into the bias loop (VNB) and the clamp gates (VGN) while C0 (0.5 pF) is empty. P1 is a copy of the mirror at its W/L of 2, so it passes the core current into C0. A bias-current sink (NS over its own npn unit, gate on VNB) takes 0.21 uA at slow_cold to 0.38 uA at fast_hot from C0, so C0 fills only once P1's current passes it. When C0 is within about 0.8 V of VDDA, P2 stops with zero gate drive.
 
-The sink sets a threshold on the core current. After a dip of the supply to 1 V the core can sit near zero current while VGP has already come back close to its operating level, and P1 then passes about 0.15 uA at slow_cold. Without the sink, C0 filled in about 4 us and P2 stopped before the core ran. The sink adds about 0.28 uA to the supply current at typical.
+The sink sets a threshold on the core current. After a dip of the supply to 1 V the core can sit near zero current while VGP has already come back close to its operating level, and P1 then passes about 0.15 uA at slow_cold. Without the sink, P2 stopped within about 4 us of the supply's return (with C0 at 1 pF), before the core ran. The sink adds about 0.28 uA to the supply current at typical.
 
 Figures from run A, with the start-up from a 10 us supply ramp and the supply dips of 5 us:
 
@@ -341,25 +343,25 @@ Figures from run A, with the start-up from a 10 us supply ramp and the supply di
      - P2 released
      - slowest dip recovery
    * - typical
-     - 23.1 us
-     - 21.7 us
+     - 27.5 us
+     - 27.0 us
      - 0 / 0 %
-     - 16.2 us
-     - 17.8 us (1.0 V)
+     - 16.1 us
+     - 26.2 us (1.0 V)
    * - slow_cold
-     - 19.9 us
-     - 27.8 us
-     - 0.71 / 3.48 %
-     - 19.6 us
-     - 14.7 us (0 V)
+     - 26.8 us
+     - 24.6 us
+     - 0.0004 / 0.003 %
+     - 19.5 us
+     - 14.6 us (1.0 V)
    * - fast_hot
-     - 26.1 us
-     - 25.8 us
+     - 27.5 us
+     - 27.3 us
      - 0 / 0 %
-     - 13.6 us
-     - 17.5 us (0 V)
+     - 13.5 us
+     - 18.7 us (0 V)
 
-At typical and fast_hot, VREF rises to its final value without passing it. At slow_cold the overshoot grows with the load, from 0.71 % at 2 pF to 3.48 % at 20 pF.
+VREF rises to its final value without passing it by more than 0.003 % at any corner. The largest overshoot over the crossings is 6.05 %, at ss, -40 C and 3.6 V with 20 pF (see Corner crossings).
 
 PSRR
 ----
@@ -392,17 +394,17 @@ The cancellation depends on how many switches are on, so the bench runs code 0 (
      - VREFC, worst code
      - VREF, worst code, 20 pF
    * - typical
-     - 61.5 / 61.2 / 63.4 dB
-     - 61.0 dB
+     - 61.5 / 61.2 / 63.1 dB
      - 61.1 dB
+     - 61.2 dB
    * - slow_cold
-     - 61.3 / 61.6 / 58.5 dB
-     - 58.4 dB
-     - 58.5 dB
+     - 61.1 / 61.6 / 58.3 dB
+     - 58.2 dB
+     - 58.2 dB
    * - fast_hot
-     - 63.0 / 62.1 / 64.0 dB
-     - 61.9 dB
+     - 63.0 / 62.1 / 63.9 dB
      - 62.0 dB
+     - 62.1 dB
 
 Curvature lever
 ---------------
@@ -484,17 +486,16 @@ The kit's own bow after trim is +0.44 mV at k = 1 (cap-shaped, from the curvatur
 Corner crossings
 ----------------
 
-``make crossings`` runs the vref operating point, the start-up and the TC bench (nominal, no mismatch) once at four crossings of the specification's ranges, outside CI. It extracts the drawn core with ``signoff extract`` first and simulates that netlist with the bias and start-up blocks as schematic. Every block works and every row that applies is met.
+``make crossings`` runs the vref operating point, the start-up at 2 pF and 20 pF, the TC bench (nominal, no mismatch), the buffer's loop at 2 pF and 20 pF and the enable bench once at four crossings of the specification's ranges, outside CI. It extracts the drawn core with ``signoff extract`` first and simulates that netlist with the bias, start-up and buffer blocks as schematic. Every block works and every row that applies is met. The figures below are from ``make crossings`` after run A.
 
-.. list-table::
+.. list-table:: Core and trim
    :header-rows: 1
 
    * - crossing
      - core current (uA)
-     - Vref (V)
+     - VREF (V)
      - clamp VDS (V)
      - saturation margin (V)
-     - start-up (us)
      - TC after trim (ppm/C)
      - trim margin (LSB)
      - trim error (mV)
@@ -502,38 +503,83 @@ Corner crossings
      - 1.755
      - 1.213
      - 0.352
-     - 0.154
-     - 28.2
-     - 2.01
-     - 10.9
-     - 0.07
+     - 0.150
+     - 1.87
+     - 11.0
+     - 0.16
    * - fs, 125 C, 3.0 V, wcs passives, bcs HBT
      - 2.740
-     - 1.180
+     - 1.179
      - 0.232
-     - 0.171
-     - 31.3
-     - 4.61
+     - 0.122
+     - 4.02
      - 10.5
-     - 1.43
+     - 1.77
    * - ff, 125 C, 3.0 V, bcs
      - 4.511
-     - 1.202
+     - 1.201
      - 0.306
      - 0.138
-     - 21.9
-     - 7.02
-     - 15.2
-     - 0.95
+     - 5.77
+     - 15.1
+     - 0.86
    * - ss, -40 C, 3.6 V, wcs
      - 1.066
      - 1.201
      - 0.288
-     - 0.159
-     - 38.0
-     - 6.56
+     - 0.154
+     - 5.48
      - 15.4
-     - 1.61
+     - 1.55
+
+.. list-table:: Start-up, buffer and enable
+   :header-rows: 1
+
+   * - crossing
+     - start-up, 2 pF (us)
+     - start-up, 20 pF (us)
+     - overshoot, 20 pF (%)
+     - buffer phase margin, 2 pF (deg)
+     - buffer phase margin, 20 pF (deg)
+     - output resistance (ohm)
+     - EN settling (us)
+     - EN pulse recovery (us)
+   * - sf, -40 C, 3.6 V, bcs passives, wcs HBT
+     - 15.5
+     - 15.8
+     - 1.80
+     - 103.3
+     - 79.5
+     - 4.6
+     - 7.9
+     - 7.7
+   * - fs, 125 C, 3.0 V, wcs passives, bcs HBT
+     - 37.7
+     - 36.8
+     - 0
+     - 93.8
+     - 69.2
+     - 39.4
+     - 29.7
+     - 29.7
+   * - ff, 125 C, 3.0 V, bcs
+     - 31.3
+     - 31.1
+     - 0
+     - 87.7
+     - 69.2
+     - 59.2
+     - 23.6
+     - 23.6
+   * - ss, -40 C, 3.6 V, wcs
+     - 26.7
+     - 28.5
+     - 6.05
+     - 106.1
+     - 77.8
+     - 6.9
+     - 19.2
+     - 20.6
 
 Error and noise model
 ---------------------
@@ -602,7 +648,7 @@ The row model_agreement holds ``agree_mv`` to 1 mV at every corner. The planted 
 Trim yield
 ----------
 
-``make yield`` draws 1000 dice from the model at each corner with a fixed seed (20261225), trims each with the production procedure and writes ``build/yield/dice.csv`` and ``summary.json``. The sigmas come from ``python3 -m wraref.mismatch CORNER``, which simulates 200 copies of each unit device with the kit's mismatch models (seed 1) at -40 C, 27 C and 125 C. Every npn unit, every resistor unit, each clamp device, each mirror stack and NB1, NB2, PB2 and PB3 get their own draw. The cascodes, the NMOS cascodes NC0 and NC1, the VCP and VN stacks and the trim switches get none, and their share of the spread has not been measured.
+``make yield`` draws 1000 dice from the model at each corner with a fixed seed (20261225), trims each with the production procedure and writes ``build/yield/dice.csv`` and ``summary.json``. The sigmas come from ``python3 -m wraref.mismatch CORNER``, which simulates 200 copies of each unit device with the kit's mismatch models (seed 1) at -40 C, 27 C and 125 C. Every npn unit, every resistor unit, each clamp device, each mirror stack and NB1, NB2, PB2 and PB3 get their own draw, and the buffer gets one for its whole input-referred offset. Its sigma comes from 200 buffers in unity gain on a common input and bias, run as ten decks of 20 with seeds 1000 to 1009, because one deck of 200 loops had not reached an operating point after 9 minutes. The cascodes, the NMOS cascodes NC0 and NC1, the VCP and VN stacks and the trim switches get none, and their share of the spread has not been measured.
 
 .. list-table:: Unit sigmas at typical, -40 C, 27 C and 125 C (``python3 -m wraref.mismatch typical``)
    :header-rows: 1
@@ -621,6 +667,8 @@ Trim yield
      - 0.93, 0.93, 0.94 mV
    * - PB2 or PB3, current at a common gate
      - 0.19, 0.17, 0.14 %
+   * - buffer, VREF - VREFC in unity gain
+     - 0.39, 0.40, 0.41 mV
 
 .. list-table:: Model dice (``make yield`` after run A)
    :header-rows: 1
@@ -633,30 +681,28 @@ Trim yield
      - untrimmed sigma (mV)
    * - typical
      - 99.9 %
-     - 99.1 %
-     - 5.3, 19.5
-     - 23.5
-     - 16.2
+     - 98.8 %
+     - 5.7, 20.6
+     - 22.9
+     - 16.1
    * - slow_cold
-     - 99.9 %
-     - 99.1 %
-     - 5.1, 19.8
-     - 18.4
-     - 16.2
-   * - fast_hot
-     - 99.9 %
-     - 99.1 %
+     - 100 %
+     - 99.2 %
      - 5.4, 19.6
-     - 18.6
-     - 16.2
+     - 22.5
+     - 16.1
+   * - fast_hot
+     - 100 %
+     - 99.4 %
+     - 5.2, 18.7
+     - 21.7
+     - 16.1
 
-The trim code runs from 1.1442 V (code 0) to 1.2500 V (code 31) at typical, 3.41 mV a step. The untrimmed mean is 1.1993 V, so the range reaches 3.4 sigma below it and 3.1 sigma above. One die in 1000 (die 540) needs code 35.1 to 35.9, gets code 31 and ends at 40 to 47 ppm/C. It is the only die above 30 ppm/C at any corner. Moving the range by one unit of R2a moves it by 2 codes, which would leave the low end short instead.
+The trim code runs from 1.1442 V (code 0) to 1.2500 V (code 31) at typical, 3.41 mV a step. The untrimmed mean is 1.1987 V, so the range reaches 3.4 sigma below it and 3.2 sigma above. One die in 1000 at typical (die 586) needs code 31.4 and gets code 31, which leaves it 1.5 mV low at 2.9 ppm/C. The worst die at any corner ends at 24.9 ppm/C. Moving the range by one unit of R2a moves it by 2 codes, which would leave the low end short instead.
 
-The buffer's offset is left out of the dice. Its sigma of 0.37 mV on the 30 transistor samples (see Output buffer) adds about 1 ppm/C a sigma after trim.
+The 30-sample transistor run at typical (the row tc_mismatch of run A, which draws the buffer too) gives a worst TC of 13.8 ppm/C, a median of 6.5 ppm/C and an untrimmed sigma of 15.4 mV. The model's first 30 dice give 22.9 ppm/C. The two runs draw different dice, and the worst of 30 is itself a wide statistic. Over the model's 33 groups of 30 dice it is 12.5, 17.8 and 21.4 ppm/C at the 10th, 50th and 90th percentiles, and 15 % of the groups lie at or below the transistors' 13.8 ppm/C. The difference is therefore within the sampling spread of the statistic. Before the clamp offset was read at the source (see Design failures), the first ``make yield`` gave a median of 6.1 ppm/C at typical.
 
-The 30-sample transistor run at typical (the row tc_mismatch of run A, which draws the buffer too) gives a worst TC of 13.8 ppm/C, a median of 6.5 ppm/C and an untrimmed sigma of 15.4 mV. The model's first 30 dice give 23.5 ppm/C. The two runs draw different dice, and the worst of 30 is itself a wide statistic. Over the model's 33 groups of 30 dice it is 13.2, 16.8 and 22.5 ppm/C at the 10th, 50th and 90th percentiles, and 18 % of the groups lie at or below the transistors' 13.8 ppm/C. The difference is therefore within the sampling spread of the statistic. Before the clamp offset was read at the source (see Design failures), the first ``make yield`` gave a median of 6.1 ppm/C at typical.
-
-An error that the trim does not see as PTAT costs up to a full code of slope, because a 3.4 mV PTAT step changes the slope by 11 uV/K, about 9 ppm/C over the box. An error that is constant in temperature therefore costs nothing until it moves the chosen code, and then a full step. Drawing one source at a time (``make yield`` prints the table) puts the tail on the clamp offset, the resistor ratios and the PB copy.
+An error that the trim does not see as PTAT costs up to a full code of slope, because a 3.4 mV PTAT step changes the slope by 11 uV/K, about 9 ppm/C over the box. An error that is constant in temperature therefore costs nothing until it moves the chosen code, and then a full step. Drawing one source at a time (``make yield`` prints the table) puts the tail on the clamp offset, the resistor ratios and the PB copy. The buffer's offset alone gives a 99th percentile of 7.3 ppm/C, about the same as the NB offset.
 
 .. list-table:: One source at a time, typical, 1000 dice (``make yield`` after run A)
    :header-rows: 1
@@ -665,23 +711,26 @@ An error that the trim does not see as PTAT costs up to a full code of slope, be
      - untrimmed sigma (mV)
      - TC median, 99th percentile (ppm/C)
    * - npn areas (Q0, Q1, Q4, QB)
-     - 15.7
-     - 3.3, 7.7
+     - 15.6
+     - 3.4, 7.6
    * - resistor units
      - 2.8
-     - 3.5, 9.3
+     - 3.4, 9.7
    * - clamp offset
-     - 2.1
-     - 2.5, 17.6
+     - 2.0
+     - 2.5, 17.5
    * - mirror stacks
      - 0.6
-     - 2.4, 6.8
+     - 2.5, 6.8
    * - NB offset
      - 0.2
      - 2.4, 7.2
    * - PB copy
      - 0.3
      - 2.5, 9.5
+   * - buffer offset
+     - 0.4
+     - 2.4, 7.3
 
 Layout
 ------
@@ -786,13 +835,16 @@ Head resistance of a single Rb
    A single Rb against R2b in 30 units moved a by -0.5 % at slow_cold and +0.8 % at fast_hot, because each unit's 80 ohm head does not follow the sheet resistance. Rb is now 195 units.
 
 Start-up overshoot of 31 %
-   With P1 at W/L 0.2, C0 filled at a tenth of the core current, so P2 went on injecting into the clamp gates for about 15 us after the core ran. VREFC peaked near 1.58 V at slow_cold, 31 % above its final value, and the buffer would have passed that to every load. P1 is now W/L 2, as the mirror, and C0 fills about 2.5 us after the core reaches its current.
+   With P1 at W/L 0.2, C0 filled at a tenth of the core current, so P2 went on injecting into the clamp gates for about 15 us after the core ran. VREFC peaked near 1.58 V at slow_cold, 31 % above its final value, and the buffer would have passed that to every load. P1 is now W/L 2, as the mirror, and C0 (now 0.5 pF) fills about 1.2 us after the core reaches its current.
 
 Dip to 1 V with the wider sense device
    With P1 at W/L 2 and no threshold, the recovery from a 5 us dip to 1.0 V took 58.3 us at slow_cold (``signoff run`` on commit d070a7e in the working checkout). The core came back near zero current while VGP was already close to its operating level, P1 passed about 0.15 uA, and C0 filled before the core ran, so P2 stopped and the core started on its own over about 50 us. The sink NS now holds C0 empty until P1's current passes 0.21 uA (slow_cold). Without a sink, P1 at W/L 0.5 and 1 recovered from the 1 V dip in 14.5 us and 27.7 us but overshot by 16.3 % and 8.6 % at 20 pF, and a sink of two 0.5/20 um segments took 30.0 us (``signoff sim`` brownout and startup at slow_cold on copies not kept).
 
 PSRR of 44.4 dB at slow_cold
    Supply ripple reached the tap through the gates of the trim switches that are on, and the clamp gates through NR1 and NR2. See PSRR for the three paths and their fixes.
+
+Overshoot at -40 C and 3.6 V
+   With C0 at 1 pF and the threshold sink, the start-up met the overshoot row at every corner (3.48 % at slow_cold with 20 pF, ``signoff run`` on commit 7888cc8), but ``make crossings`` gave 9.83 % at ss, -40 C and 3.6 V with 20 pF, and VREFC itself peaked 15.9 % high. The sink delays C0 until P1's current passes it, so P2 injected for longer at a high supply. Halving C0 took the crossing to 6.05 % (copies of the crossing deck, not kept). A longer P2C (0.5/20 um) took it to 3.81 % with C0 halved, but slowed the start-up by 5 us to 12 us at the corners, and a doubled P1 and sink took it to 5.61 % for 0.28 uA more supply current.
 
 False point in the supply sweep
    The line bench stepped the supply in 50 mV steps. At slow_cold the point at 3.1 V lost Newton convergence, gmin and source stepping failed, and ngspice's transient fallback returned a point with 10 mA through the supply resistor and C0 half empty, so line regulation read 331.7 mV/V. The sweep now takes 10 mV steps, and every point is checked as the operating point is, with VDDA within 1 mV of the source, so that a false point fails the row without a figure.

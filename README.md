@@ -31,7 +31,7 @@ VSSA ─┴────────────────┴──────
 
 ## Results
 
-Every figure below is from run A, `signoff run signoff/wraref.toml` on commit 7888cc8, with the drawn core extracted by Magic (capacitance only) and the bias, start-up and buffer blocks as schematic. signoff's own table marks these rows "on the schematic", and its run notes that wraref_bias, wraref_startup and wraref_buffer are simulated from their SPICE netlists with no layout. `.ci/run` runs the same configuration. The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, −40 °C) and fast_hot (ff, bcs passives, 3.6 V, 125 °C). Mismatch rows use 30 fixed-seed samples, which draw the buffer's devices too. Every row measures the pin VREF, except the saturation margin, the clamp headroom and the clamp loop, which belong to the core.
+Every figure below is from run A, `signoff run signoff/wraref.toml` on commit 8f0d901, with the drawn core extracted by Magic (capacitance only) and the bias, start-up and buffer blocks as schematic. signoff's own table marks these rows "on the schematic", and its run notes that wraref_bias, wraref_startup and wraref_buffer are simulated from their SPICE netlists with no layout. `.ci/run` runs the same configuration. The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, −40 °C) and fast_hot (ff, bcs passives, 3.6 V, 125 °C). Mismatch rows use 30 fixed-seed samples, which draw the buffer's devices too. Every row measures the pin VREF, except the saturation margin, the clamp headroom and the clamp loop, which belong to the core.
 
 | Figure | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -46,22 +46,22 @@ Every figure below is from run A, `signoff run signoff/wraref.toml` on commit 78
 | trim code margin inside the range | ≥ 0 LSB | 5.39 LSB | slow_cold, 30 samples per corner | extracted core |
 | untrimmed VREF, mean ± 3σ of 30 samples | reported | 1.156 V to 1.248 V | typical | extracted core |
 | line regulation, 3.0 V to 3.6 V | ≤ 1.5 mV/V | 0.55 mV/V | fast_hot | extracted core |
-| PSRR at 10 kHz, 2 pF load | ≥ 40 dB | 58.5 dB | slow_cold | extracted core |
-| PSRR at VREF, codes 0, 16 and 31, 2 pF and 20 pF (own row) | ≥ 46 dB | 58.5 dB | slow_cold | extracted core |
-| PSRR at VREFC, codes 0, 16 and 31 (own row) | ≥ 50 dB | 58.4 dB | slow_cold | extracted core |
+| PSRR at 10 kHz, 2 pF load | ≥ 40 dB | 58.3 dB | slow_cold | extracted core |
+| PSRR at VREF, codes 0, 16 and 31, 2 pF and 20 pF (own row) | ≥ 46 dB | 58.2 dB | slow_cold, 20 pF | extracted core |
+| PSRR at VREFC, codes 0, 16 and 31 (own row) | ≥ 50 dB | 58.2 dB | slow_cold | extracted core |
 | supply current at 3.3 V, 27 °C | ≤ 16 µA | 14.03 µA | typical | extracted core |
-| start-up from a 10 µs supply ramp | ≤ 50 µs | 26.1 µs | fast_hot | extracted core |
-| start-up with 20 pF on VREF (own row) | ≤ 50 µs | 27.8 µs | slow_cold | extracted core |
-| start-up overshoot, 2 pF and 20 pF (own row) | ≤ 10 % | 3.48 % | slow_cold, 20 pF | extracted core |
-| recovery from a supply dip to 0 V, 1.0 V, 1.8 V or 2.5 V (own row) | ≤ 50 µs | 17.8 µs | typical | extracted core |
+| start-up from a 10 µs supply ramp | ≤ 50 µs | 27.5 µs | fast_hot | extracted core |
+| start-up with 20 pF on VREF (own row) | ≤ 50 µs | 27.3 µs | fast_hot | extracted core |
+| start-up overshoot, 2 pF and 20 pF (own row) | ≤ 10 % | 0.003 % | slow_cold, 20 pF | extracted core |
+| recovery from a supply dip to 0 V, 1.0 V, 1.8 V or 2.5 V (own row) | ≤ 50 µs | 26.2 µs | typical | extracted core |
 | clamp-loop phase margin | ≥ 50° | 93.2° | fast_hot | extracted core |
 | buffer phase margin, 2 pF and 20 pF, 0 and 1 µA | ≥ 50° | 69.3° | fast_hot, 20 pF | extracted core |
 | buffer open-loop gain (own row) | ≥ 80 dB | 93.4 dB | fast_hot | extracted core |
 | buffer closed-loop output resistance (own row) | ≤ 500 Ω | 59.3 Ω | fast_hot | extracted core |
 | buffer supply current (own row) | ≤ 3 µA | 2.73 µA | typical | extracted core |
 | supply current with EN low (own row, printed at every corner) | ≤ 50 nA | 2.28 nA | typical | extracted core |
-| settling from the rising edge of EN (own row) | ≤ 50 µs | 18.8 µs | fast_hot | extracted core |
-| recovery after EN-low pulses of 10 ns to 10 µs (own row) | ≤ 50 µs | 20.6 µs | slow_cold | extracted core |
+| settling from the rising edge of EN (own row) | ≤ 50 µs | 20.2 µs | fast_hot | extracted core |
+| recovery after EN-low pulses of 10 ns to 10 µs (own row) | ≤ 50 µs | 20.2 µs | fast_hot | extracted core |
 | output noise, 10 Hz to 100 kHz (stretch) | ≤ 250 µV | 91.3 µV rms | typical | extracted core, estimated from .noise |
 | curvature lever after an ideal trim (own row, unmet) | ≥ 0.3 mV | 0.019 mV | typical | extracted core |
 | TC gain of the chosen k over k = 1 (own row) | ≥ 0 ppm/°C | 0 ppm/°C, k = 1 | all | extracted core |
@@ -77,7 +77,7 @@ Every figure below is from run A, `signoff run signoff/wraref.toml` on commit 78
 
 The curvature lever is listed in `signoff/pending`, which CI prints, with its best figure. It carries its three recorded attempts (`doc/lever`), so it is the one unmet row that `signoff run --release` accepts. The trim register's rows are listed there too, as not built yet.
 
-The error and noise model (`wraref/model.py`) predicts VREF from the scaled sum and the buffer's offset, with parameters that the command bench `model` fits at each corner from its block benches: VBE of the npn13G2 units, one rhigh unit, one trim switch, the core and bias loops at code 0, and spot noise densities from .noise. It agrees with the extracted transistors at the trimmed code within 0.025 mV at every corner. Its integrated noise from 10 Hz to 100 kHz is 94.0 µV rms against 91.3 µV from .noise at typical. The planted fault `bias_diode_emitters` moves that agreement to 4.47 mV. `make yield` trims 1000 model dice a corner with the production procedure. @YIELD@ The design notes compare these dice with the 30 transistor samples.
+The error and noise model (`wraref/model.py`) predicts VREF from the scaled sum and the buffer's offset, with parameters that the command bench `model` fits at each corner from its block benches: VBE of the npn13G2 units, one rhigh unit, one trim switch, the core and bias loops at code 0, and spot noise densities from .noise. It agrees with the extracted transistors at the trimmed code within 0.025 mV at every corner. Its integrated noise from 10 Hz to 100 kHz is 94.0 µV rms against 91.3 µV from .noise at typical. The planted fault `bias_diode_emitters` moves that agreement to 4.47 mV. `make yield` trims 1000 model dice a corner with the production procedure, with the buffer's offset drawn too. At typical 99.9 % have a code in range and 98.8 % a TC after trim of at most 20 ppm/°C, and the worst die at any corner ends at 24.9 ppm/°C. The design notes compare these dice with the 30 transistor samples.
 
 ## Pins
 
