@@ -366,7 +366,7 @@ VREF rises to its final value without passing it by more than 0.003 % at any cor
 PSRR
 ----
 
-The PSRR of VREF at 10 kHz had fallen to 44.4 dB at slow_cold on the extracted core. Three paths from VDDA into the tap and into the clamp loop were found, and each was measured by undoing its fix alone in a copy of the netlist (``signoff sim`` psrr at slow_cold with 2 pF, mid-scale and code 0, copies not kept):
+The PSRR of VREF at 10 kHz had fallen to 44.4 dB at slow_cold on the extracted core. Three paths from VDDA into the tap and into the clamp loop were found, and each was measured by undoing its fix alone in a copy of the netlist (``signoff sim`` psrr at slow_cold with 2 pF, mid-scale and code 0, copies of commit 33d6997 that were not kept):
 
 .. list-table::
    :header-rows: 1

@@ -107,7 +107,7 @@ One bench at one corner is run with `make sim BENCH=tc CORNER=slow_cold`. The fo
 | `make tap` | the sweep of Rb's unit length for the best TC after an ideal trim at typical |
 | `make picture` | the layout picture in doc/ |
 | `make lambda` | the channel-length modulation of the mirror candidates at three temperatures |
-| `make crossings` | the vref, start-up and TC benches at four crossings of the supply, temperature and process ranges, on the extracted core |
+| `make crossings` | the vref, start-up, TC, buffer loop and enable benches at four crossings of the supply, temperature and process ranges, on the extracted core |
 | `make yield` | the unit mismatch benches at every corner (`python3 -m wraref.mismatch`), then 1000 model dice a corner trimmed with the production procedure (`python3 -m wraref.trim_yield`), into build/yield |
 | `make datasheet` | `make yield` and `make picture`, then the datasheet's plots in doc/datasheet from `doc/figures.py` |
 
@@ -121,4 +121,4 @@ One bench at one corner is run with `make sim BENCH=tc CORNER=slow_cold`. The fo
 | wraref/ | the trim procedure, the measurements, the benches' post-processing, the layout rule script, the error and noise model, the trim yield and the unit mismatch benches |
 | signoff/ | the configurations (wraref.toml for the macro, wraref_core.toml for the drawn core), the copy of the locked limits and the pending list |
 | tests/ | Python tests, the decks they run (tests/cases) and the planted faults (tests/faults) |
-| doc/ | the datasheet with its plots and their generator, the design review table and the design notes |
+| doc/ | the datasheet with its plots and their generator, the design review table, the design notes and the records of the curvature lever's three attempts (doc/lever) |
