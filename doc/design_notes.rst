@@ -285,6 +285,8 @@ The loop is broken by a Tian probe in the wire from VREF to the inverting input 
 
 The systematic offset is the difference of VREF and VREFC at the operating point. Its random part was read from the 30 mismatch samples of the TC bench at typical in run A, whose sweep files hold both nodes: a standard deviation of 0.37 mV about a mean of -0.08 mV, and 0.86 mV in the largest sample. A constant offset becomes slope after trim, about 2.8 ppm/C per mV, so the largest sample costs about 2.4 ppm/C. The model holds the buffer's offset as its own term.
 
+With VDDA driven by 1 V at 10 kHz and VREFC held by an ideal source, the current that the buffer's input draws from VREFC corresponds to 0.13 fF, 0.15 fF and 0.14 fF of coupling at typical, slow_cold and fast_hot (a deck of the buffer alone, biased by a PMOS diode at 1 uA and loaded with 20 pF, run with ngspice and not kept). The PSRR budget of the core allows 0.1 pF. Wiring is not in that figure until the buffer is drawn.
+
 The input range covers the whole trim range. At slow_cold (ss, 3.0 V, -40 C), codes 0 and 31 put VREFC at 1.159 V and 1.240 V, the offset stays within 1 uV of -0.055 mV and the tail keeps at least 0.92 V of VSD (a copy of the TC bench's trim deck at -40 C, run with ngspice and not kept).
 
 The buffer draws 2.73 uA at typical and 3.57 uA at fast_hot, where the bias current that it copies is highest. The own row buffer_current holds it to 3 uA at typical, the conditions of the supply current.
