@@ -37,20 +37,10 @@ if alive
   end
 
   * the worst of the three codes
-  let psrr_worst = $psrr_mid
-  let core_worst = $core_mid
-  if $psrr_code0 lt psrr_worst
-    let psrr_worst = $psrr_code0
-  end
-  if $psrr_code31 lt psrr_worst
-    let psrr_worst = $psrr_code31
-  end
-  if $core_code0 lt core_worst
-    let core_worst = $core_code0
-  end
-  if $core_code31 lt core_worst
-    let core_worst = $core_code31
-  end
+  compose psrr_codes values $psrr_mid $psrr_code0 $psrr_code31
+  compose core_codes values $core_mid $core_code0 $core_code31
+  let psrr_worst = vecmin(psrr_codes)
+  let core_worst = vecmin(core_codes)
   echo "psrr_db = $&psrr_worst"
   echo "psrr_core_db = $&core_worst"
 end
