@@ -177,39 +177,33 @@ def control_lines(vectors, prefix=""):
     return lines
 
 
-def deck(corner, setting, copies, seed):
+def assemble(title, setting, seed, lines, vectors, includes=(), prefix=""):
+    """A deck of the circuit lines on the corner's mismatch models, writing each vector group at every temperature."""
     libraries = model_libraries(setting["process"], setting["res"], setting["cap"], setting["hbt"], mismatch=True)
-    lines, vectors = circuit(copies, setting["vdd"])
     return "\n".join([
-        f"* wraref unit mismatch at {corner}, {copies} copies, seed {seed}",
+        f"* {title}",
         *libraries,
+        *(f".include {path}" for path in includes),
         f".option seed={seed}",
         *lines,
         *(f".save {' '.join(names)}" for names in vectors.values()),
         ".control",
-        *control_lines(vectors),
+        *control_lines(vectors, prefix),
         ".endc",
         ".end",
         "",
     ])
+
+
+def deck(corner, setting, copies, seed):
+    lines, vectors = circuit(copies, setting["vdd"])
+    return assemble(f"wraref unit mismatch at {corner}, {copies} copies, seed {seed}", setting, seed, lines, vectors)
 
 
 def buffer_deck(corner, setting, chunk, copies, seed):
-    libraries = model_libraries(setting["process"], setting["res"], setting["cap"], setting["hbt"], mismatch=True)
     lines, outputs = buffer_circuit(copies, setting["vdd"])
-    return "\n".join([
-        f"* wraref buffer mismatch at {corner}, deck {chunk}, {copies} copies, seed {seed}",
-        *libraries,
-        f".include {BUFFER_NETLIST}",
-        f".option seed={seed}",
-        *lines,
-        f".save {' '.join(outputs)}",
-        ".control",
-        *control_lines({"buffer": outputs}, prefix=f"chunk{chunk}_"),
-        ".endc",
-        ".end",
-        "",
-    ])
+    return assemble(f"wraref buffer mismatch at {corner}, deck {chunk}, {copies} copies, seed {seed}", setting, seed, lines,
+                    {"buffer": outputs}, includes=(BUFFER_NETLIST,), prefix=f"chunk{chunk}_")
 
 
 def readings(path, count):
