@@ -22,6 +22,17 @@ if alive
   * the buffer's supply current, its tail and its output stage
   let buffer_ua = 1e6*(abs(@n.xdut.xbuffer.xpt1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xbuffer.xpo.nsg13_hv_pmos[ids]))
   echo "buffer_ua = $&buffer_ua"
+
+  * vds - vdsat of the drain-end segments of the pair, the tail and the output-side load, and of the output devices
+  let margin_mi = abs(@n.xdut.xbuffer.xmi1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xbuffer.xmi1.nsg13_hv_pmos[vdss])
+  let margin_mf = abs(@n.xdut.xbuffer.xmf1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xbuffer.xmf1.nsg13_hv_pmos[vdss])
+  let margin_pt = abs(@n.xdut.xbuffer.xpt2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xbuffer.xpt2.nsg13_hv_pmos[vdss])
+  let margin_po = abs(@n.xdut.xbuffer.xpo.nsg13_hv_pmos[vds]) - abs(@n.xdut.xbuffer.xpo.nsg13_hv_pmos[vdss])
+  let margin_nm = abs(@n.xdut.xbuffer.xnm1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xbuffer.xnm1.nsg13_hv_nmos[vdss])
+  let margin_no = abs(@n.xdut.xbuffer.xno.nsg13_hv_nmos[vds]) - abs(@n.xdut.xbuffer.xno.nsg13_hv_nmos[vdss])
+  compose buffer_margins values $&margin_mi $&margin_mf $&margin_pt $&margin_po $&margin_nm $&margin_no
+  let buffer_margin = vecmin(buffer_margins)
+  echo "buffer_margin_v = $&buffer_margin"
   set core_unloaded = "$&core_vref"
   alter vsupply ac = 0
   save v(xdut.vfb) v(vref) v(xdut.vrefc) i(v.xdut.vprobe)
