@@ -1,7 +1,7 @@
 wraref datasheet
 ================
 
-wraref is a trimmed bandgap voltage reference for IHP SG13G2, delivered as a hard macro on the kit's 3.3 V devices. It gives 1.200 V after a production trim at 27 °C and holds it within 6.7 ppm/°C from −40 °C to 125 °C at every process corner. A unity-gain buffer drives the output VREF, which takes 2 pF to 20 pF and sources up to 1 µA, and an enable input stops every current. It is the shared reference of the ADCs and bias generators of a low-power image-sensor chip.
+wraref is a trimmed bandgap voltage reference for IHP SG13G2, delivered as a hard macro on the kit's 3.3 V devices. It gives 1.200 V after a production trim at 27 °C and holds it within 6.8 ppm/°C from −40 °C to 125 °C at every process corner. A unity-gain buffer drives the output VREF, which takes 2 pF to 20 pF and sources up to 1 µA, and an enable input stops every current. It is the shared reference of the ADCs and bias generators of a low-power image-sensor chip.
 
 A self-biased ΔVBE/R core with no operational amplifier makes a PTAT current IP, which flows into a trimmable rhigh resistor R2 above a diode-connected npn13G2. A copy of the bias loop's VBE/Rb current joins it at a tap in R2, so the core node VREFC is the scaled bandgap sum VBE + IP·R2 + IC·R2b. The 5-bit trim array sits above the tap, where only IP flows, so every trim step is a pure PTAT voltage and the trim at one temperature sets the slope as well as the voltage. A two-stage Miller amplifier copies VREFC to VREF.
 
@@ -10,12 +10,12 @@ wraref has no curvature correction. The twin device of the specification's curva
 Features
 --------
 
-- 1.200 V after trim, 1.61 mV at most from the target at 27 °C
-- TC after trim 2.4 ppm/°C typical, 6.7 ppm/°C at most over the process corners
-- buffered output for 2 pF to 20 pF and 0 to 1 µA, 59 Ω or less of output resistance
+- 1.200 V after trim, 1.63 mV at most from the target at 27 °C
+- TC after trim 2.3 ppm/°C typical, 6.8 ppm/°C at most over the process corners
+- buffered output for 2 pF to 20 pF and 0 to 1 µA, 21 Ω or less of output resistance
 - 14.0 µA from 3.3 V, 2.3 nA with EN low
 - 3.0 V to 3.6 V supply, PSRR 58 dB at 10 kHz or better
-- 91 µV rms output noise from 10 Hz to 100 kHz
+- 92 µV rms output noise from 10 Hz to 100 kHz
 - self-starting, settled within 28 µs of a 10 µs supply ramp or within 21 µs of EN, and recovers from supply dips to 0 V
 - 5-bit static trim, two readings at 27 °C choose the code
 - core of 368 µm by 235 µm, 0.087 mm²
@@ -83,7 +83,7 @@ Electrical characteristics
 
 The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, −40 °C) and fast_hot (ff, bcs passives, 3.6 V, 125 °C). Min and max are the extremes over the three corners, or over the model's 1000 dice where the conditions say so. Every figure is at VREF with a 2 pF load unless the conditions say otherwise. The source column tells where each figure comes from.
 
-- **extracted** is the macro with the drawn core extracted by Magic (capacitance only) and the bias, start-up and buffer blocks as schematic, simulated in ngspice. Run A is ``signoff run signoff/wraref.toml`` on commit 8f0d901, whose tables are ``build/signoff/wraref/spec/table.md`` and ``values.csv``. ``.ci/run`` runs the same configuration.
+- **extracted** is the macro with the drawn core extracted by Magic (capacitance only) and the bias, start-up and buffer blocks as schematic, simulated in ngspice. Run A is ``signoff run signoff/wraref.toml`` on commit 20b030a, whose tables are ``build/signoff/wraref/spec/table.md`` and ``values.csv``. ``.ci/run`` runs the same configuration.
 - **model** is ``wraref/model.py`` with the parameters that the model bench fitted in run A. Run B is ``make yield`` after run A (1000 dice a corner, seed 20261225, unit sigmas from ``python3 -m wraref.mismatch``, 200 copies, seed 1). The model's dice draw the buffer's offset as well.
 - **layout** is ``signoff run signoff/wraref_core.toml`` on the same commit.
 
@@ -101,25 +101,25 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
      - run
    * - output voltage after trim
      - 27 °C, code from the production trim
-     - 1.19910
-     - 1.19910
-     - 1.20161
+     - 1.19912
+     - 1.19912
+     - 1.20163
      - V
      - extracted
      - A
    * - error after trim
      - 27 °C
      -
-     - 0.90
-     - 1.61
+     - 0.88
+     - 1.63
      - mV
      - extracted
      - A
    * - TC after trim, box method
      - −40 °C to 125 °C, every corner
      -
-     - 2.38
-     - 6.73
+     - 2.30
+     - 6.82
      - ppm/°C
      - extracted
      - A
@@ -127,7 +127,7 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
      - typical, 30 fixed-seed samples, worst
      -
      -
-     - 13.8
+     - 14.0
      - ppm/°C
      - extracted
      - A
@@ -135,13 +135,13 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
      - typical, 1000 dice, median and 99th percentile
      -
      - 5.7
-     - 20.6
+     - 20.8
      - ppm/°C
      - model
      - B
    * - dice with TC after trim at most 20 ppm/°C
      - 1000 dice a corner
-     - 98.8
+     - 98.7
      -
      -
      - %
@@ -190,7 +190,7 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
    * - buffer offset, VREF − VREFC
      - 27 °C, typical, 30 fixed-seed samples, mean and sigma
      -
-     - −0.08
+     - −0.06
      - 0.37
      - mV
      - extracted
@@ -205,9 +205,9 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
      - A
    * - PSRR
      - 10 kHz, 2 pF and 20 pF, codes 0, 16 and 31
-     - 58.2
-     - 61.2
-     - 62.1
+     - 58.3
+     - 61.1
+     - 62.0
      - dB
      - extracted
      - A
@@ -229,41 +229,41 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
      - A
    * - output resistance
      - closed loop, 0 to 1 µA sourced
-     - 7.0
-     - 8.2
-     - 59.3
+     - 8.7
+     - 9.9
+     - 21.1
      - Ω
      - extracted
      - A
    * - buffer phase margin
      - 2 pF and 20 pF, 0 and 1 µA
-     - 69.3
-     - 80.4
+     - 64.1
+     - 75.6
      -
      - °
      - extracted
      - A
    * - buffer open-loop gain
      - 0 and 1 µA
-     - 93.4
-     - 113.3
+     - 104.8
+     - 112.9
      -
      - dB
      - extracted
      - A
    * - start-up time
      - 10 µs ramp from 0 V, 2 pF, to within 1 % of the final value
-     - 26.8
-     - 27.5
+     - 26.6
+     - 27.4
      - 27.5
      - µs
      - extracted
      - A
    * - start-up time
      - 10 µs ramp from 0 V, 20 pF
-     - 24.6
-     - 27.0
-     - 27.3
+     - 24.1
+     - 26.9
+     - 27.2
      - µs
      - extracted
      - A
@@ -271,23 +271,23 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
      - 2 pF and 20 pF
      -
      - 0
-     - 0.003
+     - 0.005
      - %
      - extracted
      - A
    * - settling from EN high
      - EN low for 60 µs, to within 1 %
-     - 17.7
-     - 19.5
-     - 20.2
+     - 17.4
+     - 19.4
+     - 20.1
      - µs
      - extracted
      - A
    * - recovery from an EN-low pulse
      - 10 ns to 10 µs low, to within 1 %
      -
-     - 19.5
-     - 20.2
+     - 19.4
+     - 20.1
      - µs
      - extracted
      - A
@@ -310,7 +310,7 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
    * - output noise
      - 10 Hz to 100 kHz, typical, from .noise
      -
-     - 91.3
+     - 91.5
      -
      - µV rms
      - extracted
@@ -318,7 +318,7 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
    * - output noise
      - 10 Hz to 100 kHz, typical, from five spot densities
      -
-     - 94.0
+     - 94.2
      -
      - µV rms
      - model
@@ -335,7 +335,7 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
      - −40 °C to 125 °C at the trimmed code, largest difference
      -
      -
-     - 0.025
+     - 0.029
      - mV
      - model
      - A
@@ -365,9 +365,9 @@ A die whose ideal code lies outside 0 to 31 (``in_range no``) is set to the near
 Load, start-up and brown-out
 ----------------------------
 
-VREF is driven by a two-stage amplifier in unity gain from the core node, with a closed-loop output resistance of 7 Ω to 59 Ω. A load capacitance of 2 pF to 20 pF keeps at least 69° of phase margin with 0 to 1 µA of load.
+VREF is driven by a two-stage amplifier in unity gain from the core node, with a closed-loop output resistance of 9 Ω to 21 Ω. A load capacitance of 2 pF to 20 pF keeps at least 64° of phase margin with 0 to 1 µA of load.
 
-At power-up, a start-up device injects current into the bias loop and the clamp gates until a 0.5 pF capacitor has charged through a copy of the core current, and then turns off with zero gate drive. The capacitor charges only once that copy exceeds a fraction of the bias current, so a core that comes back from a supply dip near zero current is still started. VREF overshoots its final value by 0.003 % at most at the corners and settles within 27.5 µs of the start of a 10 µs ramp. Dips to 0 V, 1.0 V, 1.8 V and 2.5 V for 5 µs recover within 26.2 µs at every corner.
+At power-up, a start-up device injects current into the bias loop and the clamp gates until a 0.5 pF capacitor has charged through a copy of the core current, and then turns off with zero gate drive. The capacitor charges only once that copy exceeds a fraction of the bias current, so a core that comes back from a supply dip near zero current is still started. VREF overshoots its final value by 0.005 % at most at the corners and settles within 27.5 µs of the start of a 10 µs ramp. Dips to 0 V, 1.0 V, 1.8 V and 2.5 V for 5 µs recover within 26.2 µs at every corner.
 
 Enable
 ------
@@ -391,23 +391,23 @@ EN is driven at VDDA levels. With EN low every current of the macro stops, the s
      - nA
    * - settling from the rising edge of EN
      - to within 1 % of the final value, 2 pF
-     - 17.7
-     - 19.5
-     - 20.2
+     - 17.4
+     - 19.4
+     - 20.1
      - µs
    * - recovery after an EN-low pulse
      - pulses of 10 ns to 10 µs, from the end of the pulse
      -
-     - 19.5
-     - 20.2
+     - 19.4
+     - 20.1
      - µs
 
-Any EN-low pulse from 10 ns to 10 µs may stop the core, and VREF is back within 1 % no later than 20.2 µs after EN returns high. A system must wait for that time, or for the settling time after a longer EN-low, before it uses VREF.
+Any EN-low pulse from 10 ns to 10 µs may stop the core, and VREF is back within 1 % no later than 20.1 µs after EN returns high. A system must wait for that time, or for the settling time after a longer EN-low, before it uses VREF.
 
 Typical characteristics
 -----------------------
 
-Every plot is made by ``make datasheet`` (``doc/figures.py``) from run A and run B. Its footer names the time of the signoff run and the commit checked out when the plot was drawn (ae89304, which differs from run A's commit only in the trim yield).
+Every plot is made by ``make datasheet`` (``doc/figures.py``) from run A and run B. Its footer names the run and the commit.
 
 .. image:: datasheet/vref_temperature.png
 
@@ -440,6 +440,6 @@ Recovery from supply dips at typical, the corner of the slowest recovery, extrac
 Layout
 ------
 
-The core is 368.2 µm by 235.0 µm (86 539 µm²) and passes the kit's DRC and LVS (``signoff run signoff/wraref_core.toml`` on commit 8f0d901). The bipolars sit in a common-centroid array with dummies, the clamp pair, the cascodes and the mirror are interdigitated with dummies, and R0, R2 and the trim segments are interdigitated in one row of unit resistors. The core uses Metal1 to Metal4 for wiring and Metal5 and TopMetal1 for the compensation capacitor only, and has no TopMetal2. The bias, start-up and buffer blocks are not drawn yet, so the macro's final outline is larger than the core.
+The core is 368.2 µm by 235.0 µm (86 539 µm²) and passes the kit's DRC and LVS (``signoff run signoff/wraref_core.toml`` on commit 20b030a). The bipolars sit in a common-centroid array with dummies, the clamp pair, the cascodes and the mirror are interdigitated with dummies, and R0, R2 and the trim segments are interdigitated in one row of unit resistors. The core uses Metal1 to Metal4 for wiring and Metal5 and TopMetal1 for the compensation capacitor only, and has no TopMetal2. The bias, start-up and buffer blocks are not drawn yet, so the macro's final outline is larger than the core.
 
 .. image:: wraref_core_layout.png

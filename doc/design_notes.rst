@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Every figure in these notes names the run that made it: a bench of ``signoff/wraref.toml`` run by ``signoff sim`` at one corner (the same decks and seeds that ``signoff run`` uses), or a make target. Since the core is drawn, ``signoff sim`` simulates its extracted netlist with the bias, start-up and buffer blocks as schematic, and ``signoff sim --schematic`` the schematic of all four. Figures are from the schematic unless they are marked as from the extracted core. Run A is ``signoff run signoff/wraref.toml`` on commit 8f0d901, which simulates the extracted core with the other blocks as schematic. Every row measures the pin VREF, behind the buffer, except the core's own figures (saturation margin, clamp headroom and the clamp loop), which stay on the core. The section on the curvature lever keeps its schematic figures from before the unit resistors.
+Every figure in these notes names the run that made it: a bench of ``signoff/wraref.toml`` run by ``signoff sim`` at one corner (the same decks and seeds that ``signoff run`` uses), or a make target. Since the core is drawn, ``signoff sim`` simulates its extracted netlist with the bias, start-up and buffer blocks as schematic, and ``signoff sim --schematic`` the schematic of all four. Figures are from the schematic unless they are marked as from the extracted core. Run A is ``signoff run signoff/wraref.toml`` on commit 20b030a, which simulates the extracted core with the other blocks as schematic. Every row measures the pin VREF, behind the buffer, except the core's own figures (saturation margin, clamp headroom and the clamp loop), which stay on the core. The section on the curvature lever keeps its schematic figures from before the unit resistors.
 
 Output voltage
 --------------
@@ -241,15 +241,15 @@ The core's output VREFC is the top of R2, with about 210 kohm of source impedanc
      - PMOS copy of PB2 at half its width, 0.5 uA
      - bias from the core's bias loop (VPB), so the buffer has no zero-current state of its own
    * - output stage
-     - NMOS 20/1 um common source, PMOS 18/10 um current source at 2.2 uA
+     - NMOS 6/1 um common source, PMOS 18/10 um current source at 2.2 uA
      - sources the 1 uA load and slews 20 pF at 0.11 V/us
    * - compensation
      - 5 pF cap_cmim with 340 kohm of rhigh in series
      - the resistor puts the zero at 99 kHz in the left half plane
 
-By hand, gm1/(2π·Cc) is 83 kHz with the pair at 2.6 uS, and the zero lifts the crossover to about 140 kHz. The output pole gm/CL is 400 kHz at 20 pF with 50 uS in the output device, and half that with 1 uA of load.
+By hand, gm1/(2π·Cc) is 83 kHz with the pair at 2.6 uS, and the zero lifts the crossover to about 140 kHz. The output pole gm/CL is 290 kHz at 20 pF with 37 uS in the output device, and about half that with 1 uA of load.
 
-The loop is broken by a Tian probe in the wire from VREF to the inverting input (``bench/buffer_loop.sp``). The bench runs with no load and with 1 uA sourced, and prints the worse phase margin and gain of the two. The closed-loop output resistance is the change of VREF between the two loads, taken from the two operating points' vectors. Figures from run A (schematic buffer, extracted core):
+The loop is broken by a Tian probe in the wire from VREF to the inverting input (``bench/buffer_loop.sp``). The bench runs with no load and with 1 uA sourced, and prints the worse phase margin and gain of the two. The closed-loop output resistance is the change of VREF between the two loads, taken from the two operating points' vectors. The bench also prints the smallest VDS - VDSAT of the drain-end segments of the pair, the tail and the output-side load and of the two output devices, held at 0.1 V by the own row buffer_sat_margin. Figures from run A (schematic buffer, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -261,33 +261,37 @@ The loop is broken by a Tian probe in the wire from VREF to the inverting input 
      - open-loop gain
      - output resistance
      - offset
+     - saturation margin
    * - typical
-     - 107.2 / 104.3 deg
-     - 90.0 / 80.4 deg
-     - 120 kHz
-     - 113.3 dB
-     - 8.2 ohm
-     - -0.081 mV
+     - 105.8 / 102.5 deg
+     - 84.7 / 75.6 deg
+     - 111 kHz
+     - 112.9 dB
+     - 9.9 ohm
+     - -0.062 mV
+     - 0.328 V
    * - slow_cold
-     - 110.1 / 106.1 deg
-     - 88.0 / 77.8 deg
-     - 146 kHz
-     - 115.5 dB
-     - 7.0 ohm
-     - -0.055 mV
+     - 108.9 / 104.8 deg
+     - 83.9 / 75.1 deg
+     - 130 kHz
+     - 114.8 dB
+     - 8.7 ohm
+     - -0.044 mV
+     - 0.464 V
    * - fast_hot
-     - 89.9 / 87.7 deg
-     - 76.0 / 69.3 deg
-     - 100 kHz
-     - 93.4 dB
-     - 59.3 ohm
-     - -0.197 mV
+     - 88.3 / 85.9 deg
+     - 70.8 / 64.1 deg
+     - 97 kHz
+     - 104.8 dB
+     - 21.1 ohm
+     - -0.118 mV
+     - 0.121 V
 
-The systematic offset is the difference of VREF and VREFC at the operating point. Its random part was read from the 30 mismatch samples of the TC bench at typical in run A, whose sweep files hold both nodes: a standard deviation of 0.37 mV about a mean of -0.08 mV, and 0.86 mV in the largest sample. A constant offset becomes slope after trim, about 2.8 ppm/C per mV, so the largest sample costs about 2.4 ppm/C. The model holds the buffer's offset as its own term.
+The systematic offset is the difference of VREF and VREFC at the operating point. Its random part was read from the 30 mismatch samples of the TC bench at typical in run A, whose sweep files hold both nodes: a standard deviation of 0.37 mV about a mean of -0.06 mV, and 0.88 mV in the largest sample. A constant offset becomes slope after trim, about 2.8 ppm/C per mV, so the largest sample costs about 2.5 ppm/C. The model holds the buffer's offset as its own term.
 
 With VDDA driven by 1 V at 10 kHz and VREFC held by an ideal source, the current that the buffer's input draws from VREFC corresponds to 0.13 fF, 0.15 fF and 0.14 fF of coupling at typical, slow_cold and fast_hot (a deck of the buffer alone, biased by a PMOS diode at 1 uA and loaded with 20 pF, run with ngspice and not kept). The PSRR budget of the core allows 0.1 pF. Wiring is not in that figure until the buffer is drawn.
 
-The input range covers the whole trim range. At slow_cold (ss, 3.0 V, -40 C), codes 0 and 31 put VREFC at 1.159 V and 1.240 V, the offset stays within 1 uV of -0.055 mV and the tail keeps at least 0.92 V of VSD (a copy of the TC bench's trim deck at -40 C, run with ngspice and not kept).
+The input range covers the whole trim range. At slow_cold (ss, 3.0 V, -40 C), codes 0 and 31 put VREFC at 1.159 V and 1.240 V, the offset stays within 1 uV of -0.044 mV and the tail keeps at least 0.92 V of VSD (a copy of the TC bench's trim deck at -40 C, run with ngspice and not kept).
 
 The buffer draws 2.73 uA at typical and 3.57 uA at fast_hot, where the bias current that it copies is highest. The own row buffer_current holds it to 3 uA at typical, the conditions of the supply current.
 
@@ -315,16 +319,16 @@ The bench ``bench/enable.sp`` holds EN low for 60 us and averages the supply cur
      - recovery after 10 ns / 100 ns / 1 us / 10 us low
    * - typical
      - 2.28 nA
-     - 19.5 us
-     - 18.4 / 17.7 / 19.3 / 19.5 us
+     - 19.4 us
+     - 18.3 / 17.7 / 19.3 / 19.4 us
    * - slow_cold
      - 2.01 nA
-     - 17.7 us
-     - 5.5 / 13.1 / 16.1 / 17.4 us
+     - 17.4 us
+     - 5.3 / 13.1 / 16.1 / 17.2 us
    * - fast_hot
      - 7.18 nA
-     - 20.2 us
-     - 14.3 / 18.9 / 20.2 / 20.2 us
+     - 20.1 us
+     - 14.3 / 18.9 / 20.1 / 20.1 us
 
 Start-up
 --------
@@ -345,25 +349,25 @@ Figures from run A, with the start-up from a 10 us supply ramp and the supply di
      - P2 released
      - slowest dip recovery
    * - typical
-     - 27.5 us
-     - 27.0 us
+     - 27.4 us
+     - 26.9 us
      - 0 / 0 %
      - 16.1 us
      - 26.2 us (1.0 V)
    * - slow_cold
-     - 26.8 us
-     - 24.6 us
-     - 0.0004 / 0.003 %
+     - 26.6 us
+     - 24.1 us
+     - 0.0007 / 0.005 %
      - 19.5 us
      - 14.6 us (1.0 V)
    * - fast_hot
      - 27.5 us
-     - 27.3 us
+     - 27.2 us
      - 0 / 0 %
      - 13.5 us
      - 18.7 us (0 V)
 
-VREF rises to its final value without passing it by more than 0.003 % at any corner. The largest overshoot over the crossings is 6.05 %, at ss, -40 C and 3.6 V with 20 pF (see Corner crossings).
+VREF rises to its final value without passing it by more than 0.005 % at any corner. The largest overshoot over the crossings is 7.27 %, at ss, -40 C and 3.6 V with 20 pF (see Corner crossings).
 
 PSRR
 ----
@@ -396,17 +400,17 @@ The cancellation depends on how many switches are on, so the bench runs code 0 (
      - VREFC, worst code
      - VREF, worst code, 20 pF
    * - typical
-     - 61.5 / 61.2 / 63.1 dB
+     - 61.4 / 61.1 / 63.2 dB
      - 61.1 dB
-     - 61.2 dB
+     - 61.1 dB
    * - slow_cold
-     - 61.1 / 61.6 / 58.3 dB
+     - 61.1 / 61.5 / 58.3 dB
      - 58.2 dB
-     - 58.2 dB
+     - 58.3 dB
    * - fast_hot
-     - 63.0 / 62.1 / 63.9 dB
+     - 63.0 / 62.0 / 63.9 dB
      - 62.0 dB
-     - 62.1 dB
+     - 62.0 dB
 
 Curvature lever
 ---------------
@@ -474,16 +478,16 @@ The kit's own bow after trim is +0.44 mV at k = 1 (cap-shaped, from the curvatur
      - TC after an ideal trim (ppm/C)
    * - typical
      - 0.019
-     - 0.439
-     - 1.96
+     - 0.436
+     - 1.97
    * - slow_cold
      - 0.016
-     - 0.441
+     - 0.439
      - 2.09
    * - fast_hot
      - 0.025
-     - 0.431
-     - 1.98
+     - 0.420
+     - 1.99
 
 Corner crossings
 ----------------
@@ -506,33 +510,33 @@ Corner crossings
      - 1.213
      - 0.352
      - 0.150
-     - 1.87
+     - 1.90
      - 11.0
-     - 0.16
+     - 0.13
    * - fs, 125 C, 3.0 V, wcs passives, bcs HBT
      - 2.740
      - 1.179
      - 0.232
      - 0.122
-     - 4.02
+     - 5.23
      - 10.5
-     - 1.77
+     - 1.48
    * - ff, 125 C, 3.0 V, bcs
      - 4.511
      - 1.201
      - 0.306
      - 0.138
-     - 5.77
+     - 6.08
      - 15.1
-     - 0.86
+     - 0.88
    * - ss, -40 C, 3.6 V, wcs
      - 1.066
      - 1.201
      - 0.288
      - 0.154
-     - 5.48
+     - 5.56
      - 15.4
-     - 1.55
+     - 1.56
 
 .. list-table:: Start-up, buffer and enable
    :header-rows: 1
@@ -548,40 +552,40 @@ Corner crossings
      - EN pulse recovery (us)
    * - sf, -40 C, 3.6 V, bcs passives, wcs HBT
      - 15.5
-     - 15.8
-     - 1.80
-     - 103.3
-     - 79.5
-     - 4.6
-     - 7.9
-     - 7.7
+     - 17.8
+     - 2.36
+     - 101.4
+     - 73.8
+     - 6.1
+     - 7.8
+     - 7.6
    * - fs, 125 C, 3.0 V, wcs passives, bcs HBT
-     - 37.7
-     - 36.8
+     - 37.6
+     - 36.6
      - 0
-     - 93.8
-     - 69.2
-     - 39.4
+     - 92.3
+     - 65.9
+     - 25.4
      - 29.7
-     - 29.7
+     - 29.6
    * - ff, 125 C, 3.0 V, bcs
      - 31.3
-     - 31.1
+     - 31.0
      - 0
-     - 87.7
-     - 69.2
-     - 59.2
+     - 85.9
+     - 64.1
+     - 21.1
      - 23.6
      - 23.6
    * - ss, -40 C, 3.6 V, wcs
-     - 26.7
-     - 28.5
-     - 6.05
-     - 106.1
-     - 77.8
-     - 6.9
-     - 19.2
-     - 20.6
+     - 27.1
+     - 29.1
+     - 7.27
+     - 104.8
+     - 75.1
+     - 8.7
+     - 19.5
+     - 20.7
 
 Error and noise model
 ---------------------
@@ -611,7 +615,7 @@ with every unit count taken from the table of ``netlist/units.py``. A trim segme
      - 3427 ohm, -2300 ppm/K, +2.1 ppm/K2
    * - loop, the whole macro at code 0 (every switch on), -40 C to 125 C
      - mirror_a (the lever's IA/IB - 1), mirror_o, clamp_offset, bias_offset, copy_error and buffer_offset (VREF - VREFC), each a cubic in T
-     - mirror_a -0.001 % to 0.003 %, clamp_offset -0.025 mV to -0.010 mV, bias_offset 0.26 mV to 0.63 mV, copy_error -0.12 % to -0.01 %, buffer_offset -0.13 mV to -0.06 mV
+     - mirror_a -0.001 % to 0.003 %, clamp_offset -0.025 mV to -0.010 mV, bias_offset 0.26 mV to 0.63 mV, copy_error -0.12 % to -0.01 %, buffer_offset -0.09 mV to -0.05 mV
    * - switch, one trim switch on, its source at the tap voltage of the loop bench
      - Ron(T)
      - 99.8 ohm at 27 C, +3500 ppm/K
@@ -619,7 +623,7 @@ with every unit count taken from the table of ``netlist/units.py``. A trim segme
      - spot densities at 10 Hz, 100 Hz, 1 kHz, 10 kHz and 100 kHz
      - 408 nV/sqrt(Hz) white, flicker slope 1.04, pole 43 kHz
 
-The bench then trims the whole macro with the production procedure (readings at codes 0 and 31), sweeps it from -40 C to 125 C at the chosen code and prints the largest difference from the model as ``agree_mv``. The loop bench runs at code 0 and the comparison at the trimmed code (16 at every corner), so the model must carry the 16 LSB segment and the four closed switches that lie between them. The noise model integrates its fitted density from 10 Hz to 100 kHz. The pole is the clamp loop's bandwidth, which filters the core current noise. The buffer's crossover (100 kHz to 220 kHz) lies above it.
+The bench then trims the whole macro with the production procedure (readings at codes 0 and 31), sweeps it from -40 C to 125 C at the chosen code and prints the largest difference from the model as ``agree_mv``. The loop bench runs at code 0 and the comparison at the trimmed code (16 at every corner), so the model must carry the 16 LSB segment and the four closed switches that lie between them. The noise model integrates its fitted density from 10 Hz to 100 kHz. The pole is the clamp loop's bandwidth, which filters the core current noise. The buffer's crossover (97 kHz to 215 kHz) lies above it.
 
 .. list-table:: Model bench on VREF (run A, extracted core)
    :header-rows: 1
@@ -630,22 +634,22 @@ The bench then trims the whole macro with the production procedure (readings at 
      - VREF at 27 C, transistors and model (V)
      - noise, .noise and model (uV rms)
    * - typical
-     - 0.025
-     - 0.022
-     - 1.19910, 1.19910
-     - 91.3, 94.0
+     - 0.026
+     - 0.023
+     - 1.19912, 1.19912
+     - 91.5, 94.2
    * - slow_cold
      - 0.021
-     - 0.019
-     - 1.20161, 1.20161
-     - 89.9, 95.8
-   * - fast_hot
-     - 0.023
      - 0.020
-     - 1.20076, 1.20076
-     - 91.9, 92.4
+     - 1.20163, 1.20163
+     - 90.0, 96.0
+   * - fast_hot
+     - 0.029
+     - 0.026
+     - 1.20079, 1.20079
+     - 92.3, 92.9
 
-The row model_agreement holds ``agree_mv`` to 1 mV at every corner. The planted fault ``bias_diode_emitters`` places QB with two emitters (Nx=2). The trim hides the offset on the transistors, but the model holds QB at one unit, and ``agree_mv`` rises to 4.46 mV to 4.47 mV at the three corners (run A).
+The row model_agreement holds ``agree_mv`` to 1 mV at every corner. The planted fault ``bias_diode_emitters`` places QB with two emitters (Nx=2). The trim hides the offset on the transistors, but the model holds QB at one unit, and ``agree_mv`` rises to 4.46 mV at every corner (run A).
 
 Trim yield
 ----------
@@ -670,7 +674,7 @@ Trim yield
    * - PB2 or PB3, current at a common gate
      - 0.19, 0.17, 0.14 %
    * - buffer, VREF - VREFC in unity gain
-     - 0.39, 0.40, 0.41 mV
+     - 0.39, 0.40, 0.39 mV
 
 .. list-table:: Model dice (``make yield`` after run A)
    :header-rows: 1
@@ -683,28 +687,28 @@ Trim yield
      - untrimmed sigma (mV)
    * - typical
      - 99.9 %
-     - 98.8 %
-     - 5.7, 20.6
-     - 22.9
+     - 98.7 %
+     - 5.7, 20.8
+     - 23.1
      - 16.1
    * - slow_cold
      - 100 %
-     - 99.2 %
-     - 5.4, 19.6
-     - 22.5
+     - 99.1 %
+     - 5.4, 19.7
+     - 22.6
      - 16.1
    * - fast_hot
      - 100 %
      - 99.4 %
-     - 5.2, 18.7
-     - 21.7
+     - 5.2, 18.8
+     - 21.4
      - 16.1
 
-The trim code runs from 1.1442 V (code 0) to 1.2500 V (code 31) at typical, 3.41 mV a step. The untrimmed mean is 1.1987 V, so the range reaches 3.4 sigma below it and 3.2 sigma above. One die in 1000 at typical (die 586) needs code 31.4 and gets code 31, which leaves it 1.5 mV low at 2.9 ppm/C. The worst die at any corner ends at 24.9 ppm/C. Moving the range by one unit of R2a moves it by 2 codes, which would leave the low end short instead.
+The trim code runs from 1.1442 V (code 0) to 1.2500 V (code 31) at typical, 3.41 mV a step. The untrimmed mean is 1.1987 V, so the range reaches 3.4 sigma below it and 3.2 sigma above. One die in 1000 at typical (die 586) needs code 31.4 and gets code 31, which leaves it 1.5 mV low at 2.9 ppm/C. The worst die at any corner ends at 25.0 ppm/C. Moving the range by one unit of R2a moves it by 2 codes, which would leave the low end short instead.
 
-The 30-sample transistor run at typical (the row tc_mismatch of run A, which draws the buffer too) gives a worst TC of 13.8 ppm/C, a median of 6.5 ppm/C and an untrimmed sigma of 15.4 mV. The model's first 30 dice give 22.9 ppm/C. The two runs draw different dice, and the worst of 30 is itself a wide statistic. Over the model's 33 groups of 30 dice it is 12.5, 17.8 and 21.4 ppm/C at the 10th, 50th and 90th percentiles, and 15 % of the groups lie at or below the transistors' 13.8 ppm/C. The difference is therefore within the sampling spread of the statistic. Before the clamp offset was read at the source (see Design failures), the first ``make yield`` gave a median of 6.1 ppm/C at typical.
+The 30-sample transistor run at typical (the row tc_mismatch of run A, which draws the buffer too) gives a worst TC of 14.0 ppm/C, a median of 6.5 ppm/C and an untrimmed sigma of 15.4 mV. The model's first 30 dice give 23.1 ppm/C. The two runs draw different dice, and the worst of 30 is itself a wide statistic. Over the model's 33 groups of 30 dice it is 12.7, 18.0 and 21.4 ppm/C at the 10th, 50th and 90th percentiles, and 18 % of the groups lie at or below the transistors' 14.0 ppm/C. The difference is therefore within the sampling spread of the statistic. Before the clamp offset was read at the source (see Design failures), the first ``make yield`` gave a median of 6.1 ppm/C at typical.
 
-An error that the trim does not see as PTAT costs up to a full code of slope, because a 3.4 mV PTAT step changes the slope by 11 uV/K, about 9 ppm/C over the box. An error that is constant in temperature therefore costs nothing until it moves the chosen code, and then a full step. Drawing one source at a time (``make yield`` prints the table) puts the tail on the clamp offset, the resistor ratios and the PB copy. The buffer's offset alone gives a 99th percentile of 7.3 ppm/C, about the same as the NB offset.
+An error that the trim does not see as PTAT costs up to a full code of slope, because a 3.4 mV PTAT step changes the slope by 11 uV/K, about 9 ppm/C over the box. An error that is constant in temperature therefore costs nothing until it moves the chosen code, and then a full step. Drawing one source at a time (``make yield`` prints the table) puts the tail on the clamp offset, the resistor ratios and the PB copy. The buffer's offset alone gives a 99th percentile of 7.6 ppm/C, about the same as the NB offset.
 
 .. list-table:: One source at a time, typical, 1000 dice (``make yield`` after run A)
    :header-rows: 1
@@ -714,25 +718,25 @@ An error that the trim does not see as PTAT costs up to a full code of slope, be
      - TC median, 99th percentile (ppm/C)
    * - npn areas (Q0, Q1, Q4, QB)
      - 15.6
-     - 3.4, 7.6
+     - 3.4, 7.5
    * - resistor units
      - 2.8
-     - 3.4, 9.7
+     - 3.4, 9.6
    * - clamp offset
      - 2.0
-     - 2.5, 17.5
+     - 2.4, 17.7
    * - mirror stacks
      - 0.6
-     - 2.5, 6.8
+     - 2.4, 6.9
    * - NB offset
      - 0.2
-     - 2.4, 7.2
+     - 2.3, 7.3
    * - PB copy
      - 0.3
-     - 2.5, 9.5
+     - 2.4, 9.6
    * - buffer offset
      - 0.4
-     - 2.4, 7.3
+     - 2.4, 7.6
 
 Layout
 ------
@@ -846,7 +850,7 @@ PSRR of 44.4 dB at slow_cold
    Supply ripple reached the tap through the gates of the trim switches that are on, and the clamp gates through NR1 and NR2. See PSRR for the three paths and their fixes.
 
 Overshoot at -40 C and 3.6 V
-   With C0 at 1 pF and the threshold sink, the start-up met the overshoot row at every corner (3.48 % at slow_cold with 20 pF, ``signoff run`` on commit 7888cc8), but ``make crossings`` gave 9.83 % at ss, -40 C and 3.6 V with 20 pF, and VREFC itself peaked 15.9 % high. The sink delays C0 until P1's current passes it, so P2 injected for longer at a high supply. Halving C0 took the crossing to 6.05 % (copies of the crossing deck, not kept). A longer P2C (0.5/20 um) took it to 3.81 % with C0 halved, but slowed the start-up by 5 us to 12 us at the corners, and a doubled P1 and sink took it to 5.61 % for 0.28 uA more supply current.
+   With C0 at 1 pF and the threshold sink, the start-up met the overshoot row at every corner (3.48 % at slow_cold with 20 pF, ``signoff run`` on commit 7888cc8), but ``make crossings`` gave 9.83 % at ss, -40 C and 3.6 V with 20 pF, and VREFC itself peaked 15.9 % high. The sink delays C0 until P1's current passes it, so P2 injected for longer at a high supply. Halving C0 took the crossing to 6.05 % (copies of the crossing deck, not kept), and 7.27 % with the later 6/1 um output device of the buffer. A longer P2C (0.5/20 um) took it to 3.81 % with C0 halved, but slowed the start-up by 5 us to 12 us at the corners, and a doubled P1 and sink took it to 5.61 % for 0.28 uA more supply current.
 
 False point in the supply sweep
    The line bench stepped the supply in 50 mV steps. At slow_cold the point at 3.1 V lost Newton convergence, gmin and source stepping failed, and ngspice's transient fallback returned a point with 10 mA through the supply resistor and C0 half empty, so line regulation read 331.7 mV/V. The sweep now takes 10 mV steps, and every point is checked as the operating point is, with VDDA within 1 mV of the source, so that a false point fails the row without a figure.
@@ -858,4 +862,7 @@ Mismatch sample without an operating point
    In a TC run at typical on commit 8a95296, sample 5 found no operating point at 25 C at the start of either half of its temperature sweep (gmin and source stepping failed). Since the PSRR repair every sample converges at every corner. The kit's mismatch draws follow the order of the devices in the netlist, so that die was not drawn again and the cause was not found. The bench still refuses a sample without an operating point.
 
 Worst mismatch sample moved with the netlist
-   The worst TC of the 30 samples at typical was 26.3 ppm/C on commit 33d6997 (sample 25, clamp-pair offset 0.61 mV against a sigma of 0.32 mV, ``signoff sim`` tc at typical) and 13.8 ppm/C in run A, after the start-up gained three devices. Because every device added before the core changes the draws of the core's devices, each run of 30 samples is a fresh draw, and the model's yield (see Trim yield) is the figure to plan with.
+   The worst TC of the 30 samples at typical was 26.3 ppm/C on commit 33d6997 (sample 25, clamp-pair offset 0.61 mV against a sigma of 0.32 mV, ``signoff sim`` tc at typical) and 14.0 ppm/C in run A, after the start-up gained three devices and the buffer's output device changed. Because every device added before the core changes the draws of the core's devices, each run of 30 samples is a fresh draw, and the model's yield (see Trim yield) is the figure to plan with.
+
+Buffer load at the edge of saturation at fast_hot
+   With a 20/1 um output device, VX sat at 0.47 V at fast_hot, and the drain-end segment of the buffer's output-side load (XNM1) kept only 0.04 V of VDS - VDSAT. The open-loop gain fell to 93.4 dB and the output resistance rose to 59 ohm (run on commit 8f0d901). An operating point of each buffer device at every corner and both temperature ends found it (copies of the vref bench, not kept). The output device is now 6/1 um, whose higher VGS lifts VX to 0.55 V at fast_hot. XNM1 keeps 0.121 V, the gain is 104.8 dB, the output resistance 21 ohm, and the worst phase margin falls from 69.3 deg to 64.1 deg. The buffer_loop bench now prints the buffer's smallest margin for its own row.

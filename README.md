@@ -31,7 +31,7 @@ VSSA ─┴────────────────┴──────
 
 ## Results
 
-Every figure below is from run A, `signoff run signoff/wraref.toml` on commit 8f0d901, with the drawn core extracted by Magic (capacitance only) and the bias, start-up and buffer blocks as schematic. signoff's own table marks these rows "on the schematic", and its run notes that wraref_bias, wraref_startup and wraref_buffer are simulated from their SPICE netlists with no layout. `.ci/run` runs the same configuration. The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, −40 °C) and fast_hot (ff, bcs passives, 3.6 V, 125 °C). Mismatch rows use 30 fixed-seed samples, which draw the buffer's devices too. Every row measures the pin VREF, except the saturation margin, the clamp headroom and the clamp loop, which belong to the core.
+Every figure below is from run A, `signoff run signoff/wraref.toml` on commit 20b030a, with the drawn core extracted by Magic (capacitance only) and the bias, start-up and buffer blocks as schematic. signoff's own table marks these rows "on the schematic", and its run notes that wraref_bias, wraref_startup and wraref_buffer are simulated from their SPICE netlists with no layout. `.ci/run` runs the same configuration. The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, −40 °C) and fast_hot (ff, bcs passives, 3.6 V, 125 °C). Mismatch rows use 30 fixed-seed samples, which draw the buffer's devices too. Every row measures the pin VREF, except the saturation margin, the clamp headroom and the clamp loop, which belong to the core.
 
 | Figure | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -39,34 +39,35 @@ Every figure below is from run A, `signoff run signoff/wraref.toml` on commit 8f
 | VREF against about 1.2 V (own row) | 1.14 V to 1.26 V | 1.1991 V | typical | extracted core |
 | clamp-pair VDS (own row) | ≥ 0.2 V | 0.287 V | slow_cold | extracted core |
 | mirror and cascode VDS − VDSAT (own row) | ≥ 0.1 V | 0.137 V | fast_hot | extracted core |
-| VREF error after trim | ≤ 3 mV | 1.61 mV | slow_cold | extracted core |
-| TC after trim, box method, −40 °C to 125 °C | ≤ 20 ppm/°C | 6.73 ppm/°C | slow_cold | extracted core |
-| worst TC of 30 mismatch samples | ≤ 30 ppm/°C | 13.8 ppm/°C | typical | extracted core |
-| TC at typical (stretch) | ≤ 10 ppm/°C | 2.38 ppm/°C | typical | extracted core |
-| trim code margin inside the range | ≥ 0 LSB | 5.39 LSB | slow_cold, 30 samples per corner | extracted core |
+| VREF error after trim | ≤ 3 mV | 1.63 mV | slow_cold | extracted core |
+| TC after trim, box method, −40 °C to 125 °C | ≤ 20 ppm/°C | 6.82 ppm/°C | slow_cold | extracted core |
+| worst TC of 30 mismatch samples | ≤ 30 ppm/°C | 14.0 ppm/°C | typical | extracted core |
+| TC at typical (stretch) | ≤ 10 ppm/°C | 2.30 ppm/°C | typical | extracted core |
+| trim code margin inside the range | ≥ 0 LSB | 5.38 LSB | slow_cold, 30 samples per corner | extracted core |
 | untrimmed VREF, mean ± 3σ of 30 samples | reported | 1.156 V to 1.248 V | typical | extracted core |
 | line regulation, 3.0 V to 3.6 V | ≤ 1.5 mV/V | 0.55 mV/V | fast_hot | extracted core |
 | PSRR at 10 kHz, 2 pF load | ≥ 40 dB | 58.3 dB | slow_cold | extracted core |
-| PSRR at VREF, codes 0, 16 and 31, 2 pF and 20 pF (own row) | ≥ 46 dB | 58.2 dB | slow_cold, 20 pF | extracted core |
+| PSRR at VREF, codes 0, 16 and 31, 2 pF and 20 pF (own row) | ≥ 46 dB | 58.3 dB | slow_cold, 20 pF | extracted core |
 | PSRR at VREFC, codes 0, 16 and 31 (own row) | ≥ 50 dB | 58.2 dB | slow_cold | extracted core |
 | supply current at 3.3 V, 27 °C | ≤ 16 µA | 14.03 µA | typical | extracted core |
 | start-up from a 10 µs supply ramp | ≤ 50 µs | 27.5 µs | fast_hot | extracted core |
-| start-up with 20 pF on VREF (own row) | ≤ 50 µs | 27.3 µs | fast_hot | extracted core |
-| start-up overshoot, 2 pF and 20 pF (own row) | ≤ 10 % | 0.003 % | slow_cold, 20 pF | extracted core |
+| start-up with 20 pF on VREF (own row) | ≤ 50 µs | 27.2 µs | fast_hot | extracted core |
+| start-up overshoot, 2 pF and 20 pF (own row) | ≤ 10 % | 0.005 % | slow_cold, 20 pF | extracted core |
 | recovery from a supply dip to 0 V, 1.0 V, 1.8 V or 2.5 V (own row) | ≤ 50 µs | 26.2 µs | typical | extracted core |
 | clamp-loop phase margin | ≥ 50° | 93.2° | fast_hot | extracted core |
-| buffer phase margin, 2 pF and 20 pF, 0 and 1 µA | ≥ 50° | 69.3° | fast_hot, 20 pF | extracted core |
-| buffer open-loop gain (own row) | ≥ 80 dB | 93.4 dB | fast_hot | extracted core |
-| buffer closed-loop output resistance (own row) | ≤ 500 Ω | 59.3 Ω | fast_hot | extracted core |
+| buffer phase margin, 2 pF and 20 pF, 0 and 1 µA | ≥ 50° | 64.1° | fast_hot, 20 pF | extracted core |
+| buffer open-loop gain (own row) | ≥ 80 dB | 104.8 dB | fast_hot | extracted core |
+| buffer closed-loop output resistance (own row) | ≤ 500 Ω | 21.1 Ω | fast_hot | extracted core |
+| buffer VDS − VDSAT, drain-end segments and output devices (own row) | ≥ 0.1 V | 0.121 V | fast_hot | extracted core |
 | buffer supply current (own row) | ≤ 3 µA | 2.73 µA | typical | extracted core |
 | supply current with EN low (own row, printed at every corner) | ≤ 50 nA | 2.28 nA | typical | extracted core |
-| settling from the rising edge of EN (own row) | ≤ 50 µs | 20.2 µs | fast_hot | extracted core |
-| recovery after EN-low pulses of 10 ns to 10 µs (own row) | ≤ 50 µs | 20.2 µs | fast_hot | extracted core |
-| output noise, 10 Hz to 100 kHz (stretch) | ≤ 250 µV | 91.3 µV rms | typical | extracted core, estimated from .noise |
+| settling from the rising edge of EN (own row) | ≤ 50 µs | 20.1 µs | fast_hot | extracted core |
+| recovery after EN-low pulses of 10 ns to 10 µs (own row) | ≤ 50 µs | 20.1 µs | fast_hot | extracted core |
+| output noise, 10 Hz to 100 kHz (stretch) | ≤ 250 µV | 91.5 µV rms | typical | extracted core, estimated from .noise |
 | curvature lever after an ideal trim (own row, unmet) | ≥ 0.3 mV | 0.019 mV | typical | extracted core |
 | TC gain of the chosen k over k = 1 (own row) | ≥ 0 ppm/°C | 0 ppm/°C, k = 1 | all | extracted core |
 | LU.b and wide-line spacing violations on the drawn core (own rows) | 0 | 0 | drawing | layout |
-| model against transistors, VREF from −40 °C to 125 °C at the trimmed code | ≤ 1 mV | 0.025 mV | typical | model and extracted core |
+| model against transistors, VREF from −40 °C to 125 °C at the trimmed code | ≤ 1 mV | 0.029 mV | fast_hot | model and extracted core |
 
 `signoff run signoff/wraref_core.toml` runs the kit's DRC (no error), LVS (match) and extraction on the core alone, and holds two rows of its own (run on the same commit as run A).
 
@@ -77,7 +78,7 @@ Every figure below is from run A, `signoff run signoff/wraref.toml` on commit 8f
 
 The curvature lever is listed in `signoff/pending`, which CI prints, with its best figure. It carries its three recorded attempts (`doc/lever`), so it is the one unmet row that `signoff run --release` accepts. The trim register's rows are listed there too, as not built yet.
 
-The error and noise model (`wraref/model.py`) predicts VREF from the scaled sum and the buffer's offset, with parameters that the command bench `model` fits at each corner from its block benches: VBE of the npn13G2 units, one rhigh unit, one trim switch, the core and bias loops at code 0, and spot noise densities from .noise. It agrees with the extracted transistors at the trimmed code within 0.025 mV at every corner. Its integrated noise from 10 Hz to 100 kHz is 94.0 µV rms against 91.3 µV from .noise at typical. The planted fault `bias_diode_emitters` moves that agreement to 4.47 mV. `make yield` trims 1000 model dice a corner with the production procedure, with the buffer's offset drawn too. At typical 99.9 % have a code in range and 98.8 % a TC after trim of at most 20 ppm/°C, and the worst die at any corner ends at 24.9 ppm/°C. The design notes compare these dice with the 30 transistor samples.
+The error and noise model (`wraref/model.py`) predicts VREF from the scaled sum and the buffer's offset, with parameters that the command bench `model` fits at each corner from its block benches: VBE of the npn13G2 units, one rhigh unit, one trim switch, the core and bias loops at code 0, and spot noise densities from .noise. It agrees with the extracted transistors at the trimmed code within 0.029 mV at every corner. Its integrated noise from 10 Hz to 100 kHz is 94.2 µV rms against 91.5 µV from .noise at typical. The planted fault `bias_diode_emitters` moves that agreement to 4.47 mV. `make yield` trims 1000 model dice a corner with the production procedure, with the buffer's offset drawn too. At typical 99.9 % have a code in range and 98.7 % a TC after trim of at most 20 ppm/°C, and the worst die at any corner ends at 25.0 ppm/°C. The design notes compare these dice with the 30 transistor samples.
 
 ## Pins
 
