@@ -21,10 +21,10 @@ EXTRACTED = ROOT / "build" / "extracted"
 INCLUDE = re.compile(r"^\s*\.include\s+['\"]?([^'\"\s]+)['\"]?\s*$", re.I)
 
 CROSSINGS = {
-    "sf_cold_3v6": {"process": "sf", "temp": -40, "vdd": 3.6, "res": "bcs", "cap": "bcs", "hbt": "wcs"},
-    "fs_hot_3v0": {"process": "fs", "temp": 125, "vdd": 3.0, "res": "wcs", "cap": "wcs", "hbt": "bcs"},
-    "ff_hot_3v0": {"process": "ff", "temp": 125, "vdd": 3.0, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
-    "ss_cold_3v6": {"process": "ss", "temp": -40, "vdd": 3.6, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    "sf_cold_3v6": {"process": "sf", "temp": -40, "vdd": 3.6, "dvdd": 1.08, "res": "bcs", "cap": "bcs", "hbt": "wcs"},
+    "fs_hot_3v0": {"process": "fs", "temp": 125, "vdd": 3.0, "dvdd": 1.32, "res": "wcs", "cap": "wcs", "hbt": "bcs"},
+    "ff_hot_3v0": {"process": "ff", "temp": 125, "vdd": 3.0, "dvdd": 1.32, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    "ss_cold_3v6": {"process": "ss", "temp": -40, "vdd": 3.6, "dvdd": 1.08, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
 }
 # run name, bench, and the deck parameters it overrides
 RUNS = (
@@ -113,7 +113,7 @@ def run_bench(run_name, name, bench, setting, folder, header, cells, parameters)
     spiceinit(folder)
     environment = {**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(cells),
                    "SIGNOFF_CORNER": name, "SIGNOFF_PROCESS": setting["process"], "SIGNOFF_VDD": str(setting["vdd"]),
-                   "SIGNOFF_TEMP": str(setting["temp"])}
+                   "SIGNOFF_TEMP": str(setting["temp"]), "SIGNOFF_DVDD": str(setting["dvdd"])}
 
     printed = ""
     if "deck" in bench:
@@ -154,6 +154,7 @@ def run_crossing(name, config, benches):
             f".option seed=1 {config.get('spice', {}).get('options', '')}",
             f".temp {setting['temp']}",
             f".param vdd={setting['vdd']}",
+            f".param dvdd={setting['dvdd']}",
             "",
         ]))
         cells = folder / "cells.spice"

@@ -23,7 +23,7 @@ from wraref.measure import bow_mv, box_tc_ppm, ideal_trim  # noqa: E402
 RATIOS = (0.5, 0.75, 1.0, 1.5, 2.0, 3.0)
 CODES = (12, 20)
 WORKERS = 2
-CELLS = ("wraref_bias", "wraref_startup", "wraref_core")
+CELLS = ("wraref_bias", "wraref_startup", "wraref_core", "wraref_buffer", "wraref_level")
 
 TWIN = re.compile(r"^\.subckt\s+wraref\s[^\n]*?\btwin=(\S+)", re.M | re.I)
 
@@ -159,7 +159,7 @@ def own_corner(folder, corner):
     libraries = model_libraries(entry["process"], *(entry.get(device, "typ") for device in ("res", "cap", "hbt")))
 
     header = folder / "header.spice"
-    header.write_text("\n".join([f"* {corner}", *libraries, f".param vdd={entry['vdd']}", ""]))
+    header.write_text("\n".join([f"* {corner}", *libraries, f".param vdd={entry['vdd']}", f".param dvdd={entry['params']['dvdd']}", ""]))
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join(without_includes(ROOT / "netlist" / f"{cell}.spice") for cell in CELLS) + "\n")
     spiceinit(folder)

@@ -8,6 +8,7 @@
 .param tramp=10u
 .param cload=2p
 .param iload=0
+.param dvdd_on=1
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)}
@@ -16,11 +17,14 @@
 
 vsupply supply 0 dc {vdd} ac 1 pwl(0 0 {tramp} {vdd})
 rsupply supply vdda {rsupply}
-etrim4 drive4 0 vdda 0 {bit4}
-etrim3 drive3 0 vdda 0 {bit3}
-etrim2 drive2 0 vdda 0 {bit2}
-etrim1 drive1 0 vdda 0 {bit1}
-etrim0 drive0 0 vdda 0 {bit0}
+
+* trim code at dvdd levels, ramped with dvdd
+vdvdd dvdd 0 dc {dvdd*dvdd_on} pwl(0 0 {tramp} {dvdd*dvdd_on})
+etrim4 drive4 0 dvdd 0 {bit4}
+etrim3 drive3 0 dvdd 0 {bit3}
+etrim2 drive2 0 dvdd 0 {bit2}
+etrim1 drive1 0 dvdd 0 {bit1}
+etrim0 drive0 0 dvdd 0 {bit0}
 rtrim4 drive4 trim4 1k
 rtrim3 drive3 trim3 1k
 rtrim2 drive2 trim2 1k
@@ -38,6 +42,8 @@ iload vref 0 dc {iload}
 .nodeset v(xdut.xbias.nqb)=0.7 v(xdut.xbias.nrb)=0.7 v(xdut.vcp)={vdd-1.3} v(xdut.vn)={vdd-1.3} v(xdut.ict)=0.98
 .nodeset v(xdut.xcore.va)=0.7 v(xdut.xcore.vb)=0.7 v(xdut.xcore.vq1)=0.65 v(xdut.xcore.vq4)=0.7 v(xdut.vrefc)=1.2
 .nodeset v(vref)=1.2 v(xdut.xbuffer.vs)=1.9 v(xdut.xbuffer.vm)=0.9 v(xdut.xbuffer.vx)=0.6
+* every shifter latch holds either state with dvdd at 0 v, so the op starts each at the level of its bit
+.nodeset v(xdut.h4)={bit4*vdd} v(xdut.h3)={bit3*vdd} v(xdut.h2)={bit2*vdd} v(xdut.h1)={bit1*vdd} v(xdut.h0)={bit0*vdd}
 * the long unit chains of r2a and the trim array leave the matrix singular at some samples without this one
 .nodeset v(xdut.xcore.t4)=1.04
 

@@ -1,7 +1,7 @@
 * wraref enable: supply current with en low, start-up from en, recovery from en-low pulses
 
 .include dut.inc
-xdut vdda 0 en vref trim4 trim3 trim2 trim1 trim0 wraref
+xdut vdda 0 dvdd en vref trim4 trim3 trim2 trim1 trim0 wraref
 
 * with en low some nodes are held only by off devices (p2's source between p2s and p2), so every node
 * gets 1 Tohm to ground, at most 3.6 pA against the 2 nA that the bench measures

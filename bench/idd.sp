@@ -1,7 +1,7 @@
 * wraref supply current after start-up
 
 .include dut.inc
-xdut vdda 0 en vref trim4 trim3 trim2 trim1 trim0 wraref
+xdut vdda 0 dvdd en vref trim4 trim3 trim2 trim1 trim0 wraref
 
 .control
 op

@@ -2,7 +2,7 @@
 * code 0 has every trim switch on and code 31 none, so the two ends of the switches' gate coupling are both run
 
 .include dut.inc
-xdut vdda 0 en vref trim4 trim3 trim2 trim1 trim0 wraref
+xdut vdda 0 dvdd en vref trim4 trim3 trim2 trim1 trim0 wraref
 
 .control
 op

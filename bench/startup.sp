@@ -1,7 +1,7 @@
 * wraref start-up from a 10 us supply ramp
 
 .include dut.inc
-xdut vdda 0 en vref trim4 trim3 trim2 trim1 trim0 wraref
+xdut vdda 0 dvdd en vref trim4 trim3 trim2 trim1 trim0 wraref
 
 * c0 has no dc path of its own while p1 is off, so every node gets 1 Tohm to ground
 .option rshunt=1e12

@@ -1,7 +1,7 @@
 * wraref vref at mid-scale
 
 .include dut.inc
-xdut vdda 0 en vref trim4 trim3 trim2 trim1 trim0 wraref
+xdut vdda 0 dvdd en vref trim4 trim3 trim2 trim1 trim0 wraref
 
 * core replicas, sized as the core devices (one half of each cascode)
 * the extracted core renumbers its devices, so the margins of the core stacks are read from

@@ -11,7 +11,7 @@ from .measure import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|transient op|no such vector", re.I | re.M)
-INSTANCE = "xdut vdda 0 en vref trim4 trim3 trim2 trim1 trim0 wraref"
+INSTANCE = "xdut vdda 0 dvdd en vref trim4 trim3 trim2 trim1 trim0 wraref"
 VALUE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 # core guard, also in bench/guard.inc
