@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 CORNERS := typical slow_cold fast_hot
 
-.PHONY: check test layout picture signoff sim curvature lambda tap crossings yield datasheet
+.PHONY: check test layout picture signoff sim curvature lambda tap crossings yield datasheet flow
 
 check: test signoff
 
@@ -43,3 +43,7 @@ yield:
 
 datasheet: yield picture
 	$(PYTHON) doc/figures.py
+
+# the trim register through the kit's OpenROAD flow, results under build/flow/
+flow:
+	bash flow/run.sh
