@@ -5,12 +5,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 CORNERS := typical slow_cold fast_hot
 
-.PHONY: check test layout picture signoff sim curvature lambda tap crossings yield datasheet
+.PHONY: check test gates layout picture signoff sim curvature lambda tap crossings yield datasheet
 
 check: test signoff
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+gates:
+	$(PYTHON) netlist/gates.py
 
 layout:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT_PYTHON) layout/wraref_core.py
