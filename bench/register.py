@@ -1,20 +1,4 @@
 #!/usr/bin/env python3
-"""Runs the trim register's Icarus benches and prints their figures as "name = number".
-
-    python3 bench/register.py bench [--rtl PATH] [--seed N]
-    python3 bench/register.py reset [--rtl PATH] [--seed N]
-
-bench: the self-checking bench (bench/register/trimreg_tb.sv) against its reference model,
-figure failures (samples on which any output differs from the model), with cycles and the
-other counts. reset: the reset test (bench/register/trimreg_reset_tb.sv), figure
-unknown_outputs (X or Z output bits over the samples after RST_N is first asserted).
-
-Works in $SIGNOFF_DIR if set, else build/register/<bench>/. Exits 1 on a compile error, a
-simulator error, a missing completion marker, a figure missing or garbled, a line it cannot
-read, or a count below its minimum (so that a bench that checks nothing never reads as zero
-failures). Mismatches themselves are not an error here: the failures figure is judged by signoff.
-"""
-
 import argparse
 import os
 import re
@@ -30,7 +14,8 @@ BENCHES = {
         "source": ROOT / "bench" / "register" / "trimreg_tb.sv",
         "top": "trimreg_tb",
         "marker": "register_tb: done",
-        # figure: the minimum it must reach (None: no minimum, but it must be printed)
+        # counts have minimums to keep a bench that checked nothing from
+        # passing as zero failures
         "figures": {
             "failures": None,
             "cycles": 5000,
@@ -63,10 +48,6 @@ class BenchError(Exception):
 
 
 def parse_output(text, bench):
-    """Figures of one run's standard output, in the bench's order, and its notes.
-
-    Raises BenchError unless every line is a known figure, a note ("# ...") or the completion
-    marker (the last line), every figure is there once, and each count reaches its minimum."""
     spec = BENCHES[bench]
     figures = {}
     notes = []
@@ -122,11 +103,15 @@ def run(bench, rtl=RTL, seed=1):
     image = folder / f"{spec['top']}.vvp"
     if image.exists():
         image.unlink()
+
+    # compile
     compile_cmd = ["iverilog", "-g2012", "-o", str(image), "-s", spec["top"], str(spec["source"]), str(rtl)]
     done = subprocess.run(compile_cmd, capture_output=True, text=True, cwd=folder, timeout=TIMEOUT_S)
     (folder / f"{bench}_compile.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not image.exists():
         raise BenchError(f"iverilog failed ({done.returncode}):\n{done.stdout}{done.stderr}")
+
+    # simulate
     done = subprocess.run(["vvp", "-n", str(image), f"+seed={seed}"], capture_output=True, text=True,
                           cwd=folder, timeout=TIMEOUT_S)
     (folder / f"{bench}.log").write_text(done.stdout + done.stderr)
@@ -134,6 +119,8 @@ def run(bench, rtl=RTL, seed=1):
         raise BenchError(f"vvp failed ({done.returncode}):\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     if done.stderr.strip():
         raise BenchError(f"vvp wrote to stderr:\n{done.stderr[-2000:]}")
+
+    # mismatches are not an error here because signoff judges the failures figure
     return parse_output(done.stdout, bench)
 
 

@@ -1,15 +1,3 @@
-"""Signoff bench: the trim register through the kit's OpenROAD flow, then timed per corner.
-
-Runs flow/run.sh (ORFS from scratch on rtl/wraref_trimreg.sv, results under build/flow/),
-reads the detailed router's final violation count, then times the routed block
-(6_final.odb with the flow's 6_final.spef, the committed flow/constraint.sdc, propagated
-clocks, set_timing_derate -early 0.95 -late 1.05) in one OpenROAD session per library corner.
-
-Prints route_violations, setup_slack_ns and hold_slack_ns (worst over the corners), the
-per-corner slacks and the cell count and area. Any missing report, unread number, crash or
-time-out: a message on stderr and exit 1.
-"""
-
 import json
 import os
 import re
@@ -36,16 +24,7 @@ class BenchError(Exception):
     pass
 
 
-# ---------------------------------------------------------------- parsers
-
 def parse_route_violations(metrics_text, drc_report_text):
-    """Final detailed-route violation count.
-
-    metrics_text: the route step's metrics (5_2_route.json), which must hold
-    detailedroute__route__drc_errors as a whole number; drc_report_text: the final
-    DRC report (5_route_drc.rpt), one 'violation type:' line per violation. A missing
-    report (None), an unread number or a disagreement between the two is an error.
-    """
     if metrics_text is None:
         raise BenchError("the route metrics (5_2_route.json) are missing")
     if drc_report_text is None:
@@ -59,6 +38,8 @@ def parse_route_violations(metrics_text, drc_report_text):
     count = metrics[DRC_METRIC]
     if isinstance(count, bool) or not isinstance(count, int) or count < 0:
         raise BenchError(f"{DRC_METRIC} is not a count: {count!r}")
+
+    # the report must list the same violations that the metric counts
     listed = len(re.findall(r"(?m)^\s*violation type:", drc_report_text))
     if listed != count:
         raise BenchError(f"the DRC report lists {listed} violations, the metrics say {count}")
@@ -66,11 +47,6 @@ def parse_route_violations(metrics_text, drc_report_text):
 
 
 def parse_slacks(text):
-    """The worst setup and hold slack (ns) that the STA script printed.
-
-    The script prints 'bench_setup_slack_ns X' and 'bench_hold_slack_ns X'; each must be
-    there once and be a finite number (an unconstrained design gives INF or 1e30: an error).
-    """
     found = {}
     for kind in ("setup", "hold"):
         values = re.findall(rf"(?m)^bench_{kind}_slack_ns\s+(\S+)\s*$", text)
@@ -79,6 +55,8 @@ def parse_slacks(text):
         if not re.fullmatch(NUMBER, values[0]):
             raise BenchError(f"{kind} slack is not a number: {values[0]!r}")
         value = float(values[0])
+
+        # an unconstrained design reports INF or 1e30, which must not pass as a slack
         if abs(value) >= 1e6:
             raise BenchError(f"{kind} slack {value} means no path was timed")
         found[kind] = value
@@ -86,7 +64,6 @@ def parse_slacks(text):
 
 
 def parse_design_stats(metrics_text):
-    """Standard-cell count and area (um2) from the final report's metrics (6_report.json), fillers aside."""
     metrics = json.loads(metrics_text)
     count = metrics["finish__design__instance__count__stdcell"]
     area = metrics["finish__design__instance__area__stdcell"]
@@ -94,14 +71,11 @@ def parse_design_stats(metrics_text):
 
 
 def worst_of(per_corner):
-    """The smallest slack over the corners; (value, corner)."""
     if not per_corner:
         raise BenchError("no corner was timed")
     corner = min(per_corner, key=lambda name: per_corner[name])
     return per_corner[corner], corner
 
-
-# ---------------------------------------------------------------- runs
 
 STA_SCRIPT = """\
 read_liberty {lib}
@@ -165,6 +139,7 @@ def main():
     scratch = Path(os.environ.get("SIGNOFF_DIR") or root / "build" / "register_flow")
     scratch.mkdir(parents=True, exist_ok=True)
 
+    # flow
     run(["bash", str(root / "flow" / "run.sh")], FLOW_TIMEOUT_S, scratch / "flow.log")
 
     work = root / "build" / "flow"
@@ -175,6 +150,7 @@ def main():
         if not (results / name).is_file():
             raise BenchError(f"the flow left no {results / name}")
 
+    # route and cell figures
     violations = parse_route_violations(read_text(logs / "5_2_route.json"),
                                         read_text(reports / "5_route_drc.rpt"))
     final_metrics = read_text(logs / "6_report.json")
@@ -185,6 +161,7 @@ def main():
     except (ValueError, KeyError, TypeError) as error:
         raise BenchError(f"cell count or area unread from 6_report.json: {error!r}") from None
 
+    # timing per corner
     lib_dir = Path(os.environ["PDK_ROOT"]) / PLATFORM / "libs.ref" / "sg13g2_stdcell" / "lib"
     sdc = root / "flow" / "constraint.sdc"
     setup, hold = {}, {}
@@ -195,6 +172,7 @@ def main():
         slacks = time_corner(corner, lib, results, sdc, scratch)
         setup[corner], hold[corner] = slacks["setup"], slacks["hold"]
 
+    # figures
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {worst_of(setup)[0]:.4f}")
     print(f"hold_slack_ns = {worst_of(hold)[0]:.4f}")

@@ -1,3 +1,3 @@
-# Global routing: 30 % of each layer's capacity held back, signals on MIN_ROUTING_LAYER to MAX_ROUTING_LAYER.
+# 30 % of each layer held back
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

@@ -1,16 +1,15 @@
 #!/usr/bin/env bash
-# Runs the kit's stock OpenROAD flow (ORFS) on rtl/wraref_trimreg.sv, from scratch, under build/flow/.
-# Usage: flow/run.sh [make targets...]   (default: finish, i.e. synthesis to 6_final.odb/.gds/.spef)
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 
 work="$root/build/flow"
-# a fresh run each time, so every figure comes from the current RTL and configuration
+# build/flow is wiped first so that no figure can come from an earlier RTL or configuration
 rm -rf "$work"
 mkdir -p "$work"
 
+# flow, finish by default
 start=$(date +%s)
 status=0
 make -C "$FLOW_HOME" --no-print-directory \
@@ -25,6 +24,8 @@ if [ "$status" -ne 0 ]; then
     echo "flow: failed" >&2
     exit 1
 fi
+
+# final results
 results="$work/results/ihp-sg13g2/wraref_trimreg/base"
 for f in 6_final.odb 6_final.spef 6_final.sdc; do
     [ -s "$results/$f" ] || { echo "flow: $results/$f is missing" >&2; exit 1; }

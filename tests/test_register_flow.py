@@ -1,5 +1,3 @@
-"""Parsers of bench/register_flow.py on small kept reports; no flow run."""
-
 import importlib.util
 from pathlib import Path
 

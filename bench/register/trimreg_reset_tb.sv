@@ -1,25 +1,12 @@
-// Reset test of the fuse-read trim register (rtl/wraref_trimreg.sv) in Icarus: counts the output
-// bits (TRIM[4:0], FUSE_READ, READY: seven per sample) that are X or Z at any sampled time after
-// RST_N is first asserted.
-//
-// Power-up as on the chip: every flop starts X, CLK and RST_N are X (supply ramp, no clock yet),
-// then RST_N goes low (the power-on reset) with the clock still unknown; the clock starts later,
-// while RST_N is low. FUSE, TEST_EN and TEST_CODE are known throughout (tied pins and the fuse
-// sense). After the release: a full read, a reset in the middle of a read, TEST_EN switched,
-// the clock stopped after READY with a reset asserted and released while it is stopped, then
-// random resets as in the main bench.
-//
-// Samples: every 0.5 ns (at 0.25 ns past each 0.5 ns, never on an edge or an input change) from
-// 0.1 ns after the first RST_N fall to the end, and 0.1 ns after every asynchronous event.
-// Output: lines "name = number", notes starting "# ", and the marker "register_reset_tb: done".
-
 `timescale 1ps/1ps
 
 module trimreg_reset_tb;
 
-    localparam int HALF = 5000;        // ps, half clock period
-    localparam int GRID = 500;         // ps between samples
-    localparam int RESETS = 150;       // random reset sequences at the end
+    // times in ps
+    localparam int HALF = 5000;
+    localparam int GRID = 500;
+
+    localparam int RESETS = 150;
     localparam int MAX_REPORTS = 20;
 
     logic       CLK;
@@ -37,7 +24,7 @@ module trimreg_reset_tb;
     );
 
     integer seed;
-    bit     clk_on;      // the clock generator has started (CLK no longer X)
+    bit     clk_on;
     bit     clk_run;
     bit     sampling;
     int     samples;
@@ -50,14 +37,14 @@ module trimreg_reset_tb;
         return r % n;
     endfunction
 
-    // CLK is X until clk_on, then a clock on the grid of multiples of HALF, stopped low while !clk_run
+    // CLK stays X until clk_on, as before the clock source has started at power-up.
     initial begin
         CLK = 1'bx;
         forever begin
             #(HALF);
             if (clk_on) begin
                 if (CLK === 1'b1) CLK = 1'b0;
-                else if (CLK !== 1'b0) CLK = 1'b0;   // X -> 0: the clock starts low
+                else if (CLK !== 1'b0) CLK = 1'b0;
                 else if (clk_run) CLK = 1'b1;
             end
         end
@@ -79,7 +66,7 @@ module trimreg_reset_tb;
         end
     endtask
 
-    // the sampling grid: 250 ps past every multiple of 500 ps
+    // sampling grid
     initial begin
         #(GRID / 2);
         forever begin
@@ -88,7 +75,8 @@ module trimreg_reset_tb;
         end
     end
 
-    // inputs change only at 600 ps past a whole ns, so never on an edge or a grid sample
+    // inputs change only at 600 ps past a whole ns, which keeps them off the clock edges and
+    // the sampling grid (250 ps past every 500 ps).
     task automatic to_ns(input int ns_later);
         time now, target;
         now = $time;
@@ -98,7 +86,6 @@ module trimreg_reset_tb;
     endtask
 
     task automatic to_cycle_slot(input int cycles);
-        // a random whole-ns point 1..4 ns after an edge, 'cycles' clock periods on
         time now;
         int ns;
         now = $time;
@@ -107,6 +94,7 @@ module trimreg_reset_tb;
         #(ns * 1000 + 600 - now);
     endtask
 
+    // outputs may be unknown until RST_N is first asserted, so sampling starts there.
     task automatic set_rst(input logic v, input string where);
         RST_N = v;
         if (v === 1'b0) sampling = 1'b1;
@@ -125,31 +113,34 @@ module trimreg_reset_tb;
         sampling = 1'b0;
         clk_on = 1'b0;
         clk_run = 1'b1;
+
+        // RST_N is unknown during the supply ramp, while the fuse sense and the tied test
+        // pins are known from the start.
         RST_N = 1'bx;
         FUSE = 5'b01101;
         TEST_EN = 1'b0;
         TEST_CODE = 5'b00000;
 
-        // power-on reset with the clock still unknown, then the clock starts under reset
+        // power-on reset before the clock starts
         to_ns(3);  set_rst(1'b0, "first RST_N fall, CLK unknown");
         to_ns(10);
         clk_on = 1'b1;
         to_cycle_slot(4);  set_rst(1'b1, "RST_N release");
 
-        // a full read, TEST_EN switched during it
+        // full read with TEST_EN
         to_cycle_slot(5);  set_test(1'b1, 5'b00111);
         to_cycle_slot(1);  set_test(1'b0, 5'b00111);
         to_cycle_slot(12);
         if (READY !== 1'b1) $display("# READY not high after the first read");
 
-        // reset in the middle of a read
+        // resets after READY and mid-read
         set_rst(1'b0, "RST_N fall after READY");
         to_cycle_slot(1);  set_rst(1'b1, "RST_N release");
         to_cycle_slot(6);  set_rst(1'b0, "RST_N fall mid-read");
         to_ns(2);          set_rst(1'b1, "RST_N release");
         to_cycle_slot(14);
 
-        // clock stopped after READY: TEST_EN, then a reset asserted and released with no clock
+        // clock stopped after READY
         clk_run = 1'b0;
         to_cycle_slot(3);  set_test(1'b1, 5'b11010);
         to_cycle_slot(2);  set_test(1'b0, 5'b11010);
@@ -161,7 +152,7 @@ module trimreg_reset_tb;
         clk_run = 1'b1;
         to_cycle_slot(14);
 
-        // random resets: at random points of the synchroniser, the read and after READY
+        // random resets
         for (int i = 0; i < RESETS; i++) begin
             FUSE = rnd(32);
             to_cycle_slot(rnd(2));  set_rst(1'b0, "RST_N fall");
@@ -172,6 +163,7 @@ module trimreg_reset_tb;
         end
         to_cycle_slot(2);
 
+        // figures
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("samples = %0d", samples);
         $display("register_reset_tb: done");

@@ -1,29 +1,16 @@
-// Self-checking bench of the fuse-read trim register (rtl/wraref_trimreg.sv) in Icarus.
-//
-// The reference model below is written from the plan, not from the RTL: a cycle model with
-// a synchroniser count, a count of the rising edges in the fuse-read window, the stored code
-// and the outputs. Every output is compared with the model at a fixed sampling point, 0.5 ns
-// before each rising clock edge (and on the same grid while the clock is stopped), and 0.1 ns
-// after each asynchronous event (RST_N asserted or released, TEST_EN or TEST_CODE changed).
-//
-// Stimulus is from a fixed seed (+seed=N, default 1). Inputs change only inside "slots",
-// 0.3 to 4.3 ns after a clock edge (period 10 ns), so that no input changes at an edge or at
-// a sampling time.
-//
-// Output: lines "name = number" (figures), lines starting "# " (notes), and the completion
-// marker "register_tb: done" as the last line. bench/register.py reads them.
-
 `timescale 1ps/1ps
 
 module trimreg_tb;
 
-    localparam int HALF = 5000;          // ps, half clock period
-    localparam int SLOT_MIN = 300;       // ps after an edge
-    localparam int SLOT_MAX = 4300;      // ps after an edge
-    localparam int SAMPLE_BEFORE = 500;  // ps before each rising edge
-    localparam int ASYNC_CHECK = 100;    // ps after an asynchronous event
-    localparam int RESETS = 700;         // reset sequences
-    localparam int MAX_REPORTS = 20;     // mismatches printed in full
+    // times in ps
+    localparam int HALF = 5000;
+    localparam int SLOT_MIN = 300;
+    localparam int SLOT_MAX = 4300;
+    localparam int SAMPLE_BEFORE = 500;
+    localparam int ASYNC_CHECK = 100;
+
+    localparam int RESETS = 700;
+    localparam int MAX_REPORTS = 20;
 
     logic       CLK;
     logic       RST_N;
@@ -39,8 +26,6 @@ module trimreg_tb;
         .TRIM(TRIM), .FUSE_READ(FUSE_READ), .READY(READY)
     );
 
-    // ---------------------------------------------------------------- stimulus helpers
-
     integer seed;
     bit     clk_run;
     bit     checking;
@@ -51,8 +36,8 @@ module trimreg_tb;
         return r % n;
     endfunction
 
-    // free clock on a fixed grid: edges at multiples of HALF, rising edges at HALF + 2*HALF*k.
-    // Clearing clk_run stops it low after the next falling edge; setting it starts it again.
+    // clearing clk_run stops the clock low after its next falling edge, and the clock
+    // restarts on the same grid of multiples of HALF.
     initial begin
         CLK = 1'b0;
         forever begin
@@ -62,22 +47,20 @@ module trimreg_tb;
         end
     end
 
-    // ---------------------------------------------------------------- counts
-
+    // counts
     int failures;
-    int cycles;          // samples 0.5 ns before a rising edge
-    int checks;          // all samples: before rising edges, on the grid with the clock stopped, after async events
-    int reads;           // completed fuse reads (model)
-    int mid_read_resets; // RST_N asserted while the model's FUSE_READ was high
-    int stopped_events;  // TEST_EN / TEST_CODE / RST_N events with the clock stopped after READY
-    int read_test_events; // TEST_EN / TEST_CODE events during a fuse read
+    int cycles;
+    int checks;
+    int reads;
+    int mid_read_resets;
+    int stopped_events;
+    int read_test_events;
     bit [31:0] codes_seen;
     int reported;
 
-    // ---------------------------------------------------------------- reference model
-
-    int         m_sync;      // rising edges since RST_N released, saturating at 2
-    int         m_window;    // rising edges seen with FUSE_READ high in this read
+    // an independent cycle model of the register
+    int         m_sync;
+    int         m_window;
     bit         m_fuse_read;
     bit         m_ready;
     logic [4:0] m_code;
@@ -90,20 +73,20 @@ module trimreg_tb;
         m_code = 5'd16;
     endtask
 
-    // one rising edge of CLK (the inputs never change at an edge, so no race with the DUT)
+    // inputs never change at an edge, so the model cannot race the DUT here.
     task automatic model_edge();
         if (RST_N !== 1'b1) begin
             model_reset();
         end else if (m_sync < 2) begin
-            m_sync = m_sync + 1;              // the internal reset is released after two edges
+            m_sync = m_sync + 1;
         end else if (m_ready) begin
-            ;                                 // done: holds
+            ;
         end else if (!m_fuse_read) begin
-            m_fuse_read = 1'b1;               // window opens
+            m_fuse_read = 1'b1;
             m_window = 0;
         end else begin
             m_window = m_window + 1;
-            if (m_window == 8) begin          // the eighth rising edge of the window
+            if (m_window == 8) begin
                 m_code = FUSE ^ 5'b10000;
                 m_fuse_read = 1'b0;
                 m_ready = 1'b1;
@@ -114,9 +97,6 @@ module trimreg_tb;
     endtask
 
     always @(posedge CLK) model_edge();
-
-    // ---------------------------------------------------------------- checking
-
 
     task automatic compare(input string where);
         logic [4:0] e_trim;
@@ -132,7 +112,7 @@ module trimreg_tb;
         end
     endtask
 
-    // the fixed sampling point: 0.5 ns before every rising-edge time of the grid
+    // sample before each rising edge
     initial begin
         #(HALF - SAMPLE_BEFORE);
         forever begin
@@ -148,7 +128,8 @@ module trimreg_tb;
         end
     end
 
-    // move to a random slot: 'halves' half periods on (0: later in this half period when there is room)
+    // inputs change only in slots 0.3 to 4.3 ns after an edge, to keep them away from the
+    // clock edges and from the sampling points.
     task automatic to_slot(input int halves);
         time now, target;
         longint h;
@@ -184,7 +165,7 @@ module trimreg_tb;
         #(ASYNC_CHECK) compare("after TEST_EN/TEST_CODE change");
     endtask
 
-    // run n clock cycles from the current slot, with random input events on the way
+    // cycles with random events
     task automatic run_cycles(input int n, input bit fuse_unsettled, input int test_odds);
         for (int c = 0; c < n; c++) begin
             to_slot(1);
@@ -196,8 +177,6 @@ module trimreg_tb;
             end
         end
     endtask
-
-    // ---------------------------------------------------------------- the sequence
 
     initial begin
         int kind, n;
@@ -218,25 +197,25 @@ module trimreg_tb;
         assert_reset();
 
         for (int i = 0; i < RESETS; i++) begin
-            // RST_N is low here. New fuses: settled (held) or unsettled (changing every cycle or so
-            // until they are sampled; only the value at the eighth window edge may count).
+            // unsettled fuses keep changing through the read to check that only the value
+            // at the eighth window edge is stored.
             fuse_unsettled = rnd(2);
             FUSE = rnd(32);
-            if (i < 32) FUSE = i;   // every code at least once, even with an unlucky seed
+            if (i < 32) FUSE = i;   // every code, whatever the seed
             if (rnd(4) == 0) test_event();
 
-            // hold RST_N low for a part of a cycle up to a few cycles, then release between edges
+            // release after a few cycles
             to_slot(rnd(6));
             release_reset();
 
             kind = rnd(4);
             if (kind == 0) begin
-                // RST_N asserted again during the synchroniser or the fuse read, between edges
+                // reset during synchroniser or read
                 run_cycles(rnd(12), fuse_unsettled, 3);
                 to_slot(rnd(2));
                 assert_reset();
             end else begin
-                // a whole read, with TEST_EN switched before, during and after it
+                // whole read with test events
                 n = 0;
                 while (!m_ready && n < 40) begin
                     run_cycles(1, fuse_unsettled, 3);
@@ -245,7 +224,7 @@ module trimreg_tb;
                 if (!m_ready) $fatal(1, "the model never reached READY");
                 run_cycles(rnd(4), fuse_unsettled, 3);
                 if (kind >= 2) begin
-                    // stop the clock after READY: outputs hold, TEST_EN still works, RST_N still resets
+                    // clock stopped after READY
                     to_slot(1);
                     clk_run = 1'b0;
                     n = 1 + rnd(8);
@@ -273,6 +252,7 @@ module trimreg_tb;
         end
         to_slot(4);
 
+        // figures
         $display("failures = %0d", failures);
         $display("cycles = %0d", cycles);
         $display("checks = %0d", checks);

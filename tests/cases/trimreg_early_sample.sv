@@ -1,7 +1,7 @@
-// Deliberate test bug for the register bench's own test (tests/test_register.py), not the design:
-// a copy of rtl/wraref_trimreg.sv that samples FUSE on the seventh rising edge of the fuse-read
-// window, one edge early; FUSE_READ and READY keep their timing, so only the stored code differs,
-// and only when FUSE changes between the seventh and the eighth edge.
+// deliberate test bug in a copy of the trim register, used to test the register bench.
+// FUSE is stored on the seventh rising edge of the read window, one edge early. FUSE_READ and
+// READY keep their timing, so the code differs only when FUSE changes between the seventh and
+// the eighth edge.
 module wraref_trimreg (
     input  logic       CLK,
     input  logic       RST_N,
