@@ -47,6 +47,8 @@ yield:
 datasheet: yield picture
 	$(PYTHON) doc/figures.py
 
-# the trim register through the kit's OpenROAD flow, results under build/flow/
+register:
+	@status=0; for bench in bench reset; do echo "$$bench:"; $(PYTHON) bench/register.py $$bench || status=1; done; exit $$status
+
 flow:
 	bash flow/run.sh
