@@ -35,6 +35,8 @@ RUNS = (
     ("buffer_2p", "buffer_loop", {}),
     ("buffer_20p", "buffer_loop", {"cload": "20p"}),
     ("enable", "enable", {}),
+    ("shifter_1u", "shifter", {"tramp": "1u"}),
+    ("shifter_1m", "shifter", {"tramp": "1m"}),
 )
 BENCHES = tuple(dict.fromkeys(bench for _, bench, _ in RUNS))
 COLUMNS = (
@@ -53,6 +55,8 @@ COLUMNS = (
     ("buffer output resistance (ohm)", "buffer_2p", "rout_ohm"),
     ("enable settle (us)", "enable", "settle_us"),
     ("EN pulse recovery (us)", "enable", "pulse_recovery_us"),
+    ("code, DVDD at 0 V, 1 us ramp", "shifter_1u", "code"),
+    ("code, DVDD at 0 V, 1 ms ramp", "shifter_1m", "code"),
 )
 
 PARALLEL = 2
