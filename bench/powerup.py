@@ -17,10 +17,10 @@ from wraref.measure import MeasureError, read_wrdata, settle_time  # noqa: E402
 FUSE = 0b01101
 CODE = FUSE ^ CODE_MID
 
-# supplies ramp together, the register leaves reset after the ramp, and the clock runs from 1 us before the
-# release for 40 cycles, long past READY
+# supplies ramp together, the register leaves reset after the ramp, a quarter period away from a clock edge, and
+# the clock runs from 1 us before the release for 40 cycles, long past READY
 RAMP = 10e-6
-RELEASE = 12e-6
+RELEASE = 12.025e-6
 CLOCK_START = 11e-6
 CLOCK_PERIOD = 100e-9
 CLOCK_CYCLES = 40

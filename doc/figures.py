@@ -114,6 +114,7 @@ def gather(run, dice_path):
         "codes": {},
         "psrr": {},
         "startup": {},
+        "powerup": {},
         "dice": dice["typical"],
         "limits": {"tc": limit(rows, "tc", "max"), "tc_mismatch": limit(rows, "tc_mismatch", "max"), "psrr": limit(rows, "psrr", "min")},
     }
@@ -136,6 +137,11 @@ def gather(run, dice_path):
 
         time, (vref, _, _) = read_wrdata(require(spec / "startup" / corner / "startup.dat"), 3)
         data["startup"][corner] = (time, vref)
+
+        powerup = spec / "powerup" / corner
+        time, (vref, *_) = read_wrdata(require(powerup / "powerup.dat"), 13)
+        data["powerup"][corner] = (time, vref, logged(require(powerup / "command.log"), "vref_code_v"),
+                                   logged(powerup / "command.log", "ready_us"))
 
     freq, (density,) = read_wrdata(require(spec / "noise" / "typical" / "noise.dat"), 1)
     data["noise"] = (freq, density)
@@ -282,6 +288,22 @@ def startup(data, stamp):
     return finish(figure, TRANSISTORS, stamp)
 
 
+def powerup(data, stamp):
+    figure, ax = new_figure()
+    ax.axvspan(0, 10, color="0.92", label="supply ramp")
+    for corner in CORNERS:
+        time, vref, target, ready = data["powerup"][corner]
+        ax.plot(time * 1e6, vref, color=COLOURS[corner], label=corner)
+        ax.axhline(target, color=COLOURS[corner], linestyle=":", linewidth=0.8)
+    ax.axvline(ready, color="0.3", linestyle="--", linewidth=0.8, label="READY")
+    ax.set_xlim(0, time[-1] * 1e6)
+    ax.legend(fontsize=8, loc="lower right")
+    ax.set_xlabel("time from the start of the supply ramps (us)")
+    ax.set_ylabel("Vref (V)")
+    ax.set_title("Power-up with the trim register, fuses 01101b (code 29)")
+    return finish(figure, TRANSISTORS, stamp)
+
+
 def brownout(data, stamp):
     corner, dips = data["brownout"]
     figure, (top, bottom) = new_figure(rows=2)
@@ -305,6 +327,7 @@ PLOTS = {
     "psrr.png": psrr,
     "noise.png": noise,
     "startup.png": startup,
+    "powerup.png": powerup,
     "brownout.png": brownout,
 }
 

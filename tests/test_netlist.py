@@ -232,3 +232,27 @@ def test_parser_reads_continuations_comments_and_spaced_parameters(tmp_path):
     assert top.ports == ("a", "b") and top.params == {"k": "2"}
     assert top.cards["xq1"] == Card("xq1", ("c", "c", "0", "0"), "npn13g2", {"nx": "1"})
     assert top.cards["xa"] == Card("xa", ("a", "b"), "block", {"m": "2", "w": "{5u * k}"})
+
+
+def test_own_instances_match_their_ports():
+    ports = {name: content.ports for (_, name), content in netlist_subcircuits().items()}
+    checked = 0
+    for (path, subcircuit), content in netlist_subcircuits().items():
+        for card in content.cards.values():
+            if card.model in ports:
+                checked += 1
+                assert len(card.nodes) == len(ports[card.model]), f"{path}: {card.name} in {subcircuit} has {len(card.nodes)} nodes for {card.model}"
+    assert checked >= 10
+
+
+def test_top_level_wires_the_register_to_the_shifters():
+    top = subcircuits(ROOT / "netlist" / "wraref_top.spice")["wraref_top"]
+    analog = subcircuits(ROOT / "netlist" / "wraref.spice")["wraref"]
+    register = subcircuits(ROOT / "netlist" / "wraref_trimreg.spice")["wraref_trimreg"]
+    (analog_card,) = [card for card in top.cards.values() if card.model == "wraref"]
+    (register_card,) = [card for card in top.cards.values() if card.model == "wraref_trimreg"]
+    for bit in range(5):
+        net = analog_card.nodes[analog.ports.index(f"trim{bit}")]
+        assert register_card.nodes[register.ports.index(f"trim{bit}")] == net
+        assert net not in top.ports
+    assert register_card.nodes[register.ports.index("dvdd")] == analog_card.nodes[analog.ports.index("dvdd")] == "dvdd"
