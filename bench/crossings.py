@@ -64,7 +64,7 @@ PARALLEL = 2
 
 def load_config():
     config = tomllib.loads(CONFIG.read_text())
-    unsupported = set(config.get("spice", {})) - {"options"}
+    unsupported = set(config.get("spice", {})) - {"options", "include"}
     if unsupported:
         raise SimulationError(f"[spice] {', '.join(sorted(unsupported))} in {CONFIG.name} is not built into the crossing runs")
     benches = {bench["name"]: bench for bench in config["bench"]}
@@ -159,6 +159,7 @@ def run_crossing(name, config, benches):
             f".temp {setting['temp']}",
             f".param vdd={setting['vdd']}",
             f".param dvdd={setting['dvdd']}",
+            *(f'.include "{os.path.expandvars(path)}"' for path in config.get("spice", {}).get("include", [])),
             "",
         ]))
         cells = folder / "cells.spice"

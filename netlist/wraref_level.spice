@@ -1,9 +1,8 @@
 * wraref_level
 
-* one dvdd-to-vdda shifter. with both pull-downs off (dvdd at 0 v) the cell powers up with zb high and z
-* low: mpb is 3.3 times stronger than mpa, zb is held to vdda and z to vssa by their capacitors while the
-* supply ramps, and in the held state mnz leaks about 60 times more than mpa. ids from ops at vgs 1.08 v
-* (nmos) and vsg 3.0 v (pmos), ss, -40 c
+* one dvdd-to-vdda shifter. with both pull-downs off (dvdd at 0 v) it powers up with zb high and z low,
+* because mpb is 3.3 times stronger than mpa, the capacitors hold zb to vdda and z to vssa while the supply
+* ramps, and the keeper mkz then holds z. ids from ops at vgs 1.08 v (nmos) and vsg 3.0 v (pmos), ss, -40 c
 .subckt wraref_shifter VDDA VSSA A AB Z ZB
 XMNZB ZB A VSSA VSSA sg13_hv_nmos w=2u l=0.45u       ; 75 uA cold at a 1.08 v gate, 8 times mpb
 XMNZ  Z AB VSSA VSSA sg13_hv_nmos w=2u l=0.45u       ; as mnzb, so both edges see the same pull-down
