@@ -13,37 +13,76 @@ Features
 - 1.200 V after trim, 1.63 mV at most from the target at 27 °C
 - TC after trim 2.3 ppm/°C typical, 6.8 ppm/°C at most over the process corners
 - buffered output for 2 pF to 20 pF and 0 to 1 µA, 21 Ω or less of output resistance
-- 14.0 µA from 3.3 V, 2.3 nA with EN low
+- 14.0 µA from 3.3 V, 2.5 nA with EN low
 - 3.0 V to 3.6 V supply, PSRR 58 dB at 10 kHz or better
 - 92 µV rms output noise from 10 Hz to 100 kHz
 - self-starting, settled within 28 µs of a 10 µs supply ramp or within 21 µs of EN, and recovers from supply dips to 0 V
-- 5-bit static trim, two readings at 27 °C choose the code
+- fuse-read trim register on a 1.08 V to 1.32 V digital supply, with a production test mode, and code 16 while the digital supply is off
+- two readings at 27 °C choose the 5-bit trim code
 - core of 368 µm by 235 µm, 0.087 mm²
 
 Pins
 ----
+
+The macro wraref_top contains the analog reference wraref and the trim register wraref_trimreg. Inputs at DVDD levels drive thin-oxide standard cells, and EN drives thick-oxide devices at VDDA levels.
 
 .. list-table::
    :header-rows: 1
 
    * - pin
      - direction
+     - level
      - description
    * - VDDA
      - supply
+     -
      - analog supply, 3.0 V to 3.6 V
+   * - DVDD
+     - supply
+     -
+     - digital supply of the register and the low side of the level shifters, 1.08 V to 1.32 V
    * - VSSA
      - ground
-     - ground and substrate
-   * - EN
-     - input
-     - enable at VDDA or VSSA level, high to run. Low stops every current and pulls VREF to VSSA.
+     -
+     - the one ground of both supplies, and the substrate
    * - VREF
      - output
+     -
      - buffered reference voltage
-   * - TRIM4 to TRIM0
+   * - EN
      - input
-     - static trim code at VDDA or VSSA level, never floating. Code 16 is mid-scale, and a high bit inserts its segment of R2.
+     - VDDA
+     - enable, high to run. Low stops every current and pulls VREF to VSSA.
+   * - CLK
+     - input
+     - DVDD
+     - register clock, up to 50 MHz, needed only until READY is high
+   * - RST_N
+     - input
+     - DVDD
+     - register reset, low active, asserted asynchronously and released through a two-flop synchroniser
+   * - FUSE4 to FUSE0
+     - input
+     - DVDD
+     - the chip's fuse or OTP bits, valid while FUSE_READ is high
+   * - FUSE_READ
+     - output
+     - DVDD
+     - sense strobe for the fuse block, high for eight clock cycles after each reset
+   * - READY
+     - output
+     - DVDD
+     - high once the fuse code is applied
+   * - TEST_EN
+     - input
+     - DVDD
+     - production trim, high to apply TEST_CODE in place of the fuse code
+   * - TEST_CODE4 to TEST_CODE0
+     - input
+     - DVDD
+     - trim code while TEST_EN is high. Code 16 is mid-scale, and a high bit inserts its segment of R2.
+
+Every input must be driven and never left floating. The analog level wraref alone has the pins VDDA, DVDD, VSSA, EN, VREF and TRIM4 to TRIM0, with the trim code at DVDD levels through the level shifters.
 
 Operating conditions
 --------------------
@@ -75,17 +114,27 @@ Operating conditions
      -
      - 10
      - µs
+   * - digital supply voltage DVDD
+     - 1.08
+     - 1.32
+     - V
+   * - clock frequency on CLK
+     -
+     - 50
+     - MHz
 
 The DC load current is the current that VREF sources into its load. The buffer bench runs at both ends of its range, 0 and 1 µA. A load that returns current into VREF has not been simulated.
+
+DVDD may come up before or after VDDA. While DVDD is at 0 V the level shifters hold code 16, so the macro runs untrimmed at mid-scale.
 
 Electrical characteristics
 --------------------------
 
 The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, −40 °C) and fast_hot (ff, bcs passives, 3.6 V, 125 °C). Min and max are the extremes over the three corners, or over the model's 1000 dice where the conditions say so. Every figure is at VREF with a 2 pF load unless the conditions say otherwise. The source column tells where each figure comes from.
 
-- **extracted** is the macro with the drawn core extracted by Magic (capacitance only) and the bias, start-up and buffer blocks as schematic, simulated in ngspice. Run A is ``signoff run signoff/wraref.toml`` on commit 20b030a, whose tables are ``build/signoff/wraref/spec/table.md`` and ``values.csv``. ``.ci/run`` runs the same configuration.
+- **extracted** is the macro with the drawn core extracted by Magic (capacitance only) and the bias, start-up, buffer and level-shifter blocks as schematic, simulated in ngspice. Run A is ``signoff run signoff/wraref.toml`` on commit 22c01ef, whose tables are ``build/signoff/wraref/spec/table.md`` and ``values.csv``. ``.ci/run`` runs the same configuration.
 - **model** is ``wraref/model.py`` with the parameters that the model bench fitted in run A. Run B is ``make yield`` after run A (1000 dice a corner, seed 20261225, unit sigmas from ``python3 -m wraref.mismatch``, 200 copies, seed 1). The model's dice draw the buffer's offset as well.
-- **layout** is ``signoff run signoff/wraref_core.toml`` on the same commit.
+- **layout** is ``signoff run signoff/wraref_core.toml`` on commit 4e115c0, which only adds the DVDD level to that configuration's corners.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +176,7 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
      - typical, 30 fixed-seed samples, worst
      -
      -
-     - 14.0
+     - 13.9
      - ppm/°C
      - extracted
      - A
@@ -188,10 +237,10 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
      - model
      - B
    * - buffer offset, VREF − VREFC
-     - 27 °C, typical, 30 fixed-seed samples, mean and sigma
+     - 25 °C, typical, 30 fixed-seed samples, mean and sigma
      -
-     - −0.06
-     - 0.37
+     - −0.03
+     - 0.40
      - mV
      - extracted
      - A
@@ -221,9 +270,9 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
      - A
    * - supply current
      - EN low, every corner
-     - 2.0
-     - 2.3
-     - 7.2
+     - 2.2
+     - 2.5
+     - 9.3
      - nA
      - extracted
      - A
@@ -348,17 +397,102 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
      - layout
      - A
 
-The untrimmed output spans 1.156 V to 1.248 V (mean ± 3σ of the 30 transistor samples, run A), and the curvature of the kit's VBE, not the trim, limits the TC at typical.
+The untrimmed output spans 1.151 V to 1.251 V (mean ± 3σ of the 30 transistor samples, run A), and the curvature of the kit's VBE, not the trim, limits the TC at typical.
+
+Trim register
+-------------
+
+At power-up the register reads the chip's fuses once and applies the code to the trim array. RST_N low clears it at once: TRIM is code 16, and FUSE_READ and READY are low. After RST_N rises, the sequence counts rising edges of CLK.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rising edge of CLK after RST_N rises
+     - FUSE_READ
+     - READY
+     - code at the trim array
+   * - 1st and 2nd (reset synchroniser)
+     - low
+     - low
+     - 16
+   * - 3rd
+     - rises
+     - low
+     - 16
+   * - 4th to 10th
+     - high
+     - low
+     - 16
+   * - 11th, FUSE sampled
+     - falls
+     - rises
+     - FUSE xor 10000b
+
+The fuse block therefore has just under eight clock cycles (160 ns at 50 MHz) from the rise of FUSE_READ to present valid bits, and it must hold them until FUSE_READ falls. Once READY is high the clock may stop. A new read takes place only after the next reset. While TEST_EN is high, the code is TEST_CODE, whatever the state of the sequence or the clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 8 8 8 8 12
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - unit
+     - source, run
+   * - settling of VREF at power-up, fuse code applied
+     - VDDA and DVDD ramps of 10 µs, RST_N released at 12 µs, 10 MHz clock, fuses 01101b, to within 1 % of VREF at code 29, from the start of the ramps
+     - 26.8
+     - 27.7
+     - 27.7
+     - µs
+     - extracted, register as gates, A
+   * - code with DVDD at 0 V
+     - VDDA ramps of 1 µs, 100 µs and 1 ms, every corner
+     - 16
+     - 16
+     - 16
+     -
+     - extracted, A
+   * - setup and hold slack at 50 MHz
+     - routed register, slow and fast Liberty, 5 % derate, worst
+     -
+     -
+     - 11.09, 0.146
+     - ns
+     - flow, A
+
+The stored code is FUSE xor 10000b, so an unprogrammed part, whose fuses all read 0, runs at mid-scale. To store a code, program FUSE = code xor 10000b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - FUSE4 to FUSE0
+     - trim code
+     - remark
+   * - 00000
+     - 16
+     - unprogrammed part, mid-scale
+   * - 10000
+     - 0
+     - lowest VREF
+   * - 01111
+     - 31
+     - highest VREF
+   * - 01101
+     - 29
+     - the power-up bench's case
 
 Production trim
 ---------------
 
-The trim is done once per die at 27 °C with VDDA at 3.3 V and EN high. VREF is buffered, so a meter of 10 MΩ input resistance reads it within 10 µV. The readings include the buffer's offset, which the trim removes at 27 °C.
+The trim is done once per die at 27 °C with VDDA at 3.3 V, DVDD at 1.2 V, EN high and TEST_EN high. VREF is buffered, so a meter of 10 MΩ input resistance reads it within 10 µV. The readings include the buffer's offset, which the trim removes at 27 °C.
 
-1. Set TRIM4 to TRIM0 low (code 0), wait 100 µs and read VREF.
-2. Set them high (code 31), wait 100 µs and read VREF.
+1. Set TEST_CODE to 00000 (code 0), wait 100 µs and read VREF.
+2. Set TEST_CODE to 11111 (code 31), wait 100 µs and read VREF.
 3. Write the two readings, one ``code volts`` pair per line, and run ``python3 -m wraref.trim FILE``. It takes VREF as linear in the code through the two points and returns the code whose predicted VREF lies nearest 1.200 V, with the ideal code and its margin inside the range. It refuses a missing, repeated or garbled reading and any reading outside 0.5 V to 2.0 V.
-4. Hold the returned code on TRIM4 to TRIM0 (bit 4 is the most significant).
+4. Program the fuses with the returned code xor 10000b (bit 4 is the most significant), and set TEST_EN low. The register applies the fuse code after its next reset.
 
 A die whose ideal code lies outside 0 to 31 (``in_range no``) is set to the nearest end and misses 1.200 V. The model puts one die in 1000 there.
 
@@ -385,9 +519,9 @@ EN is driven at VDDA levels. With EN low every current of the macro stops, the s
      - unit
    * - supply current with EN low
      - averaged from 50 µs to 60 µs after EN falls, every corner
-     - 2.0
-     - 2.3
-     - 7.2
+     - 2.2
+     - 2.5
+     - 9.3
      - nA
    * - settling from the rising edge of EN
      - to within 1 % of the final value, 2 pF
@@ -433,6 +567,10 @@ Output noise density, typical, extracted, run A.
 
 Start-up of VREF from a 10 µs supply ramp with a 2 pF load, extracted, run A.
 
+.. image:: datasheet/powerup.png
+
+Power-up of wraref_top with the register reading fuses 01101b (code 29), dotted lines at VREF of code 29 from an operating point, extracted core and register as gates, run A.
+
 .. image:: datasheet/brownout.png
 
 Recovery from supply dips at typical, the corner of the slowest recovery, extracted, run A.
@@ -440,6 +578,6 @@ Recovery from supply dips at typical, the corner of the slowest recovery, extrac
 Layout
 ------
 
-The core is 368.2 µm by 235.0 µm (86 539 µm²) and passes the kit's DRC and LVS (``signoff run signoff/wraref_core.toml`` on commit 20b030a). The bipolars sit in a common-centroid array with dummies, the clamp pair, the cascodes and the mirror are interdigitated with dummies, and R0, R2 and the trim segments are interdigitated in one row of unit resistors. The core uses Metal1 to Metal4 for wiring and Metal5 and TopMetal1 for the compensation capacitor only, and has no TopMetal2. The bias, start-up and buffer blocks are not drawn yet, so the macro's final outline is larger than the core.
+The core is 368.2 µm by 235.0 µm (86 539 µm²) and passes the kit's DRC and LVS (``signoff run signoff/wraref_core.toml`` on commit 4e115c0). The bipolars sit in a common-centroid array with dummies, the clamp pair, the cascodes and the mirror are interdigitated with dummies, and R0, R2 and the trim segments are interdigitated in one row of unit resistors. The core uses Metal1 to Metal4 for wiring and Metal5 and TopMetal1 for the compensation capacitor only, and has no TopMetal2. The bias, start-up, buffer and level-shifter blocks are not drawn yet, and the register's routed block (104.6 µm by 105.8 µm from the flow) is not placed, so the macro's final outline is larger than the core.
 
 .. image:: wraref_core_layout.png

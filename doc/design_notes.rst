@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Every figure in these notes names the run that made it: a bench of ``signoff/wraref.toml`` run by ``signoff sim`` at one corner (the same decks and seeds that ``signoff run`` uses), or a make target. Since the core is drawn, ``signoff sim`` simulates its extracted netlist with the bias, start-up and buffer blocks as schematic, and ``signoff sim --schematic`` the schematic of all four. Figures are from the schematic unless they are marked as from the extracted core. Run A is ``signoff run signoff/wraref.toml`` on commit 20b030a, which simulates the extracted core with the other blocks as schematic. Every row measures the pin VREF, behind the buffer, except the core's own figures (saturation margin, clamp headroom and the clamp loop), which stay on the core. The section on the curvature lever keeps its schematic figures from before the unit resistors.
+Every figure in these notes names the run that made it: a bench of ``signoff/wraref.toml`` run by ``signoff sim`` at one corner (the same decks and seeds that ``signoff run`` uses), or a make target. Since the core is drawn, ``signoff sim`` simulates its extracted netlist with the bias, start-up and buffer blocks as schematic, and ``signoff sim --schematic`` the schematic of all four. Figures are from the schematic unless they are marked as from the extracted core. Run A is ``signoff run signoff/wraref.toml`` on commit 22c01ef, which simulates the extracted core with the other blocks as schematic. The sections written before the level shifters quote the same run on commit 20b030a. Run A repeats those figures within 0.1 %, except the EN-low current and the figures of the mismatch samples, which are given anew from run A. Every row measures the pin VREF, behind the buffer, except the core's own figures (saturation margin, clamp headroom and the clamp loop), which stay on the core. The section on the curvature lever keeps its schematic figures from before the unit resistors.
 
 Output voltage
 --------------
@@ -287,7 +287,7 @@ The loop is broken by a Tian probe in the wire from VREF to the inverting input 
      - -0.118 mV
      - 0.121 V
 
-The systematic offset is the difference of VREF and VREFC at the operating point. Its random part was read from the 30 mismatch samples of the TC bench at typical in run A, whose sweep files hold both nodes: a standard deviation of 0.37 mV about a mean of -0.06 mV, and 0.88 mV in the largest sample. A constant offset becomes slope after trim, about 2.8 ppm/C per mV, so the largest sample costs about 2.5 ppm/C. The model holds the buffer's offset as its own term.
+The systematic offset is the difference of VREF and VREFC at the operating point. Its random part was read from the 30 mismatch samples of the TC bench at typical in run A, whose sweep files hold both nodes: a standard deviation of 0.40 mV about a mean of -0.03 mV, and 0.90 mV in the largest sample, at 25 C. A constant offset becomes slope after trim, about 2.8 ppm/C per mV, so the largest sample costs about 2.5 ppm/C. The model holds the buffer's offset as its own term.
 
 With VDDA driven by 1 V at 10 kHz and VREFC held by an ideal source, the current that the buffer's input draws from VREFC corresponds to 0.13 fF, 0.15 fF and 0.14 fF of coupling at typical, slow_cold and fast_hot (a deck of the buffer alone, biased by a PMOS diode at 1 uA and loaded with 20 pF, run with ngspice and not kept). The PSRR budget of the core allows 0.1 pF. Wiring is not in that figure until the buffer is drawn.
 
@@ -318,17 +318,141 @@ The bench ``bench/enable.sp`` holds EN low for 60 us and averages the supply cur
      - settling from EN high
      - recovery after 10 ns / 100 ns / 1 us / 10 us low
    * - typical
-     - 2.28 nA
+     - 2.49 nA
      - 19.4 us
      - 18.3 / 17.7 / 19.3 / 19.4 us
    * - slow_cold
-     - 2.01 nA
+     - 2.19 nA
      - 17.4 us
      - 5.3 / 13.1 / 16.1 / 17.2 us
    * - fast_hot
-     - 7.18 nA
+     - 9.32 nA
      - 20.1 us
      - 14.3 / 18.9 / 20.1 / 20.1 us
+
+Level shifters
+--------------
+
+The trim code arrives at DVDD levels (1.08 V to 1.32 V) and the core's trim inverters run from VDDA. wraref_level holds five static shifters on sg13_hv devices, one for each bit, each with its own DVDD inverter for the complementary input. A shifter is a pair of hv NMOS pull-downs driven from DVDD under a cross-coupled hv PMOS pair, so it draws no static current in either state. The hand analysis is kept beside each device in ``netlist/wraref_level.spice``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Reason
+   * - MNZB, MNZ (pull-downs)
+     - 2/0.45 um
+     - 75 uA at a 1.08 V gate at ss and -40 C, eight times the stronger PMOS, so every bit switches at slow_cold
+   * - MPB (pull-up of ZB)
+     - 0.5/4 um
+     - about 9.5 uA, 3.3 times MPA, so ZB wins the race while both PMOS start together
+   * - MPA (pull-up of Z)
+     - 0.3/8 um
+     - about 2.9 uA, a rising edge of about 30 ns on Z
+   * - MKZ (keeper on Z)
+     - 0.5/0.45 um
+     - pulls Z to VSSA while ZB is high, so it never fights MPA
+   * - CZB, CZ
+     - 24 fF cap_cmim
+     - ZB follows a fast VDDA ramp and Z stays at VSSA
+   * - DVDD inverter
+     - 1/0.4 um and 0.5/0.45 um hv
+     - 6.6 uA and 30 uA at 1.08 V, ss, -40 C, so thin-oxide devices are not needed in the leaf
+
+With DVDD at 0 V both pull-downs are off, and a symmetric cell would take whatever state its mismatch gives as VDDA ramps. Every cell here powers up with Z low and ZB high. Bits 3 to 0 take their output from Z, so they come up low. Bit 4 takes its output from ZB with its inputs swapped, so it comes up high and the macro runs at code 16 until DVDD is present. The bench ``bench/shifter.sp`` holds DVDD at 0 V, ramps VDDA in 1 us, 100 us and 1 ms, and reads the code at the core's trim inverters from the end of the ramp to 100 us after it. A second copy of wraref_level on the same ramp gives the shifters' own supply current. Figures from run A:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code, 1 us / 100 us / 1 ms ramp
+     - held to the end
+     - shifters' own supply current, 1 ms ramp
+     - macro supply current
+   * - typical
+     - 16 / 16 / 16
+     - yes
+     - 2.8 pA
+     - 14.03 uA
+   * - slow_cold
+     - 16 / 16 / 16
+     - yes
+     - 0.18 pA
+     - 8.97 uA
+   * - fast_hot
+     - 16 / 16 / 16
+     - yes
+     - 1.9 nA
+     - 25.9 uA
+
+The code reads 16 at the four corner crossings as well (``make crossings``, ramps of 1 us and 1 ms). With DVDD present, every bit switches at slow_cold in about 10 ns to 20 ns (scratch deck of wraref_level alone at ss, sf and fs, -40 C, not kept). The figures of the other rows moved by less than 0.1 %, except the mismatch samples, which are drawn afresh whenever devices are added (see Trim yield), and the EN-low current. That rose from 2.28 nA to 2.49 nA at typical. A scratch run of the enable bench with 10 Tohm node shunts in place of 1 Tohm read 0.59 nA, so most of that figure is the bench's own shunts on the added nodes.
+
+Every analog bench drives TRIM4 to TRIM0 at DVDD levels through 1 kohm, from sources that follow the DVDD supply, which ramps with VDDA. The operating point of a DC bench is steered to each bit's level by a node set on the shifter's output, because a shifter with DVDD at 0 V holds either state.
+
+Trim register
+-------------
+
+wraref_trimreg is synthesisable SystemVerilog (``rtl/wraref_trimreg.sv``) on the kit's 1.2 V standard cells, supplied from DVDD. RST_N clears it asynchronously and is released through a two-flop synchroniser. The read then takes eight clock cycles, and the stored code is FUSE xor 10000b. TEST_EN selects TEST_CODE through a multiplexer with no clock in its path, so the production trim works with the clock stopped. The register's sequence, the fuse map and the production trim are given in the datasheet.
+
+Yosys maps the RTL on the kit's typical Liberty to 37 cells: 12 reset flops (dfrbpq_1), 9 multiplexers and 16 gates. The kit has no flop with a set input, so bit 4, which resets to 1, is stored inverted in a reset flop, and the xor with 10000b is that inversion alone. ``netlist/gates.py`` types this netlist out as ``netlist/wraref_trimreg.spice`` for the power-up bench, and a test regenerates it.
+
+The register is verified in Icarus by two testbenches in ``bench/register``:
+
+- ``trimreg_tb.sv`` checks every output against an independent cycle model, 0.5 ns before each rising edge, on the same grid while the clock is stopped, and 0.1 ns after each asynchronous input change. With seed 1 it runs 700 resets with all 32 fuse codes, 179 resets during a read, 1780 changes of TEST_EN or TEST_CODE during a read and 1565 with the clock stopped after READY. Fuses keep changing during half of the reads, so a sample on the wrong edge is seen. The runner refuses a run that checked fewer cycles or cases than its minimums.
+- ``trimreg_reset_tb.sv`` starts with CLK and RST_N unknown, asserts RST_N and counts the output bits that are X or Z at 28 796 sample times after that.
+
+The kit's stock OpenROAD flow (``flow/``, run by ``flow/run.sh``) places and routes the register at 50 MHz with the slow and fast Liberty corners, a clock tree of clusters of at most 8, the track pitches of 0.48 um and 0.42 um and no decap cells. The bench ``bench/register_flow.py`` times the routed block with the flow's extracted parasitics, one library corner at a time, with a 5 % derate. RST_N has a 20 ns maximum delay to the synchroniser and no hold check, because the synchroniser resolves its release. Figures from run A:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow (1.08 V, 125 C)
+     - fast (1.32 V, -40 C)
+   * - setup slack
+     - 11.09 ns
+     - 11.50 ns
+   * - hold slack
+     - 0.419 ns
+     - 0.146 ns
+
+The routed block has no routing or DRC violations, 62 cells (12 flops, 9 multiplexers, the clock tree and about 20 buffers that the flow added) and 1110 um2 of cells in a die of 104.6 um by 105.8 um. The worst setup path is TEST_EN to TRIM0 through the multiplexer, and the worst hold path is the synchroniser's second flop at the fast corner. The flow takes under a minute with two threads.
+
+Power-up with the register
+--------------------------
+
+``wraref_top`` joins wraref and the register. The bench ``bench/powerup.py`` simulates it at every corner with the register as gates on the kit's standard-cell SPICE. VDDA and DVDD ramp together in 10 us, RST_N is released at 12.025 us, and a 10 MHz clock with 1 ns edges runs from 11 us for 40 cycles. A model of the chip's fuse block drives FUSE = 01101b only while FUSE_READ, delayed by 2 ns, is high, so a sample outside the read returns 0. The target is VREF at code 29 from an operating point of wraref at that code. Figures from run A:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code at the trim switches
+     - VREF at code 29
+     - READY
+     - FUSE_READ high
+     - VREF settled within 1 %
+   * - typical
+     - 29
+     - 1.2433 V
+     - 13.10 us
+     - 8.00 cycles
+     - 27.7 us
+   * - slow_cold
+     - 29
+     - 1.2348 V
+     - 13.10 us
+     - 8.00 cycles
+     - 26.8 us
+   * - fast_hot
+     - 29
+     - 1.2599 V
+     - 13.10 us
+     - 8.00 cycles
+     - 27.6 us
+
+READY rises about 14 us before VREF has settled, so the settling time is that of the analog start-up. The bench runs with trtol = 1, because the flops miss clock edges at the default (see Design failures), and takes about three minutes a corner in run A.
 
 Start-up
 --------
@@ -706,7 +830,7 @@ Trim yield
 
 The trim code runs from 1.1442 V (code 0) to 1.2500 V (code 31) at typical, 3.41 mV a step. The untrimmed mean is 1.1987 V, so the range reaches 3.4 sigma below it and 3.2 sigma above. One die in 1000 at typical (die 586) needs code 31.4 and gets code 31, which leaves it 1.5 mV low at 2.9 ppm/C. The worst die at any corner ends at 25.0 ppm/C. Moving the range by one unit of R2a moves it by 2 codes, which would leave the low end short instead.
 
-The 30-sample transistor run at typical (the row tc_mismatch of run A, which draws the buffer too) gives a worst TC of 14.0 ppm/C, a median of 6.5 ppm/C and an untrimmed sigma of 15.4 mV. The model's first 30 dice give 23.1 ppm/C. The two runs draw different dice, and the worst of 30 is itself a wide statistic. Over the model's 33 groups of 30 dice it is 12.7, 18.0 and 21.4 ppm/C at the 10th, 50th and 90th percentiles, and 18 % of the groups lie at or below the transistors' 14.0 ppm/C. The difference is therefore within the sampling spread of the statistic. Before the clamp offset was read at the source (see Design failures), the first ``make yield`` gave a median of 6.1 ppm/C at typical.
+The 30-sample transistor run at typical (the row tc_mismatch of run A, which draws the buffer too) gives a worst TC of 13.9 ppm/C, a median of 5.8 ppm/C and an untrimmed sigma of 16.7 mV. The model's first 30 dice give 23.1 ppm/C. The two runs draw different dice, and the worst of 30 is itself a wide statistic. Over the model's 33 groups of 30 dice it is 12.7, 18.0 and 21.4 ppm/C at the 10th, 50th and 90th percentiles, and 15 % of the groups lie at or below the transistors' 13.9 ppm/C. The difference is therefore within the sampling spread of the statistic. Before the clamp offset was read at the source (see Design failures), the first ``make yield`` gave a median of 6.1 ppm/C at typical.
 
 An error that the trim does not see as PTAT costs up to a full code of slope, because a 3.4 mV PTAT step changes the slope by 11 uV/K, about 9 ppm/C over the box. An error that is constant in temperature therefore costs nothing until it moves the chosen code, and then a full step. Drawing one source at a time (``make yield`` prints the table) puts the tail on the clamp offset, the resistor ratios and the PB copy. The buffer's offset alone gives a 99th percentile of 7.6 ppm/C, about the same as the NB offset.
 
@@ -862,7 +986,25 @@ Mismatch sample without an operating point
    In a TC run at typical on commit 8a95296, sample 5 found no operating point at 25 C at the start of either half of its temperature sweep (gmin and source stepping failed). Since the PSRR repair every sample converges at every corner. The kit's mismatch draws follow the order of the devices in the netlist, so that die was not drawn again and the cause was not found. The bench still refuses a sample without an operating point.
 
 Worst mismatch sample moved with the netlist
-   The worst TC of the 30 samples at typical was 26.3 ppm/C on commit 33d6997 (sample 25, clamp-pair offset 0.61 mV against a sigma of 0.32 mV, ``signoff sim`` tc at typical) and 14.0 ppm/C in run A, after the start-up gained three devices and the buffer's output device changed. Because every device added before the core changes the draws of the core's devices, each run of 30 samples is a fresh draw, and the model's yield (see Trim yield) is the figure to plan with.
+   The worst TC of the 30 samples at typical was 26.3 ppm/C on commit 33d6997 (sample 25, clamp-pair offset 0.61 mV against a sigma of 0.32 mV, ``signoff sim`` tc at typical) and 14.0 ppm/C on commit 20b030a, after the start-up gained three devices and the buffer's output device changed. With the level shifters added it is 13.9 ppm/C in run A, and the smallest trim margin moved from 5.38 LSB to 0.16 LSB (sample 13 at typical, 1.154 V untrimmed, 2.8 sigma below the mean). Because every device added before the core changes the draws of the core's devices, each run of 30 samples is a fresh draw, and the model's yield (see Trim yield) is the figure to plan with.
 
 Buffer load at the edge of saturation at fast_hot
    With a 20/1 um output device, VX sat at 0.47 V at fast_hot, and the drain-end segment of the buffer's output-side load (XNM1) kept only 0.04 V of VDS - VDSAT. The open-loop gain fell to 93.4 dB and the output resistance rose to 59 ohm (run on commit 8f0d901). An operating point of each buffer device at every corner and both temperature ends found it (copies of the vref bench, not kept). The output device is now 6/1 um, whose higher VGS lifts VX to 0.55 V at fast_hot. XNM1 keeps 0.121 V, the gain is 104.8 dB, the output resistance 21 ohm, and the worst phase margin falls from 69.3 deg to 64.1 deg. The buffer_loop bench now prints the buffer's smallest margin for its own row.
+
+Shifter output charged during the supply ramp
+   The first shifter cell had no keeper. With DVDD at 0 V, Z rose to 0.66 V at slow_cold and to 0.88 V at fast_hot with a 1 us ramp, charged through MPA while ZB still lagged VDDA, and only its pull-down's leakage could discharge it (femtoamperes at -40 C). The code still read 16 at half of VDDA, but the core's trim inverter had its input near the NMOS threshold. The keeper MKZ, gated by ZB, now holds Z at VSSA, and Z ends below 0.1 uV at every corner and ramp (scratch decks of wraref_level alone, not kept).
+
+Pulse clock held the power-up bench to nanosecond steps
+   The first power-up bench clocked the register from a pulse source that a behavioural source switched off after READY. The pulse source still placed its breakpoints every 50 ns, so the whole 80 us record ran at about 4 ns a step and took 6.8 minutes at typical. The clock is now a piecewise-linear wave of 40 cycles, and the steps grow to 20 ns once it stops.
+
+Flops missed clock edges at the default trtol
+   In the first ngspice check of the gate-level register, a counter flop missed clock edges at a 0.5 ns step with the default trtol of 7, although its input had been steady for 100 ns, so FUSE_READ stayed high and READY never rose. With trtol = 1 the results agree from 0.2 ns to 1 ns steps. The power-up bench and the netlist test run with trtol = 1.
+
+Stock power grid on a small core
+   The first floorplan of the register's flow had a core too narrow for the platform's TopMetal straps, and the power-grid step stopped with PDN-0185. The core is now 64.3 um by 60.5 um, with its corners on both the row and the track grids.
+
+Hold margin at the fast corner
+   With a flow hold margin of 0.05 ns, the fast corner kept only 0.076 ns of hold slack after the 5 % derate. A margin of 0.15 ns gives 0.146 ns for one more cell.
+
+Core configuration without a DVDD level
+   Once the shifters joined wraref, the clamp-offset bench of ``signoff/wraref_core.toml`` stopped with an undefined parameter dvdd, because that configuration's corners had no DVDD level. They now carry the macro's levels (1.2 V, 1.08 V and 1.32 V).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, a second set of cases was raised against the first circuit, and the plan was reviewed again when the output moved to 1.200 V. Rows L1 to L9 are the cases that the drawing of the core met, and rows M1 and M2 those that the error model and the trim yield found. Rows X1 to X5 were raised against the plan of the output buffer, the enable and the trim register's level shifters, before their netlists. Each row gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Figures come from ``signoff run signoff/wraref.toml``, on the schematic for rows R1 to S3 and on the extracted core for rows L1 to X5, unless a row names another run.
+The plan was reviewed before any design work, a second set of cases was raised against the first circuit, and the plan was reviewed again when the output moved to 1.200 V. Rows L1 to L9 are the cases that the drawing of the core met, and rows M1 and M2 those that the error model and the trim yield found. Rows X1 to X5 were raised against the plan of the output buffer, the enable and the trim register's level shifters, before their netlists, and rows X6 and X7 against the register's sequence and its power-up bench. Each row gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Figures come from ``signoff run signoff/wraref.toml``, on the schematic for rows R1 to S3 and on the extracted core for rows L1 to X5, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -150,8 +150,18 @@ The plan was reviewed before any design work, a second set of cases was raised a
    * - X2
      - With DVDD at 0 V, symmetric level shifters power up at code 0, 31 or a random code.
      - serious
-     - Open. The shifters belong to the trim register's interface, which is not built yet.
-     - open: the shifter bench of the trim register (listed in signoff/pending as wraref_level)
+     - Closed. Each shifter powers up with Z low and ZB high: the pull-up of ZB is 3.3 times the pull-up of Z, 24 fF capacitors hold ZB to VDDA and Z to VSSA during a fast ramp, and a keeper on Z, gated by ZB, holds Z at VSSA. Bits 3 to 0 take Z and bit 4 takes ZB with its inputs swapped, so the code is 16.
+     - rows shifter_code and shifter_held (VDDA ramps of 1 us, 100 us and 1 ms, DVDD at 0 V) at every corner (``signoff run`` on commit 22c01ef), code 16 at the four crossings (``make crossings``)
+   * - X6
+     - FUSE is sampled on the clock edge on which FUSE_READ falls. A fuse block that drops its bits as soon as FUSE_READ falls could violate the flop's hold time, and one whose sense has not settled within the read returns a wrong code.
+     - moderate
+     - The datasheet gives the fuse block just under eight clock cycles to present valid bits and asks it to hold them until FUSE_READ falls. The power-up bench's fuse model drives the bits only while FUSE_READ, delayed by 2 ns, is high.
+     - row powerup_code (code 29 at the trim switches) at every corner
+   * - X7
+     - An operating point cannot decide the state of a flop, so a bench that solved the register with the analog level at DC would report an arbitrary code.
+     - moderate
+     - Every DC, AC and temperature bench instantiates wraref with static trim inputs at DVDD levels. Only the power-up bench instantiates wraref_top, in a transient from 0 V, and the register's logic is checked in Icarus.
+     - rows powerup_settle and powerup_code, register_bench and register_reset
    * - X3
      - A single-stage buffer's closed-loop output resistance near 1/gm1 (about 66 kohm) moves VREF by tens of millivolts at 1 uA of load, and follows R0's temperature coefficient.
      - serious

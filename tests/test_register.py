@@ -52,24 +52,28 @@ def test_reset_on_the_rtl_has_no_unknown_outputs(tmp_path):
     assert figures["samples"] >= register.BENCHES["reset"]["figures"]["samples"]
 
 
-def test_bench_counts_an_early_sample(tmp_path):
-    rtl = CASES / "trimreg_early_sample.sv"
-    assert "deliberate test bug" in rtl.read_text().splitlines()[0].lower()
-    done, figures = run_runner(tmp_path, "bench", "--rtl", str(rtl))
-    assert done.returncode == 0, done.stderr
-    assert figures["failures"] > 0
-
-
-def test_planted_fault_no_xor_is_counted(tmp_path):
-    patch = FAULTS / "register_no_xor.patch"
+def patched_copy(tmp_path, patch):
     assert patch.read_text().lower().startswith("deliberate test bug")
     copy = tmp_path / "copy"
     (copy / "rtl").mkdir(parents=True)
     shutil.copy(ROOT / "rtl" / "wraref_trimreg.sv", copy / "rtl")
     applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
-    assert "code      <= FUSE;" in (copy / "rtl" / "wraref_trimreg.sv").read_text()
-    done, figures = run_runner(tmp_path / "run", "bench", "--rtl", str(copy / "rtl" / "wraref_trimreg.sv"))
+    return copy / "rtl" / "wraref_trimreg.sv"
+
+
+def test_bench_counts_an_early_sample(tmp_path):
+    rtl = patched_copy(tmp_path, CASES / "trimreg_early_sample.patch")
+    assert "LAST_READ - 3'd1" in rtl.read_text()
+    done, figures = run_runner(tmp_path / "run", "bench", "--rtl", str(rtl))
+    assert done.returncode == 0, done.stderr
+    assert figures["failures"] > 0
+
+
+def test_planted_fault_no_xor_is_counted(tmp_path):
+    rtl = patched_copy(tmp_path, FAULTS / "register_no_xor.patch")
+    assert "code      <= FUSE;" in rtl.read_text()
+    done, figures = run_runner(tmp_path / "run", "bench", "--rtl", str(rtl))
     assert done.returncode == 0, done.stderr
     assert figures["failures"] > 0
 

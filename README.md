@@ -1,12 +1,14 @@
 # wraref
 
-wraref is a trimmed bandgap voltage reference for IHP SG13G2, built as a hard macro on the kit's 3.3 V devices (sg13_hv MOS, npn13G2, rhigh and cap_cmim). It gives 1.200 V after a production trim at 27 °C on a buffered output, VREF, that drives 2 pF to 20 pF and sources up to 1 µA. It runs from a 3.0 V to 3.6 V analog supply, draws about 14 µA, and stops every current when its enable EN is low. It is the shared reference of the ADCs and bias generators of a low-power image-sensor chip.
+wraref is a trimmed bandgap voltage reference for IHP SG13G2, built as a hard macro on the kit's 3.3 V devices (sg13_hv MOS, npn13G2, rhigh and cap_cmim). It gives 1.200 V after a production trim at 27 °C on a buffered output, VREF, that drives 2 pF to 20 pF and sources up to 1 µA. It runs from a 3.0 V to 3.6 V analog supply, draws about 14 µA, and stops every current when its enable EN is low. A trim register on the 1.2 V digital supply DVDD reads the chip's fuses at power-up and applies their code through five level shifters, and in production test it takes the trim code directly. It is the shared reference of the ADCs and bias generators of a low-power image-sensor chip.
 
 A self-biased ΔVBE/R core with no operational amplifier makes a PTAT current IP. An NMOS clamp pair forces the tops of two diode-connected npn13G2 branches (2 and 16 units, R0 in series with the larger) to the same voltage, and a cascode PMOS mirror closes the loop. The mirrored current flows into a trimmable rhigh resistor R2 above a diode-connected npn13G2 (Q4). A copy of the bias loop's VBE/Rb current IC joins it at tap Y, so R2b below the tap carries IP + IC and R2a above it carries IP alone. The core node VREFC is the scaled bandgap sum VBE(Q4) + IP·R2a + (IP + IC)·R2b, where the kit's first-order zero-TC voltage is only about 1.02 V. The 5-bit trim array sits in R2a just above the tap, so every trim step is a pure PTAT voltage and the production trim at 27 °C sets the slope as well as the voltage. A two-stage Miller amplifier in unity gain copies VREFC to VREF.
 
+The trim code comes from wraref_trimreg, synthesisable SystemVerilog on the kit's standard cells. After its reset it strobes the fuse block for eight clock cycles, stores FUSE xor 10000b and raises READY, so an unprogrammed part runs at mid-scale. TEST_EN selects TEST_CODE for the production trim. Five static DVDD-to-VDDA shifters (wraref_level) feed the code to the core's trim inverters. Each shifter has a defined power-up state, so with DVDD at 0 V the macro runs at code 16.
+
 The specification's curvature technique, a deliberate mismatch of a mirror device and its bias twin whose channel-length modulation cancels the VBE curvature, is not used. In this kit the twin's lever after trim is 0.019 mV against the 0.3 mV that the curvature lever row asks for. A weak-inversion mirror of 2000/1 µm devices reaches 1.73 mV but misses the mismatch row (42.7 ppm/°C), and one of 4000/2 µm devices meets the mismatch row with only 0.26 mV of lever (three recorded attempts, design notes, Curvature lever). The twin is held at k = 1, so wraref has no curvature correction. Its bow after trim is the kit's own VBE curvature, about 0.44 mV at typical, and the curvature lever row stays listed in `signoff/pending` as unmet with its best figure.
 
-The core is drawn in KLayout from the kit's device cells, 368 x 235 um, with the bipolars in a common centroid, the clamp pair, the cascodes and the mirror interdigitated or common-centroid with dummies, and R0, R2a, R2b and the trim segments interdigitated in one row of unit resistors. Every row of the specification is judged on the extracted core. The bias, start-up and buffer blocks are still schematic.
+The core is drawn in KLayout from the kit's device cells, 368 x 235 um, with the bipolars in a common centroid, the clamp pair, the cascodes and the mirror interdigitated or common-centroid with dummies, and R0, R2a, R2b and the trim segments interdigitated in one row of unit resistors. Every row of the specification is judged on the extracted core. The bias, start-up, buffer and level-shifter blocks are still schematic, and the register is simulated as gates on the kit's standard-cell SPICE.
 
 ![wraref_core layout](doc/wraref_core_layout.png)
 
@@ -31,7 +33,7 @@ VSSA ─┴────────────────┴──────
 
 ## Results
 
-Every figure below is from run A, `signoff run signoff/wraref.toml` on commit 20b030a, with the drawn core extracted by Magic (capacitance only) and the bias, start-up and buffer blocks as schematic. signoff's own table marks these rows "on the schematic", and its run notes that wraref_bias, wraref_startup and wraref_buffer are simulated from their SPICE netlists with no layout. `.ci/run` runs the same configuration. The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, −40 °C) and fast_hot (ff, bcs passives, 3.6 V, 125 °C). Mismatch rows use 30 fixed-seed samples, which draw the buffer's devices too. Every row measures the pin VREF, except the saturation margin, the clamp headroom and the clamp loop, which belong to the core.
+Every figure below is from run A, `signoff run signoff/wraref.toml` on commit 22c01ef, with the drawn core extracted by Magic (capacitance only), the bias, start-up, buffer and level-shifter blocks as schematic, and the register as gates in the power-up bench. signoff's own table marks these rows "on the schematic", and its run notes that wraref_bias, wraref_startup and wraref_buffer are simulated from their SPICE netlists with no layout. `.ci/run` runs the same configuration. The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, −40 °C) and fast_hot (ff, bcs passives, 3.6 V, 125 °C). Mismatch rows use 30 fixed-seed samples, which draw the buffer's devices too. Every row measures the pin VREF, except the saturation margin, the clamp headroom and the clamp loop, which belong to the core.
 
 | Figure | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -41,10 +43,10 @@ Every figure below is from run A, `signoff run signoff/wraref.toml` on commit 20
 | mirror and cascode VDS − VDSAT (own row) | ≥ 0.1 V | 0.137 V | fast_hot | extracted core |
 | VREF error after trim | ≤ 3 mV | 1.63 mV | slow_cold | extracted core |
 | TC after trim, box method, −40 °C to 125 °C | ≤ 20 ppm/°C | 6.82 ppm/°C | slow_cold | extracted core |
-| worst TC of 30 mismatch samples | ≤ 30 ppm/°C | 14.0 ppm/°C | typical | extracted core |
+| worst TC of 30 mismatch samples | ≤ 30 ppm/°C | 13.9 ppm/°C | typical | extracted core |
 | TC at typical (stretch) | ≤ 10 ppm/°C | 2.30 ppm/°C | typical | extracted core |
-| trim code margin inside the range | ≥ 0 LSB | 5.38 LSB | slow_cold, 30 samples per corner | extracted core |
-| untrimmed VREF, mean ± 3σ of 30 samples | reported | 1.156 V to 1.248 V | typical | extracted core |
+| trim code margin inside the range | ≥ 0 LSB | 0.16 LSB | typical sample 13, 30 samples per corner | extracted core |
+| untrimmed VREF, mean ± 3σ of 30 samples | reported | 1.151 V to 1.251 V | typical | extracted core |
 | line regulation, 3.0 V to 3.6 V | ≤ 1.5 mV/V | 0.55 mV/V | fast_hot | extracted core |
 | PSRR at 10 kHz, 2 pF load | ≥ 40 dB | 58.3 dB | slow_cold | extracted core |
 | PSRR at VREF, codes 0, 16 and 31, 2 pF and 20 pF (own row) | ≥ 46 dB | 58.3 dB | slow_cold, 20 pF | extracted core |
@@ -60,7 +62,14 @@ Every figure below is from run A, `signoff run signoff/wraref.toml` on commit 20
 | buffer closed-loop output resistance (own row) | ≤ 500 Ω | 21.1 Ω | fast_hot | extracted core |
 | buffer VDS − VDSAT, drain-end segments and output devices (own row) | ≥ 0.1 V | 0.121 V | fast_hot | extracted core |
 | buffer supply current (own row) | ≤ 3 µA | 2.73 µA | typical | extracted core |
-| supply current with EN low (own row, printed at every corner) | ≤ 50 nA | 2.28 nA | typical | extracted core |
+| supply current with EN low (own row, printed at every corner) | ≤ 50 nA | 2.49 nA | typical | extracted core |
+| trim code with DVDD at 0 V, VDDA ramps of 1 µs, 100 µs and 1 ms (own rows, code and held) | 16 | 16, held | every corner | extracted core |
+| settling at power-up with the register reading fuses 01101b, from the start of the ramps (own row) | ≤ 50 µs | 27.7 µs | typical | extracted core, register as gates |
+| code at the trim switches after that power-up (own row) | 29 | 29 | every corner | extracted core, register as gates |
+| register outputs that differ from the reference model, Icarus | 0 | 0 | | RTL |
+| register outputs unknown after reset, Icarus | 0 | 0 | | RTL |
+| routing and DRC violations of the routed register | 0 | 0 | | flow |
+| worst setup and hold slack of the routed register, slow and fast Liberty, 5 % derate | ≥ 0 ns | 11.09 ns, 0.146 ns | fast for hold | flow |
 | settling from the rising edge of EN (own row) | ≤ 50 µs | 20.1 µs | fast_hot | extracted core |
 | recovery after EN-low pulses of 10 ns to 10 µs (own row) | ≤ 50 µs | 20.1 µs | fast_hot | extracted core |
 | output noise, 10 Hz to 100 kHz (stretch) | ≤ 250 µV | 91.5 µV rms | typical | extracted core, estimated from .noise |
@@ -69,30 +78,43 @@ Every figure below is from run A, `signoff run signoff/wraref.toml` on commit 20
 | LU.b and wide-line spacing violations on the drawn core (own rows) | 0 | 0 | drawing | layout |
 | model against transistors, VREF from −40 °C to 125 °C at the trimmed code | ≤ 1 mV | 0.029 mV | fast_hot | model and extracted core |
 
-`signoff run signoff/wraref_core.toml` runs the kit's DRC (no error), LVS (match) and extraction on the core alone, and holds two rows of its own (run on the same commit as run A).
+`signoff run signoff/wraref_core.toml` runs the kit's DRC (no error), LVS (match) and extraction on the core alone, and holds two rows of its own (run on commit 4e115c0, which only adds the DVDD level to that configuration's corners).
 
 | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|
 | systematic clamp offset, \|V(VA) − V(VB)\|, whole macro at code 16 | ≤ 1 mV | 0.031 mV | fast_hot | extracted core |
 | core area, bounding box | ≤ 100 000 µm² | 86 539 µm² | | layout |
 
-The curvature lever is listed in `signoff/pending`, which CI prints, with its best figure. It carries its three recorded attempts (`doc/lever`), so it is the one unmet row that `signoff run --release` accepts. The trim register's rows are listed there too, as not built yet.
+The planted fault `register_no_xor` drops the xor with 10000b from the RTL, and the register testbench counts 4041 failing samples on it in run A.
+
+The curvature lever is listed in `signoff/pending`, which CI prints, with its best figure. It carries its three recorded attempts (`doc/lever`), so it is the one unmet row that `signoff run --release` accepts. The drawing of the other blocks and the macro is listed there too, as not built yet.
 
 The error and noise model (`wraref/model.py`) predicts VREF from the scaled sum and the buffer's offset, with parameters that the command bench `model` fits at each corner from its block benches: VBE of the npn13G2 units, one rhigh unit, one trim switch, the core and bias loops at code 0, and spot noise densities from .noise. It agrees with the extracted transistors at the trimmed code within 0.029 mV at every corner. Its integrated noise from 10 Hz to 100 kHz is 94.2 µV rms against 91.5 µV from .noise at typical. The planted fault `bias_diode_emitters` moves that agreement to 4.47 mV. `make yield` trims 1000 model dice a corner with the production procedure, with the buffer's offset drawn too. At typical 99.9 % have a code in range and 98.7 % a TC after trim of at most 20 ppm/°C, and the worst die at any corner ends at 25.0 ppm/°C. The design notes compare these dice with the 30 transistor samples.
 
 ## Pins
 
-| Pin | Direction | Description |
-|---|---|---|
-| VDDA | supply | 3.0 V to 3.6 V analog supply |
-| VSSA | ground | ground and substrate |
-| EN | input | enable at VDDA levels, high to run. Low stops every current and pulls VREF to VSSA |
-| VREF | output | 1.200 V after trim, buffered, for 2 pF to 20 pF and a DC load of 0 to 1 µA sourced |
-| TRIM4 to TRIM0 | input | static trim code at VDDA levels, never floating, code 16 is mid-scale and a high bit inserts its R2 segment |
+The macro is wraref_top. It contains the analog level wraref, whose pins are VDDA, DVDD, VSSA, EN, VREF and TRIM4 to TRIM0 at DVDD levels, and the register wraref_trimreg.
+
+| Pin | Direction | Level | Description |
+|---|---|---|---|
+| VDDA | supply | | 3.0 V to 3.6 V analog supply |
+| DVDD | supply | | 1.08 V to 1.32 V, the register and the low side of the shifters |
+| VSSA | ground | | ground of both supplies and the substrate |
+| VREF | output | | 1.200 V after trim, buffered, for 2 pF to 20 pF and a DC load of 0 to 1 µA sourced |
+| EN | input | VDDA | high to run. Low stops every current and pulls VREF to VSSA |
+| CLK | input | DVDD | register clock, up to 50 MHz, needed only until READY |
+| RST_N | input | DVDD | register reset, asserted asynchronously, released through two flops |
+| FUSE4 to FUSE0 | input | DVDD | the chip's fuse bits, valid while FUSE_READ is high |
+| FUSE_READ | output | DVDD | fuse sense strobe, high for eight clock cycles after each reset |
+| READY | output | DVDD | high once the fuse code is applied |
+| TEST_EN | input | DVDD | high to apply TEST_CODE in place of the fuse code |
+| TEST_CODE4 to TEST_CODE0 | input | DVDD | trim code for the production trim, code 16 is mid-scale and a high bit inserts its R2 segment |
+
+The register's sequence, the fuse map and the production trim through TEST_EN and TEST_CODE are in the datasheet.
 
 ## Running the design
 
-The machine needs ngspice, KLayout's Python module, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, which judges every figure. The scripts use numpy, scipy and, for the datasheet's plots, matplotlib, which `.ci/run` installs. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
+The machine needs ngspice, Icarus Verilog, Yosys with its built-in SystemVerilog reader, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (platform ihp-sg13g2), KLayout's Python module, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, which judges every figure. The scripts use numpy, scipy and, for the datasheet's plots, matplotlib, which `.ci/run` installs. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
 
 ```
 bash .ci/run     # installs the packages, then runs make check
@@ -107,8 +129,11 @@ One bench at one corner is run with `make sim BENCH=tc CORNER=slow_cold`. The fo
 | `make curvature` | the curvature bench by hand at all three corners, with its table over k |
 | `make tap` | the sweep of Rb's unit length for the best TC after an ideal trim at typical |
 | `make picture` | the layout picture in doc/ |
+| `make register` | the register's Icarus testbench and reset test, which signoff also runs |
+| `make flow` | the register through the kit's OpenROAD flow into build/flow, which the register_flow bench also runs |
+| `make gates` | netlist/wraref_trimreg.spice typed out of Yosys's synthesis of the register |
 | `make lambda` | the channel-length modulation of the mirror candidates at three temperatures |
-| `make crossings` | the vref, start-up, TC, buffer loop and enable benches at four crossings of the supply, temperature and process ranges, on the extracted core |
+| `make crossings` | the vref, start-up, TC, buffer loop, enable and shifter benches at four crossings of the supply, temperature and process ranges, on the extracted core |
 | `make yield` | the unit mismatch benches at every corner (`python3 -m wraref.mismatch`), then 1000 model dice a corner trimmed with the production procedure (`python3 -m wraref.trim_yield`), into build/yield |
 | `make datasheet` | `make yield` and `make picture`, then the datasheet's plots in doc/datasheet from `doc/figures.py` |
 
@@ -116,9 +141,11 @@ One bench at one corner is run with `make sim BENCH=tc CORNER=slow_cold`. The fo
 
 | Path | Contents |
 |---|---|
-| netlist/ | the leaf blocks and the top level, hand-written SPICE, with the unit resistor lines typed out by netlist/units.py |
+| netlist/ | the leaf blocks, wraref and wraref_top, hand-written SPICE, with the unit resistor lines typed out by netlist/units.py and the register's gate-level netlist typed out by netlist/gates.py |
+| rtl/ | the trim register in SystemVerilog |
+| flow/ | the register's configuration, constraints and run script for the kit's OpenROAD flow |
 | layout/ | the drawing script of wraref_core and the script of its picture |
-| bench/ | ngspice decks for each row, the TC and curvature command benches, and the scripts of the make targets above |
+| bench/ | ngspice decks for each row, the TC, curvature, model and power-up command benches, the register's Icarus testbenches (bench/register) and its flow bench, and the scripts of the make targets above |
 | wraref/ | the trim procedure, the measurements, the benches' post-processing, the layout rule script, the error and noise model, the trim yield and the unit mismatch benches |
 | signoff/ | the configurations (wraref.toml for the macro, wraref_core.toml for the drawn core), the copy of the locked limits and the pending list |
 | tests/ | Python tests, the decks they run (tests/cases) and the planted faults (tests/faults) |
