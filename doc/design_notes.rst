@@ -386,7 +386,7 @@ With DVDD at 0 V both pull-downs are off, and a symmetric cell would take whatev
      - 1.9 nA
      - 25.9 uA
 
-The code reads 16 at the four corner crossings as well (``make crossings``, ramps of 1 us and 1 ms). With DVDD present, every bit switches at slow_cold in about 10 ns to 20 ns (scratch deck of wraref_level alone at ss, sf and fs, -40 C, not kept). The figures of the other rows moved by less than 0.1 %, except the mismatch samples, which are drawn afresh whenever devices are added (see Trim yield), and the EN-low current. That rose from 2.28 nA to 2.49 nA at typical. A scratch run of the enable bench with 10 Tohm node shunts in place of 1 Tohm read 0.59 nA, so most of that figure is the bench's own shunts on the added nodes.
+The code reads 16 and holds at the four corner crossings as well (``make crossings`` after run A, ramps of 1 us and 1 ms), where the other columns repeat the figures of the Corner crossings section within their last digit. With DVDD present, every bit switches at slow_cold in about 10 ns to 20 ns (scratch deck of wraref_level alone at ss, sf and fs, -40 C, not kept). The figures of the other rows moved by less than 0.1 %, except the mismatch samples, which are drawn afresh whenever devices are added (see Trim yield), and the EN-low current. That rose from 2.28 nA to 2.49 nA at typical. A scratch run of the enable bench with 10 Tohm node shunts in place of 1 Tohm read 0.59 nA, so most of that figure is the bench's own shunts on the added nodes.
 
 Every analog bench drives TRIM4 to TRIM0 at DVDD levels through 1 kohm, from sources that follow the DVDD supply, which ramps with VDDA. The operating point of a DC bench is steered to each bit's level by a node set on the shifter's output, because a shifter with DVDD at 0 V holds either state.
 
