@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Types the trim register's gates out as SPICE on the kit's standard cells.
-
-Yosys synthesises rtl/wraref_trimreg.sv on the kit's typical Liberty and writes JSON into a temporary
-folder; this script reads that JSON and writes netlist/wraref_trimreg.spice, one X line per cell with
-its pins in the order of the cell's .subckt line in the kit's SPICE file. The output only instantiates
-the cells: a deck includes the kit's sg13g2_stdcell.spice itself.
-
-    python3 netlist/gates.py            regenerate netlist/wraref_trimreg.spice
-    python3 netlist/gates.py --check    regenerate in memory, exit 1 if the committed file differs
-"""
+"""Types the trim register's gates out as SPICE on the kit's standard cells."""
 
 import argparse
 import difflib
