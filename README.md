@@ -33,7 +33,7 @@ VSSA ─┴────────────────┴──────
 
 ## Results
 
-Every figure below is from run A, `signoff run signoff/wraref.toml` on commit 22c01ef, with the drawn core extracted by Magic (capacitance only), the bias, start-up, buffer and level-shifter blocks as schematic, and the register as gates in the power-up bench. signoff's own table marks these rows "on the schematic", and its run notes that wraref_bias, wraref_startup and wraref_buffer are simulated from their SPICE netlists with no layout. `.ci/run` runs the same configuration. The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, −40 °C) and fast_hot (ff, bcs passives, 3.6 V, 125 °C). Mismatch rows use 30 fixed-seed samples, which draw the buffer's devices too. Every row measures the pin VREF, except the saturation margin, the clamp headroom and the clamp loop, which belong to the core.
+Every figure below is from run A, `signoff run signoff/wraref.toml` on commit 22c01ef, with the drawn core extracted by Magic (capacitance only), the bias, start-up, buffer and level-shifter blocks as schematic, and the register as gates in the power-up bench. signoff's own table marks these rows "on the schematic", and its run notes that wraref_bias, wraref_startup, wraref_buffer and wraref_level are simulated from their SPICE netlists with no layout. `.ci/run` runs the same configuration. The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, −40 °C) and fast_hot (ff, bcs passives, 3.6 V, 125 °C). Mismatch rows use 30 fixed-seed samples, which draw the buffer's devices too. Every row measures the pin VREF, except the saturation margin, the clamp headroom and the clamp loop, which belong to the core.
 
 | Figure | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
