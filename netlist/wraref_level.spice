@@ -13,10 +13,10 @@ XCZB  ZB VDDA cap_cmim w=4u l=4u                     ; 24 fF, zb follows a fast 
 XCZ   Z VSSA cap_cmim w=4u l=4u                      ; 24 fF, z stays at vssa
 .ends wraref_shifter
 
-* dvdd inverter: hv devices still pass 6.6 uA (pmos) and 30 uA (nmos) at 1.08 v, ss, -40 c
+* dvdd inverter on hv devices, so the leaf has one oxide
 .subckt wraref_level_inv VDD VSS A Y
-XP Y A VDD VDD sg13_hv_pmos w=1u l=0.4u
-XN Y A VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XP Y A VDD VDD sg13_hv_pmos w=1u l=0.4u               ; 6.6 uA at vsg 1.08 v, ss, -40 c, drives one pull-down gate
+XN Y A VSS VSS sg13_hv_nmos w=0.5u l=0.45u            ; 30 uA at vgs 1.08 v, ss, -40 c, minimum size
 .ends wraref_level_inv
 
 * bits 3 to 0 power up low from z, bit 4 powers up high from zb with its inputs swapped, so a macro whose
