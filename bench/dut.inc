@@ -39,7 +39,7 @@ iload vref 0 dc {iload}
 
 * the zero-current state is a valid solution, so every operating point is steered
 .nodeset v(xdut.vgn)=1.44 v(xdut.vnb)=1.90 v(xdut.vpb)={vdd-0.96} v(xdut.vgp)={vdd-0.92}
-.nodeset v(xdut.xbias.nqb)=0.7 v(xdut.xbias.nrb)=0.7 v(xdut.vcp)={vdd-1.3} v(xdut.vn)={vdd-1.3} v(xdut.ict)=0.98
+.nodeset v(xdut.xbias.nqb)=0.7 v(xdut.nrb)=0.7 v(xdut.vcp)={vdd-1.3} v(xdut.vn)={vdd-1.3} v(xdut.ict)=0.98
 .nodeset v(xdut.xcore.va)=0.7 v(xdut.xcore.vb)=0.7 v(xdut.xcore.vq1)=0.65 v(xdut.xcore.vq4)=0.7 v(xdut.vrefc)=1.2
 .nodeset v(vref)=1.2 v(xdut.xbuffer.vs)=1.9 v(xdut.xbuffer.vm)=0.9 v(xdut.xbuffer.vx)=0.6
 * every shifter latch holds either state with dvdd at 0 v, so the op starts each at the level of its bit

@@ -70,7 +70,7 @@ LOOP_NODES = ("va", "vb", "vq1", "t4", "vq4")
 
 def loop_bench(folder, npn, resistor):
     """Core and bias loops at code 0, every trim switch on, over temperature."""
-    nodes = " ".join(f"v(xdut.xcore.{node})" for node in LOOP_NODES) + " v(xdut.ict) v(xdut.xbias.nqb) v(xdut.xbias.nrb) v(xdut.vrefc)"
+    nodes = " ".join(f"v(xdut.xcore.{node})" for node in LOOP_NODES) + " v(xdut.ict) v(xdut.xbias.nqb) v(xdut.nrb) v(xdut.vrefc)"
     control = "\n".join([
         f"save v(vref) v(xdut.xcore.vb) v(xdut.xcore.vq1) v(thermal) {nodes} @n.xdut.xbias.xnb2b.nsg13_hv_nmos[ids]",
         guarded_sweep("loop", f"{nodes} bias_current", lets=("let bias_current = abs(@n.xdut.xbias.xnb2b.nsg13_hv_nmos[ids])",)),

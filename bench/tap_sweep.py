@@ -31,7 +31,7 @@ def sweep(corner):
             header, netlist = own_corner(folder, corner)
             cells, count = RB.subn(chain(length), netlist.read_text())
             if count != 1:
-                raise SimulationError("the Rb chain is not found in wraref_bias")
+                raise SimulationError("the Rb chain is not found in wraref_core")
             netlist.write_text(cells)
             (row,) = simulate(folder, header, netlist, [chosen_ratio()])
         print(f"| {length:.3f} | {row['code']:.2f} | {row['tc']:.3f} | {row['bow']:.4f} |")

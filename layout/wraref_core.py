@@ -1,26 +1,8 @@
 #!/usr/bin/env python3
-import os
-import sys
-from pathlib import Path
-
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-sys.path.insert(0, str(KIT / "libs.tech/klayout/python"))
-sys.path.insert(0, str(KIT / "libs.tech/klayout/python/pycell4klayout-api/source/python"))
-
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "netlist"))
-
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
-from units import CORE, UNIT  # noqa: E402
+from draw import CONT, GATPOLY, METAL, NWELL, ROOT, TOPMETAL1, TOPVIA1, VIA, Drawing
+from units import CORE, UNIT
 
 OUT = ROOT / "build/gds/wraref_core.gds"
-
-# layers
-GATPOLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
-TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 
 # unit counts from the table that types out the schematic's unit lines
 UNITS = {name: series for name, _, _, _, series, _, _, _ in CORE}
@@ -36,172 +18,18 @@ RESISTOR_TRACKS = {
     ("R2b_15", "top"): 17.5, ("T4", "top"): 17.5, ("T0", "top"): 18.4,
 }
 
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("wraref_core")
-
-
-def layer(spec):
-    return layout.layer(*spec)
-
-
-def rect(spec, x1, y1, x2, y2):
-    top.shapes(layer(spec)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def place(cell, x, y):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
-
-
-def pcell(name, **params):
-    return layout.create_cell(name, "SG13_dev", params)
-
-
-def pin(net, level, x1, y1, x2, y2):
-    spec = METAL[level]
-    rect(spec, x1, y1, x2, y2)
-    rect((spec[0], 2), x1, y1, x2, y2)
-    top.shapes(layer((spec[0], 25))).insert(pya.DText(net, pya.DTrans(pya.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
-
-
-SPACE = 0.25
-shapes = {2: [], 3: [], 4: []}
-
-
-def claim(level, name, box):
-    """Keep routing shapes apart: a shape too close to another net's on its level is a drawing error."""
-    grown = box.enlarged(SPACE - 0.001, SPACE - 0.001)
-    for other, owner in shapes[level]:
-        if owner != name and grown.overlaps(other):
-            raise SystemExit(f"metal{level}: {name} at {box} runs into {owner} at {other}")
-    shapes[level].append((box, name))
-
-
-def wire(level, name, x1, y1, x2, y2):
-    box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-    if level in shapes:
-        claim(level, name, box)
-    rect(METAL[level], box.left, box.bottom, box.right, box.top)
-
-
-def stack(name, x, y, low, high):
-    """Vias from metal low up to metal high at one point, on pads big enough for the minimum area."""
-    for level in range(low, high + 1):
-        half = 0.145 if level == 1 else 0.19
-        wire(level, name, x - half, y - half, x + half, y + half)
-    for level in range(low, high):
-        rect(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-class Net:
-    """A net's Metal4 tracks, its Metal3 drops from terminals and its Metal3 risers between tracks."""
-
-    nets = {}
-
-    def __init__(self, name):
-        self.name = name
-        self.spans = {}
-
-    def drop(self, x, y, level, track):
-        stack(self.name, x, y, min(level, 3), max(level, 3))
-        wire(3, self.name, x - 0.15, min(y, track) - 0.145, x + 0.15, max(y, track) + 0.145)
-        stack(self.name, x, track, 3, 4)
-        self.spans.setdefault(track, []).append(x)
-
-    def riser(self, x, low, high):
-        self.drop(x, low, 4, high)
-        self.spans.setdefault(low, []).append(x)
-
-    def draw(self):
-        for track, xs in self.spans.items():
-            if len(xs) > 1:
-                wire(4, self.name, min(xs) - 0.25, track - 0.25, max(xs) + 0.25, track + 0.25)
-
-    def label(self, track):
-        x = min(self.spans[track])
-        pin(self.name, 4, x - 0.25, track - 0.25, x + 0.25, track + 0.25)
-
-
-def net(name):
-    if name not in Net.nets:
-        Net.nets[name] = Net(name)
-    return Net.nets[name]
-
-
-class Terminal:
-    def __init__(self, level, x1, y1, x2, y2):
-        self.level, self.x1, self.y1, self.x2, self.y2 = level, x1, y1, x2, y2
-        self.name = None
-
-    @property
-    def y(self):
-        return (self.y1 + self.y2) / 2
-
-    def to(self, name, x, track):
-        if not self.x1 <= x <= self.x2:
-            raise SystemExit(f"{name}: drop at {x} misses its terminal from {self.x1} to {self.x2}")
-        if self.level in shapes and self.name is None:
-            claim(self.level, name, pya.DBox(self.x1, self.y1, self.x2, self.y2))
-        self.name = name
-        net(name).drop(x, self.y, self.level, track)
-
-
-def mos(kind, w, l, ng, x, y, reach=0.0):
-    """One hv MOS PCell, its gate bar below and its two Metal2 bars above (even strips outer, odd inner)."""
-    width, length = float(w.rstrip("u")), float(l.rstrip("u"))
-    place(pcell(kind, w=w, l=l, ng=ng), x, y)
-    finger = width / ng
-    pitch = length + 0.38
-    strips = [x + 0.07 + index * pitch for index in range(ng + 1)]
-    right = strips[-1] + 0.16
-    gate_left, gate_right = x + 0.34, x + 0.34 + (ng - 1) * pitch + length
-
-    # gate fingers joined by a poly bar below the channel
-    for index in range(ng):
-        gate = gate_left + index * pitch
-        rect(GATPOLY, gate, y - 0.18, gate + length, y - 0.78)
-    rect(GATPOLY, gate_left, y - 1.18, gate_right, y - 0.78)
-    rect(METAL[1], gate_left - reach, y - 1.18, gate_right, y - 0.78)
-    for index in range(ng):
-        centre = gate_left + index * pitch + length / 2
-        rect(CONT, centre - 0.08, y - 1.06, centre + 0.08, y - 0.9)
-
-    # strips up to their bars
-    inner, outer = y + finger + 0.7, y + finger + 1.6
-    for index, strip in enumerate(strips):
-        bar = inner if index % 2 else outer
-        rect(METAL[1], strip, y + finger - 0.1, strip + 0.16, bar + 0.145)
-        rect(METAL[1], strip + 0.08 - 0.145, bar - 0.145, strip + 0.08 + 0.145, bar + 0.145)
-        rect(VIA[1], strip + 0.08 - 0.095, bar - 0.095, strip + 0.08 + 0.095, bar + 0.095)
-    rect(METAL[2], strips[0] - 0.065, inner - 0.2, right + 0.065, inner + 0.2)
-    rect(METAL[2], strips[0] - 0.065, outer - 0.2, right + 0.065, outer + 0.2)
-    return {
-        "gate": Terminal(1, gate_left - reach, y - 1.18, gate_right, y - 0.78),
-        "inner": Terminal(2, strips[0], inner - 0.2, right, inner + 0.2),
-        "outer": Terminal(2, strips[0], outer - 0.2, right, outer + 0.2),
-        "right": right,
-    }
-
-
-def tie(kind, x, y, length, width=1.0):
-    """A substrate or well tie strip, 1 um wide unless told."""
-    place(pcell(kind, w=f"{width:.2f}u", l=f"{length}u"), x, y)
-    return Terminal(1, x + 0.08, y + 0.03, x + width - 0.08, y + length - 0.03)
+drawing = Drawing("wraref_core")
 
 
 # riser columns, 1 um apart, at the left edge and between the resistor row and the trim columns
-COLUMNS = {"left": (4.0, {}), "right": (280.5, {})}
+COLUMNS = {"left": 4.0, "right": 280.5}
 
 # trim nets over the switch row
 TRIM_TRACKS = {"T4": 113, "T3": 114, "T2": 115, "T1": 116, "T0": 117, "ICT": 118}
 
 
 def riser(name, low, high, side="left"):
-    """Join two tracks of a net on its own column at one side of the block."""
-    first, taken = COLUMNS[side]
-    if name not in taken:
-        taken[name] = first + 1.0 * len(taken)
-    net(name).riser(taken[name], low, high)
+    drawing.riser(name, low, high, side, COLUMNS[side])
 
 
 def mirror():
@@ -225,8 +53,8 @@ def mirror():
         outer_x, inner_x = offsets[row]
         for column, name in enumerate(pattern):
             x = 30 + 38 * column
-            device = mos("pmosHV", "64u", "8u", 4, x, y)
-            tie_strip = tie("ntap1", x - 2.2, y, 16)  # a well tie beside every segment, at most 17 um from any p+
+            device = drawing.mos("pmosHV", "64u", "8u", 4, x, y)
+            tie_strip = drawing.tie("ntap1", x - 2.2, y, 16)  # a well tie beside every segment, at most 17 um from any p+
             tie_strip.to("VDDA", x - 1.7, track["VDDA"])
             if name == "D":
                 device["gate"].to("VDDA", x + 3, track["dummy gate"])
@@ -237,9 +65,9 @@ def mirror():
             device["gate"].to("VGP", x + 3, track["gate"])
             device["outer"].to(stack_nodes[segment - 1], x + outer_x, track[stack_nodes[segment - 1]])
             device["inner"].to(stack_nodes[segment], x + inner_x, track[stack_nodes[segment]])
-        last = tie("ntap1", 30 + 38 * len(pattern) - 2.2, y, 16)
+        last = drawing.tie("ntap1", 30 + 38 * len(pattern) - 2.2, y, 16)
         last.to("VDDA", 30 + 38 * len(pattern) - 1.7, track["VDDA"])
-    rect(NWELL, 26, 172.5, 30 + 38 * 8, 223.5)
+    drawing.rect(NWELL, 26, 172.5, 30 + 38 * 8, 223.5)
     riser("VDDA", 201, 224.5)
     riser("VGP", 172.5, 202.5)
 
@@ -252,8 +80,8 @@ def cascodes():
     y = 135
     for column, name in enumerate(pattern):
         x = 30 + 8 * column
-        device = mos("pmosHV", "40u", "2u", 2, x, y)
-        tie("ntap1", x - 2.0, y, 20).to("VDDA", x - 1.5, tracks["VDDA"])  # 0.39 um from the thick oxide on the left (TGO.b)
+        device = drawing.mos("pmosHV", "40u", "2u", 2, x, y)
+        drawing.tie("ntap1", x - 2.0, y, 20).to("VDDA", x - 1.5, tracks["VDDA"])  # 0.39 um from the thick oxide on the left (TGO.b)
         if name == "D":
             for terminal, offset in (("gate", 1.0), ("outer", 2.5), ("inner", 4.0)):
                 device[terminal].to("VDDA", x + offset, tracks["VDDA"])
@@ -262,8 +90,8 @@ def cascodes():
         device["gate"].to(gate, x + 1.0, tracks[gate])
         device["outer"].to(source, x + 2.5, tracks[source])
         device["inner"].to(drain, x + 4.0, tracks[drain])
-    tie("ntap1", 30 + 8 * len(pattern) - 2.0, y, 20).to("VDDA", 30 + 8 * len(pattern) - 1.5, tracks["VDDA"])
-    rect(NWELL, 26, 133, 30 + 8 * len(pattern), 157.5)
+    drawing.tie("ntap1", 30 + 8 * len(pattern) - 2.0, y, 20).to("VDDA", 30 + 8 * len(pattern) - 1.5, tracks["VDDA"])
+    drawing.rect(NWELL, 26, 133, 30 + 8 * len(pattern), 157.5)
     riser("VDDA", 163, 201)
 
 
@@ -276,7 +104,7 @@ def clamp():
     x = 30.0
     for name in ["D", "A", "B", "B", "A", "D"]:  # common centroid of the pair, dummy fingers at both ends
         width, ng = sizes[name]
-        device = mos("nmosHV", width, "10u", ng, x, y)
+        device = drawing.mos("nmosHV", width, "10u", ng, x, y)
         if name == "D":
             device["gate"].to("VSSA", x + 2, tracks["VSSA"])
             device["outer"].to("VSSA", x + 5, tracks["VSSA"])
@@ -287,7 +115,7 @@ def clamp():
             device["outer"].to(source, x + 10, tracks[source])
             device["inner"].to(drain, x + 20, tracks[drain])
         x = device["right"] + 3.0
-    tie("ptap1", 28.0, y - 3.6, 1, width=x - 31.0).to("VSSA", 29.0, tracks["VSSA"])  # under the whole row, 14 um from the far drains
+    drawing.tie("ptap1", 28.0, y - 3.6, 1, width=x - 31.0).to("VSSA", 29.0, tracks["VSSA"])  # under the whole row, 14 um from the far drains
 
 
 def cascode_pair():
@@ -297,8 +125,8 @@ def cascode_pair():
     nets = {"A": ("NA", "VDN"), "B": ("NB", "VGP")}
     for column, name in enumerate(["D", "A", "B", "D"]):  # the pair side by side, dummies outside
         x = 32 + 6 * column
-        device = mos("nmosHV", "3u", "1u", 1, x, y)
-        tie("ptap1", x - 2.2, y, 3).to("VSSA", x - 1.7, tracks["VSSA"])
+        device = drawing.mos("nmosHV", "3u", "1u", 1, x, y)
+        drawing.tie("ptap1", x - 2.2, y, 3).to("VSSA", x - 1.7, tracks["VSSA"])
         if name == "D":
             device["gate"].to("VSSA", x + 0.4, tracks["VSSA"])
             device["outer"].to("VSSA", x + 0.4, tracks["VSSA"])
@@ -308,7 +136,7 @@ def cascode_pair():
         device["gate"].to("VNB", x + 0.84, tracks["VNB"])
         device["outer"].to(source, x + 0.4, tracks[source])
         device["inner"].to(drain, x + 1.3, tracks[drain])
-    tie("ptap1", 32 + 6 * 4 - 2.2, y, 3).to("VSSA", 32 + 6 * 4 - 1.7, tracks["VSSA"])
+    drawing.tie("ptap1", 32 + 6 * 4 - 2.2, y, 3).to("VSSA", 32 + 6 * 4 - 1.7, tracks["VSSA"])
     for name in ("NA", "NB"):
         riser(name, tracks[name], {"NA": 120, "NB": 121}[name])
     riser("VDN", 96.5, 161)
@@ -324,26 +152,26 @@ def trim():
         upper, lower = f"T{bit}", f"T{bit - 1}" if bit else "ICT"
         gate, control = f"G{bit}", f"TRIM{bit}"
 
-        switch = mos("nmosHV", "20u", "0.45u", 4, x, 105)
+        switch = drawing.mos("nmosHV", "20u", "0.45u", 4, x, 105)
         switch["gate"].to(gate, x + 0.6, 120.5)
         switch["outer"].to(lower, x + 1.5, tracks[lower])
         switch["inner"].to(upper, x + 2.5, tracks[upper])
-        tie("ptap1", x - 2.2, 105, 5).to("VSSA", x - 1.7, 122)
-        tie("ptap1", x + 4.5, 105, 5).to("VSSA", x + 5.0, 122)
+        drawing.tie("ptap1", x - 2.2, 105, 5).to("VSSA", x - 1.7, 122)
+        drawing.tie("ptap1", x + 4.5, 105, 5).to("VSSA", x + 5.0, 122)
 
-        inverter_n = mos("nmosHV", "0.5u", "0.5u", 1, x + 7, 105, reach=1.6)
+        inverter_n = drawing.mos("nmosHV", "0.5u", "0.5u", 1, x + 7, 105, reach=1.6)
         inverter_n["gate"].to(control, x + 6.0, 100.5)
         inverter_n["outer"].to("VSSA", x + 7.3, 122)
         inverter_n["inner"].to(gate, x + 7.9, 120.5)
 
-        inverter_p = mos("pmosHV", "1u", "0.5u", 1, x + 11, 135, reach=1.6)
+        inverter_p = drawing.mos("pmosHV", "1u", "0.5u", 1, x + 11, 135, reach=1.6)
         inverter_p["gate"].to(control, x + 10.0, 141.5)
         inverter_p["outer"].to("VDDA", x + 11.3, 163)
         inverter_p["inner"].to(gate, x + 11.9, 120.5)
-        tie("ntap1", x + 13.5, 135, 3).to("VDDA", x + 14.0, 163)
-        net(control).riser(x + 15.0, 100.5, 141.5)
-        net(control).label(100.5)
-    rect(NWELL, 290, 133, 292 + 16 * 5, 140)
+        drawing.tie("ntap1", x + 13.5, 135, 3).to("VDDA", x + 14.0, 163)
+        drawing.net(control).riser(x + 15.0, 100.5, 141.5)
+        drawing.net(control).label(100.5)
+    drawing.rect(NWELL, 290, 133, 292 + 16 * 5, 140)
 
 
 def resistors():
@@ -352,22 +180,22 @@ def resistors():
     groups = [("R2b", 8), ("R0", 2), ("R2a", 6), ("RT4", 4), ("R2b", 7), ("R0", 2), ("R2a", 6),
               ("RT3", 4), ("RT2", 2), ("RT1", 1), ("RT0", 2),
               ("R2a", 6), ("R0", 2), ("R2b", 7), ("RT4", 4), ("R2a", 5), ("R0", 2), ("R2b", 8)]
-    unit = pcell("rhigh", w="2u", l=UNIT)
+    unit = drawing.pcell("rhigh", w="2u", l=UNIT)
     y = 10.0
     heads = {"bottom": (y - 0.41, y - 0.15), "top": (y + 4.875, y + 5.135)}
 
     def head(position, side):
         x = 30 + 3.0 * position
         low, high = heads[side]
-        return Terminal(1, x + 0.02, low, x + 1.98, high), x + 1.0
+        return drawing.terminal(1, x + 0.02, low, x + 1.98, high), x + 1.0
 
     def strap(position, side):
         x = 30 + 3.0 * position
         low, high = heads[side]
-        rect(METAL[1], x + 1.9, low, x + 3.1, high)
+        drawing.rect(METAL[1], x + 1.9, low, x + 3.1, high)
 
     def dummy(position):
-        place(unit, 30 + 3.0 * position, y)
+        drawing.place(unit, 30 + 3.0 * position, y)
         for side in ("bottom", "top"):
             terminal, x = head(position, side)
             terminal.to("VSSA", x, -7.0 if side == "bottom" else 24.8)
@@ -381,7 +209,7 @@ def resistors():
     for name, count in groups:
         first = position
         for index in range(count):
-            place(unit, 30 + 3.0 * position, y)
+            drawing.place(unit, 30 + 3.0 * position, y)
             position += 1
         if name == "RT0":
             strap(first, "top")
@@ -413,67 +241,64 @@ def npn_array():
     nets = {"0": "VA", "1": "VQ1", "4": "VQ4"}
     offsets = {"VA": 1.9, "VQ4": 2.7, "VQ1": 3.5}
     risers = {"VA": 83.5, "VQ4": 86.5, "VQ1": 89.5}
-    kit = pya.Layout()
-    kit.read(str(KIT / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
-    unit = layout.create_cell("npn13G2")
-    unit.copy_tree(kit.cell("npn13G2"))
+    unit = drawing.npn()
     rows, columns = len(pattern) + 2, len(pattern[0]) + 2
     bottom, top_track = 27.5, 34 + 8 * (rows - 1) + 4.3
     tracks = {name: [] for name in nets.values()}
     for row in range(rows):
         for column in range(columns):
             cx, cy = 30 + 8 * column, 34 + 8 * row
-            place(unit, cx, cy)
+            drawing.place(unit, cx, cy)
             inner = 0 < row < rows - 1 and 0 < column < columns - 1
             name = nets[pattern[row - 1][column - 1]] if inner else "VSSA"
 
             # diode strap, base bar to collector bar on the left
-            rect(METAL[1], cx - 0.975, cy - 1.26, cx - 0.775, cy + 1.25)
+            drawing.rect(METAL[1], cx - 0.975, cy - 1.26, cx - 0.775, cy + 1.25)
 
             # substrate ring contacted on its right side and joined to the emitter
-            rect(METAL[1], cx + 2.7, cy - 2.6, cx + 3.1, cy + 3.05)
+            drawing.rect(METAL[1], cx + 2.7, cy - 2.6, cx + 3.1, cy + 3.05)
             for index in range(11):
                 contact_y = cy - 2.4 + 0.5 * index
-                rect(CONT, cx + 2.82, contact_y - 0.08, cx + 2.98, contact_y + 0.08)
-            rect(METAL[1], cx + 0.3, cy - 0.15, cx + 2.8, cy + 0.15)
+                drawing.rect(CONT, cx + 2.82, contact_y - 0.08, cx + 2.98, contact_y + 0.08)
+            drawing.rect(METAL[1], cx + 0.3, cy - 0.15, cx + 2.8, cy + 0.15)
 
             # emitter plate down to the column's VSSA stripe
-            rect(VIA[2], cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+            drawing.rect(VIA[2], cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
 
             if name == "VSSA":
-                stack("VSSA", cx, cy + 1.18, 1, 3)
+                drawing.stack("VSSA", cx, cy + 1.18, 1, 3)
                 continue
             track = cy + offsets[name]
-            Terminal(1, cx - 0.925, cy + 1.11, cx + 0.925, cy + 1.25).to(name, cx + 0.7, track)
+            drawing.terminal(1, cx - 0.925, cy + 1.11, cx + 0.925, cy + 1.25).to(name, cx + 0.7, track)
             if track not in tracks[name]:
                 tracks[name].append(track)
 
     # emitters and dummies on one Metal3 stripe a column
     for column in range(columns):
         cx = 30 + 8 * column
-        wire(3, "VSSA", cx - 0.15, bottom - 0.145, cx + 0.15, top_track)
-        stack("VSSA", cx, bottom, 3, 4)
-        net("VSSA").spans.setdefault(bottom, []).append(cx)
+        drawing.wire(3, "VSSA", cx - 0.15, bottom - 0.145, cx + 0.15, top_track)
+        drawing.stack("VSSA", cx, bottom, 3, 4)
+        drawing.net("VSSA").spans.setdefault(bottom, []).append(cx)
 
     # each net's row tracks joined on its own column right of the array
     for name, ys in tracks.items():
         ys.sort()
         for low, high in zip(ys, ys[1:]):
-            net(name).riser(risers[name], low, high)
+            drawing.net(name).riser(risers[name], low, high)
     return tracks
 
 
 def capacitor():
     """Cc beside the npn array, its bottom plate to VSSA and its top plate through a tab to VGN."""
     x, y = 200.0, 30.0
-    place(pcell("cmim", w="58u", l="58u"), x, y)
-    rect(METAL[5], x - 4.0, y + 10.0, x - 0.5, y + 12.0)
-    net("VSSA").drop(x - 3.0, y + 11.0, 5, 24.8)
+    drawing.place(drawing.pcell("cmim", w="58u", l="58u"), x, y)
+    drawing.rect(METAL[5], x - 4.0, y + 10.0, x - 0.5, y + 12.0)
+    drawing.net("VSSA").drop(x - 3.0, y + 11.0, 5, 24.8)
 
-    rect(TOPMETAL1, x + 57.0, y + 26.0, x + 63.0, y + 29.0)
-    rect(TOPVIA1, x + 61.29, y + 27.29, x + 61.71, y + 27.71)
-    rect(METAL[5], x + 60.5, y + 26.5, x + 62.5, y + 28.5)
-    net("VGN").drop(x + 61.5, y + 27.5, 5, 103)
+    drawing.rect(TOPMETAL1, x + 57.0, y + 26.0, x + 63.0, y + 29.0)
+    drawing.rect(TOPVIA1, x + 61.29, y + 27.29, x + 61.71, y + 27.71)
+    drawing.rect(METAL[5], x + 60.5, y + 26.5, x + 62.5, y + 28.5)
+    drawing.net("VGN").drop(x + 61.5, y + 27.5, 5, 103)
 
 
 def main():
@@ -493,16 +318,16 @@ def main():
     # resistor ends to their loads
     for (name, side), slot in RESISTOR_TRACKS.items():
         if name in ("VB",):
-            net(name).riser(95.5, slot, 119)
+            drawing.net(name).riser(95.5, slot, 119)
         elif name == "VQ1":
-            net(name).riser(89.5, slot, min(npn_tracks["VQ1"]))
+            drawing.net(name).riser(89.5, slot, min(npn_tracks["VQ1"]))
         elif name == "VQ4":
-            net(name).riser(86.5, slot, min(npn_tracks["VQ4"]))
+            drawing.net(name).riser(86.5, slot, min(npn_tracks["VQ4"]))
         elif name in ("T4", "T3", "T2", "T1", "T0", "ICT"):
             riser(name, slot, TRIM_TRACKS[name], "right")
         elif name == "VREFC":
             riser(name, slot, 162, "right")
-    net("VA").riser(83.5, max(npn_tracks["VA"]), 118)
+    drawing.net("VA").riser(83.5, max(npn_tracks["VA"]), 118)
 
     # supplies
     riser("VSSA", -7.0, 24.8)
@@ -510,15 +335,10 @@ def main():
     riser("VSSA", 27.5, 95.5)
     capacitor()
 
-    for item in Net.nets.values():
-        item.draw()
     for name, track in (("VDDA", 224.5), ("VSSA", -7.0), ("VGN", 103), ("VDN", 161), ("VGP", 172.5), ("VCP", 131.5),
                         ("VN", 132.5), ("VNB", 89.5), ("ICT", 118), ("VREFC", 162)):
-        net(name).label(track)
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUT))
-    box = top.dbbox()
-    print(f"wrote {OUT.relative_to(ROOT)}, {box.width():.1f} x {box.height():.1f} um")
+        drawing.net(name).label(track)
+    drawing.finish(OUT)
 
 
 if __name__ == "__main__":

@@ -21,13 +21,11 @@ CORE = (
     ("RT0", "T0", "ICT", UNIT, 1, 2, None, "1 lsb as two units in parallel, next to the tap"),
     ("R2b", "ICT", "VQ4", UNIT, 30, 1, "r2b from tap y down to q4, ip + ic",
      "102.8 kohm, the count nearest 101.4 kohm, rb re-solved to keep a"),
-)
-BIAS = (
     ("RB", "NRB", "VSSA", UNIT, 195, 1,
-     "rb from the core's unit, so a = r2b/rb = 30/195 holds at every resistor corner",
+     "rb for the bias loop, in the core's array so that a = r2b/rb = 30/195 holds at every resistor corner",
      "668 kohm, a = 0.154 from the sweep for the best trimmed tc at 1.200 V"),
 )
-BLOCKS = {"wraref_core.spice": CORE, "wraref_bias.spice": BIAS}
+BLOCKS = {"wraref_core.spice": CORE}
 
 
 def card(name, upper, lower, length, note=None):
