@@ -150,6 +150,23 @@ class Drawing:
         low, high = (edge - 1.0, edge) if edge > track else (edge, edge + 1.0)
         self.pin(name, 3, x - 0.25, low, x + 0.25, high)
 
+    def free_column(self, name, low, high, candidates):
+        """The first x of candidates where a Metal3 wire of the net from low to high runs into no other net."""
+        for x in candidates:
+            box = pya.DBox(x - 0.19, min(low, high) - 0.19, x + 0.19, max(low, high) + 0.19)
+            grown = box.enlarged(SPACE - 0.001, SPACE - 0.001)
+            # the net's own shapes too, unless on the same column, to avoid notches and crowded vias
+            if all(not grown.overlaps(other) or (owner == name and abs(other.center().x - x) < 1e-6)
+                   for other, owner in self.shapes[3]):
+                return x
+        raise SystemExit(f"{self.name}: no free column for {name} from {low} to {high}")
+
+    def span(self, name, track):
+        xs = self.net(name).spans.get(track)
+        if not xs:
+            raise SystemExit(f"{self.name}: {name} has no track at {track}")
+        return min(xs), max(xs)
+
     def finish(self, path):
         for item in self.nets.values():
             item.draw()

@@ -231,3 +231,31 @@ def test_kit_npn_is_clean():
 def test_main_returns_one_on_failure(tmp_path, capsys):
     assert layout_rules.main([str(tmp_path / "absent.gds"), "case"]) == 1
     assert " = " not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("order", [("clean", "dirty"), ("dirty", "clean")])
+def test_counts_add_up_over_cells(tmp_path, order):
+    cases = {
+        "clean": draw(tmp_path, tie(0, 0, 1, 1) + [METAL1_MARK], "clean"),
+        "dirty": draw(tmp_path, tie(0, 0, 1, 1) + [("Activ", (22, 0, 23, 1)), ("Activ", (0, 30, 1, 31)), METAL1_MARK],
+                      "dirty"),
+    }
+    result = run_command(*(item for name in order for item in (cases[name], name)))
+    assert result.returncode == 0, result.stderr
+    assert counts(result.stdout)["lub_violations"] == 2
+    places = [line for line in result.stdout.splitlines() if " = " not in line]
+    assert len(places) == 2 and all(line.startswith("dirty: LU.b") for line in places)
+
+
+def test_one_unreadable_cell_fails_the_lot(tmp_path):
+    path = draw(tmp_path, tie(0, 0, 1, 1) + [METAL1_MARK])
+    result = run_command(path, "case", tmp_path / "absent.gds", "case")
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_a_layout_without_its_cell_name_fails(tmp_path):
+    path = draw(tmp_path, tie(0, 0, 1, 1) + [METAL1_MARK])
+    result = run_command(path, "case", path)
+    assert result.returncode != 0
+    assert " = " not in result.stdout

@@ -176,29 +176,34 @@ def describe(violation):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m wraref.layout_rules",
-                                     description="Latch-up tie distance and wide-line spacing of one cell.")
-    parser.add_argument("gds", type=Path)
-    parser.add_argument("cell")
+                                     description="Latch-up tie distance and wide-line spacing of drawn cells, summed.")
+    parser.add_argument("cells", nargs="+", metavar="GDS CELL", help="pairs of a layout file and its cell")
     arguments = parser.parse_args(argv)
+    if len(arguments.cells) % 2:
+        parser.error("give a cell after every layout file")
+    pairs = list(zip(arguments.cells[::2], arguments.cells[1::2]))
 
-    try:
-        shapes = CellShapes(arguments.gds, arguments.cell)
-        found = measure(shapes)
-    except LayoutError as error:
-        print(f"layout_rules: {error}", file=sys.stderr)
-        return 1
+    totals, places = {}, []
+    for path, cell in pairs:
+        try:
+            shapes = CellShapes(path, cell)
+            found = measure(shapes)
+        except LayoutError as error:
+            print(f"layout_rules: {error}", file=sys.stderr)
+            return 1
 
-    # an unused metal is legal, but say so to avoid mistaking it for a measured clean layer
-    for layer in METALS:
-        if shapes.region(layer).is_empty():
-            print(f"layout_rules: cell {arguments.cell} has no {layer}, so nothing is measured on it",
-                  file=sys.stderr)
+        # an unused metal is legal, but say so to avoid mistaking it for a measured clean layer
+        for layer in METALS:
+            if shapes.region(layer).is_empty():
+                print(f"layout_rules: cell {cell} has no {layer}, so nothing is measured on it", file=sys.stderr)
+        for name, items in found.items():
+            totals[name] = totals.get(name, 0) + len(items)
+            places.extend((cell, violation) for violation in items)
 
-    for name, items in found.items():
-        print(f"{name} = {len(items)}")
-    for items in found.values():
-        for violation in items:
-            print(describe(violation))
+    for name, count in totals.items():
+        print(f"{name} = {count}")
+    for cell, violation in places:
+        print(f"{cell}: {describe(violation)}" if len(pairs) > 1 else describe(violation))
     return 0
 
 
