@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 CORNERS := typical slow_cold fast_hot
 
-.PHONY: check test gates layout picture signoff sim curvature lambda tap crossings yield datasheet flow register
+.PHONY: check test gates layout picture signoff sim curvature lambda tap crossings yield datasheet flow routed register
 
 check: test signoff
 
@@ -17,6 +17,7 @@ gates:
 
 layout:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT_PYTHON) layout/wraref_core.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT_PYTHON) layout/wraref_level.py
 
 picture: layout
 	$(KLAYOUT_PYTHON) layout/picture.py build/gds/wraref_core.gds doc/wraref_core_layout.png
@@ -52,3 +53,7 @@ register:
 
 flow:
 	bash flow/run.sh
+
+# the routed block's netlist for the macro's LVS, after make flow
+routed:
+	$(PYTHON) netlist/gates.py --routed

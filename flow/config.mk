@@ -18,12 +18,15 @@ export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN  = 0.15
 export SETUP_SLACK_MARGIN = 0.1
 
-# the core (64.3 x 60.5 um) is just wide enough for the stock power grid's TopMetal straps.
-# Its corners lie on the 0.48 x 0.42 um track grid and the 3.78 um row grid, at least
-# CORE_MARGIN (17.5 um) inside the die to leave room for the TopMetal rings.
-export DIE_AREA  = 0 0 104.64 105.84
-export CORE_AREA = 20.16 22.68 84.48 83.16
-export PLACE_DENSITY = 0.60
+# die and core on the 0.48 x 0.42 um track grid, the core's rows on the 3.78 um row grid.
+# The block's own grid has no rings, so the core stands only a few tracks inside the die.
+export DIE_AREA  = 0 0 44.16 45.36
+export CORE_AREA = 1.92 3.78 42.24 41.58
+export PLACE_DENSITY = 0.80
+
+# own power grid and pin sides
+export PDN_TCL        = $(FLOW_DIR)/pdn.tcl
+export IO_CONSTRAINTS = $(FLOW_DIR)/io.tcl
 
 # tracks and global routing
 export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl

@@ -161,6 +161,21 @@ class Drawing:
               f"{box.width():.1f} x {box.height():.1f} um")
         return box
 
+    def cmim(self, x, y, w, l, top_x, bottom_x, top, bottom, top_track, bottom_track):
+        """A cmim with its bottom plate tapped in the rim under the MIM and its top plate through a tab above."""
+        width, length = float(w.rstrip("u")), float(l.rstrip("u"))
+        if not x + 0.93 <= top_x <= x + width - 0.93:
+            raise SystemExit(f"{self.name}: cmim tab at {top_x} leaves its top plate")
+        self.place(self.pcell("cmim", w=w, l=l), x, y)
+        self.net(bottom).drop(bottom_x, y - 0.3, 5, bottom_track)
+
+        # tab: topmetal1 over the plate's top edge, down through topvia1 to a metal5 island clear of the plate
+        via_y = y + length + 1.12
+        self.rect(TOPMETAL1, top_x - 0.82, y + length - 1.0, top_x + 0.82, via_y + 0.63)
+        self.rect(TOPVIA1, top_x - 0.21, via_y - 0.21, top_x + 0.21, via_y + 0.21)
+        self.rect(METAL[5], top_x - 0.31, via_y - 0.31, top_x + 0.31, via_y + 0.31)
+        self.net(top).drop(top_x, via_y, 5, top_track)
+
 
 class Net:
     """A net's Metal4 tracks, its Metal3 drops from terminals and its Metal3 risers between tracks."""
