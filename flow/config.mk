@@ -19,10 +19,11 @@ export HOLD_SLACK_MARGIN  = 0.15
 export SETUP_SLACK_MARGIN = 0.1
 
 # die and core on the 0.48 x 0.42 um track grid, the core's rows on the 3.78 um row grid.
-# The block's own grid has no rings, so the core stands only a few tracks inside the die.
-export DIE_AREA  = 0 0 44.16 45.36
-export CORE_AREA = 1.92 3.78 42.24 41.58
-export PLACE_DENSITY = 0.80
+# A row's height above and below the core is kept for the pins' routing. The next step
+# down in either direction has not been tried, and 85 % of the core is taken already.
+export DIE_AREA  = 0 0 40.32 41.58
+export CORE_AREA = 0.96 3.78 39.36 37.8
+export PLACE_DENSITY = 0.90
 
 # own power grid and pin sides
 export PDN_TCL        = $(FLOW_DIR)/pdn.tcl
