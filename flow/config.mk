@@ -19,8 +19,8 @@ export HOLD_SLACK_MARGIN  = 0.15
 export SETUP_SLACK_MARGIN = 0.1
 
 # die and core on the 0.48 x 0.42 um track grid, the core's rows on the 3.78 um row grid.
-# A row's height above and below the core is kept for the pins' routing. The next step
-# down in either direction has not been tried, and 85 % of the core is taken already.
+# A row's height above and below the core is kept for the pins' routing, and the cells
+# take 85 % of the core.
 export DIE_AREA  = 0 0 40.32 41.58
 export CORE_AREA = 0.96 3.78 39.36 37.8
 export PLACE_DENSITY = 0.90
