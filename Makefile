@@ -4,10 +4,12 @@ KIT_KLAYOUT = $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 CORNERS := typical slow_cold fast_hot
+LEAVES := wraref_core wraref_bias wraref_startup wraref_buffer wraref_level
+KLAYOUT = KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT_PYTHON)
 
-.PHONY: check test gates layout picture signoff sim curvature lambda tap crossings yield datasheet flow routed register
+.PHONY: check test gates layout lef picture signoff sim curvature lambda tap crossings yield datasheet flow routed register
 
-check: test signoff
+check: lef test signoff
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -15,15 +17,23 @@ test:
 gates:
 	$(PYTHON) netlist/gates.py
 
-layout:
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT_PYTHON) layout/wraref_core.py
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT_PYTHON) layout/wraref_level.py
+# the leaves, then the macro around them and the register's routed block
+layout: flow routed
+	@for leaf in $(LEAVES); do $(KLAYOUT) layout/$$leaf.py || exit 1; done
+	$(KLAYOUT) layout/wraref_top.py
+
+lef: layout
+	$(KLAYOUT_PYTHON) layout/lef.py build/gds/wraref_top.gds wraref_top build/lef/wraref_top.lef
 
 picture: layout
 	$(KLAYOUT_PYTHON) layout/picture.py build/gds/wraref_core.gds doc/wraref_core_layout.png
 
+# every configuration at once, their reports printed in turn
 signoff: layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/logs; runs=""; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/$$name.log 2>&1 & runs="$$runs $$!:$$name"; done; \
+	status=0; for run in $$runs; do wait $${run%%:*} || status=1; cat build/logs/$${run#*:}.log; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 sim:
@@ -57,3 +67,4 @@ flow:
 # the routed block's netlist for the macro's LVS, after make flow
 routed:
 	$(PYTHON) netlist/gates.py --routed
+	$(PYTHON) netlist/top.py

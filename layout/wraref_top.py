@@ -192,10 +192,14 @@ def main():
                 x = box.center().x
                 track = heights[net]
                 end = box.center().y
+
+                # pins on other metals get a stub out of the leaf before their via to Metal3
+                if level != 3:
+                    drawing.rect(METAL[level], box.left, box.top - 0.1, box.right, box.top + 1.0)
+                    end = box.top + 0.7
+                    drawing.stack(net, x, end, min(level, 3), max(level, 3))
                 drawing.wire(3, net, x - 0.25, min(end, track), x + 0.25, max(end, track))
                 drawing.stack(net, x, track, 3, 4)
-                if level != 3:
-                    drawing.stack(net, x, end, min(level, 3), max(level, 3))
                 spans[net].append(x)
     for net in LEFT_PINS:
         spans[net].append(left)
