@@ -14,6 +14,29 @@ vprobe VREF VFB dc 0 ac 1
 iprobe 0 VREF dc 0 ac 0
 .ends wraref_tian
 
+* buffer replicas, sized as the buffer devices
+* the extracted buffer renumbers its devices, so currents and margins are read from these copies,
+* whose terminals follow the buffer's nets through unit-gain sources
+xreplica_pt1 replica_pt replica_vpb replica_vdda replica_vdda sg13_hv_pmos w=8u l=10u
+xreplica_pt2 replica_vs replica_vpb replica_pt replica_vdda sg13_hv_pmos w=8u l=10u
+xreplica_po replica_vref replica_vpb replica_vdda replica_vdda sg13_hv_pmos w=18u l=10u
+xreplica_mi1 replica_vx replica_vrefc replica_mi replica_vs sg13_hv_pmos w=30u l=10u
+xreplica_mf1 replica_vm replica_vfb replica_mf replica_vs sg13_hv_pmos w=30u l=10u
+xreplica_nm1 replica_vx replica_vm replica_nm1 0 sg13_hv_nmos w=4u l=10u
+xreplica_no replica_vref replica_vx 0 0 sg13_hv_nmos w=6u l=1u
+ereplica_pt replica_pt 0 xdut.xbuffer.pt 0 1
+ereplica_vs replica_vs 0 xdut.xbuffer.vs 0 1
+ereplica_vx replica_vx 0 xdut.xbuffer.vx 0 1
+ereplica_vm replica_vm 0 xdut.xbuffer.vm 0 1
+ereplica_mi replica_mi 0 xdut.xbuffer.mi 0 1
+ereplica_mf replica_mf 0 xdut.xbuffer.mf 0 1
+ereplica_nm1 replica_nm1 0 xdut.xbuffer.nm1 0 1
+ereplica_vpb replica_vpb 0 xdut.vpb 0 1
+ereplica_vrefc replica_vrefc 0 xdut.vrefc 0 1
+ereplica_vfb replica_vfb 0 xdut.vfb 0 1
+ereplica_vref replica_vref 0 vref 0 1
+ereplica_vdda replica_vdda 0 vdda 0 1
+
 .control
 op
 .include guard.inc
@@ -21,16 +44,16 @@ if alive
   let offset = 1e3*(vref_op - core_vref)
   echo "offset_mv = $&offset"
   * the buffer's supply current, its tail and its output stage
-  let buffer_ua = 1e6*(abs(@n.xdut.xbuffer.xpt1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xbuffer.xpo.nsg13_hv_pmos[ids]))
+  let buffer_ua = 1e6*(abs(@n.xreplica_pt1.nsg13_hv_pmos[ids]) + abs(@n.xreplica_po.nsg13_hv_pmos[ids]))
   echo "buffer_ua = $&buffer_ua"
 
   * vds - vdsat of the drain-end segments of the pair, the tail and the output-side load, and of the output devices
-  let margin_mi = abs(@n.xdut.xbuffer.xmi1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xbuffer.xmi1.nsg13_hv_pmos[vdss])
-  let margin_mf = abs(@n.xdut.xbuffer.xmf1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xbuffer.xmf1.nsg13_hv_pmos[vdss])
-  let margin_pt = abs(@n.xdut.xbuffer.xpt2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xbuffer.xpt2.nsg13_hv_pmos[vdss])
-  let margin_po = abs(@n.xdut.xbuffer.xpo.nsg13_hv_pmos[vds]) - abs(@n.xdut.xbuffer.xpo.nsg13_hv_pmos[vdss])
-  let margin_nm = abs(@n.xdut.xbuffer.xnm1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xbuffer.xnm1.nsg13_hv_nmos[vdss])
-  let margin_no = abs(@n.xdut.xbuffer.xno.nsg13_hv_nmos[vds]) - abs(@n.xdut.xbuffer.xno.nsg13_hv_nmos[vdss])
+  let margin_mi = abs(@n.xreplica_mi1.nsg13_hv_pmos[vds]) - abs(@n.xreplica_mi1.nsg13_hv_pmos[vdss])
+  let margin_mf = abs(@n.xreplica_mf1.nsg13_hv_pmos[vds]) - abs(@n.xreplica_mf1.nsg13_hv_pmos[vdss])
+  let margin_pt = abs(@n.xreplica_pt2.nsg13_hv_pmos[vds]) - abs(@n.xreplica_pt2.nsg13_hv_pmos[vdss])
+  let margin_po = abs(@n.xreplica_po.nsg13_hv_pmos[vds]) - abs(@n.xreplica_po.nsg13_hv_pmos[vdss])
+  let margin_nm = abs(@n.xreplica_nm1.nsg13_hv_nmos[vds]) - abs(@n.xreplica_nm1.nsg13_hv_nmos[vdss])
+  let margin_no = abs(@n.xreplica_no.nsg13_hv_nmos[vds]) - abs(@n.xreplica_no.nsg13_hv_nmos[vdss])
   compose buffer_margins values $&margin_mi $&margin_mf $&margin_pt $&margin_po $&margin_nm $&margin_no
   let buffer_margin = vecmin(buffer_margins)
   echo "buffer_margin_v = $&buffer_margin"

@@ -161,6 +161,44 @@ class Drawing:
               f"{box.width():.1f} x {box.height():.1f} um")
         return box
 
+    def mim(self, size, x, y, top="left", bottom="bottom", at=None):
+        """A square cmim, its top plate through a TopMetal1 tab to a Metal5 pad and its bottom plate on a Metal5 tab."""
+        side = float(size.rstrip("u"))
+        self.place(self.pcell("cmim", w=size, l=size), x, y)
+        along = side / 2 if at is None else at
+
+        # top plate out to a pad 1.9 um clear of the bottom plate
+        if top == "left":
+            tab, pad = (x - 5.0, x + 1.0), x - 3.5
+        else:
+            tab, pad = (x + side - 1.0, x + side + 5.0), x + side + 3.5
+        self.rect(TOPMETAL1, tab[0], y + along - 1.5, tab[1], y + along + 1.5)
+        self.rect(TOPVIA1, pad - 0.21, y + along - 0.21, pad + 0.21, y + along + 0.21)
+        self.rect(METAL[5], pad - 1.0, y + along - 1.0, pad + 1.0, y + along + 1.0)
+        plate = self.terminal(5, pad - 1.0, y + along - 1.0, pad + 1.0, y + along + 1.0)
+
+        # bottom plate tab, 2 um wide and 3 um beyond the plate
+        centre = x + side / 2 if bottom in ("bottom", "top") else y + side / 2
+        if bottom == "bottom":
+            box = (centre - 1.0, y - 3.6, centre + 1.0, y - 0.5)
+        elif bottom == "top":
+            box = (centre - 1.0, y + side + 0.5, centre + 1.0, y + side + 3.6)
+        elif bottom == "right":
+            box = (x + side + 0.5, centre - 1.0, x + side + 3.6, centre + 1.0)
+        else:
+            box = (x - 3.6, centre - 1.0, x - 0.5, centre + 1.0)
+        self.rect(METAL[5], *box)
+        return {"top": plate, "bottom": self.terminal(5, *box)}
+
+    def resistor(self, kind, w, l, x, y, bends=0, space="0.4u"):
+        """A rppd or rhigh PCell, bent when asked, with its two heads as Metal1 terminals, left one first."""
+        cell = self.pcell(kind, w=w, l=l, b=str(bends), ps=space)
+        self.place(cell, x, y)
+        heads = sorted(pya.Region(cell.shapes(self.layer((8, 2)))).each(), key=lambda box: box.bbox().left)
+        dbu = self.layout.dbu
+        return [self.terminal(1, x + head.bbox().left * dbu, y + head.bbox().bottom * dbu,
+                              x + head.bbox().right * dbu, y + head.bbox().top * dbu) for head in heads]
+
 
 class Net:
     """A net's Metal4 tracks, its Metal3 drops from terminals and its Metal3 risers between tracks."""

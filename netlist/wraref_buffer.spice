@@ -41,16 +41,10 @@ XNM8 NM7 VM VSSA VSSA sg13_hv_nmos w=4u l=10u         ; source segment, 17 mV of
 * moves the zero into the left half plane
 XNO VREF VX VSSA VSSA sg13_hv_nmos w=6u l=1u          ; gm 37 uS at 2.2 uA, vx 0.67 V, so xnm1 keeps 0.12 V of margin at fast_hot (20/1 left 0.04 V)
 XCC VX VZ cap_cmim w=58u l=58u                        ; 5.0 pF
-XRZ VZ VREF VSSA rhigh w=1u l=250u                    ; 340 kohm, 12 x 1/gm_no
+XRZ VZ VREF VSSA rhigh w=1u l=40.22u b=5 ps=0.7u     ; 340 kohm, 12 x 1/gm_no; bent, six 40.22 um stripes and five bends give 250 um of leff
 
 * enable
 XNDX VX ENB VSSA VSSA sg13_hv_nmos w=1u l=1u          ; output stage off, 21 pA off at ff 125 C
 XNDV VREF ENB VSSA VSSA sg13_hv_nmos w=1u l=0.5u      ; vref to vssa, about 10 kohm on, 87 pA off at ff 125 C against the 2.2 uA output stage
-
-* wire loads, estimate until drawn
-CW0 VS VSSA 100f
-CW1 VX VSSA 10f
-CW2 VM VSSA 10f
-CW3 VREF VSSA 20f
 
 .ends wraref_buffer

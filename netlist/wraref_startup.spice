@@ -26,9 +26,4 @@ XPUG VGP EN VDDA VDDA sg13_hv_pmos w=2u l=1u          ; mirror gates to vdda, ab
 XNDG VGN ENB VSSA VSSA sg13_hv_nmos w=2u l=1u         ; clamp gates to vssa, about 5 kohm on, 35 pA off at ff 125 C against 4.5 uA
 XNDB VNB ENB VSSA VSSA sg13_hv_nmos w=2u l=1u         ; bias gates to vssa, 35 pA off at ff 125 C
 
-* wire loads, estimate until drawn
-CW0 VC0 VSSA 5f
-CW1 VGP VSSA 5f
-CW2 ENB VSSA 5f
-
 .ends wraref_startup
