@@ -15,7 +15,14 @@ xreplica_mco replica_vref replica_vcp replica_po replica_vdda sg13_hv_pmos w=40u
 xreplica_nc0 replica_vdn replica_vnb replica_na 0 sg13_hv_nmos w=3u l=1u
 xreplica_nc1 replica_vgp replica_vnb replica_nb 0 sg13_hv_nmos w=3u l=1u
 
-* replica terminals, set from the core nets after the first operating point
+* bias replicas, the drain-end segments of the bias stacks, renumbered in the extracted bias as well
+xreplica_pb1b replica_vnb replica_vpb replica_pb1 replica_vdda sg13_hv_pmos w=16u l=10u
+xreplica_pb3b replica_pc3 replica_vpb replica_pb3 replica_vdda sg13_hv_pmos w=16u l=10u
+xreplica_pc3 replica_ict replica_vcp replica_pc3 replica_vdda sg13_hv_pmos w=25u l=0.5u ng=2
+xreplica_nr1 replica_nr1 replica_vgn replica_nqr1 0 sg13_hv_nmos w=50u l=10u ng=5
+xreplica_nr2 replica_nr2 replica_vgn replica_nqr2 0 sg13_hv_nmos w=50u l=10u ng=5
+
+* replica terminals, set from the core and bias nets after the first operating point
 vreplica_pa replica_pa 0 0
 vreplica_pa3 replica_pa3 0 0
 vreplica_pb replica_pb 0 0
@@ -31,6 +38,16 @@ vreplica_vnb replica_vnb 0 0
 vreplica_vdn replica_vdn 0 0
 vreplica_vref replica_vref 0 0
 vreplica_vdda replica_vdda 0 0
+vreplica_vpb replica_vpb 0 0
+vreplica_pb1 replica_pb1 0 0
+vreplica_pb3 replica_pb3 0 0
+vreplica_pc3 replica_pc3 0 0
+vreplica_ict replica_ict 0 0
+vreplica_vgn replica_vgn 0 0
+vreplica_nr1 replica_nr1 0 0
+vreplica_nr2 replica_nr2 0 0
+vreplica_nqr1 replica_nqr1 0 0
+vreplica_nqr2 replica_nqr2 0 0
 
 .control
 op
@@ -44,29 +61,16 @@ if alive
   end
   echo "clamp_vds_v = $&clamp_vds"
 
-  * saturation margin, the drain-end segment of each mirror stack
+  * core and bias replicas at the voltages of their devices
   let sat_margin = 10
-  foreach device xpb1b xpb3b xpc3
-    let margin = abs(@n.xdut.xbias.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xdut.xbias.{$device}.nsg13_hv_pmos[vdss])
-    echo "margin of xbias.$device: $&margin V"
-    if margin lt sat_margin
-      let sat_margin = margin
-    end
-  end
-  foreach device xnr1 xnr2
-    let margin = @n.xdut.xbias.{$device}.nsg13_hv_nmos[vds] - @n.xdut.xbias.{$device}.nsg13_hv_nmos[vdss]
-    echo "margin of xbias.$device: $&margin V"
-    if margin lt sat_margin
-      let sat_margin = margin
-    end
-  end
-
-  * core replicas at the core voltages
   foreach net pa pa3 pb pb3 po po3 na nb
     alter vreplica_$net dc = v(xdut.xcore.$net)
   end
-  foreach net vgp vcp vn vnb
+  foreach net vgp vcp vn vnb vpb vgn ict
     alter vreplica_$net dc = v(xdut.$net)
+  end
+  foreach net pb1 pb3 pc3 nr1 nr2 nqr1 nqr2
+    alter vreplica_$net dc = v(xdut.xbias.$net)
   end
   * vdn is joined to vgn in wraref, outside the core
   alter vreplica_vdn dc = v(xdut.vgn)
@@ -87,6 +91,20 @@ if alive
   foreach device nc0 nc1
     let margin = @n.xreplica_{$device}.nsg13_hv_nmos[vds] - @n.xreplica_{$device}.nsg13_hv_nmos[vdss]
     echo "margin of xcore.x$device: $&margin V"
+    if margin lt sat_margin
+      let sat_margin = margin
+    end
+  end
+  foreach device pb1b pb3b pc3
+    let margin = abs(@n.xreplica_{$device}.nsg13_hv_pmos[vds]) - abs(@n.xreplica_{$device}.nsg13_hv_pmos[vdss])
+    echo "margin of xbias.x$device: $&margin V"
+    if margin lt sat_margin
+      let sat_margin = margin
+    end
+  end
+  foreach device nr1 nr2
+    let margin = @n.xreplica_{$device}.nsg13_hv_nmos[vds] - @n.xreplica_{$device}.nsg13_hv_nmos[vdss]
+    echo "margin of xbias.x$device: $&margin V"
     if margin lt sat_margin
       let sat_margin = margin
     end

@@ -161,6 +161,28 @@ class Drawing:
               f"{box.width():.1f} x {box.height():.1f} um")
         return box
 
+    def rhigh(self, w, l, bends, x, y, space="0.4u"):
+        """An rhigh PCell of bends + 1 stripes, its two heads as terminals (both at the bottom for odd bends)."""
+        self.place(self.pcell("rhigh", w=w, l=l, b=str(bends), ps=space), x, y)
+        width, pitch = float(w.rstrip("u")), float(w.rstrip("u")) + float(space.rstrip("u"))
+        last = x + bends * pitch
+        far = y - 0.15 if bends % 2 else y + float(l.rstrip("u")) + 0.41
+        return [self.terminal(1, x + 0.02, y - 0.41, x + width - 0.02, y - 0.15),
+                self.terminal(1, last + 0.02, far - 0.26, last + width - 0.02, far)]
+
+    def cmim(self, x, y, side, bottom, bottom_track, top, top_track):
+        """A square cmim, its Metal5 plate out on the left and its TopMetal1 plate through a tab on the right."""
+        self.place(self.pcell("cmim", w=f"{side}u", l=f"{side}u"), x, y)
+        middle = y + side / 2
+        self.rect(METAL[5], x - 4.0, middle - 1.0, x - 0.5, middle + 1.0)
+        self.net(bottom).drop(x - 3.0, middle, 5, bottom_track)
+
+        self.rect(TOPMETAL1, x + side - 1.0, middle - 1.5, x + side + 5.0, middle + 1.5)
+        self.rect(TOPVIA1, x + side + 3.29, middle - 0.21, x + side + 3.71, middle + 0.21)
+        self.rect(METAL[5], x + side + 2.5, middle - 1.0, x + side + 4.5, middle + 1.0)
+        self.net(top).drop(x + side + 3.5, middle, 5, top_track)
+        return x + side + 3.5, middle
+
 
 class Net:
     """A net's Metal4 tracks, its Metal3 drops from terminals and its Metal3 risers between tracks."""

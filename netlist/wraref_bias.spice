@@ -1,6 +1,10 @@
 * wraref_bias
 
-.subckt wraref_bias VDDA VSSA EN VGN VNB VPB VCP VN ICT NRB twin=1.0
+* twin is read from the instance above, wraref's own, since a drawn leaf takes no parameters;
+* this default serves the leaf on its own
+.param twin=1.0
+
+.subckt wraref_bias VDDA VSSA EN VGN VNB VPB VCP VN ICT NRB
 
 * vbe across rb, ib = vbe/rb = 1 uA
 XQB   NQB NQB VSSA VSSA npn13G2 Nx=1                  ; one unit at 1 uA, vbe 0.66 V
@@ -25,7 +29,8 @@ XCPC  PC3 VSSA cap_cmim w=16u l=16u                   ; 0.38 pf, takes jw*c*vdda
 * charge, with the rest of the ripple that ip carries down r2b
 
 * vcp stack at half the core current
-XRT1  VDDA NT1 VSSA rhigh w=2u l=360u                 ; 255 kohm, ptat drop of 0.26 V sets the mirror vds, more when hot
+XRT1a VDDA NH1 VSSA rhigh w=2u l=15.73u b=9 ps=0.4u  ; 255 kohm, ptat drop of 0.26 V sets the mirror vds, more when hot
+XRT1b NH1 NT1 VSSA rhigh w=2u l=15.73u b=9 ps=0.4u   ; half of rt1, ten 15.73 um stripes and nine bends make 180 um
 XMTa  MT1 VCP NT1 VDDA sg13_hv_pmos w=16u l=8u ng=2   ; 2 x 16/8, the mirror's current density at ip/2
 XMTb  VCP VCP MT1 VDDA sg13_hv_pmos w=16u l=8u ng=2   ; segment of mt
 XNCR1 VCP VNB NR1 VSSA sg13_hv_nmos w=3u l=1u         ; as nc0, so nr1 sits at the clamp vds of 0.3 V and vcp ripple stays off vgn
@@ -33,20 +38,12 @@ XNR1  NR1 VGN NQR1 VSSA sg13_hv_nmos w=50u l=10u ng=5 ; half of nm0 over half of
 XQR1  NQR1 NQR1 VSSA VSSA npn13G2 Nx=1                ; half of q0
 
 * vn stack, the twin mtw at twin times mt
-XRT2  VDDA NT2 VSSA rhigh w=2u l=360u                 ; matches rt1
+XRT2a VDDA NH2 VSSA rhigh w=2u l=15.73u b=9 ps=0.4u  ; matches rt1
+XRT2b NH2 NT2 VSSA rhigh w=2u l=15.73u b=9 ps=0.4u   ; half of rt2
 XMTWa TW1 VN NT2 VDDA sg13_hv_pmos w={16u*twin} l=8u ng=2 ; vsg of mtw against mt offsets vn from vcp
 XMTWb VN VN TW1 VDDA sg13_hv_pmos w={16u*twin} l=8u ng=2  ; segment of mtw
 XNCR2 VN VNB NR2 VSSA sg13_hv_nmos w=3u l=1u          ; matches ncr1
 XNR2  NR2 VGN NQR2 VSSA sg13_hv_nmos w=50u l=10u ng=5 ; matches nr1
 XQR2  NQR2 NQR2 VSSA VSSA npn13G2 Nx=1                ; matches qr1
-
-* wire loads, estimate until drawn
-CW0 VNB VSSA 10f
-CW1 VPB VSSA 5f
-CW2 VCP VSSA 10f
-CW3 VN VSSA 5f
-CW4 ICT VSSA 10f
-CW5 NR1 VSSA 2f
-CW6 NR2 VSSA 2f
 
 .ends wraref_bias
