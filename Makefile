@@ -17,6 +17,7 @@ gates:
 
 layout:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT_PYTHON) layout/wraref_core.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT_PYTHON) layout/wraref_bias.py
 
 picture: layout
 	$(KLAYOUT_PYTHON) layout/picture.py build/gds/wraref_core.gds doc/wraref_core_layout.png

@@ -16,11 +16,11 @@ xreplica_nc0 replica_vdn replica_vnb replica_na 0 sg13_hv_nmos w=3u l=1u
 xreplica_nc1 replica_vgp replica_vnb replica_nb 0 sg13_hv_nmos w=3u l=1u
 
 * bias replicas, the drain-end segments of the bias stacks, renumbered in the extracted bias as well
-xreplica_pb1b replica_vnb replica_vpb replica_pb1 replica_vdda sg13_hv_pmos w=16u l=10u
-xreplica_pb3b replica_pc3 replica_vpb replica_pb3 replica_vdda sg13_hv_pmos w=16u l=10u
-xreplica_pc3 replica_ict replica_vcp replica_pc3 replica_vdda sg13_hv_pmos w=25u l=0.5u ng=2
-xreplica_nr1 replica_nr1 replica_vgn replica_nqr1 0 sg13_hv_nmos w=50u l=10u ng=5
-xreplica_nr2 replica_nr2 replica_vgn replica_nqr2 0 sg13_hv_nmos w=50u l=10u ng=5
+xreplica_pb1b replica_vnb replica_vpb replica_bias_pb1 replica_vdda sg13_hv_pmos w=16u l=10u
+xreplica_pb3b replica_bias_pc3 replica_vpb replica_bias_pb3 replica_vdda sg13_hv_pmos w=16u l=10u
+xreplica_pc3 replica_ict replica_vcp replica_bias_pc3 replica_vdda sg13_hv_pmos w=25u l=0.5u ng=2
+xreplica_nr1 replica_bias_nr1 replica_vgn replica_bias_nqr1 0 sg13_hv_nmos w=50u l=10u ng=5
+xreplica_nr2 replica_bias_nr2 replica_vgn replica_bias_nqr2 0 sg13_hv_nmos w=50u l=10u ng=5
 
 * replica terminals, set from the core and bias nets after the first operating point
 vreplica_pa replica_pa 0 0
@@ -39,15 +39,15 @@ vreplica_vdn replica_vdn 0 0
 vreplica_vref replica_vref 0 0
 vreplica_vdda replica_vdda 0 0
 vreplica_vpb replica_vpb 0 0
-vreplica_pb1 replica_pb1 0 0
-vreplica_pb3 replica_pb3 0 0
-vreplica_pc3 replica_pc3 0 0
+vreplica_bias_pb1 replica_bias_pb1 0 0
+vreplica_bias_pb3 replica_bias_pb3 0 0
+vreplica_bias_pc3 replica_bias_pc3 0 0
 vreplica_ict replica_ict 0 0
 vreplica_vgn replica_vgn 0 0
-vreplica_nr1 replica_nr1 0 0
-vreplica_nr2 replica_nr2 0 0
-vreplica_nqr1 replica_nqr1 0 0
-vreplica_nqr2 replica_nqr2 0 0
+vreplica_bias_nr1 replica_bias_nr1 0 0
+vreplica_bias_nr2 replica_bias_nr2 0 0
+vreplica_bias_nqr1 replica_bias_nqr1 0 0
+vreplica_bias_nqr2 replica_bias_nqr2 0 0
 
 .control
 op
@@ -70,7 +70,7 @@ if alive
     alter vreplica_$net dc = v(xdut.$net)
   end
   foreach net pb1 pb3 pc3 nr1 nr2 nqr1 nqr2
-    alter vreplica_$net dc = v(xdut.xbias.$net)
+    alter vreplica_bias_$net dc = v(xdut.xbias.$net)
   end
   * vdn is joined to vgn in wraref, outside the core
   alter vreplica_vdn dc = v(xdut.vgn)

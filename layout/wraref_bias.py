@@ -4,7 +4,7 @@ from draw import CONT, METAL, NWELL, ROOT, Drawing, pya
 OUT = ROOT / "build/gds/wraref_bias.gds"
 PSD, NSD, EXTBLOCK, THICK_OXIDE = (14, 0), (7, 0), (111, 0), (44, 0)
 
-# row origins, bottom of each row's channel
+# device origins of each row, the npn row by its centre
 RESISTOR_Y, NPN_Y, BIAS_Y, REPLICA_Y, MIRROR_Y, SOURCE_Y = 2.8, 25.6, 24.0, 31.3, 47.1, 58.4
 
 # metal4 tracks, one height for each net
@@ -17,7 +17,7 @@ MIRROR_TRACKS = {"VDDA": 47.4, "NT1": 48.2, "MT1": 49.0, "VCP": 49.8, "NT2": 50.
 SOURCE_TRACKS = {"VPB": 59.0, "VCP": 59.8, "VDDA": 60.6, "PB1": 61.4, "PB2": 62.2, "PB3": 63.0, "VNB": 63.8,
                  "PC3": 64.6, "EN": 73.0, "ICT": 74.0}
 
-# risers and pins at the right edge, pins 2 um apart with the inner risers between them
+# pins along the top edge 2 um apart, the inner risers between them at the right
 PINS = {"EN": 102.0, "ICT": 108.6, "VGN": 117.5, "VSSA": 119.5, "VNB": 121.5, "VPB": 123.5, "NRB": 125.5,
         "VCP": 127.5, "VN": 129.5, "VDDA": 131.5}
 RISERS = {"PC3": 124.5, "NT1": 126.5, "NT2": 128.5}
