@@ -26,12 +26,12 @@ RESISTOR_TRACKS = {
 }
 LOWER_VSSA, MIDDLE_VSSA_BOTTOM, NRB_TRACK, MIDDLE_VSSA_TOP, RB_LINK = -2.0, 6.5, 35.0, 38.3, 26.0
 
-# band above the array: npn array under cc, the clamp pair in two rows, the trim switches under the cascodes
+# band above the array: npn array under cc, the clamp pair in two rows under the cascodes, the trim switches
 NPN_X, NPN_Y = 18.0, 53.0
 CLAMP_X, CLAMP_Y = 84.0, 52.0
 TRIM_X, TRIM_Y = 226.0, 52.0
-CASCODE_X, CASCODE_Y = 230.0, 95.0
-MIRROR_X, MIRROR_Y = 18.0, 135.0
+CASCODE_X, CASCODE_Y = 113.5, 96.0
+MIRROR_X, MIRROR_Y = 18.0, 120.0
 
 # riser columns 1 um apart: left of everything, and right of the middle row
 LEFT, RIGHT = 4.0, 294.5
@@ -91,16 +91,16 @@ def mirror():
 
 
 def cascodes():
-    """Cascode halves 40/2 um in the pattern A B O O B A with dummies, over the trim switches."""
+    """Cascode halves 40/2 um in the pattern A B O O B A with dummies, over the clamp pair."""
     pattern = ["D", "A", "B", "O", "O", "B", "A", "D"]  # every cascode's centroid on the centre line
     nets = {"A": ("VN", "PA", "VDN"), "B": ("VCP", "PB", "VGP"), "O": ("VCP", "PO", "VREFC")}
     y = CASCODE_Y
     tracks = {"VN": y - 2.5, "VCP": y - 3.5, "PA": MIRROR_Y - 8, "PB": MIRROR_Y - 7, "PO": MIRROR_Y - 6,
-              "VDN": y + 26, "VGP": MIRROR_Y - 2.5, "VREFC": y + 27, "VDDA": y + 28}
+              "VDN": y + 13, "VGP": MIRROR_Y - 2.5, "VREFC": y + 14, "VDDA": y + 15}
     for column, name in enumerate(pattern):
-        x = CASCODE_X + 8 * column
-        device = drawing.mos("pmosHV", "40u", "2u", 2, x, y)
-        drawing.tie("ntap1", x - 2.0, y, 20).to("VDDA", x - 1.5, tracks["VDDA"])  # 0.39 um from the thick oxide on the left (TGO.b)
+        x = CASCODE_X + 13 * column
+        device = drawing.mos("pmosHV", "40u", "2u", 4, x, y)
+        drawing.tie("ntap1", x - 2.0, y, 10).to("VDDA", x - 1.5, tracks["VDDA"])  # 0.39 um from the thick oxide on the left (TGO.b)
         if name == "D":
             for terminal, offset in (("gate", 1.0), ("outer", 2.5), ("inner", 4.0)):
                 device[terminal].to("VDDA", x + offset, tracks["VDDA"])
@@ -109,9 +109,9 @@ def cascodes():
         device["gate"].to(gate, x + 1.0, tracks[gate])
         device["outer"].to(source, x + 2.5, tracks[source])
         device["inner"].to(drain, x + 4.0, tracks[drain])
-    last = CASCODE_X + 8 * len(pattern)
-    drawing.tie("ntap1", last - 2.0, y, 20).to("VDDA", last - 1.5, tracks["VDDA"])
-    drawing.rect(NWELL, CASCODE_X - 4, y - 2, last, y + 22.5)
+    last = CASCODE_X + 13 * len(pattern)
+    drawing.tie("ntap1", last - 2.0, y, 10).to("VDDA", last - 1.5, tracks["VDDA"])
+    drawing.rect(NWELL, CASCODE_X - 4, y - 2, last, y + 12.5)
     return tracks
 
 
@@ -392,7 +392,8 @@ def main():
     mirror_tracks = mirror()
     tab_x, tab_y = capacitor()
     lower, upper = clamp_rows
-    right = CASCODE_X + 64
+    right = TRIM_X + 80
+    cascode_right = CASCODE_X + 104
 
     # clamp gates and cc
     vgn = drawing.net("VGN")
@@ -419,13 +420,13 @@ def main():
     for (name, side), track in RESISTOR_TRACKS.items():
         if name in TRIM_TRACKS:
             join(name, track, TRIM_TRACKS[name], TRIM_X, right + 12)
-    join("VREFC", RESISTOR_TRACKS[("VREFC", "bottom")], cascode_tracks["VREFC"], TRIM_X, right + 12)
+    join("VREFC", RESISTOR_TRACKS[("VREFC", "bottom")], cascode_tracks["VREFC"], CASCODE_X, cascode_right)
 
     # cascode pair and supply up to the cascodes and the mirror
     join("VDN", pair["VDN"], cascode_tracks["VDN"], CLAMP_X, clamp_right)
     join("VGP", pair["VGP"], cascode_tracks["VGP"], CLAMP_X, clamp_right)
-    join("VDDA", TRIM_Y + 36, cascode_tracks["VDDA"], TRIM_X, right)
-    join("VDDA", cascode_tracks["VDDA"], mirror_tracks["lower"]["VDDA"], CASCODE_X, right)
+    join("VDDA", TRIM_Y + 36, mirror_tracks["lower"]["VDDA"], TRIM_X, right)
+    join("VDDA", cascode_tracks["VDDA"], mirror_tracks["lower"]["VDDA"], CASCODE_X, cascode_right)
 
     # ports on the bottom edge
     edge = LOWER_Y - 3.0
@@ -439,8 +440,8 @@ def main():
     port("VNB", pair["VNB"], CLAMP_X, clamp_right, edge)
     port("ICT", RESISTOR_TRACKS[("ICT", "bottom")], MIDDLE_X, right + 12, edge)
     port("VREFC", RESISTOR_TRACKS[("VREFC", "bottom")], MIDDLE_X, right + 12, edge)
-    port("VCP", cascode_tracks["VCP"], CASCODE_X, right, edge)
-    port("VN", cascode_tracks["VN"], CASCODE_X, right, edge)
+    port("VCP", cascode_tracks["VCP"], CASCODE_X, cascode_right, edge)
+    port("VN", cascode_tracks["VN"], CASCODE_X, cascode_right, edge)
     for bit in range(5):
         x = TRIM_X + 16 * (4 - bit) + 15.0
         port(f"TRIM{bit}", TRIM_Y - 4.5, x - 9, x, edge)

@@ -7,13 +7,15 @@ from draw import BOUNDARY, METAL, ROOT, VIA, Drawing, pya
 OUT = ROOT / "build/gds/wraref_top.gds"
 REGISTER = ROOT / "build/flow/results/ihp-sg13g2/wraref_trimreg/base/6_final.gds"
 
-# leaves of the bottom row, left to right, and the gap between neighbours
-ROW = ("wraref_bias", "wraref_startup", "wraref_buffer", "wraref_level", "wraref_trimreg")
+# leaves left to right: the row under the channel with its pins up, the row over it mirrored so its pins face down
+LOWER = ("wraref_bias", "wraref_buffer", "wraref_level", "wraref_trimreg")
+UPPER = ("wraref_core", "wraref_startup")
+MIRRORED = ("wraref_startup",)
 GAP = 3.0
 
 # channel tracks on Metal4 over Metal3 drops, supplies on wider tracks
-TRACK_PITCH = 0.9
-SUPPLY_WIDTH = 1.0
+TRACK_WIDTH, TRACK_SPACE = 0.3, 0.3
+SUPPLY_WIDTH, SUPPLY_SPACE = 0.8, 0.4
 SUPPLIES = ("VDDA", "VSSA", "DVDD")
 
 # the register block's own names for the macro's nets
@@ -120,111 +122,115 @@ def assign_tracks(nets, top_pins, bottom_pins):
     return order
 
 
+def width(net):
+    return SUPPLY_WIDTH if net in SUPPLIES else TRACK_WIDTH
+
+
 def main():
     maps = instance_nets()
     maps["wraref_trimreg"] = None
-
-    # leaves and their pins
     leaves = {}
-    for name in ("wraref_core",) + ROW:
+    for name in LOWER + UPPER:
         path = REGISTER if name == "wraref_trimreg" else ROOT / f"build/gds/{name}.gds"
         leaves[name] = copy_leaf(path, name)
 
-    # bottom row aligned on its top edge, then the channel, then the core
-    row_top = max(box.height() for name, (_, box, _) in leaves.items() if name != "wraref_core")
-    x = 0.0
-    offsets = {}
-    for name in ROW:
+    def net_of(name, pin):
+        net = register_net(pin) if maps[name] is None else maps[name].get(pin)
+        if net is None:
+            raise SystemExit(f"wraref_top: pin {pin} of {name} is no port")
+        return net
+
+    # lower row aligned on its top edge at y = row_top, the upper row found once the channel is known
+    row_top = max(leaves[name][1].height() for name in LOWER)
+    x, lower = 0.0, {}
+    for name in LOWER:
         _, box, _ = leaves[name]
-        offsets[name] = (x - box.left, row_top - box.top)
+        lower[name] = pya.DTrans(pya.DVector(x - box.left, row_top - box.top))
         x += box.width() + GAP
-    row_right = x - GAP
+    x, upper = 0.0, {}
+    for name in UPPER:
+        _, box, _ = leaves[name]
+        # mirrored about the x axis, so the top edge comes down to y = 0 before the channel's height is added
+        if name in MIRRORED:
+            upper[name] = pya.DTrans(pya.DTrans.M0, pya.DVector(x - box.left, box.top))
+        else:
+            upper[name] = pya.DTrans(pya.DVector(x - box.left, -box.bottom))
+        x += box.width() + GAP
 
-    pins = {"top": [], "bottom": []}
-    placed = defaultdict(list)
-    for name in ROW:
-        _, _, leaf_pins = leaves[name]
-        dx, dy = offsets[name]
-        for pin, level, box in leaf_pins:
-            net = register_net(pin) if maps[name] is None else maps[name].get(pin)
-            if net is None:
-                raise SystemExit(f"wraref_top: pin {pin} of {name} is no port")
-            moved = box.moved(dx, dy)
-            placed[net].append((name, level, moved))
-            if abs(moved.top - row_top) < 0.01:
-                pins["bottom"].append((net, moved.center().x))
+    # pins facing the channel, lower from below and upper from above
+    facing = {"bottom": [], "top": []}
+    for side, row in (("bottom", lower), ("top", upper)):
+        for name, trans in row.items():
+            for pin, level, box in leaves[name][2]:
+                moved = trans * box
+                edge = row_top if side == "bottom" else 0.0
+                if abs((moved.top if side == "bottom" else moved.bottom) - edge) < 0.01:
+                    facing[side].append((net_of(name, pin), name, level, moved))
+    nets = {net for side in facing.values() for net, *_ in side} | set(LEFT_PINS) | set(RIGHT_PINS)
+    order = assign_tracks(nets, [(net, box.center().x) for net, _, _, box in facing["top"]],
+                          [(net, box.center().x) for net, _, _, box in facing["bottom"]])
 
-    core_cell, core_box, core_pins = leaves["wraref_core"]
-    nets = {net for net, _ in pins["bottom"]}
-    core_nets = [(maps["wraref_core"][pin], box) for pin, _, box in core_pins]
-    nets |= {net for net, _ in core_nets}
-    nets |= set(LEFT_PINS) | set(RIGHT_PINS)
-
-    # core centred over the row
-    core_dx = (row_right - core_box.width()) / 2 - core_box.left
-    for net, box in core_nets:
-        pins["top"].append((net, box.center().x + core_dx))
-    order = assign_tracks(nets, pins["top"], pins["bottom"])
-
-    # tracks bottom up, supplies at the outside of the order
-    heights, y = {}, row_top + 2.0
+    # tracks bottom up
+    heights, y, previous = {}, row_top + 2.0, None
     for net in order:
-        width = SUPPLY_WIDTH if net in SUPPLIES else 0.5
-        heights[net] = y + width / 2
-        y += width + TRACK_PITCH - 0.5
-    channel_top = y + 1.5
-    core_dy = channel_top - core_box.bottom
-    for net, box in core_nets:
-        placed[net].append(("wraref_core", 3, box.moved(core_dx, core_dy)))
+        space = SUPPLY_SPACE if net in SUPPLIES or previous in SUPPLIES else TRACK_SPACE
+        y += (space if previous else 0.0) + width(net) / 2
+        heights[net] = y
+        y += width(net) / 2
+        previous = net
+    channel_top = y + 2.0
+    lift = pya.DTrans(pya.DVector(0, channel_top))
+    upper = {name: lift * trans for name, trans in upper.items()}
+    facing["top"] = [(net, name, level, lift * box) for net, name, level, box in facing["top"]]
 
-    # place
-    for name in ROW:
-        cell, _, _ = leaves[name]
-        drawing.place(cell, *offsets[name])
-    drawing.place(core_cell, core_dx, core_dy)
+    for name, trans in {**lower, **upper}.items():
+        cell = leaves[name][0]
+        drawing.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
 
-    # drops from every pin to its track
-    left, right = min(0.0, core_dx + core_box.left), max(row_right, core_dx + core_box.right)
+    # drops from every pin to its track; pins on other metals get a stub out of the leaf before their via
     spans = defaultdict(list)
-    for net, items in placed.items():
-        for name, level, box in items:
-            if abs(box.top - row_top) < 0.01 or name == "wraref_core":
-                x = box.center().x
-                track = heights[net]
-                end = box.center().y
+    for side, items in facing.items():
+        for net, name, level, box in items:
+            x = box.center().x
+            end = box.center().y
+            if level != 3:
+                outward = 1.0 if side == "bottom" else -1.0
+                edge = box.top if side == "bottom" else box.bottom
+                drawing.rect(METAL[level], box.left, min(edge - 0.1 * outward, edge + outward),
+                             box.right, max(edge - 0.1 * outward, edge + outward))
+                end = edge + 0.7 * outward
+                drawing.stack(net, x, end, min(level, 3), max(level, 3))
+            track = heights[net]
+            drawing.wire(3, net, x - 0.25, min(end, track), x + 0.25, max(end, track))
+            drawing.stack(net, x, track, 3, 4)
+            spans[net].append(x)
 
-                # pins on other metals get a stub out of the leaf before their via to Metal3
-                if level != 3:
-                    drawing.rect(METAL[level], box.left, box.top - 0.1, box.right, box.top + 1.0)
-                    end = box.top + 0.7
-                    drawing.stack(net, x, end, min(level, 3), max(level, 3))
-                drawing.wire(3, net, x - 0.25, min(end, track), x + 0.25, max(end, track))
-                drawing.stack(net, x, track, 3, 4)
-                spans[net].append(x)
+    outline = drawing.top.dbbox()
+    left, right = outline.left, outline.right
     for net in LEFT_PINS:
-        spans[net].append(left)
+        spans[net].append(left + width(net) / 2)
     for net in RIGHT_PINS:
-        spans[net].append(right)
+        spans[net].append(right - width(net) / 2)
     for net, xs in spans.items():
-        half = (SUPPLY_WIDTH if net in SUPPLIES else 0.5) / 2
+        half = width(net) / 2
         drawing.wire(4, net, min(xs) - half, heights[net] - half, max(xs) + half, heights[net] + half)
 
     # macro pins: supplies, enable and output at the channel's ends
     for net in LEFT_PINS + RIGHT_PINS:
-        half = (SUPPLY_WIDTH if net in SUPPLIES else 0.5) / 2
+        half = width(net) / 2
         x = left if net in LEFT_PINS else right - 1.0
         drawing.pin(net, 4, x, heights[net] - half, x + 1.0, heights[net] + half)
 
     # the register's ports on its bottom edge, carried down to the macro's edge
-    bottom = 0.0
-    for net, items in placed.items():
-        for name, level, box in items:
-            if name == "wraref_trimreg" and abs(box.top - row_top) > 0.01:
-                drawing.wire(level, net, box.left, bottom, box.right, box.top)
-                drawing.pin(net, level, box.left, bottom, box.right, bottom + 1.0)
+    bottom = outline.bottom
+    for pin, level, box in leaves["wraref_trimreg"][2]:
+        moved = lower["wraref_trimreg"] * box
+        if abs(moved.top - row_top) > 0.01:
+            net = register_net(pin)
+            drawing.wire(level, net, moved.left, bottom, moved.right, moved.top)
+            drawing.pin(net, level, moved.left, bottom, moved.right, bottom + 1.0)
 
-    outline = pya.DBox(left, bottom, right, core_dy + core_box.top)
-    drawing.rect(BOUNDARY, outline.left, outline.bottom, outline.right, outline.top)
+    drawing.rect(BOUNDARY, left, bottom, right, outline.top)
     box = drawing.finish(OUT)
     print(f"area {box.width() * box.height() / 1e6:.4f} mm2")
 
