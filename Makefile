@@ -26,6 +26,7 @@ lef: layout
 	$(KLAYOUT_PYTHON) layout/lef.py build/gds/wraref_top.gds wraref_top build/lef/wraref_top.lef
 
 picture: layout
+	$(KLAYOUT_PYTHON) layout/picture.py build/gds/wraref_top.gds doc/wraref_top_layout.png
 	$(KLAYOUT_PYTHON) layout/picture.py build/gds/wraref_core.gds doc/wraref_core_layout.png
 
 # every configuration at once, their reports printed in turn

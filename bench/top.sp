@@ -1,4 +1,4 @@
-* wraref_top output through the test code, extracted macro
+* wraref_top output through the test code, extracted macro, from a supply ramp
 
 .include ../netlist/wraref_top.spice
 
@@ -10,9 +10,10 @@
 .param bit3={floor(code/8)-2*floor(code/16)}
 .param bit4={floor(code/16)-2*floor(code/32)}
 
-vsupply supply 0 dc {vdd}
+* an operating point cannot settle the register's flops, so the macro starts from 0 v as in a power-up
+vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply supply vdda 10
-vdvdd dvdd 0 dc {dvdd}
+vdvdd dvdd 0 dc {dvdd} pwl(0 0 10u {dvdd})
 
 * register held in reset with the test code selected, so no flop decides the code
 etest_en drive_test_en 0 dvdd 0 1
@@ -41,21 +42,22 @@ cload vref 0 2p
 xdut vdda 0 dvdd en vref clk rst_n fuse4 fuse3 fuse2 fuse1 fuse0 test_en
 + test_code4 test_code3 test_code2 test_code1 test_code0 fuse_read ready wraref_top
 
-* the zero-current state is a valid solution, so the op is steered into the running one
-.nodeset v(xdut.xanalog_vgn)=1.44 v(xdut.xanalog_vnb)=1.90 v(xdut.xanalog_vpb)={vdd-0.96} v(xdut.xanalog_vgp)={vdd-0.92}
-.nodeset v(xdut.xanalog_vcp)={vdd-1.3} v(xdut.xanalog_vn)={vdd-1.3} v(xdut.xanalog_ict)=0.98 v(xdut.xanalog_nrb)=0.7
-.nodeset v(xdut.xanalog_vrefc)=1.2 v(vref)=1.2
-.nodeset v(xdut.xanalog_h4)={bit4*vdd} v(xdut.xanalog_h3)={bit3*vdd} v(xdut.xanalog_h2)={bit2*vdd}
-.nodeset v(xdut.xanalog_h1)={bit1*vdd} v(xdut.xanalog_h0)={bit0*vdd}
+* c0 has no dc path of its own while p1 is off
+.option rshunt=1e12 trtol=1
 
 .control
-op
-* alive: supply current near the macro's 14 uA and the output inside the core's range
-let supply_ua = -1e6*i(vsupply)
-let output = v(vref)
+save v(vref) i(vsupply)
+tran 20n 60u
+* alive: supply current near the macro's 14 uA and the output inside the core's range, and settled
+meas tran vref_end find v(vref) at=60u
+meas tran vref_before find v(vref) at=50u
+meas tran supply_end find i(vsupply) at=60u
+let supply_ua = -1e6*supply_end
+let drift_mv = 1000*abs(vref_end - vref_before)
 echo "supply_ua = $&supply_ua"
-if (supply_ua gt 7) and (supply_ua lt 28) and (output gt 1.0) and (output lt 1.4)
-  echo "vref_v = $&output"
+echo "drift_mv = $&drift_mv"
+if (supply_ua gt 7) and (supply_ua lt 28) and (vref_end gt 1.0) and (vref_end lt 1.4) and (drift_mv lt 0.1)
+  echo "vref_v = $&vref_end"
 end
 .endc
 

@@ -34,7 +34,7 @@ CASCODE_X, CASCODE_Y = 113.5, 96.0
 MIRROR_X, MIRROR_Y = 18.0, 120.0
 
 # riser columns 1 um apart: left of everything, and right of the middle row
-LEFT, RIGHT = 4.0, 294.5
+LEFT, RIGHT = 10.0, 294.5
 
 # trim nets over the switch row
 TRIM_TRACKS = {"T4": TRIM_Y + 8, "T3": TRIM_Y + 9, "T2": TRIM_Y + 10, "T1": TRIM_Y + 11, "T0": TRIM_Y + 12,
@@ -58,14 +58,14 @@ def mirror():
     lower = ["D", "O3", "B3", "A3", "A4", "B4", "O4", "D"]  # a inside, o outside, the reverse of the upper row
     base = MIRROR_Y - 175
     tracks = {
-        "upper": {"VDDA": 224.5, "PA1": 225.5, "PB1": 226.5, "PO1": 227.5, "PA2": 195, "PB2": 196, "PO2": 197,
-                  "gate": 202.5, "dummy gate": 201},
-        "lower": {"PA2": 195, "PB2": 196, "PO2": 197, "PA3": 198, "PB3": 199, "PO3": 200, "VDDA": 201,
-                  "PA": 167, "PB": 168, "PO": 169, "gate": 172.5, "dummy gate": 201},
+        "upper": {"VDDA": 221.5, "PA1": 222.3, "PB1": 223.1, "PO1": 223.9, "PA2": 194.0, "PB2": 194.8, "PO2": 195.6,
+                  "gate": 200.3, "dummy gate": 198.8},
+        "lower": {"PA2": 194.0, "PB2": 194.8, "PO2": 195.6, "PA3": 196.4, "PB3": 197.2, "PO3": 198.0, "VDDA": 198.8,
+                  "PA": 167, "PB": 168, "PO": 169, "gate": 172.5, "dummy gate": 198.8},
     }
     tracks = {row: {name: base + y for name, y in items.items()} for row, items in tracks.items()}
     offsets = {"upper": (9, 14), "lower": (20, 25)}
-    for row, y, pattern in (("upper", MIRROR_Y + 30, upper), ("lower", MIRROR_Y, lower)):
+    for row, y, pattern in (("upper", MIRROR_Y + 27, upper), ("lower", MIRROR_Y, lower)):
         track = tracks[row]
         outer_x, inner_x = offsets[row]
         for column, name in enumerate(pattern):
@@ -84,9 +84,9 @@ def mirror():
             device["inner"].to(stack_nodes[segment], x + inner_x, track[stack_nodes[segment]])
         last = drawing.tie("ntap1", MIRROR_X + 38 * len(pattern) - 2.2, y, 16)
         last.to("VDDA", MIRROR_X + 38 * len(pattern) - 1.7, track["VDDA"])
-    drawing.rect(NWELL, MIRROR_X - 4, base + 172.5, MIRROR_X + 38 * 8, base + 223.5)
-    riser("VDDA", base + 201, base + 224.5)
-    riser("VGP", base + 172.5, base + 202.5)
+    drawing.rect(NWELL, MIRROR_X - 4, base + 172.5, MIRROR_X + 38 * 8, base + 220.5)
+    riser("VDDA", base + 198.8, base + 221.5)
+    riser("VGP", base + 172.5, base + 200.3)
     return tracks
 
 

@@ -11,10 +11,13 @@ REGISTER = ROOT / "build/flow/results/ihp-sg13g2/wraref_trimreg/base/6_final.gds
 LOWER = ("wraref_bias", "wraref_buffer", "wraref_level", "wraref_trimreg")
 UPPER = ("wraref_core", "wraref_startup")
 MIRRORED = ("wraref_startup",)
-GAP = 3.0
+GAP = 2.0
+
+# clearance between the outline and any leaf's pin at its left end
+MARGIN = 1.0
 
 # channel tracks on Metal4 over Metal3 drops, supplies on wider tracks
-TRACK_WIDTH, TRACK_SPACE = 0.3, 0.3
+TRACK_WIDTH, TRACK_SPACE = 0.24, 0.32
 SUPPLY_WIDTH, SUPPLY_SPACE = 0.8, 0.4
 SUPPLIES = ("VDDA", "VSSA", "DVDD")
 
@@ -119,7 +122,7 @@ def assign_tracks(nets, top_pins, bottom_pins):
 
     for net in sorted(nets):
         visit(net)
-    return order
+    return order, above
 
 
 def width(net):
@@ -142,12 +145,12 @@ def main():
 
     # lower row aligned on its top edge at y = row_top, the upper row found once the channel is known
     row_top = max(leaves[name][1].height() for name in LOWER)
-    x, lower = 0.0, {}
+    x, lower = MARGIN, {}
     for name in LOWER:
         _, box, _ = leaves[name]
         lower[name] = pya.DTrans(pya.DVector(x - box.left, row_top - box.top))
         x += box.width() + GAP
-    x, upper = 0.0, {}
+    x, upper = MARGIN, {}
     for name in UPPER:
         _, box, _ = leaves[name]
         # mirrored about the x axis, so the top edge comes down to y = 0 before the channel's height is added
@@ -167,18 +170,22 @@ def main():
                 if abs((moved.top if side == "bottom" else moved.bottom) - edge) < 0.01:
                     facing[side].append((net_of(name, pin), name, level, moved))
     nets = {net for side in facing.values() for net, *_ in side} | set(LEFT_PINS) | set(RIGHT_PINS)
-    order = assign_tracks(nets, [(net, box.center().x) for net, _, _, box in facing["top"]],
+    order, above = assign_tracks(nets, [(net, box.center().x) for net, _, _, box in facing["top"]],
                           [(net, box.center().x) for net, _, _, box in facing["bottom"]])
 
     # tracks bottom up
-    heights, y, previous = {}, row_top + 2.0, None
+    heights, y, previous = {}, row_top + 1.2, None
     for net in order:
         space = SUPPLY_SPACE if net in SUPPLIES or previous in SUPPLIES else TRACK_SPACE
+
+        # a drop from above ends on this track right over a drop from below ending on the previous one
+        if previous in above[net]:
+            space += 0.2
         y += (space if previous else 0.0) + width(net) / 2
         heights[net] = y
         y += width(net) / 2
         previous = net
-    channel_top = y + 2.0
+    channel_top = y + 1.2
     lift = pya.DTrans(pya.DVector(0, channel_top))
     upper = {name: lift * trans for name, trans in upper.items()}
     facing["top"] = [(net, name, level, lift * box) for net, name, level, box in facing["top"]]
@@ -206,7 +213,7 @@ def main():
             spans[net].append(x)
 
     outline = drawing.top.dbbox()
-    left, right = outline.left, outline.right
+    left, right = outline.left - MARGIN, outline.right
     for net in LEFT_PINS:
         spans[net].append(left + width(net) / 2)
     for net in RIGHT_PINS:
