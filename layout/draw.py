@@ -85,6 +85,13 @@ class Drawing:
     def terminal(self, level, x1, y1, x2, y2):
         return Terminal(self, level, x1, y1, x2, y2)
 
+    def connect(self, terminal, name, x, track):
+        """A terminal's drop to a track; a short one is drawn as wide as its pads, since the narrow wire between them leaves a Metal3 notch."""
+        terminal.to(name, x, track)
+        low, high = sorted((terminal.y, track))
+        if high - low < 0.6:
+            self.wire(3, name, x - 0.19, low - 0.19, x + 0.19, high + 0.19)
+
     def riser(self, name, low, high, side, first):
         """Join two tracks of a net on its own column of a group of columns 1 um apart."""
         taken = self.columns.setdefault(side, {})
@@ -142,6 +149,21 @@ class Drawing:
             self.npn_cell.copy_tree(kit.cell("npn13G2"))
         return self.npn_cell
 
+    def diode(self, cx, cy):
+        """An npn13G2 as a diode with its collector bar as a Metal1 terminal; the emitter is left to the caller."""
+        self.place(self.npn(), cx, cy)
+
+        # base bar to collector bar on the left
+        self.rect(METAL[1], cx - 0.975, cy - 1.26, cx - 0.775, cy + 1.25)
+
+        # substrate ring contacted on its right side and joined to the emitter
+        self.rect(METAL[1], cx + 2.7, cy - 2.6, cx + 3.1, cy + 3.05)
+        for index in range(11):
+            contact_y = cy - 2.4 + 0.5 * index
+            self.rect(CONT, cx + 2.82, contact_y - 0.08, cx + 2.98, contact_y + 0.08)
+        self.rect(METAL[1], cx + 0.3, cy - 0.15, cx + 2.8, cy + 0.15)
+        return self.terminal(1, cx - 0.925, cy + 1.11, cx + 0.925, cy + 1.25)
+
     def port(self, name, x, track, edge):
         """A net's pin at the cell's edge: a Metal3 drop from its track to the edge, labelled there."""
         self.stack(name, x, track, 3, 4)
@@ -178,80 +200,57 @@ class Drawing:
               f"{box.width():.1f} x {box.height():.1f} um")
         return box
 
-    def cmim(self, x, y, w, l, top_x, bottom_x, top, bottom, top_track, bottom_track):
-        """A cmim with its bottom plate tapped in the rim under the MIM and its top plate through a tab above."""
-        width, length = float(w.rstrip("u")), float(l.rstrip("u"))
-        if not x + 0.93 <= top_x <= x + width - 0.93:
-            raise SystemExit(f"{self.name}: cmim tab at {top_x} leaves its top plate")
-        self.place(self.pcell("cmim", w=w, l=l), x, y)
-        self.net(bottom).drop(bottom_x, y - 0.3, 5, bottom_track)
+    def cmim(self, w, l, x, y, top="left", along=None, reach=3.5, pad=2.0, width=3.0, overhang=1.5,
+             bottom="bottom", at=None, length=3.1):
+        """A cmim, its plates as Metal5 terminals: the top plate through a TopMetal1 tab to a pad beside one side,
+        the bottom plate on a 2 um wide tab beside another, or on the rim of that side when length is 0."""
+        cell = self.pcell("cmim", w=w, l=l)
+        self.place(cell, x, y)
+        right, upper = x + float(w.rstrip("u")), y + float(l.rstrip("u"))
+        sizes = {"left": upper - y, "right": upper - y, "bottom": right - x, "top": right - x}
 
-        # tab: topmetal1 over the plate's top edge, down through topvia1 to a metal5 island clear of the plate
-        via_y = y + length + 1.12
-        self.rect(TOPMETAL1, top_x - 0.82, y + length - 1.0, top_x + 0.82, via_y + 0.63)
-        self.rect(TOPVIA1, top_x - 0.21, via_y - 0.21, top_x + 0.21, via_y + 0.21)
-        self.rect(METAL[5], top_x - 0.31, via_y - 0.31, top_x + 0.31, via_y + 0.31)
-        self.net(top).drop(top_x, via_y, 5, top_track)
+        def beside(side, offset, near, far, half):
+            """A box from near to far beyond a side, centred at offset along it (its middle unless told)."""
+            centre = sizes[side] / 2 if offset is None else offset
+            if side == "left":
+                return x - far, y + centre - half, x - near, y + centre + half
+            if side == "right":
+                return right + near, y + centre - half, right + far, y + centre + half
+            if side == "bottom":
+                return x + centre - half, y - far, x + centre + half, y - near
+            return x + centre - half, upper + near, x + centre + half, upper + far
 
-    def mim(self, size, x, y, top="left", bottom="bottom", at=None):
-        """A square cmim, its top plate through a TopMetal1 tab to a Metal5 pad and its bottom plate on a Metal5 tab."""
-        side = float(size.rstrip("u"))
-        self.place(self.pcell("cmim", w=size, l=size), x, y)
-        along = side / 2 if at is None else at
-
-        # top plate out to a pad 1.9 um clear of the bottom plate
-        if top == "left":
-            tab, pad = (x - 5.0, x + 1.0), x - 3.5
-        else:
-            tab, pad = (x + side - 1.0, x + side + 5.0), x + side + 3.5
-        self.rect(TOPMETAL1, tab[0], y + along - 1.5, tab[1], y + along + 1.5)
-        self.rect(TOPVIA1, pad - 0.21, y + along - 0.21, pad + 0.21, y + along + 0.21)
-        self.rect(METAL[5], pad - 1.0, y + along - 1.0, pad + 1.0, y + along + 1.0)
-        plate = self.terminal(5, pad - 1.0, y + along - 1.0, pad + 1.0, y + along + 1.0)
-
-        # bottom plate tab, 2 um wide and 3 um beyond the plate
-        centre = x + side / 2 if bottom in ("bottom", "top") else y + side / 2
-        if bottom == "bottom":
-            box = (centre - 1.0, y - 3.6, centre + 1.0, y - 0.5)
-        elif bottom == "top":
-            box = (centre - 1.0, y + side + 0.5, centre + 1.0, y + side + 3.6)
-        elif bottom == "right":
-            box = (x + side + 0.5, centre - 1.0, x + side + 3.6, centre + 1.0)
-        else:
-            box = (x - 3.6, centre - 1.0, x - 0.5, centre + 1.0)
+        # top plate: tab from 1 um inside the edge out past its pad
+        plate = cell.dbbox_per_layer(self.layer(TOPMETAL1))
+        first, last = (plate.bottom, plate.top) if top in ("left", "right") else (plate.left, plate.right)
+        centre = sizes[top] / 2 if along is None else along
+        if not first + width / 2 <= centre <= last - width / 2:
+            raise SystemExit(f"{self.name}: cmim tab {centre} um along its {top} side leaves its top plate")
+        self.rect(TOPMETAL1, *beside(top, along, -1.0, reach + overhang, width / 2))
+        self.rect(TOPVIA1, *beside(top, along, reach - 0.21, reach + 0.21, 0.21))
+        box = beside(top, along, reach - pad / 2, reach + pad / 2, pad / 2)
         self.rect(METAL[5], *box)
-        return {"top": plate, "bottom": self.terminal(5, *box)}
+        plates = {"top": self.terminal(5, *box)}
+
+        # bottom plate
+        if length:
+            box = beside(bottom, at, 0.5, 0.5 + length, 1.0)
+            self.rect(METAL[5], *box)
+        else:
+            rim = -cell.dbbox_per_layer(self.layer(METAL[5])).left
+            box = beside(bottom, None, 0.0, rim, sizes[bottom] / 2 + rim)
+        plates["bottom"] = self.terminal(5, *box)
+        return plates
 
     def resistor(self, kind, w, l, x, y, bends=0, space="0.4u"):
-        """A rppd or rhigh PCell, bent when asked, with its two heads as Metal1 terminals, left one first."""
+        """A rppd or rhigh PCell, bent when asked, with its two heads as Metal1 terminals, the left and lower first."""
         cell = self.pcell(kind, w=w, l=l, b=str(bends), ps=space)
         self.place(cell, x, y)
-        heads = sorted(pya.Region(cell.shapes(self.layer((8, 2)))).each(), key=lambda box: box.bbox().left)
+        heads = sorted((polygon.bbox() for polygon in pya.Region(cell.shapes(self.layer((8, 2)))).each()),
+                       key=lambda box: (box.left, box.bottom))
         dbu = self.layout.dbu
-        return [self.terminal(1, x + head.bbox().left * dbu, y + head.bbox().bottom * dbu,
-                              x + head.bbox().right * dbu, y + head.bbox().top * dbu) for head in heads]
-
-    def rhigh(self, w, l, bends, x, y, space="0.4u"):
-        """An rhigh PCell of bends + 1 stripes, its two heads as terminals (both at the bottom for odd bends)."""
-        self.place(self.pcell("rhigh", w=w, l=l, b=str(bends), ps=space), x, y)
-        width, pitch = float(w.rstrip("u")), float(w.rstrip("u")) + float(space.rstrip("u"))
-        last = x + bends * pitch
-        far = y - 0.15 if bends % 2 else y + float(l.rstrip("u")) + 0.41
-        return [self.terminal(1, x + 0.02, y - 0.41, x + width - 0.02, y - 0.15),
-                self.terminal(1, last + 0.02, far - 0.26, last + width - 0.02, far)]
-
-    def mim_across(self, x, y, side, bottom, bottom_track, top, top_track):
-        """A square cmim, its Metal5 plate out on the left and its TopMetal1 plate through a tab on the right."""
-        self.place(self.pcell("cmim", w=f"{side}u", l=f"{side}u"), x, y)
-        middle = y + side / 2
-        self.rect(METAL[5], x - 4.0, middle - 1.0, x - 0.5, middle + 1.0)
-        self.net(bottom).drop(x - 3.0, middle, 5, bottom_track)
-
-        self.rect(TOPMETAL1, x + side - 1.0, middle - 1.5, x + side + 5.0, middle + 1.5)
-        self.rect(TOPVIA1, x + side + 3.29, middle - 0.21, x + side + 3.71, middle + 0.21)
-        self.rect(METAL[5], x + side + 2.5, middle - 1.0, x + side + 4.5, middle + 1.0)
-        self.net(top).drop(x + side + 3.5, middle, 5, top_track)
-        return x + side + 3.5, middle
+        return [self.terminal(1, x + head.left * dbu, y + head.bottom * dbu, x + head.right * dbu, y + head.top * dbu)
+                for head in heads]
 
 
 class Net:
@@ -288,6 +287,10 @@ class Terminal:
         self.drawing = drawing
         self.level, self.x1, self.y1, self.x2, self.y2 = level, x1, y1, x2, y2
         self.name = None
+
+    @property
+    def x(self):
+        return (self.x1 + self.x2) / 2
 
     @property
     def y(self):

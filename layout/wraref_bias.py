@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-from draw import CONT, METAL, NWELL, ROOT, Drawing, pya
+from draw import METAL, NWELL, ROOT, Drawing, pya
 
 OUT = ROOT / "build/gds/wraref_bias.gds"
 PSD, NSD, EXTBLOCK, THICK_OXIDE = (14, 0), (7, 0), (111, 0), (44, 0)
@@ -46,13 +46,13 @@ def segment(kind, w, l, ng, x, y, gate, outer, inner, tracks, at=(5.0, 2.0, 8.0)
 def resistors():
     """RT1 and RT2 as bent halves in the order A B B A, a straight dummy stripe at each end."""
     for x in (0.8, 99.2):
-        bottom, top = drawing.rhigh("2u", "19.73u", 0, x, RESISTOR_Y - 2.0)
+        bottom, top = drawing.resistor("rhigh", "2u", "19.73u", x, RESISTOR_Y - 2.0)
         bottom.to("VSSA", x + 0.7, TRACKS["VSSA"])
         top.to("VSSA", x + 0.7, TRACKS["VSSA"])
     halves = [("VDDA", "NH1"), ("VDDA", "NH2"), ("NH2", "NT2"), ("NH1", "NT1")]
     for index, (left, right) in enumerate(halves):
         x = 3.2 + 24.0 * index
-        first, last = drawing.rhigh("2u", "15.73u", 9, x, RESISTOR_Y)
+        first, last = drawing.resistor("rhigh", "2u", "15.73u", x, RESISTOR_Y, bends=9)
         first.to(left, x + 1.0, TRACKS[left])
         last.to(right, x + 22.6, TRACKS[right])
 
@@ -64,15 +64,9 @@ def resistors():
 
 def npn(cx, cy, name):
     """One npn13G2 as a diode, emitter to VSSA through its plate and its own substrate ring."""
-    drawing.place(drawing.npn(), cx, cy)
-    drawing.rect(METAL[1], cx - 0.975, cy - 1.26, cx - 0.775, cy + 1.25)
-    drawing.rect(METAL[1], cx + 2.7, cy - 2.6, cx + 3.1, cy + 3.05)
-    for index in range(11):
-        contact_y = cy - 2.4 + 0.5 * index
-        drawing.rect(CONT, cx + 2.82, contact_y - 0.08, cx + 2.98, contact_y + 0.08)
-    drawing.rect(METAL[1], cx + 0.3, cy - 0.15, cx + 2.8, cy + 0.15)
+    collector = drawing.diode(cx, cy)
     drawing.net("VSSA").drop(cx, cy, 2, TRACKS["VSSA"])
-    drawing.terminal(1, cx - 0.925, cy + 1.11, cx + 0.925, cy + 1.25).to(name, cx + 0.7, TRACKS[name])
+    collector.to(name, cx + 0.7, TRACKS[name])
 
 
 def bias_row():
@@ -140,6 +134,13 @@ def source_row():
     drawing.rect(NWELL, 0.0, MIRROR_Y - 3.1, 114.0, y + 19.4)
 
 
+def capacitor():
+    """CPC right of the resistors, its bottom plate to VSSA on the left and its top plate to PC3 on the right."""
+    plates = drawing.cmim("16u", "16u", 105.0, 2.5, top="right", bottom="left", length=3.5)
+    plates["bottom"].to("VSSA", 102.0, TRACKS["VSSA"])
+    plates["top"].to("PC3", plates["top"].x, SOURCE_TRACKS["PC3"])
+
+
 def close_thick_oxide():
     """Thick oxide of neighbouring segments merged, since gaps under 0.86 um are refused (TGO.e)."""
     layer = drawing.layer(THICK_OXIDE)
@@ -150,7 +151,7 @@ def close_thick_oxide():
 
 def main():
     resistors()
-    drawing.mim_across(105.0, 2.5, 16, "VSSA", TRACKS["VSSA"], "PC3", SOURCE_TRACKS["PC3"])
+    capacitor()
     bias_row()
     replica_row()
     mirror_row()

@@ -26,12 +26,7 @@ def slot(x, index):
 
 
 def connect(terminal, name, x):
-    """A drop to the net's track; a short one is drawn as wide as its pads, since the narrow wire between them leaves a Metal3 notch."""
-    track = TRACKS[name]
-    terminal.to(name, x, track)
-    low, high = sorted((terminal.y, track))
-    if high - low < 0.6:
-        drawing.wire(3, name, x - 0.19, low - 0.19, x + 0.19, high + 0.19)
+    drawing.connect(terminal, name, x, TRACKS[name])
 
 
 def route(device, x, nets, slots):
@@ -137,7 +132,7 @@ def sources():
 
 def compensation():
     """CC with RZ bent under it; RZ's heads are both at its lower end."""
-    plates = drawing.mim("58u", 66.0, 3.0, top="left", bottom="bottom", at=28.5)
+    plates = drawing.cmim("58u", "58u", 66.0, 3.0, top="left", along=28.5, bottom="bottom")
     connect(plates["top"], "VX", 62.5)
     connect(plates["bottom"], "VZ", 95.0)
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-from draw import CONT, METAL, NWELL, ROOT, TOPMETAL1, TOPVIA1, VIA, Drawing
+from draw import METAL, NWELL, ROOT, VIA, Drawing
 from units import CORE, UNIT
 
 OUT = ROOT / "build/gds/wraref_core.gds"
@@ -305,26 +305,15 @@ def npn_array():
     nets = {"0": "VA", "1": "VQ1", "4": "VQ4"}
     offsets = {"VA": 1.9, "VQ4": 2.7, "VQ1": 3.5}
     risers = {"VA": NPN_X + 53.5, "VQ4": NPN_X + 56.5, "VQ1": NPN_X + 59.5}
-    unit = drawing.npn()
     rows, columns = len(pattern) + 2, len(pattern[0]) + 2
     bottom, top_track = NPN_Y - 6.5, NPN_Y + 8 * (rows - 1) + 4.3
     tracks = {name: [] for name in nets.values()}
     for row in range(rows):
         for column in range(columns):
             cx, cy = NPN_X + 8 * column, NPN_Y + 8 * row
-            drawing.place(unit, cx, cy)
+            collector = drawing.diode(cx, cy)
             inner = 0 < row < rows - 1 and 0 < column < columns - 1
             name = nets[pattern[row - 1][column - 1]] if inner else "VSSA"
-
-            # diode strap, base bar to collector bar on the left
-            drawing.rect(METAL[1], cx - 0.975, cy - 1.26, cx - 0.775, cy + 1.25)
-
-            # substrate ring contacted on its right side and joined to the emitter
-            drawing.rect(METAL[1], cx + 2.7, cy - 2.6, cx + 3.1, cy + 3.05)
-            for index in range(11):
-                contact_y = cy - 2.4 + 0.5 * index
-                drawing.rect(CONT, cx + 2.82, contact_y - 0.08, cx + 2.98, contact_y + 0.08)
-            drawing.rect(METAL[1], cx + 0.3, cy - 0.15, cx + 2.8, cy + 0.15)
 
             # emitter plate down to the column's VSSA stripe
             drawing.rect(VIA[2], cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
@@ -333,7 +322,7 @@ def npn_array():
                 drawing.stack("VSSA", cx, cy + 1.18, 1, 3)
                 continue
             track = cy + offsets[name]
-            drawing.terminal(1, cx - 0.925, cy + 1.11, cx + 0.925, cy + 1.25).to(name, cx + 0.7, track)
+            collector.to(name, cx + 0.7, track)
             if track not in tracks[name]:
                 tracks[name].append(track)
 
@@ -355,15 +344,9 @@ def npn_array():
 def capacitor():
     """Cc over the npn array, its bottom plate a VSSA shield, its top plate through a tab to VGN."""
     x, y = NPN_X - 3.0, NPN_Y - 5.0
-    drawing.place(drawing.pcell("cmim", w="58u", l="58u"), x, y)
-    drawing.rect(METAL[5], x + 10.0, y - 4.0, x + 12.0, y - 0.5)
+    plates = drawing.cmim("58u", "58u", x, y, top="right", along=27.5, reach=7.5, bottom="bottom", at=11.0, length=3.5)
     drawing.net("VSSA").drop(x + 11.0, y - 3.0, 5, NPN_Y - 6.5)
-
-    tab = x + 65.5
-    drawing.rect(TOPMETAL1, x + 57.0, y + 26.0, tab + 1.5, y + 29.0)
-    drawing.rect(TOPVIA1, tab - 0.21, y + 27.29, tab + 0.21, y + 27.71)
-    drawing.rect(METAL[5], tab - 1.0, y + 26.5, tab + 1.0, y + 28.5)
-    return tab, y + 27.5
+    return plates["top"].x, plates["top"].y
 
 
 def join(name, low, high, first, last):

@@ -106,8 +106,11 @@ def capacitors(x0, nets):
     for origin, top, bottom, top_x, bottom_x, top_track, bottom_track in (
             (0.8, nets["ZB"], "VDDA", 3.2, 0.7, "ZB upper", "VDDA upper"),
             (6.26, nets["Z"], "VSSA", 9.2, 6.0, "Z upper", "VSSA upper")):
-        drawing.cmim(x0 + origin, y, "4u", "4u", x0 + top_x, x0 + bottom_x, top, bottom,
-                     TRACKS[top_track], TRACKS[bottom_track])
+        # the narrowest tab the rules allow, its Metal5 island just clear of the bottom plate
+        plates = drawing.cmim("4u", "4u", x0 + origin, y, top="top", along=top_x - origin,
+                              reach=1.12, pad=0.62, width=1.64, overhang=0.63, bottom="bottom", length=0)
+        plates["bottom"].to(bottom, x0 + bottom_x, TRACKS[bottom_track])
+        plates["top"].to(top, x0 + top_x, TRACKS[top_track])
 
 
 def main():

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 import math
 
-from draw import CONT, METAL, NWELL, ROOT, VIA, Drawing
+from draw import NWELL, ROOT, VIA, Drawing
 
 OUT = ROOT / "build/gds/wraref_startup.gds"
 THICK_OXIDE = (44, 0)
@@ -16,12 +16,7 @@ drawing = Drawing("wraref_startup")
 
 
 def connect(terminal, name, x):
-    """A drop to the net's track; a short one is drawn as wide as its pads, since the narrow wire between them leaves a Metal3 notch."""
-    track = TRACKS[name]
-    terminal.to(name, x, track)
-    low, high = sorted((terminal.y, track))
-    if high - low < 0.6:
-        drawing.wire(3, name, x - 0.19, low - 0.19, x + 0.19, high + 0.19)
+    drawing.connect(terminal, name, x, TRACKS[name])
 
 
 def device(kind, w, l, ng, x, y, nets, drops, reach=0.0):
@@ -51,18 +46,12 @@ def sense():
     device("nmosHV", "0.5u", "10u", 1, 31.0, 16.0, ("VNB", "VC0", "NS1"), (32.75, 36.15, 34.4))   # ns1
     device("nmosHV", "0.5u", "10u", 1, 31.0, 11.0, ("VNB", "NS1", "NQS"), (32.75, 34.4, 37.9))    # ns2
 
-    # qs diode, base to collector on the left, its substrate ring joined to the emitter
+    # qs diode, its emitter on VSSA
     cx, cy = 47.0, 14.5
-    drawing.place(drawing.npn(), cx, cy)
-    drawing.rect(METAL[1], cx - 0.975, cy - 1.26, cx - 0.775, cy + 1.25)
-    drawing.rect(METAL[1], cx + 2.7, cy - 2.6, cx + 3.1, cy + 3.05)
-    for index in range(11):
-        contact_y = cy - 2.4 + 0.5 * index
-        drawing.rect(CONT, cx + 2.82, contact_y - 0.08, cx + 2.98, contact_y + 0.08)
-    drawing.rect(METAL[1], cx + 0.3, cy - 0.15, cx + 2.8, cy + 0.15)
+    collector = drawing.diode(cx, cy)
     drawing.rect(VIA[2], cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
     drawing.net("VSSA").drop(cx, cy, 3, TRACKS["VSSA"])
-    connect(drawing.terminal(1, cx - 0.925, cy + 1.11, cx + 0.925, cy + 1.25), "NQS", cx + 0.7)
+    connect(collector, "NQS", cx + 0.7)
 
 
 def switches():
@@ -78,7 +67,7 @@ def switches():
 
 def timer():
     """C0 with its top plate to VC0 on the right and its bottom plate to VSSA on the left."""
-    plates = drawing.mim("18.4u", 5.0, 5.0, top="right", bottom="left")
+    plates = drawing.cmim("18.4u", "18.4u", 5.0, 5.0, top="right", bottom="left")
     connect(plates["top"], "VC0", 26.9)
     connect(plates["bottom"], "VSSA", 2.95)
 
