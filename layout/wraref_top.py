@@ -2,7 +2,7 @@
 import re
 from collections import defaultdict
 
-from draw import BOUNDARY, METAL, ROOT, VIA, Drawing, pya
+from draw import BOUNDARY, METAL, ROOT, Drawing, pya
 
 OUT = ROOT / "build/gds/wraref_top.gds"
 REGISTER = ROOT / "build/flow/results/ihp-sg13g2/wraref_trimreg/base/6_final.gds"
