@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "netlist"))
 
 from curvature import chosen_ratio, own_corner, simulate  # noqa: E402
-from units import BIAS, group  # noqa: E402
+from units import CORE, group  # noqa: E402
 from wraref.deck import SimulationError  # noqa: E402
 
 # rb segment lengths in um around the chosen one, a 5 nm step moves rb by 0.1 %
@@ -18,7 +18,7 @@ RB = re.compile(r"^XRB_1 .*\n(?:XRB_\d+ .*\n)*", re.M)
 
 
 def chain(length):
-    name, upper, lower, _, series, parallel, _, _ = BIAS[0]
+    name, upper, lower, _, series, parallel, _, _ = next(entry for entry in CORE if entry[0] == "RB")
     return "\n".join(group(name, upper, lower, f"{length}u", series, parallel, None, None)) + "\n"
 
 

@@ -203,9 +203,9 @@ def main():
             if level != 3:
                 outward = 1.0 if side == "bottom" else -1.0
                 edge = box.top if side == "bottom" else box.bottom
-                drawing.rect(METAL[level], box.left, min(edge - 0.1 * outward, edge + outward),
-                             box.right, max(edge - 0.1 * outward, edge + outward))
-                end = edge + 0.7 * outward
+                drawing.rect(METAL[level], box.left, min(edge - 0.1 * outward, edge + 0.8 * outward),
+                             box.right, max(edge - 0.1 * outward, edge + 0.8 * outward))
+                end = edge + 0.6 * outward
                 drawing.stack(net, x, end, min(level, 3), max(level, 3))
             track = heights[net]
             drawing.wire(3, net, x - 0.25, min(end, track), x + 0.25, max(end, track))
