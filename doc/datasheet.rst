@@ -578,6 +578,55 @@ Recovery from supply dips at typical, the corner of the slowest recovery, extrac
 Layout
 ------
 
-The core is 368.2 µm by 235.0 µm (86 539 µm²) and passes the kit's DRC and LVS (``signoff run signoff/wraref_core.toml`` on commit 4e115c0). The bipolars sit in a common-centroid array with dummies, the clamp pair, the cascodes and the mirror are interdigitated with dummies, and R0, R2 and the trim segments are interdigitated in one row of unit resistors. The core uses Metal1 to Metal4 for wiring and Metal5 and TopMetal1 for the compensation capacitor only, and has no TopMetal2. The bias, start-up, buffer and level-shifter blocks are not drawn yet, and the register's routed block (104.6 µm by 105.8 µm from the flow) is not placed, so the macro's final outline is larger than the core.
+The macro wraref_top is 368.05 µm by 270.13 µm (0.0994 mm², ``signoff run signoff/wraref_top.toml``), with its origin at the lower left corner. It passes the kit's DRC and LVS as one cell, with the register as the flow routed it. Every leaf uses Metal1 to Metal4 for wiring and Metal5 and TopMetal1 only for its MIM capacitors. The macro has no TopMetal2, so a chip's power grid and signals may cross it on TopMetal2 only. The abstract ``build/lef/wraref_top.lef`` (``make lef``) holds the outline, the pins below and an obstruction over the whole outline on Metal1 to Metal5 and TopMetal1.
 
-.. image:: wraref_core_layout.png
+.. list-table:: Pins, in µm from the lower left corner
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Edge
+     - Position
+     - Width
+   * - VDDA
+     - Metal4
+     - left
+     - y 81.50 to 82.30
+     - 0.80
+   * - EN
+     - Metal4
+     - left
+     - y 82.90 to 83.14
+     - 0.24
+   * - VSSA
+     - Metal4
+     - left
+     - y 93.46 to 94.26
+     - 0.80
+   * - DVDD
+     - Metal4
+     - right
+     - y 80.30 to 81.10
+     - 0.80
+   * - VREF
+     - Metal4
+     - right
+     - y 95.98 to 96.22
+     - 0.24
+   * - RST_N, FUSE4, FUSE3, TEST_CODE4, TEST_CODE3, TEST_EN, CLK, READY, FUSE_READ
+     - Metal2
+     - bottom
+     - x 333.06, 334.98, 335.94, 336.90, 337.86, 338.82, 339.78, 340.74, 341.70 (left sides)
+     - 0.20
+   * - FUSE0, TEST_CODE0, FUSE1, FUSE2, TEST_CODE1, TEST_CODE2
+     - Metal2
+     - bottom
+     - x 345.54, 350.34, 351.30, 352.26, 355.14, 356.10 (left sides)
+     - 0.20
+
+Each pin is 1 µm deep from its edge. The macro draws about 14 µA from VDDA, far below what a 0.8 µm Metal4 pin carries. Inside, VDDA, VSSA and DVDD run as 0.8 µm rails along the routing channel between the two rows of blocks.
+
+.. image:: wraref_top_layout.png
+   :width: 100 %
+
+The core sits at the top left, the start-up beside it, and the bias, the buffer, the level shifters and the register below the channel, left to right. The core holds the bipolars in a common-centroid array under its compensation capacitor, the clamp pair and the mirror in common-centroid rows with dummies, and R0, R2, the trim segments and Rb interdigitated in one array of unit resistors. The buffer's input pair and its load mirror are common-centroid with dummies, and so are the bias block's matched groups.

@@ -865,38 +865,66 @@ An error that the trim does not see as PTAT costs up to a full code of slope, be
 Layout
 ------
 
-The core is drawn by ``layout/wraref_core.py`` (``make layout``), which places the kit's PCells one at a time and the npn13G2 cell of ``sg13g2_pr.gds``, draws every wire itself and writes ``build/gds/wraref_core.gds``. The block is 368 x 235 um (86 539 um2, from ``signoff run signoff/wraref_core.toml``). ``make picture`` renders ``doc/wraref_core_layout.png``.
+Every leaf is drawn by its own script in ``layout/`` (``make layout``). The scripts share the primitives of ``layout/draw.py``: the kit's PCells placed one at a time, the npn13G2 cell of ``sg13g2_pr.gds``, a gate bar below and two Metal2 source and drain bars above every MOS, nets as Metal3 drops onto Metal4 tracks, one capacitor helper and one bent-resistor helper. Each script refuses to write a layout in which a Metal2 to Metal4 wire of one net comes within 0.25 um of another net's, which keeps shorts out before LVS. Every leaf brings each port to its top edge (the core to its bottom edge) as a 0.5 x 1.0 um Metal3 pin, and ``layout/wraref_top.py`` assembles the macro from the leaves and the register's routed block. ``make picture`` renders ``doc/wraref_top_layout.png`` and ``doc/wraref_core_layout.png``.
 
-.. image:: wraref_core_layout.png
+.. image:: wraref_top_layout.png
    :width: 100 %
 
-.. list-table:: Floorplan, top to bottom
+.. list-table:: Leaves, from ``signoff run`` on each leaf's configuration
    :header-rows: 1
 
-   * - group
+   * - leaf
+     - size (um)
+     - area (um2)
      - arrangement
-   * - mirror, MPA1 to MPO4
-     - two rows of eight 64/8 um segments at 38 um pitch, D A1 B1 O1 O2 B2 A2 D over D O3 B3 A3 A4 B4 O4 D, so every stack has two segments in each row, placed symmetrically about the centre line. Well ties between segments.
-   * - cascodes MCA, MCB, MCO
-     - 40/2 um halves, D A B O O B A D, well ties between devices
-   * - clamp pair NM0, NM1
-     - 50/10 um halves, D A B B A D, a substrate tie strip under the row
-   * - NMOS cascodes NC0, NC1
-     - D NC0 NC1 D, substrate ties between devices
-   * - trim switches and inverters
-     - five columns on the right, bit 4 first, each with its switch, its inverters and ties
-   * - Q0, Q1, Q4
-     - 4 x 5 units at 8 um pitch in a ring of 22 dummies. Q0 and Q4 sit on the diagonals of the centre (rows 2 and 3, columns 2 and 4), so all three share one centroid.
-   * - Cc
-     - one 58 x 58 um cap_cmim beside the npn array
-   * - R0, R2a, R2b, RT4 to RT0
-     - one row of 82 units at 3 um pitch. Each resistor is split into groups (R0 in four groups of 2, R2a in four, R2b in four, RT4 in two) spread symmetrically along the row, the small trim segments in the middle, two dummies at each end.
+   * - wraref_core
+     - 312.2 x 172.2
+     - 53 761
+     - see below
+   * - wraref_bias
+     - 131.8 x 77.8
+     - 10 251
+     - NB1 and NB2 as D 1a 2a 2b 1b D, PB1 to PB3 as D 1a 2a 3a 3b 2b 1b D, MT and MTW as D a Wa Wb b D, NCR1 and NCR2 and NR1 and NR2 side by side between dummies, QR1 and QR2 between dummies, RT1 and RT2 each as two bent halves in the order A B B A between straight dummy stripes, Cpc beside the resistors
+   * - wraref_startup
+     - 52.8 x 46.5
+     - 2 453
+     - the PMOS devices in one well on VDDA, the sink NS over the enable switches, C0 beside them
+   * - wraref_buffer
+     - 125.9 x 79.1
+     - 9 959
+     - the load mirror in four rows of L M M L and M L L M, the input pair as D F I I F D in its own well on VS, NO, NDX, NDV and the bent RZ under Cc, PT and PO above it in a well on VDDA
+   * - wraref_level
+     - 62.3 x 35.1
+     - 2 188
+     - five identical columns, bit 4 on the left: the DVDD inverter in its own well, the pull-downs and the keeper, MPB and MPA in a well on VDDA, CZB and CZ on top
+   * - wraref_trimreg
+     - 40.3 x 41.6
+     - 1 677
+     - the flow's routed block, 62 cells, Metal1 rails and Metal4 straps (see Trim register)
 
-Devices are wired in Metal1 and Metal2 (the gate bar below each MOS, its source and drain bars above), nets run as Metal3 drops onto Metal4 tracks, and Metal3 risers at the block edges join tracks of one net. Cc uses Metal5 and TopMetal1 only. The script refuses to write a layout in which a Metal2 to Metal4 wire comes within 0.25 um of another net's, which keeps shorts out before LVS. The resistor row's tracks are a fixed table in the script.
+The core keeps the matching of its first drawing and is arranged in three bands:
 
-Every npn13G2 unit's substrate ring is contacted and joined to its emitter, because the kit's cell leaves it without contacts, so each unit is its own substrate tie. Dummies are drawn with every terminal on VSSA or VDDA and are dropped by LVS. The schematic follows the drawing device for device: NM0 and NM1 are two 50/10 um halves each, the cascodes two 40/2 um halves each and the trim switches four fingers of 5 um, and the core has no wire-load capacitors.
+.. list-table:: wraref_core, bottom to top
+   :header-rows: 1
 
-``wraref/layout_rules.py`` measures the specification's LU.b rule and the wide-line spacing rules on the drawing. It reads the kit's layers as the kit's DRC deck derives them, counts every part of an N+ area outside a well that lies more than 20 um (Euclidean) from a tie, and measures the space beside each wide Metal1 to Metal5 and TopMetal2 line over its parallel run. The kit's deck flags only an N+ area with no tie in reach at all, and its wide-line rules compare a line with its own wide part, so two wide lines that face each other pass it. The script compares the metal with itself. The drawn core has no violation of either rule, and it has no TopMetal2.
+   * - band
+     - arrangement
+   * - resistor array
+     - the middle row holds R0, R2a, R2b and RT4 to RT0 as 82 units at 3 um pitch, each resistor split into groups spread symmetrically along the row, the small trim segments in the middle, two dummies at each end. Rb's 195 units run as one serpentine, 98 units in a row over the middle row and 97 in a row under it, two dummies at each end of both rows. Rb and R2b therefore share one centroid, and a = 30/195 holds at every resistor corner.
+   * - devices
+     - Q0, Q1 and Q4 in 4 x 5 units at 8 um pitch inside a ring of 22 dummies, with Q0 and Q4 on the diagonals of the centre, under Cc (58 x 58 um), whose Metal5 bottom plate is on VSSA. The clamp pair NM0 and NM1 in two rows of 50/10 um halves, D A B D over D B A D, a substrate tie strip under each row. NC0 and NC1 between dummies over the clamp, the cascodes MCA, MCB and MCO as 40/2 um halves of four fingers in the row D A B O O B A D beside them, and the five trim columns on the right.
+   * - mirror
+     - two rows of eight 64/8 um segments at 38 um pitch, D A1 B1 O1 O2 B2 A2 D over D O3 B3 A3 A4 B4 O4 D, well ties between segments
+
+The first redraw placed the trim columns under the cascodes, which left the mirror 15 um higher than the clamp band needed. The cascodes were redrawn with four 10 um fingers (the netlist's ng follows) and moved over the clamp pair, which took the core from 318 x 191 um to 312 x 172 um.
+
+The macro is 368.05 x 270.13 um (99 421 um2, from ``signoff run signoff/wraref_top.toml``). The core and the start-up, mirrored about the x axis so its pins face down, sit over a routing channel, and the bias, the buffer, the level shifters and the register sit under it with their pins facing up. Every net between leaves has one Metal4 track in the channel and a Metal3 drop from each pin. Where a drop from above and a drop from below come within 1 um in x, the upper net's track is placed above the lower net's with extra space, and the script stops on a cycle. VDDA, VSSA and DVDD run as 0.8 um rails in the channel and leave it at the macro's left (VDDA, VSSA, EN) and right (DVDD, VREF) edges. The register's ports other than TRIM lie on its bottom edge and are carried down to the macro's bottom edge. Its VDD and VSS straps join DVDD and VSSA from the channel.
+
+``make lef`` writes ``build/lef/wraref_top.lef`` with ``layout/lef.py``: the outline from the boundary shape, every labelled pin on its own layer and an obstruction over the whole outline on every routing layer that the macro uses, except the pin shapes. ``tests/test_lef.py`` reads it back and compares its size and every pin with the drawing.
+
+``wraref/layout_rules.py`` measures the specification's LU.b rule and the wide-line spacing rules on every leaf and on the macro, and sums the counts. It reads the kit's layers as the kit's DRC deck derives them, counts every part of an N+ area outside a well that lies more than 20 um (Euclidean) from a tie, and measures the space beside each wide Metal1 to Metal5 and TopMetal2 line over its parallel run. The kit's deck flags only an N+ area with no tie in reach at all, and its wide-line rules compare a line with its own wide part, so two wide lines that face each other pass it. The script compares the metal with itself. No leaf and not the macro has a violation of either rule, and none has TopMetal2.
+
+Every npn13G2 unit's substrate ring is contacted and joined to its emitter, because the kit's cell leaves it without contacts, so each unit is its own substrate tie. Dummies are drawn with every terminal on VSSA or VDDA and are dropped by LVS. The schematics follow the drawings device for device, and no drawn leaf has wire-load capacitors.
 
 Design failures
 ---------------
@@ -1008,3 +1036,43 @@ Hold margin at the fast corner
 
 Core configuration without a DVDD level
    Once the shifters joined wraref, the clamp-offset bench of ``signoff/wraref_core.toml`` stopped with an undefined parameter dvdd, because that configuration's corners had no DVDD level. They now carry the macro's levels (1.2 V, 1.08 V and 1.32 V).
+
+Rb could not be drawn in the core's array from the bias netlist
+   Rb's 195 units lived in wraref_bias, so a core drawing that held them in its resistor array would not match its own schematic. Rb moved into wraref_core beside R2b (``netlist/units.py`` types both out), and the core and the bias gained the port NRB between Rb and NB2.
+
+Thick oxide between neighbouring hv devices
+   The PCells' own ThickGateOx boxes left gaps under 0.86 um between neighbouring devices (TGO.e) and under 0.27 um to the ties (TGO.b) in the bias, buffer and level-shifter leaves. Each leaf now draws one thick-oxide area over every row of neighbours and its ties. A well tie inside thick oxide also needs 0.62 um of NWell around it (NW.e1), so the shifters' wells grew.
+
+Bent rhigh against its neighbours
+   A bent rhigh at 0.4 um stripe spacing left a 0.02 um notch between a head's implant and the first bend (pSD.b, EXTB.b), and neighbouring resistor cells left 0.04 um gaps in pSD and EXTBlock. The buffer's RZ now has 0.7 um between stripes (its l recomputed to 40.22 um), and the bias draws pSD, nSD and EXTBlock over its whole resistor block.
+
+Short drops and crowded vias
+   A drop whose terminal lies within about 0.6 um of its track left a thin Metal3 wire between two pads (M3.b), and two drops of one net 0.05 um to 0.3 um apart left overlapping or crowded Via3 squares (V3.a, V3.b), in every leaf. Short drops are drawn as wide as their pads, drops of one net that sit close share one x, and the core's search for a free riser column now refuses a column beside one of its own net's shapes unless it is the same column.
+
+P+ too far from a well tie in the buffer
+   The buffer's pair row and PMOS row had P+ more than 20 um from a well tie (LU.a). A tie now sits in the middle of each row.
+
+Capacitor plates of the shifters too close
+   The two 4 x 4 um capacitors of a shifter had Metal5 plates 5.2 um wide and 0.22 um apart, which the project's rule script counts against the 0.24 um wide-line space on Metal5. CZ moved 0.04 um.
+
+Twin ratio and device names lost in the extracted bias
+   An extracted leaf takes no subcircuit parameters, so ``xbias ... twin={twin}`` stopped ngspice, and the extraction renumbers devices, so probes such as ``@n.xdut.xbias.xpb1b`` voided the runs. MTW now reads twin from wraref's scope, and the benches read replicas of the probed devices or zero-volt sources in the nets. The drawn MTW has one width, so the curvature bench sweeps k on the schematic bias (see Curvature lever).
+
+Coupling onto NRB
+   The first bias drawing put about 15 fF from VPB and 9 fF from VCP onto NRB, which sits on Rb's high impedance. The NRB track now runs beside the quiet VSSA and VNB tracks.
+
+Register pins on the die's sides
+   With the follow-pin rails extended to the die's boundary, the flow made Metal1 VDD and VSS pins on the left and right edges of the register's block. The rails now stay inside the core and only the Metal4 straps carry power pins.
+
+Cascode fingers too close to the next tie
+   With four fingers the cascode halves are 9.75 um wide, and at a 12 um pitch each well tie sat 0.25 um from the next device (Act.b, Cnt.g1). The pitch is 13 um. The well of the row then came 0.2 um from the NMOS cascode pair's substrate tie (NW.f, 0.24 um), and the row moved 0.5 um.
+
+Channel drops from above and below at one x
+   In the first assembly a drop from the core and a drop from the level shifters 0.2 um apart in x ended on neighbouring tracks, and their via pads came 0.16 um apart. The track assignment now places the upper net's track above the lower net's with 0.2 um of extra space wherever two such drops come within 1 um.
+
+Rails past the outline and straps against the channel
+   The first macro ran the left rails from the outline's edge by their centre, so VDDA's Metal4 stood 0.15 um outside the outline, and the register's Metal4 strap stubs ended 0.2 um under the first channel track (M4.b). The rows now start 1 um inside the outline and the stubs end 0.4 um under the channel.
+
+Operating point of the whole macro
+   The first bench of the assembled macro solved an operating point with the register held in reset. With the flops' latches in the flat netlist, ngspice fell into dynamic gmin stepping for minutes. The bench now starts the macro from a 10 us supply ramp, as the power-up bench does, and reads VREF at 60 us with a 0.1 mV settling check.
+

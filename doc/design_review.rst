@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, a second set of cases was raised against the first circuit, and the plan was reviewed again when the output moved to 1.200 V. Rows L1 to L9 are the cases that the drawing of the core met, and rows M1 and M2 those that the error model and the trim yield found. Rows X1 to X5 were raised against the plan of the output buffer, the enable and the trim register's level shifters, before their netlists, and rows X6 and X7 against the register's sequence and its power-up bench. Each row gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Figures come from ``signoff run signoff/wraref.toml``, on the schematic for rows R1 to S3 and on the extracted core for rows L1 to X5, unless a row names another run.
+The plan was reviewed before any design work, a second set of cases was raised against the first circuit, and the plan was reviewed again when the output moved to 1.200 V. Rows L1 to L9 are the cases that the drawing of the core met, rows L10 to L17 those that the drawing of the other leaves and the assembly of the macro met, and rows M1 and M2 those that the error model and the trim yield found. Rows X1 to X5 were raised against the plan of the output buffer, the enable and the trim register's level shifters, before their netlists, and rows X6 and X7 against the register's sequence and its power-up bench. Each row gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Figures come from ``signoff run signoff/wraref.toml``, on the schematic for rows R1 to S3 and on the extracted core for rows L1 to X5, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -132,6 +132,46 @@ The plan was reviewed before any design work, a second set of cases was raised a
      - serious
      - P1 is W/L 2, as the mirror, so C0 fills within a few microseconds of the core running. A bias-current sink on C0 keeps the start-up going when the core comes back from a dip near zero current.
      - rows overshoot and startup_20p (2 pF and 20 pF) and brownout at every corner
+   * - L10
+     - Rb drawn in the bias leaf, apart from R2b, would see another gradient and another edge than R2b, and a = 30/195 would no longer hold to the units' matching.
+     - serious
+     - Rb's 195 units moved into the core's array, 98 in a row over the middle row and 97 under it, so Rb and R2b share one centroid.
+     - row tc at every corner, check lvs of wraref_core
+   * - L11
+     - Cc's Metal5 bottom plate over the npn array adds capacitance to the array's Metal4 tracks (VA, VQ1, VQ4).
+     - moderate
+     - The plate is on VSSA, so the coupling goes to ground only, on nodes held by diode-connected npn units.
+     - rows loop, psrr and startup at every corner on the extracted macro
+   * - L12
+     - A drawn MTW has one width, so the twin ratio k cannot be swept with the bias extracted, and the lever study would read no change.
+     - moderate
+     - The curvature bench sweeps k on the schematic bias with every other leaf extracted, and says so in its output. The drawing holds k = 1.
+     - rows curvature_lever (pending) and tc_gain, design notes (Curvature lever)
+   * - L13
+     - In the channel between the leaves, a drop from a pin above and a drop from a pin below at nearly one x can short or leave their via pads too close.
+     - serious
+     - The assembly orders the tracks so that the upper net lies above the lower one with extra space, stops on a cycle, and refuses any two nets' wires closer than 0.25 um.
+     - checks drc and lvs of wraref_top
+   * - L14
+     - The flow adds port buffers, clock buffers and a hold delay cell, so the routed register no longer equals the synthesized gates that the power-up bench simulates.
+     - moderate
+     - LVS of the macro compares the drawing with the flow's own routed netlist, typed out by ``netlist/gates.py --routed``. The function is checked on the RTL in Icarus and on the synthesized gates in the power-up bench. No equivalence check between the routed netlist and the RTL is run.
+     - check lvs of wraref_top, rows register_bench, register_reset and powerup_code
+   * - L15
+     - Wiring from VDDA or VPB onto the high-impedance nodes VREFC (210 kohm) and NRB (on Rb) would return the supply ripple that X5 and L8 removed.
+     - moderate
+     - VREFC runs only through the buffer's pair area, and NRB beside the quiet VSSA and VNB tracks (about 15 fF from VPB in the first bias drawing).
+     - rows psrr_buffered and psrr_core at every corner on the extracted macro
+   * - L16
+     - An operating point of the whole macro cannot settle the register's flops (X7), so a DC bench of wraref_top stalls or reports an arbitrary code.
+     - moderate
+     - The macro's bench starts from a supply ramp with the register in reset and TEST_EN high, and reads VREF once it has settled.
+     - row macro_vref
+   * - L17
+     - With every leaf drawn at its own aspect ratio, the macro's outline grows past 0.10 mm2 (0.103 mm2 in the first assembly of all six blocks, with the core at 318 x 176 um).
+     - moderate
+     - The core was redrawn with its cascodes over the clamp pair and a narrower riser strip, the start-up sits mirrored beside the core, and the channel runs 0.24 um tracks.
+     - row macro_area (99 421 um2)
    * - M1
      - The trim range reaches 3.1 sigma above the untrimmed mean at typical and 3.4 sigma below it. One model die in 1000 needs code 35 to 36, gets code 31 and ends at 39 to 46 ppm/C, so about 3 % of runs of 30 samples would hold one die above the tc_mismatch limit.
      - moderate
