@@ -8,9 +8,9 @@ The trim code comes from wraref_trimreg, synthesisable SystemVerilog on the kit'
 
 The specification's curvature technique, a deliberate mismatch of a mirror device and its bias twin whose channel-length modulation cancels the VBE curvature, is not used. In this kit the twin's lever after trim is 0.019 mV against the 0.3 mV that the curvature lever row asks for. A weak-inversion mirror of 2000/1 µm devices reaches 1.73 mV but misses the mismatch row (42.7 ppm/°C), and one of 4000/2 µm devices meets the mismatch row with only 0.26 mV of lever (three recorded attempts, design notes, Curvature lever). The twin is held at k = 1, so wraref has no curvature correction. Its bow after trim is the kit's own VBE curvature, about 0.44 mV at typical, and the curvature lever row stays listed in `signoff/pending` as unmet with its best figure.
 
-The core is drawn in KLayout from the kit's device cells, 368 x 235 um, with the bipolars in a common centroid, the clamp pair, the cascodes and the mirror interdigitated or common-centroid with dummies, and R0, R2a, R2b and the trim segments interdigitated in one row of unit resistors. Every row of the specification is judged on the extracted core. The bias, start-up, buffer and level-shifter blocks are still schematic, and the register is simulated as gates on the kit's standard-cell SPICE.
+The whole macro is drawn in KLayout from the kit's device cells and the register's routed block, 368.05 x 270.13 um (0.0994 mm²), and passes the kit's DRC and LVS as one cell. Each leaf has its own drawing script and its own configuration with DRC, LVS and extraction. The core holds the bipolars in a common centroid under its compensation capacitor, the clamp pair, the cascodes and the mirror in common-centroid rows with dummies, and R0, R2a, R2b, the trim segments and Rb interdigitated in one array of unit resistors, so that Rb and R2b share one centroid. The buffer's input pair and load, and the bias block's mirrors and stacks, are common-centroid with dummies. Every row of the specification is judged with every leaf extracted, and the register is simulated as gates on the kit's standard-cell SPICE. `make lef` writes the abstract for a chip's placement.
 
-![wraref_core layout](doc/wraref_core_layout.png)
+![wraref_top layout](doc/wraref_top_layout.png)
 
 The chip's users read the datasheet, `doc/datasheet.rst`, with its electrical characteristics, the production trim procedure, the enable timing and the main curves.
 
@@ -118,8 +118,9 @@ The machine needs ngspice, Icarus Verilog, Yosys with its built-in SystemVerilog
 
 ```
 bash .ci/run     # installs the packages, then runs make check
-make check       # Python tests, the layout, signoff run on every configuration in signoff/, then signoff/pending
-make layout      # build/gds/wraref_core.gds from layout/wraref_core.py
+make check       # the layout and its abstract, Python tests, signoff run on every configuration in signoff/ at once, then signoff/pending
+make layout      # the register's flow, then every leaf and the macro into build/gds
+make lef         # build/lef/wraref_top.lef from the drawn macro
 ```
 
 One bench at one corner is run with `make sim BENCH=tc CORNER=slow_cold`. The following targets are not part of CI. Their results are recorded in the design notes and the datasheet. `make yield` and `make datasheet` read the run that `make check` leaves in `build/signoff/wraref`.
@@ -128,9 +129,10 @@ One bench at one corner is run with `make sim BENCH=tc CORNER=slow_cold`. The fo
 |---|---|
 | `make curvature` | the curvature bench by hand at all three corners, with its table over k |
 | `make tap` | the sweep of Rb's unit length for the best TC after an ideal trim at typical |
-| `make picture` | the layout picture in doc/ |
+| `make picture` | the layout pictures of the macro and the core in doc/ |
 | `make register` | the register's Icarus testbench and reset test, which signoff also runs |
-| `make flow` | the register through the kit's OpenROAD flow into build/flow, which the register_flow bench also runs |
+| `make flow` | the register through the kit's OpenROAD flow into build/flow, which `make layout` and the register_flow bench also run |
+| `make routed` | the routed register's netlist typed out of the flow's result, and the macro's netlist for LVS with it, into build/netlist |
 | `make gates` | netlist/wraref_trimreg.spice typed out of Yosys's synthesis of the register |
 | `make lambda` | the channel-length modulation of the mirror candidates at three temperatures |
 | `make crossings` | the vref, start-up, TC, buffer loop, enable and shifter benches at four crossings of the supply, temperature and process ranges, on the extracted core |
@@ -141,12 +143,12 @@ One bench at one corner is run with `make sim BENCH=tc CORNER=slow_cold`. The fo
 
 | Path | Contents |
 |---|---|
-| netlist/ | the leaf blocks, wraref and wraref_top, hand-written SPICE, with the unit resistor lines typed out by netlist/units.py and the register's gate-level netlist typed out by netlist/gates.py |
+| netlist/ | the leaf blocks, wraref and wraref_top, hand-written SPICE, with the unit resistor lines typed out by netlist/units.py, the register's gate-level netlist typed out by netlist/gates.py, and netlist/top.py, which writes the macro's netlist with the routed register for LVS |
 | rtl/ | the trim register in SystemVerilog |
 | flow/ | the register's configuration, constraints and run script for the kit's OpenROAD flow |
-| layout/ | the drawing script of wraref_core and the script of its picture |
+| layout/ | the drawing primitives (draw.py), one drawing script for each leaf, the macro's assembly (wraref_top.py), its abstract (lef.py) and the picture script |
 | bench/ | ngspice decks for each row, the TC, curvature, model and power-up command benches, the register's Icarus testbenches (bench/register) and its flow bench, and the scripts of the make targets above |
 | wraref/ | the trim procedure, the measurements, the benches' post-processing, the layout rule script, the error and noise model, the trim yield and the unit mismatch benches |
-| signoff/ | the configurations (wraref.toml for the macro, wraref_core.toml for the drawn core), the copy of the locked limits and the pending list |
+| signoff/ | the configurations (wraref.toml for every row of the specification, one for each drawn leaf, wraref_top.toml for the assembled macro), the copy of the locked limits and the pending list |
 | tests/ | Python tests, the decks they run (tests/cases) and the planted faults (tests/faults) |
 | doc/ | the datasheet with its plots and their generator, the design review table, the design notes and the records of the curvature lever's three attempts (doc/lever) |
