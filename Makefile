@@ -7,7 +7,7 @@ CORNERS := typical slow_cold fast_hot
 LEAVES := wraref_core wraref_bias wraref_startup wraref_buffer wraref_level
 KLAYOUT = KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT_PYTHON)
 
-.PHONY: check test gates layout lef picture signoff sim curvature lambda tap crossings yield datasheet flow routed register
+.PHONY: check test gates layout leaves lef picture signoff sim curvature lambda tap crossings yield datasheet flow routed register
 
 check: lef test signoff
 
@@ -18,9 +18,11 @@ gates:
 	$(PYTHON) netlist/gates.py
 
 # the leaves, then the macro around them and the register's routed block
-layout: flow routed
-	@for leaf in $(LEAVES); do $(KLAYOUT) layout/$$leaf.py || exit 1; done
+layout: flow routed leaves
 	$(KLAYOUT) layout/wraref_top.py
+
+leaves:
+	@for leaf in $(LEAVES); do $(KLAYOUT) layout/$$leaf.py || exit 1; done
 
 lef: layout
 	$(KLAYOUT_PYTHON) layout/lef.py build/gds/wraref_top.gds wraref_top build/lef/wraref_top.lef

@@ -23,6 +23,11 @@ op
 if alive
   let supply_op = v(supply)
   set supply_op = "$&supply_op"
+
+  * dvdd held from the start of the transient, since a shifter whose pull-downs start off can settle half way
+  let dvdd_op = v(dvdd)
+  set dvdd_op = "$&dvdd_op"
+  alter @vdvdd[pwl] = [ 0 $dvdd_op 1 $dvdd_op ]
   alter @vsupply[pwl] = [ 0 $supply_op 1 $supply_op ]
   save v(vref) v(en) i(vsupply) @n.xreplica_p2b.nsg13_hv_pmos[ids] @n.xreplica_p2c.nsg13_hv_pmos[ids]
 

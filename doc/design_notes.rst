@@ -1076,3 +1076,6 @@ Rails past the outline and straps against the channel
 Operating point of the whole macro
    The first bench of the assembled macro solved an operating point with the register held in reset. With the flops' latches in the flat netlist, ngspice fell into dynamic gmin stepping for minutes. The bench now starts the macro from a 10 us supply ramp, as the power-up bench does, and reads VREF at 60 us with a 0.1 mV settling check.
 
+
+Operating points slowed by resistor bodies
+   Magic extracts the body of every rhigh unit as a net of its own that only coupling capacitances reach, so the extracted core carries 285 nets with no DC path. Every operating point of the macro then started from a singular matrix and ran through dynamic gmin stepping, 55 s to 115 s for one operating point against 1.7 s with the core as schematic, and the TC bench's trim step at typical took 16.5 minutes on a loaded machine. Every configuration now sets ``rshunt=1e13`` in its simulator options, 10 Tohm from every node to ground. It moves VREF by 4.4 uV at typical (one operating point of the extracted macro, 1.1991276 V against 1.1991232 V without it). A shunt of 100 Tohm or more still left the matrix singular. The benches that set their own shunt of 1 Tohm (start-up, brown-out, enable and power-up) keep it.
