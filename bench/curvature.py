@@ -15,8 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 from wraref.design import VTARGET  # noqa: E402
 from wraref.deck import (  # noqa: E402
-    INSTANCE, SimulationError, fixture, guarded_sweep, model_libraries, printed_values, read_guarded_sweep, run, spiceinit,
-    without_includes,
+    INSTANCE, SimulationError, fixture, guarded_sweep, model_libraries, printed_values, read_guarded_sweep, replace_cell, run, spiceinit,
+    subcircuit, without_includes,
 )
 from wraref.measure import bow_mv, box_tc_ppm, ideal_trim  # noqa: E402
 
@@ -26,6 +26,8 @@ WORKERS = 2
 CELLS = ("wraref_bias", "wraref_startup", "wraref_core", "wraref_buffer", "wraref_level")
 
 TWIN = re.compile(r"^\.subckt\s+wraref\s[^\n]*?\btwin=(\S+)", re.M | re.I)
+READS_TWIN = re.compile(r"\btwin\b", re.I)
+SWEPT_CELL = "wraref_bias"
 
 
 def chosen_ratio():
@@ -129,9 +131,29 @@ def simulate(folder, header, netlist, ratios):
     return rows
 
 
+def swept_netlist(folder, netlist):
+    """The cells for the k sweep, and whether the bias leaf had to be taken from its schematic.
+
+    k scales MTW's width through the parameter twin. A drawn bias leaf has one MTW width and reads no twin, so
+    the sweep takes the schematic wraref_bias in its place and keeps every other leaf as given.
+    """
+    text = Path(netlist).read_text()
+    if READS_TWIN.search(subcircuit(text, SWEPT_CELL)):
+        return netlist, False
+    schematic = without_includes(ROOT / "netlist" / f"{SWEPT_CELL}.spice")
+    if not READS_TWIN.search(subcircuit(schematic, SWEPT_CELL)):
+        raise SimulationError(f"the schematic {SWEPT_CELL} reads no twin")
+    path = Path(folder) / "cells_k.spice"
+    path.write_text(f"* {SWEPT_CELL} from its schematic for the k sweep\n" + replace_cell(text, SWEPT_CELL, schematic) + "\n")
+    return path, True
+
+
 def report(folder, header, netlist):
     chosen = chosen_ratio()
     ratios = sorted(set(RATIOS) | {chosen})
+    netlist, replaced = swept_netlist(folder, netlist)
+    if replaced:
+        print(f"the k sweep simulates the schematic {SWEPT_CELL} (netlist/{SWEPT_CELL}.spice) in place of the drawn one, with the other leaves from the signoff netlist")
     rows = simulate(folder, header, netlist, ratios)
     by_ratio = {row["k"]: row for row in rows}
     bows = [row["bow"] for row in rows]

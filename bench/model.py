@@ -13,7 +13,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from wraref.design import CODE_MAX, CODE_MIN  # noqa: E402
-from wraref.deck import SimulationError, at_27, guarded_sweep, read_guarded_sweep, read_temperature_sweep, run, temperature_sweep, whole_circuit  # noqa: E402
+from wraref.deck import (  # noqa: E402
+    SimulationError, at_27, guarded_sweep, read_guarded_sweep, read_temperature_sweep, run, temperature_sweep, whole_circuit, with_ammeter,
+    without_includes,
+)
 from wraref.measure import read_wrdata  # noqa: E402
 from wraref.model import Loop, Model, Noise, Npn, Resistor, Switch, UNITS_Q0  # noqa: E402
 from wraref.trim import choose_code  # noqa: E402
@@ -70,12 +73,14 @@ LOOP_NODES = ("va", "vb", "vq1", "t4", "vq4")
 
 def loop_bench(folder, npn, resistor):
     """Core and bias loops at code 0, every trim switch on, over temperature."""
+    # the bias current is read in the wire from nb2's source to rb, since a drawn bias leaf has no device names
+    top = with_ammeter(without_includes(ROOT / "netlist" / "wraref.spice"), "xbias", "NRB", "vbias")
     nodes = " ".join(f"v(xdut.xcore.{node})" for node in LOOP_NODES) + " v(xdut.ict) v(xdut.xbias.nqb) v(xdut.nrb) v(xdut.vrefc)"
     control = "\n".join([
-        f"save v(vref) v(xdut.xcore.vb) v(xdut.xcore.vq1) v(thermal) {nodes} @n.xdut.xbias.xnb2b.nsg13_hv_nmos[ids]",
-        guarded_sweep("loop", f"{nodes} bias_current", lets=("let bias_current = abs(@n.xdut.xbias.xnb2b.nsg13_hv_nmos[ids])",)),
+        f"save v(vref) v(xdut.xcore.vb) v(xdut.xcore.vq1) v(thermal) {nodes} v.xdut.vbias#branch",
+        guarded_sweep("loop", f"{nodes} bias_current", lets=("let bias_current = abs(i(v.xdut.vbias))",)),
     ])
-    whole_circuit(folder, "loop", CODE_MIN, control)
+    whole_circuit(folder, "loop", CODE_MIN, control, top=top)
     temps, vref, (va, vb, vq1, t4, vq4, ict, nqb, nrb, core_output, bias_current) = read_guarded_sweep(folder, "loop", 10)
 
     core = (vb - vq1) / resistor.chain("R0", temps)

@@ -3,7 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from wraref.deck import HALVES, SimulationError, model_libraries, printed_values, read_guarded_sweep
+from wraref.deck import (
+    HALVES, SimulationError, model_libraries, printed_values, read_guarded_sweep, replace_cell, subcircuit, with_ammeter,
+)
 
 
 def test_printed_values_reads_only_name_equals_number_lines():
@@ -70,3 +72,84 @@ def test_guarded_sweep_guards_the_core_node_and_returns_the_pin(tmp_path):
     write_sweep(tmp_path, lambda temps: 1.2 + 0 * temps, core_output=lambda temps: 0.9 + 0 * temps)
     with pytest.raises(SimulationError, match="left its operating point"):
         read_guarded_sweep(tmp_path, "sweep", 1)
+
+
+# zero-volt source in a port wire
+
+TOP = """.subckt wraref VDDA VSSA EN VREF twin=1.0
+xbias VDDA VSSA EN VGN VNB ICT NRB wraref_bias
+xcore VDDA VSSA VGN VNB ICT NRB VREF wraref_core
+.ends wraref"""
+
+
+def test_ammeter_splits_the_port_wire():
+    lines = with_ammeter(TOP, "xbias", "NRB", "vbias").splitlines()
+    assert lines == [
+        ".subckt wraref VDDA VSSA EN VREF twin=1.0",
+        "xbias VDDA VSSA EN VGN VNB ICT NRB_xbias wraref_bias",
+        "vbias NRB_xbias NRB dc 0",
+        "xcore VDDA VSSA VGN VNB ICT NRB VREF wraref_core",
+        ".ends wraref",
+    ]
+
+
+def test_ammeter_ignores_case_and_keeps_the_cell_name():
+    netlist = TOP.replace("xbias VDDA VSSA EN VGN VNB ICT NRB wraref_bias", "XBIAS VDDA VSSA EN VGN VNB ICT nrb nrb")
+    assert "XBIAS VDDA VSSA EN VGN VNB ICT NRB_xbias nrb" in with_ammeter(netlist, "xbias", "NRB", "vbias")
+
+
+@pytest.mark.parametrize("netlist, message", [
+    (TOP.replace("xbias", "xbias2"), "0 instances named xbias"),
+    (TOP + "\nxbias VDDA VSSA EN VGN VNB ICT NRB wraref_bias", "2 instances named xbias"),
+    (TOP.replace("ICT NRB wraref_bias", "ICT NRC wraref_bias"), "0 ports on NRB"),
+    (TOP.replace("VNB ICT NRB wraref_bias", "NRB ICT NRB wraref_bias"), "2 ports on NRB"),
+    (TOP.replace("VREF wraref_core", "VREF NRB_xbias wraref_core"), "already has a net NRB_xbias"),
+    ("", "0 instances"),
+])
+def test_ammeter_refuses_a_netlist_it_cannot_split(netlist, message):
+    with pytest.raises(SimulationError, match=message):
+        with_ammeter(netlist, "xbias", "NRB", "vbias")
+
+
+# one leaf swapped in a netlist of cells
+
+CELLS = """* the cells
+.subckt wraref_bias VDDA VSSA VN
+X0 VN VN tw1 VDDA sg13_hv_pmos w=8u l=8u
+.ends wraref_bias
+
+.subckt wraref_core VDDA VSSA VN
+X0 VN VSSA VSSA rhigh w=2u l=4.725u
+.ends wraref_core
+"""
+SCHEMATIC = """.param twin=1.0
+.subckt wraref_bias VDDA VSSA VN
+XMTW VN VN VDDA VDDA sg13_hv_pmos w={16u*twin} l=8u
+.ENDS
+"""
+
+
+def test_subcircuit_finds_one_block():
+    assert subcircuit(CELLS, "wraref_core").splitlines() == [
+        ".subckt wraref_core VDDA VSSA VN", "X0 VN VSSA VSSA rhigh w=2u l=4.725u", ".ends wraref_core"]
+
+
+def test_replace_cell_swaps_only_that_cell():
+    swapped = replace_cell(CELLS, "wraref_bias", SCHEMATIC)
+    assert swapped.splitlines() == [
+        "* the cells", ".param twin=1.0", ".subckt wraref_bias VDDA VSSA VN", "XMTW VN VN VDDA VDDA sg13_hv_pmos w={16u*twin} l=8u",
+        ".ENDS", "", ".subckt wraref_core VDDA VSSA VN", "X0 VN VSSA VSSA rhigh w=2u l=4.725u", ".ends wraref_core"]
+
+
+@pytest.mark.parametrize("netlist, replacement", [
+    (CELLS.replace("wraref_bias", "wraref_bias2"), SCHEMATIC),
+    (CELLS + CELLS, SCHEMATIC),
+    (CELLS.replace(".ends wraref_bias\n", "").replace(".ends wraref_core\n", ""), SCHEMATIC),
+    (CELLS.replace(".ends wraref_bias\n", ""), SCHEMATIC),
+    (CELLS, SCHEMATIC.replace("wraref_bias", "wraref_level")),
+    (CELLS, SCHEMATIC.replace(".ENDS", "")),
+    (CELLS, ""),
+])
+def test_replace_cell_refuses_a_missing_or_unclosed_cell(netlist, replacement):
+    with pytest.raises(SimulationError, match="wraref_bias"):
+        replace_cell(netlist, "wraref_bias", replacement)

@@ -66,6 +66,23 @@ def without_includes(path):
     return "\n".join(line for line in Path(path).read_text().splitlines() if not line.lower().startswith(".include"))
 
 
+def subcircuit(netlist, cell):
+    """The .subckt to .ends block of cell in a netlist's text. Raises unless there is exactly one, closed."""
+    blocks = re.findall(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b[^\n]*", netlist, re.I | re.M | re.S)
+    opened = re.findall(rf"^\.subckt\s+{re.escape(cell)}\s", netlist, re.I | re.M)
+    if len(blocks) != 1 or len(opened) != 1:
+        raise SimulationError(f"{cell}: {len(opened)} definitions, {len(blocks)} closed by .ends")
+    if len(re.findall(r"^\.subckt\s", blocks[0], re.I | re.M)) != 1:
+        raise SimulationError(f"{cell}: another .subckt starts before its .ends")
+    return blocks[0]
+
+
+def replace_cell(netlist, cell, replacement):
+    """The netlist with the definition of cell swapped for replacement, which must define that cell once."""
+    subcircuit(replacement, cell)
+    return netlist.replace(subcircuit(netlist, cell), replacement.strip(), 1)
+
+
 def fixture(code):
     """Supply, trim pins, load, node sets and the instance, at one trim code."""
     return "\n".join([without_includes(ROOT / "bench" / "dut.inc"), INSTANCE, f".param code={code}"])
@@ -152,14 +169,40 @@ def run(folder, name, deck):
     return log
 
 
-def whole_circuit(folder, name, code, control):
-    """Run the macro at one trim code through the signoff header and netlist. The control lines run only while the core guard holds."""
+def with_ammeter(netlist, instance, net, source):
+    """The netlist with a zero-volt source named source in the wire from one instance's port net to the rest of net.
+
+    The instance keeps its side under a new name, so the source's current is positive out of that port. No drawn
+    leaf is touched, so the current can be read whether the leaves are schematic or extracted.
+    """
+    lines = netlist.splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[:1] and line.split()[0].lower() == instance.lower()]
+    if len(found) != 1:
+        raise SimulationError(f"ammeter: {len(found)} instances named {instance}")
+    index = found[0]
+    words = lines[index].split()
+    ports = [position for position, word in enumerate(words[1:-1], 1) if word.lower() == net.lower()]
+    if len(ports) != 1:
+        raise SimulationError(f"ammeter: {instance} has {len(ports)} ports on {net}")
+    inner = f"{net}_{instance}"
+    if any(word.lower() == inner.lower() for line in lines for word in line.split()):
+        raise SimulationError(f"ammeter: the netlist already has a net {inner}")
+    words[ports[0]] = inner
+    lines[index:index + 1] = [" ".join(words), f"{source} {inner} {net} dc 0"]
+    return "\n".join(lines)
+
+
+def whole_circuit(folder, name, code, control, top=None):
+    """Run the macro at one trim code through the signoff header and netlist. The control lines run only while the core guard holds.
+
+    top, if given, is the text of the macro's own level in place of netlist/wraref.spice.
+    """
     guard = (ROOT / "bench" / "guard.inc").read_text()
     deck = "\n".join([
         f"* wraref {name}",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
-        without_includes(ROOT / "netlist" / "wraref.spice"),
+        top if top is not None else without_includes(ROOT / "netlist" / "wraref.spice"),
         fixture(code),
         ".control",
         "op",

@@ -25,7 +25,7 @@ from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "netlist"))
 
-from units import BIAS, CORE  # noqa: E402
+from units import CORE  # noqa: E402
 
 BOLTZMANN = 8.617333262e-5
 KELVIN = 273.15
@@ -39,8 +39,7 @@ UNITS_QB = 1
 
 # unit resistors of each chain, from the table that types out the netlists
 CORE_UNITS = {name: (series, parallel) for name, _, _, _, series, parallel, _, _ in CORE}
-BIAS_UNITS = {name: (series, parallel) for name, _, _, _, series, parallel, _, _ in BIAS}
-CHAINS = {name: series / parallel for name, (series, parallel) in {**CORE_UNITS, **BIAS_UNITS}.items()}
+CHAINS = {name: series / parallel for name, (series, parallel) in CORE_UNITS.items()}
 TRIM_SEGMENTS = ("RT0", "RT1", "RT2", "RT3", "RT4")
 
 # polynomial fits in (T - 27 C) / 100 C

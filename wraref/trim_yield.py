@@ -11,7 +11,7 @@ import numpy as np
 
 from .design import CODE_MAX, CODE_MID, CODE_MIN
 from .measure import box_tc_ppm
-from .model import CORE_UNITS, BIAS_UNITS, Draw, Model, ModelError, UNITS_Q0, UNITS_Q1, UNITS_Q4, UNITS_QB, scaled
+from .model import CORE_UNITS, Draw, Model, ModelError, UNITS_Q0, UNITS_Q1, UNITS_Q4, UNITS_QB, scaled
 from .run_files import RunError, SAMPLES, transistor_samples
 from .trim import TrimError, choose_code
 
@@ -81,7 +81,7 @@ def draw_die(generator, sigmas):
         ln_area_q1=mean_area(generator, area, UNITS_Q1),
         ln_area_q4=mean_area(generator, area, UNITS_Q4),
         ln_area_qb=mean_area(generator, area, UNITS_QB),
-        resistors={name: chain_factor(generator, unit, series, parallel) for name, (series, parallel) in {**CORE_UNITS, **BIAS_UNITS}.items()},
+        resistors={name: chain_factor(generator, unit, series, parallel) for name, (series, parallel) in CORE_UNITS.items()},
         clamp_offset=pair("clamp_offset_v"),
         mirror_a=tuple((mirror_a - mirror_b) * sigmas["mirror_current_rel"]),
         mirror_o=tuple((mirror_o - mirror_b) * sigmas["mirror_current_rel"]),
