@@ -7,9 +7,11 @@ CORNERS := typical slow_cold fast_hot
 LEAVES := wraref_core wraref_bias wraref_startup wraref_buffer wraref_level
 KLAYOUT = KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT_PYTHON)
 
-.PHONY: check test gates layout leaves lef picture signoff sim curvature lambda tap crossings yield datasheet flow routed register
+.PHONY: check test gates layout leaves lef picture signoff configs sim curvature lambda tap crossings yield datasheet flow routed register
 
-check: lef test signoff
+# the tests run beside the sign-off, once the layout and its abstract are built
+check: lef
+	@$(MAKE) --no-print-directory -j2 test configs
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -31,8 +33,11 @@ picture: layout
 	$(KLAYOUT_PYTHON) layout/picture.py build/gds/wraref_top.gds doc/wraref_top_layout.png
 	$(KLAYOUT_PYTHON) layout/picture.py build/gds/wraref_core.gds doc/wraref_core_layout.png
 
-# every configuration at once, their reports printed in turn
 signoff: layout
+	@$(MAKE) --no-print-directory configs
+
+# every configuration at once, their reports printed in turn
+configs:
 	@mkdir -p build/logs; runs=""; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
 	  signoff run $$config > build/logs/$$name.log 2>&1 & runs="$$runs $$!:$$name"; done; \
