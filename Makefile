@@ -9,8 +9,9 @@ KLAYOUT = KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT_PYTHON)
 
 .PHONY: check test gates layout leaves lef picture signoff configs sim curvature lambda tap crossings yield datasheet flow routed register
 
-# the tests run beside the sign-off, once the layout and its abstract are built
-check: lef
+# the flow beside the leaves, then the tests beside the sign-off once the layout and its abstract are built
+check:
+	@$(MAKE) --no-print-directory -j2 lef
 	@$(MAKE) --no-print-directory -j2 test configs
 
 test:
@@ -20,7 +21,7 @@ gates:
 	$(PYTHON) netlist/gates.py
 
 # the leaves, then the macro around them and the register's routed block
-layout: flow routed leaves
+layout: routed leaves
 	$(KLAYOUT) layout/wraref_top.py
 
 leaves:
@@ -72,7 +73,7 @@ register:
 flow:
 	bash flow/run.sh
 
-# the routed block's netlist for the macro's LVS, after make flow
-routed:
+# the routed block's netlist for the macro's LVS
+routed: flow
 	$(PYTHON) netlist/gates.py --routed
 	$(PYTHON) netlist/top.py

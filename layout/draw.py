@@ -1,5 +1,8 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -8,6 +11,11 @@ sys.path.insert(0, str(KIT / "libs.tech/klayout/python/pycell4klayout-api/source
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "netlist"))
+
+# the kit's pcell library writes and deletes fixed file names in the temporary folder, so drawings that run at
+# once each get a folder of their own
+tempfile.tempdir = tempfile.mkdtemp(prefix="draw-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401

@@ -132,7 +132,7 @@ One bench at one corner is run with `make sim BENCH=tc CORNER=slow_cold`. The fo
 | `make picture` | the layout pictures of the macro and the core in doc/ |
 | `make register` | the register's Icarus testbench and reset test, which signoff also runs |
 | `make flow` | the register through the kit's OpenROAD flow into build/flow, which `make layout` and the register_flow bench also run |
-| `make routed` | the routed register's netlist typed out of the flow's result, and the macro's netlist for LVS with it, into build/netlist |
+| `make routed` | the register's flow, then its routed netlist and the macro's netlist for LVS with it, into build/netlist |
 | `make gates` | netlist/wraref_trimreg.spice typed out of Yosys's synthesis of the register |
 | `make lambda` | the channel-length modulation of the mirror candidates at three temperatures |
 | `make crossings` | the vref, start-up, TC, buffer loop, enable and shifter benches at four crossings of the supply, temperature and process ranges, on the extracted core |
