@@ -865,7 +865,7 @@ An error that the trim does not see as PTAT costs up to a full code of slope, be
 Layout
 ------
 
-Every leaf is drawn by its own script in ``layout/`` (``make layout``). The scripts share the primitives of ``layout/draw.py``: the kit's PCells placed one at a time, the npn13G2 cell of ``sg13g2_pr.gds``, a gate bar below and two Metal2 source and drain bars above every MOS, nets as Metal3 drops onto Metal4 tracks, one capacitor helper and one bent-resistor helper. Each script refuses to write a layout in which a Metal2 to Metal4 wire of one net comes within 0.25 um of another net's, which keeps shorts out before LVS. Every leaf brings each port to its top edge (the core to its bottom edge) as a 0.5 x 1.0 um Metal3 pin, and ``layout/wraref_top.py`` assembles the macro from the leaves and the register's routed block. ``make picture`` renders ``doc/wraref_top_layout.png`` and ``doc/wraref_core_layout.png``.
+Every leaf is drawn by its own script in ``layout/`` (``make layout``). The scripts share the primitives of ``layout/draw.py``: the kit's PCells placed one at a time, the npn13G2 cell of ``sg13g2_pr.gds``, a gate bar below and two Metal2 source and drain bars above every MOS, nets as Metal3 drops onto Metal4 tracks, one capacitor method and one bent-resistor method. Each script refuses to write a layout in which a Metal2 to Metal4 wire of one net comes within 0.25 um of another net's, which keeps shorts out before LVS. Every leaf brings each port to its top edge (the core to its bottom edge) as a 0.5 x 1.0 um Metal3 pin, and ``layout/wraref_top.py`` assembles the macro from the leaves and the register's routed block. ``make picture`` renders ``doc/wraref_top_layout.png`` and ``doc/wraref_core_layout.png``.
 
 .. image:: wraref_top_layout.png
    :width: 100 %

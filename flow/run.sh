@@ -12,7 +12,8 @@ mkdir -p "$work"
 # flow, finish by default
 start=$(date +%s)
 status=0
-make -C "$FLOW_HOME" --no-print-directory \
+# the flow's own make must not join a parallel make that called this script
+env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$FLOW_HOME" --no-print-directory \
     DESIGN_CONFIG="$root/flow/config.mk" \
     WORK_HOME="$work" \
     NUM_CORES=2 \
