@@ -132,7 +132,8 @@ Electrical characteristics
 
 The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, −40 °C) and fast_hot (ff, bcs passives, 3.6 V, 125 °C). Min and max are the extremes over the three corners, or over the model's 1000 dice where the conditions say so. Every figure is at VREF with a 2 pF load unless the conditions say otherwise. The source column tells where each figure comes from.
 
-- **extracted** is the macro with the drawn core extracted by Magic (capacitance only) and the bias, start-up, buffer and level-shifter blocks as schematic, simulated in ngspice. Run A is ``signoff run signoff/wraref.toml`` on commit 22c01ef, whose tables are ``build/signoff/wraref/spec/table.md`` and ``values.csv``. ``.ci/run`` runs the same configuration.
+- **extracted** is the macro with the drawn core extracted by Magic (capacitance only) and the bias, start-up, buffer and level-shifter blocks as schematic, simulated in ngspice. Run A is ``signoff run signoff/wraref.toml`` on commit 22c01ef, whose tables are ``build/signoff/wraref/spec/table.md`` and ``values.csv``. 
+- **run C** is the sign-off that ``.ci/run`` made on a clean clone of commit 093440d, with every leaf drawn and simulated from its extracted netlist (the curvature bench alone takes the bias from its schematic, since its sweep changes the twin's width). It repeats run A's figures within 1 % (0.3 deg for the phase margins), except the PSRR (57.2 dB against 58.3 dB at slow_cold), the EN-low current (2.99 nA against 2.49 nA), the start-up overshoot (0.0065 % against 0.005 %) and the figures of the mismatch samples, which are drawn anew (worst TC 13.2 ppm/C at sample 18, smallest trim margin 5.65 LSB at sample 26, untrimmed 1.153 V to 1.246 V). The layout section quotes run C and each leaf's own configuration in it.
 - **model** is ``wraref/model.py`` with the parameters that the model bench fitted in run A. Run B is ``make yield`` after run A (1000 dice a corner, seed 20261225, unit sigmas from ``python3 -m wraref.mismatch``, 200 copies, seed 1). The model's dice draw the buffer's offset as well.
 - **layout** is ``signoff run signoff/wraref_core.toml`` on commit 4e115c0, which only adds the DVDD level to that configuration's corners.
 
@@ -388,14 +389,14 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
      - mV
      - model
      - A
-   * - core area
-     - bounding box of wraref_core
+   * - macro area
+     - bounding box of wraref_top
      -
-     - 86 539
+     - 99 421
      -
      - µm²
      - layout
-     - A
+     - C
 
 The untrimmed output spans 1.151 V to 1.251 V (mean ± 3σ of the 30 transistor samples, run A), and the curvature of the kit's VBE, not the trim, limits the TC at typical.
 
@@ -578,7 +579,7 @@ Recovery from supply dips at typical, the corner of the slowest recovery, extrac
 Layout
 ------
 
-The macro wraref_top is 368.05 µm by 270.13 µm (0.0994 mm², ``signoff run signoff/wraref_top.toml``), with its origin at the lower left corner. It passes the kit's DRC and LVS as one cell, with the register as the flow routed it. Every leaf uses Metal1 to Metal4 for wiring and Metal5 and TopMetal1 only for its MIM capacitors. The macro has no TopMetal2, so a chip's power grid and signals may cross it on TopMetal2 only. The abstract ``build/lef/wraref_top.lef`` (``make lef``) holds the outline, the pins below and an obstruction over the whole outline on Metal1 to Metal5 and TopMetal1.
+The macro wraref_top is 368.05 µm by 270.13 µm (0.0994 mm², ``signoff run signoff/wraref_top.toml`` in run C), with its origin at the lower left corner. It passes the kit's DRC and LVS as one cell, with the register as the flow routed it. Every leaf uses Metal1 to Metal4 for wiring and Metal5 and TopMetal1 only for its MIM capacitors. The macro has no TopMetal2, so a chip's power grid and signals may cross it on TopMetal2 only. The abstract ``build/lef/wraref_top.lef`` (``make lef``) holds the outline, the pins below and an obstruction over the whole outline on Metal1 to Metal5 and TopMetal1.
 
 .. list-table:: Pins, in µm from the lower left corner
    :header-rows: 1

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Every figure in these notes names the run that made it: a bench of ``signoff/wraref.toml`` run by ``signoff sim`` at one corner (the same decks and seeds that ``signoff run`` uses), or a make target. Since the core is drawn, ``signoff sim`` simulates its extracted netlist with the bias, start-up and buffer blocks as schematic, and ``signoff sim --schematic`` the schematic of all four. Figures are from the schematic unless they are marked as from the extracted core. Run A is ``signoff run signoff/wraref.toml`` on commit 22c01ef, which simulates the extracted core with the other blocks as schematic. The sections written before the level shifters quote the same run on commit 20b030a. Run A repeats those figures within 0.1 %, except the EN-low current and the figures of the mismatch samples, which are given anew from run A. Every row measures the pin VREF, behind the buffer, except the core's own figures (saturation margin, clamp headroom and the clamp loop), which stay on the core. The section on the curvature lever keeps its schematic figures from before the unit resistors.
+Every figure in these notes names the run that made it: a bench of ``signoff/wraref.toml`` run by ``signoff sim`` at one corner (the same decks and seeds that ``signoff run`` uses), or a make target. Since every leaf is drawn, ``signoff sim`` simulates their extracted netlists, and ``signoff sim --schematic`` the schematics. Figures are from the schematic unless they are marked as extracted. Run A simulated only the core as drawn. Run A is ``signoff run signoff/wraref.toml`` on commit 22c01ef, which simulates the extracted core with the other blocks as schematic. The sections written before the level shifters quote the same run on commit 20b030a. Run A repeats those figures within 0.1 %, except the EN-low current and the figures of the mismatch samples, which are given anew from run A. Every row measures the pin VREF, behind the buffer, except the core's own figures (saturation margin, clamp headroom and the clamp loop), which stay on the core. The section on the curvature lever keeps its schematic figures from before the unit resistors. Run C is the sign-off that ``.ci/run`` made on a clean clone of commit 093440d, with every leaf drawn and simulated from its extracted netlist (the curvature bench alone takes the bias from its schematic, since its sweep changes the twin's width). It repeats run A's figures within 1 % (0.3 deg for the phase margins), except the PSRR (57.2 dB against 58.3 dB at slow_cold), the EN-low current (2.99 nA against 2.49 nA), the start-up overshoot (0.0065 % against 0.005 %) and the figures of the mismatch samples, which are drawn anew (worst TC 13.2 ppm/C at sample 18, smallest trim margin 5.65 LSB at sample 26, untrimmed 1.153 V to 1.246 V). The Layout section and the design failures of the drawing quote run C or the runs they name.
 
 Output voltage
 --------------
@@ -918,7 +918,7 @@ The core keeps the matching of its first drawing and is arranged in three bands:
 
 The first redraw placed the trim columns under the cascodes, which left the mirror 15 um higher than the clamp band needed. The cascodes were redrawn with four 10 um fingers (the netlist's ng follows) and moved over the clamp pair, which took the core from 318 x 191 um to 312 x 172 um.
 
-The macro is 368.05 x 270.13 um (99 421 um2, from ``signoff run signoff/wraref_top.toml``). The core and the start-up, mirrored about the x axis so its pins face down, sit over a routing channel, and the bias, the buffer, the level shifters and the register sit under it with their pins facing up. Every net between leaves has one Metal4 track in the channel and a Metal3 drop from each pin. Where a drop from above and a drop from below come within 1 um in x, the upper net's track is placed above the lower net's with extra space, and the script stops on a cycle. VDDA, VSSA and DVDD run as 0.8 um rails in the channel and leave it at the macro's left (VDDA, VSSA, EN) and right (DVDD, VREF) edges. The register's ports other than TRIM lie on its bottom edge and are carried down to the macro's bottom edge. Its VDD and VSS straps join DVDD and VSSA from the channel.
+The macro is 368.05 x 270.13 um (99 421 um2, from ``signoff run signoff/wraref_top.toml`` in run C). The core and the start-up, mirrored about the x axis so its pins face down, sit over a routing channel, and the bias, the buffer, the level shifters and the register sit under it with their pins facing up. Every net between leaves has one Metal4 track in the channel and a Metal3 drop from each pin. Where a drop from above and a drop from below come within 1 um in x, the upper net's track is placed above the lower net's with extra space, and the script stops on a cycle. VDDA, VSSA and DVDD run as 0.8 um rails in the channel and leave it at the macro's left (VDDA, VSSA, EN) and right (DVDD, VREF) edges. The register's ports other than TRIM lie on its bottom edge and are carried down to the macro's bottom edge. Its VDD and VSS straps join DVDD and VSSA from the channel.
 
 ``make lef`` writes ``build/lef/wraref_top.lef`` with ``layout/lef.py``: the outline from the boundary shape, every labelled pin on its own layer and an obstruction over the whole outline on every routing layer that the macro uses, except the pin shapes. ``tests/test_lef.py`` reads it back and compares its size and every pin with the drawing.
 

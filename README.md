@@ -33,63 +33,69 @@ VSSA ─┴────────────────┴──────
 
 ## Results
 
-Every figure below is from run A, `signoff run signoff/wraref.toml` on commit 22c01ef, with the drawn core extracted by Magic (capacitance only), the bias, start-up, buffer and level-shifter blocks as schematic, and the register as gates in the power-up bench. signoff's own table marks these rows "on the schematic", and its run notes that wraref_bias, wraref_startup, wraref_buffer and wraref_level are simulated from their SPICE netlists with no layout. `.ci/run` runs the same configuration. The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, −40 °C) and fast_hot (ff, bcs passives, 3.6 V, 125 °C). Mismatch rows use 30 fixed-seed samples, which draw the buffer's devices too. Every row measures the pin VREF, except the saturation margin, the clamp headroom and the clamp loop, which belong to the core.
+Every figure below is from run C, the sign-off that `.ci/run` made on a clean clone of commit 093440d with an empty HOME (`make check`, every configuration in `signoff/`). Every leaf (bias, start-up, core, buffer and level shifters) is drawn and simulated from its netlist extracted by Magic (capacitance only), and the register is simulated as gates in the power-up bench. The curvature bench alone simulates the bias from its schematic, because its sweep changes the width of the twin MTW. The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, −40 °C) and fast_hot (ff, bcs passives, 3.6 V, 125 °C). Mismatch rows use 30 fixed-seed samples. Every row measures the pin VREF, except the saturation margin, the clamp headroom and the clamp loop, which belong to the core. Every simulation shunts each node with 10 TΩ (design notes, Design failures), which moves VREF by 4.4 µV.
 
 | Figure | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| VREF at 27 °C, 3.3 V, code 16 | 0.95 V to 1.25 V | 1.1991 V | typical | extracted core |
-| VREF against about 1.2 V (own row) | 1.14 V to 1.26 V | 1.1991 V | typical | extracted core |
-| clamp-pair VDS (own row) | ≥ 0.2 V | 0.287 V | slow_cold | extracted core |
-| mirror and cascode VDS − VDSAT (own row) | ≥ 0.1 V | 0.137 V | fast_hot | extracted core |
-| VREF error after trim | ≤ 3 mV | 1.63 mV | slow_cold | extracted core |
-| TC after trim, box method, −40 °C to 125 °C | ≤ 20 ppm/°C | 6.82 ppm/°C | slow_cold | extracted core |
-| worst TC of 30 mismatch samples | ≤ 30 ppm/°C | 13.9 ppm/°C | typical | extracted core |
-| TC at typical (stretch) | ≤ 10 ppm/°C | 2.30 ppm/°C | typical | extracted core |
-| trim code margin inside the range | ≥ 0 LSB | 0.16 LSB | typical sample 13, 30 samples per corner | extracted core |
-| untrimmed VREF, mean ± 3σ of 30 samples | reported | 1.151 V to 1.251 V | typical | extracted core |
-| line regulation, 3.0 V to 3.6 V | ≤ 1.5 mV/V | 0.55 mV/V | fast_hot | extracted core |
-| PSRR at 10 kHz, 2 pF load | ≥ 40 dB | 58.3 dB | slow_cold | extracted core |
-| PSRR at VREF, codes 0, 16 and 31, 2 pF and 20 pF (own row) | ≥ 46 dB | 58.3 dB | slow_cold, 20 pF | extracted core |
-| PSRR at VREFC, codes 0, 16 and 31 (own row) | ≥ 50 dB | 58.2 dB | slow_cold | extracted core |
-| supply current at 3.3 V, 27 °C | ≤ 16 µA | 14.03 µA | typical | extracted core |
-| start-up from a 10 µs supply ramp | ≤ 50 µs | 27.5 µs | fast_hot | extracted core |
-| start-up with 20 pF on VREF (own row) | ≤ 50 µs | 27.2 µs | fast_hot | extracted core |
-| start-up overshoot, 2 pF and 20 pF (own row) | ≤ 10 % | 0.005 % | slow_cold, 20 pF | extracted core |
-| recovery from a supply dip to 0 V, 1.0 V, 1.8 V or 2.5 V (own row) | ≤ 50 µs | 26.2 µs | typical | extracted core |
-| clamp-loop phase margin | ≥ 50° | 93.2° | fast_hot | extracted core |
-| buffer phase margin, 2 pF and 20 pF, 0 and 1 µA | ≥ 50° | 64.1° | fast_hot, 20 pF | extracted core |
-| buffer open-loop gain (own row) | ≥ 80 dB | 104.8 dB | fast_hot | extracted core |
-| buffer closed-loop output resistance (own row) | ≤ 500 Ω | 21.1 Ω | fast_hot | extracted core |
-| buffer VDS − VDSAT, drain-end segments and output devices (own row) | ≥ 0.1 V | 0.121 V | fast_hot | extracted core |
-| buffer supply current (own row) | ≤ 3 µA | 2.73 µA | typical | extracted core |
-| supply current with EN low (own row, printed at every corner) | ≤ 50 nA | 2.49 nA | typical | extracted core |
-| trim code with DVDD at 0 V, VDDA ramps of 1 µs, 100 µs and 1 ms (own rows, code and held) | 16 | 16, held | every corner | extracted core |
-| settling at power-up with the register reading fuses 01101b, from the start of the ramps (own row) | ≤ 50 µs | 27.7 µs | typical | extracted core, register as gates |
-| code at the trim switches after that power-up (own row) | 29 | 29 | every corner | extracted core, register as gates |
+| VREF at 27 °C, 3.3 V, code 16 | 0.95 V to 1.25 V | 1.1991 V | typical | extracted |
+| VREF against about 1.2 V (own row) | 1.14 V to 1.26 V | 1.1991 V | typical | extracted |
+| clamp-pair VDS (own row) | ≥ 0.2 V | 0.287 V | slow_cold | extracted |
+| mirror and cascode VDS − VDSAT (own row) | ≥ 0.1 V | 0.137 V | fast_hot | extracted |
+| VREF error after trim | ≤ 3 mV | 1.63 mV | slow_cold | extracted |
+| TC after trim, box method, −40 °C to 125 °C | ≤ 20 ppm/°C | 6.81 ppm/°C | slow_cold | extracted |
+| worst TC of 30 mismatch samples | ≤ 30 ppm/°C | 13.2 ppm/°C | typical sample 18 | extracted |
+| TC at typical (stretch) | ≤ 10 ppm/°C | 2.31 ppm/°C | typical | extracted |
+| trim code margin inside the range | ≥ 0 LSB | 5.65 LSB | typical sample 26, 30 samples per corner | extracted |
+| untrimmed VREF, mean ± 3σ of 30 samples | reported | 1.153 V to 1.246 V | typical | extracted |
+| line regulation, 3.0 V to 3.6 V | ≤ 1.5 mV/V | 0.55 mV/V | fast_hot | extracted |
+| PSRR at 10 kHz, 2 pF load | ≥ 40 dB | 57.2 dB | slow_cold | extracted |
+| PSRR at VREF, codes 0, 16 and 31, 2 pF and 20 pF (own row) | ≥ 46 dB | 57.2 dB | slow_cold, 20 pF | extracted |
+| PSRR at VREFC, codes 0, 16 and 31 (own row) | ≥ 50 dB | 57.2 dB | slow_cold | extracted |
+| supply current at 3.3 V, 27 °C | ≤ 16 µA | 14.04 µA | typical | extracted |
+| start-up from a 10 µs supply ramp | ≤ 50 µs | 27.6 µs | typical | extracted |
+| start-up with 20 pF on VREF (own row) | ≤ 50 µs | 27.2 µs | fast_hot | extracted |
+| start-up overshoot, 2 pF and 20 pF (own row) | ≤ 10 % | 0.0065 % | slow_cold, 20 pF | extracted |
+| recovery from a supply dip to 0 V, 1.0 V, 1.8 V or 2.5 V (own row) | ≤ 50 µs | 26.3 µs | typical | extracted |
+| clamp-loop phase margin | ≥ 50° | 93.5° | fast_hot | extracted |
+| buffer phase margin, 2 pF and 20 pF, 0 and 1 µA | ≥ 50° | 63.8° | fast_hot, 20 pF | extracted |
+| buffer open-loop gain (own row) | ≥ 80 dB | 104.8 dB | fast_hot | extracted |
+| buffer closed-loop output resistance (own row) | ≤ 500 Ω | 21.0 Ω | fast_hot | extracted |
+| buffer VDS − VDSAT, drain-end segments and output devices (own row) | ≥ 0.1 V | 0.121 V | fast_hot | extracted |
+| buffer supply current (own row) | ≤ 3 µA | 2.73 µA | typical | extracted |
+| supply current with EN low (own row, printed at every corner) | ≤ 50 nA | 2.99 nA | typical | extracted |
+| trim code with DVDD at 0 V, VDDA ramps of 1 µs, 100 µs and 1 ms (own rows, code and held) | 16 | 16, held | every corner | extracted |
+| settling at power-up with the register reading fuses 01101b, from the start of the ramps (own row) | ≤ 50 µs | 27.8 µs | typical | extracted, register as gates |
+| code at the trim switches after that power-up (own row) | 29 | 29 | every corner | extracted, register as gates |
 | register outputs that differ from the reference model, Icarus | 0 | 0 | | RTL |
 | register outputs unknown after reset, Icarus | 0 | 0 | | RTL |
 | routing and DRC violations of the routed register | 0 | 0 | | flow |
-| worst setup and hold slack of the routed register, slow and fast Liberty, 5 % derate | ≥ 0 ns | 11.09 ns, 0.146 ns | fast for hold | flow |
-| settling from the rising edge of EN (own row) | ≤ 50 µs | 20.1 µs | fast_hot | extracted core |
-| recovery after EN-low pulses of 10 ns to 10 µs (own row) | ≤ 50 µs | 20.1 µs | fast_hot | extracted core |
-| output noise, 10 Hz to 100 kHz (stretch) | ≤ 250 µV | 91.5 µV rms | typical | extracted core, estimated from .noise |
-| curvature lever after an ideal trim (own row, unmet) | ≥ 0.3 mV | 0.019 mV | typical | extracted core |
-| TC gain of the chosen k over k = 1 (own row) | ≥ 0 ppm/°C | 0 ppm/°C, k = 1 | all | extracted core |
-| LU.b and wide-line spacing violations on the drawn core (own rows) | 0 | 0 | drawing | layout |
-| model against transistors, VREF from −40 °C to 125 °C at the trimmed code | ≤ 1 mV | 0.029 mV | fast_hot | model and extracted core |
+| worst setup and hold slack of the routed register, slow and fast Liberty, 5 % derate | ≥ 0 ns | 11.03 ns, 0.149 ns | fast for hold | flow |
+| settling from the rising edge of EN (own row) | ≤ 50 µs | 20.1 µs | fast_hot | extracted |
+| recovery after EN-low pulses of 10 ns to 10 µs (own row) | ≤ 50 µs | 20.1 µs | fast_hot | extracted |
+| output noise, 10 Hz to 100 kHz (stretch) | ≤ 250 µV | 91.6 µV rms | typical | extracted, estimated from .noise |
+| curvature lever after an ideal trim (own row, unmet) | ≥ 0.3 mV | 0.019 mV | typical | extracted, bias from its schematic |
+| TC gain of the chosen k over k = 1 (own row) | ≥ 0 ppm/°C | 0 ppm/°C, k = 1 | all | extracted, bias from its schematic |
+| LU.b and wide-line spacing violations on every leaf and the macro (own rows) | 0 | 0 | drawing | layout |
+| model against transistors, VREF from −40 °C to 125 °C at the trimmed code | ≤ 1 mV | 0.030 mV | fast_hot | model and extracted |
 
-`signoff run signoff/wraref_core.toml` runs the kit's DRC (no error), LVS (match) and extraction on the core alone, and holds two rows of its own (run on commit 4e115c0, which only adds the DVDD level to that configuration's corners).
+Each drawn leaf and the assembled macro has its own configuration, which runs the kit's DRC (no error), LVS (match) and extraction, and holds rows of its own (run C). Each ends in SIGNOFF PASS.
 
-| Figure | Limit | Value | Corner | Source |
+| Configuration | Figure | Limit | Value | Corner |
 |---|---|---|---|---|
-| systematic clamp offset, \|V(VA) − V(VB)\|, whole macro at code 16 | ≤ 1 mV | 0.031 mV | fast_hot | extracted core |
-| core area, bounding box | ≤ 100 000 µm² | 86 539 µm² | | layout |
+| wraref_core | systematic clamp offset, \|V(VA) − V(VB)\|, whole macro at code 16 | ≤ 1 mV | 0.031 mV | fast_hot |
+| wraref_core | core area, bounding box | ≤ 100 000 µm² | 53 754 µm² | |
+| wraref_bias | copy error of IC against the bias current | ≤ 1 % | 0.127 % | slow_cold |
+| wraref_startup | current injected by P2 once the core runs | ≤ 10 nA | 0.0027 nA | fast_hot |
+| wraref_buffer | systematic offset, \|V(VREF) − V(VREFC)\| | ≤ 1 mV | 0.119 mV | fast_hot |
+| wraref_level | trim code with DVDD at 0 V after a 1 µs VDDA ramp | 16 | 16 | every corner |
+| wraref_top | VREF of the extracted macro, code 16 through the test inputs | 1.14 V to 1.26 V | 1.1992 V | typical |
+| wraref_top | macro area, bounding box | ≤ 100 000 µm² | 99 421 µm² | |
 
-The planted fault `register_no_xor` drops the xor with 10000b from the RTL, and the register testbench counts 4041 failing samples on it in run A.
+The planted faults are slips that a designer could make, each drawn and netlisted together where the block is drawn. `startup_sense_gate` (P1's gate on its own drain) fails the start-up row, `startup_no_injection` (P2B and P2C drains on C0) fails the supply-current row, `bias_diode_emitters` (QB drawn as two units) moves the model's agreement, `register_no_xor` fails the register testbench, and `layout_mirror_segment` (A3 drawn twice in the mirror) fails LVS of the core.
 
-The curvature lever is listed in `signoff/pending`, which CI prints, with its best figure. It carries its three recorded attempts (`doc/lever`), so it is the one unmet row that `signoff run --release` accepts. The drawing of the other blocks and the macro is listed there too, as not built yet.
+The curvature lever is listed in `signoff/pending`, which CI prints, with its best figure. It carries its three recorded attempts (`doc/lever`), so it is the one unmet row that `signoff run --release` accepts.
 
-The error and noise model (`wraref/model.py`) predicts VREF from the scaled sum and the buffer's offset, with parameters that the command bench `model` fits at each corner from its block benches: VBE of the npn13G2 units, one rhigh unit, one trim switch, the core and bias loops at code 0, and spot noise densities from .noise. It agrees with the extracted transistors at the trimmed code within 0.029 mV at every corner. Its integrated noise from 10 Hz to 100 kHz is 94.2 µV rms against 91.5 µV from .noise at typical. The planted fault `bias_diode_emitters` moves that agreement to 4.47 mV. `make yield` trims 1000 model dice a corner with the production procedure, with the buffer's offset drawn too. At typical 99.9 % have a code in range and 98.7 % a TC after trim of at most 20 ppm/°C, and the worst die at any corner ends at 25.0 ppm/°C. The design notes compare these dice with the 30 transistor samples.
+The error and noise model (`wraref/model.py`) predicts VREF from the scaled sum and the buffer's offset, with parameters that the command bench `model` fits at each corner from its block benches: VBE of the npn13G2 units, one rhigh unit, one trim switch, the core and bias loops at code 0, and spot noise densities from .noise. It agrees with the extracted transistors at the trimmed code within 0.030 mV at every corner. Its integrated noise from 10 Hz to 100 kHz is 94.3 µV rms against 91.6 µV from .noise at typical. `make yield` trims 1000 model dice a corner with the production procedure, with the buffer's offset drawn too. At typical 99.9 % have a code in range and 98.7 % a TC after trim of at most 20 ppm/°C, and the worst die at any corner ends at 25.0 ppm/°C (run on the schematic sigmas before the drawing of the leaves, not rerun). The design notes compare these dice with the 30 transistor samples.
 
 ## Pins
 
