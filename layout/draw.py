@@ -191,12 +191,6 @@ class Drawing:
                 return x
         raise SystemExit(f"{self.name}: no free column for {name} from {low} to {high}")
 
-    def span(self, name, track):
-        xs = self.net(name).spans.get(track)
-        if not xs:
-            raise SystemExit(f"{self.name}: {name} has no track at {track}")
-        return min(xs), max(xs)
-
     def finish(self, path):
         for item in self.nets.values():
             item.draw()
