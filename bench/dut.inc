@@ -39,15 +39,15 @@ iload vref 0 dc {iload}
 
 * the zero-current state is a valid solution, so every operating point is steered
 .nodeset v(xdut.vgn)=1.44 v(xdut.vnb)=1.90 v(xdut.vpb)={vdd-0.96} v(xdut.vgp)={vdd-0.92}
-.nodeset v(xdut.xbias.nqb)=0.7 v(xdut.nrb)=0.7 v(xdut.vcp)={vdd-1.3} v(xdut.vn)={vdd-1.3} v(xdut.ict)=0.98
-.nodeset v(xdut.xcore.va)=0.7 v(xdut.xcore.vb)=0.7 v(xdut.xcore.vq1)=0.65 v(xdut.xcore.vq4)=0.7 v(xdut.vrefc)=1.2
+.nodeset v(xdut.xbias.nqb)=0.65 v(xdut.nrb)=0.65 v(xdut.vcp)={vdd-1.3} v(xdut.vn)={vdd-1.3} v(xdut.ict)=0.98
+.nodeset v(xdut.xcore.va)=0.65 v(xdut.xcore.vb)=0.65 v(xdut.xcore.vq1)=0.57 v(xdut.xcore.vq4)=0.7 v(xdut.vrefc)=1.2
 .nodeset v(vref)=1.2 v(xdut.xbuffer.vs)=1.9 v(xdut.xbuffer.vm)=0.9 v(xdut.xbuffer.vx)=0.6
 * every shifter latch holds either state with dvdd at 0 v, so the op starts each at the level of its bit
 .nodeset v(xdut.h4)={bit4*vdd} v(xdut.h3)={bit3*vdd} v(xdut.h2)={bit2*vdd} v(xdut.h1)={bit1*vdd} v(xdut.h0)={bit0*vdd}
 * the long unit chains of r2a and the trim array leave the matrix singular at some samples without this one
 .nodeset v(xdut.xcore.t4)=1.04
 
-* corner and temperature of r0 for the core-current guard, eight units as r0
+* corner and temperature of r0 for the core-current guard, twelve units as r0
 vreference reference 0 dc 50m
 xreference1 reference reference1 0 rhigh w=2u l=4.725u
 xreference2 reference1 reference2 0 rhigh w=2u l=4.725u
@@ -56,5 +56,9 @@ xreference4 reference3 reference4 0 rhigh w=2u l=4.725u
 xreference5 reference4 reference5 0 rhigh w=2u l=4.725u
 xreference6 reference5 reference6 0 rhigh w=2u l=4.725u
 xreference7 reference6 reference7 0 rhigh w=2u l=4.725u
-xreference8 reference7 0 0 rhigh w=2u l=4.725u
+xreference8 reference7 reference8 0 rhigh w=2u l=4.725u
+xreference9 reference8 reference9 0 rhigh w=2u l=4.725u
+xreference10 reference9 reference10 0 rhigh w=2u l=4.725u
+xreference11 reference10 reference11 0 rhigh w=2u l=4.725u
+xreference12 reference11 0 0 rhigh w=2u l=4.725u
 bthermal thermal 0 v={8.617333e-5*(temper+273.15)}

@@ -14,7 +14,7 @@ if alive
   * every point is guarded as the operating point is, and vdda must follow the source within 1 mV
   * (16 uA through rsupply drops 0.16 mV)
   let sweep_drop = v(xdut.xcore.vb) - v(xdut.xcore.vq1)
-  let sweep_nominal = 1.018*v(thermal)*ln(8)
+  let sweep_nominal = 1.018*v(thermal)*ln(24)
   let sweep_off = (sweep_drop le 0.5*sweep_nominal) or (sweep_drop ge 1.5*sweep_nominal) or (v(xdut.vrefc) le 1.0) or (v(xdut.vrefc) ge 1.4)
   let supply_error = vecmax(abs(v(supply) - v(vdda)))
   let any_off = vecmax(sweep_off)

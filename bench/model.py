@@ -19,10 +19,13 @@ from wraref.deck import (  # noqa: E402
 )
 from wraref.measure import read_wrdata  # noqa: E402
 from wraref.model import Loop, Model, Noise, Npn, Resistor, Switch, UNITS_Q0  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "netlist"))
+from units import TRIM_UNIT, UNIT  # noqa: E402
 from wraref.trim import choose_code  # noqa: E402
 
-# npn bench currents, from q1's 0.125 uA a unit to q4's 2 uA a unit at fast_hot
-NPN_CURRENTS = (0.0625e-6, 0.125e-6, 0.25e-6, 0.5e-6, 1e-6, 1.5e-6, 2e-6, 4e-6)
+# npn bench currents, from q1's 11 nA a unit at slow_cold to q4's 3 uA a unit at fast_hot
+NPN_CURRENTS = (0.01e-6, 0.02e-6, 0.05e-6, 0.125e-6, 0.25e-6, 0.5e-6, 1e-6, 1.5e-6, 2e-6, 4e-6)
 
 # the output resistors sit near 1.0 V, and the switches' sources follow the tap
 PASSIVE_LEVEL = 1.0
@@ -55,8 +58,8 @@ def passive_bench(folder, name, device, low=f"vlow low 0 dc {PASSIVE_LEVEL}"):
     return temps, ohms
 
 
-def resistor_bench(folder):
-    temps, ohms = passive_bench(folder, "resistor", "xunit high low 0 rhigh w=2u l=4.725u")
+def resistor_bench(folder, name="resistor", length=UNIT):
+    temps, ohms = passive_bench(folder, name, f"xunit high low 0 rhigh w=2u l={length}")
     return Resistor.fit(temps, ohms)
 
 
@@ -64,7 +67,7 @@ def switch_bench(folder, temps, tap):
     """A switch on, its gate at the supply and its source at the tap voltage of the loop bench, which falls by 0.1 V from -40 C to 125 C."""
     c2, c1, c0 = np.polyfit(temps, tap, 2)
     low = f"blow low 0 v = {c0:.9g} + {c1:.9g}*temper + {c2:.9g}*temper*temper"
-    temps, ohms = passive_bench(folder, "switch", "vgate gate 0 dc {vdd}\nxswitch high gate low 0 sg13_hv_nmos w=20u l=0.45u ng=4", low)
+    temps, ohms = passive_bench(folder, "switch", "vgate gate 0 dc {vdd}\nxswitch high gate low 0 sg13_hv_nmos w=40u l=0.45u ng=8", low)
     return Switch.fit(temps, ohms)
 
 
@@ -136,9 +139,10 @@ def main():
 
     npn, npn_residual = npn_bench(folder)
     resistor = resistor_bench(folder)
+    trim = resistor_bench(folder, "trim", TRIM_UNIT)
     loop_temps, loop_vref, tap, loop = loop_bench(folder, npn, resistor)
     switch = switch_bench(folder, loop_temps, tap)
-    model = Model(npn, resistor, switch, loop)
+    model = Model(npn, resistor, trim, switch, loop)
 
     code, temps, vref = trimmed_sweep(folder)
     predicted = model.vref(temps, code)

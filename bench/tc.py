@@ -28,6 +28,7 @@ def main():
     print(f"trim_code = {result.code}")
     print(f"vref_untrimmed_v = {readings['vref_mid']:.6g}")
     print(f"trim_margin_lsb = {result.margin_lsb:.6g}")
+    print(f"trim_step_mv = {(readings['vref_high'] - readings['vref_low']) / (CODE_MAX - CODE_MIN) * 1e3:.6g}")
     print(f"trim_error_mv = {abs(trimmed['vref_trimmed'] - VTARGET) * 1e3:.6g}")
     print(f"vref_27c_v = {trimmed['vref_trimmed']:.6g}")
     print(f"tc_ppm = {box_tc_ppm(temps, vref):.6g}")

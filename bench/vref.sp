@@ -19,8 +19,8 @@ xreplica_nc1 replica_vgp replica_vnb replica_nb 0 sg13_hv_nmos w=3u l=1u
 xreplica_pb1b replica_vnb replica_vpb replica_bias_pb1 replica_vdda sg13_hv_pmos w=16u l=10u
 xreplica_pb3b replica_bias_pc3 replica_vpb replica_bias_pb3 replica_vdda sg13_hv_pmos w=16u l=10u
 xreplica_pc3 replica_ict replica_vcp replica_bias_pc3 replica_vdda sg13_hv_pmos w=25u l=0.5u ng=2
-xreplica_nr1 replica_bias_nr1 replica_vgn replica_bias_nqr1 0 sg13_hv_nmos w=50u l=10u ng=5
-xreplica_nr2 replica_bias_nr2 replica_vgn replica_bias_nqr2 0 sg13_hv_nmos w=50u l=10u ng=5
+xreplica_nr1 replica_bias_nr1 replica_vgn replica_bias_nr1s 0 sg13_hv_nmos w=50u l=10u ng=5
+xreplica_nr2 replica_bias_nr2 replica_vgn replica_bias_nr2s 0 sg13_hv_nmos w=50u l=10u ng=5
 
 * replica terminals, set from the core and bias nets after the first operating point
 vreplica_pa replica_pa 0 0
@@ -46,8 +46,8 @@ vreplica_ict replica_ict 0 0
 vreplica_vgn replica_vgn 0 0
 vreplica_bias_nr1 replica_bias_nr1 0 0
 vreplica_bias_nr2 replica_bias_nr2 0 0
-vreplica_bias_nqr1 replica_bias_nqr1 0 0
-vreplica_bias_nqr2 replica_bias_nqr2 0 0
+vreplica_bias_nr1s replica_bias_nr1s 0 0
+vreplica_bias_nr2s replica_bias_nr2s 0 0
 
 .control
 op
@@ -69,7 +69,7 @@ if alive
   foreach net vgp vcp vn vnb vpb vgn ict
     alter vreplica_$net dc = v(xdut.$net)
   end
-  foreach net pb1 pb3 pc3 nr1 nr2 nqr1 nqr2
+  foreach net pb1 pb3 pc3 nr1 nr2 nr1s nr2s
     alter vreplica_bias_$net dc = v(xdut.xbias.$net)
   end
   * vdn is joined to vgn in wraref, outside the core

@@ -21,7 +21,7 @@ import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 # layers
-GATPOLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
+GATPOLY, CONT, NWELL, EMWIND = (5, 0), (6, 0), (31, 0), (33, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
@@ -43,6 +43,7 @@ class Drawing:
         self.nets = {}
         self.columns = {}
         self.npn_cell = None
+        self.dummy_cell = None
 
     def layer(self, spec):
         return self.layout.layer(*spec)
@@ -157,12 +158,27 @@ class Drawing:
             self.npn_cell.copy_tree(kit.cell("npn13G2"))
         return self.npn_cell
 
-    def diode(self, cx, cy):
-        """An npn13G2 as a diode with its collector bar as a Metal1 terminal; the emitter is left to the caller."""
-        self.place(self.npn(), cx, cy)
+    def dummy_npn(self):
+        """The kit's npn13G2 without its emitter window, which neither Magic nor the rule deck takes for a device."""
+        if self.dummy_cell is None:
+            self.dummy_cell = self.layout.create_cell("npn13G2_dummy")
+            self.dummy_cell.copy_tree(self.npn())
+            self.dummy_cell.flatten(True)
+            self.dummy_cell.shapes(self.layer(EMWIND)).clear()
+        return self.dummy_cell
+
+    def diode(self, cx, cy, dummy=False):
+        """An npn13G2 as a diode with its collector bar as a Metal1 terminal; the emitter is left to the caller.
+        A dummy is the same unit without its emitter window."""
+        self.place(self.dummy_npn() if dummy else self.npn(), cx, cy)
 
         # base bar to collector bar on the left
         self.rect(METAL[1], cx - 0.975, cy - 1.26, cx - 0.775, cy + 1.25)
+
+        # the deck waives CntB.h1 only inside a device, so a dummy's bars get 0.05 um of Metal1 beyond their contacts
+        if dummy:
+            self.rect(METAL[1], cx - 0.975, cy - 1.27, cx + 0.975, cy - 1.01)
+            self.rect(METAL[1], cx - 0.975, cy + 1.0, cx + 0.925, cy + 1.26)
 
         # substrate ring contacted on its right side and joined to the emitter
         self.rect(METAL[1], cx + 2.7, cy - 2.6, cx + 3.1, cy + 3.05)

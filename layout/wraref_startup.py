@@ -46,12 +46,13 @@ def sense():
     device("nmosHV", "0.5u", "10u", 1, 31.0, 16.0, ("VNB", "VC0", "NS1"), (32.75, 36.15, 34.4))   # ns1
     device("nmosHV", "0.5u", "10u", 1, 31.0, 11.0, ("VNB", "NS1", "NQS"), (32.75, 34.4, 37.9))    # ns2
 
-    # qs diode, its emitter on VSSA
-    cx, cy = 47.0, 14.5
-    collector = drawing.diode(cx, cy)
-    drawing.rect(VIA[2], cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
-    drawing.net("VSSA").drop(cx, cy, 3, TRACKS["VSSA"])
-    connect(collector, "NQS", cx + 0.7)
+    # qs as two units in one column, emitters on VSSA
+    cx = 47.0
+    for cy in (14.5, 6.9):
+        collector = drawing.diode(cx, cy)
+        drawing.rect(VIA[2], cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+        drawing.net("VSSA").drop(cx, cy, 3, TRACKS["VSSA"])
+        connect(collector, "NQS", cx + 0.7)
 
 
 def switches():

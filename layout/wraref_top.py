@@ -212,6 +212,14 @@ def main():
             drawing.stack(net, x, track, 3, 4)
             spans[net].append(x)
 
+    # a drop from above and one from below of the same net that end less than a pitch apart leave a Metal3 notch
+    # at their track, so their pads are bridged
+    for net, xs in spans.items():
+        xs = sorted(xs)
+        for first, second in zip(xs, xs[1:]):
+            if 0.001 < second - first < 1.0:
+                drawing.wire(3, net, first - 0.25, heights[net] - 0.19, second + 0.25, heights[net] + 0.19)
+
     outline = drawing.top.dbbox()
     left, right = outline.left - MARGIN, outline.right
     for net in LEFT_PINS:

@@ -11,7 +11,8 @@ XC0  VC0 VSSA cap_cmim w=18.4u l=18.4u                ; 0.5 pF, the 2.2 V that t
 * operating level, and p1 alone would fill c0 and stop p2 before the core runs
 XNS1 VC0 VNB NS1 VSSA sg13_hv_nmos w=0.5u l=10u       ; nb1 at a quarter of its width over its own npn unit: 0.21 uA cold, 0.28 typical, 0.38 hot
 XNS2 NS1 VNB NQS VSSA sg13_hv_nmos w=0.5u l=10u       ; segment of ns; 2 x 0.5/20 let the 1 V dip take 30 us cold, 2 x 1/10 overshot 7.5 % at 20 pF
-XQS  NQS NQS VSSA VSSA npn13G2 Nx=1                   ; sets the sink's source at a vbe, as qb does for nb1
+XQSa NQS NQS VSSA VSSA npn13G2 Nx=1                   ; sets the sink's source at a vbe, as qb does for nb1, two units as qb
+XQSb NQS NQS VSSA VSSA npn13G2 Nx=1                   ; second unit of qs
 
 * injection, off once c0 reaches vdda
 XP2S PS ENB VDDA VDDA sg13_hv_pmos w=1u l=0.5u        ; series switch, so an empty c0 injects nothing while en is low, 0.1 nA off at ff 125 C

@@ -43,7 +43,7 @@ def write_sweep(folder, vref, drop_ratio=1.0, core_output=None):
     core_output = core_output or vref
     for half, start, stop, step in HALVES:
         temps = np.arange(start, stop + step / 2, step)
-        nominal = 1.018 * 8.617333e-5 * (temps + 273.15) * math.log(8)
+        nominal = 1.018 * 8.617333e-5 * (temps + 273.15) * math.log(24)
         columns = [vref(temps), core_output(temps), drop_ratio * nominal, nominal, 2 * temps]
         rows = [" ".join(f"{temp:.9e} {value:.9e}" for value in values) for temp, values in zip(temps, zip(*columns))]
         (folder / f"sweep_{half}.dat").write_text("\n".join(rows) + "\n")

@@ -11,18 +11,18 @@ from wraref.deck import SimulationError, check_alive
 CASES = Path(__file__).parent / "cases"
 FIGURE = re.compile(r"^(\w+) = (\S*)\s*$", re.M)
 
-# nf*vt*ln(8) at -40 C and 125 C
-NOMINAL_COLD = 1.018 * 8.617333e-5 * 233.15 * math.log(8)
-NOMINAL_HOT = 1.018 * 8.617333e-5 * 398.15 * math.log(8)
+# nf*vt*ln(24) at -40 C and 125 C
+NOMINAL_COLD = 1.018 * 8.617333e-5 * 233.15 * math.log(24)
+NOMINAL_HOT = 1.018 * 8.617333e-5 * 398.15 * math.log(24)
 
 # healthy operating points: drop on r0, vref, and the resistance that gives the core current
-SLOW_COLD = (42.5e-3, 1.2, 38.6e3)
-FAST_HOT = (72.8e-3, 1.2, 16.2e3)
+SLOW_COLD = (65.0e-3, 1.2, 59.04e3)
+FAST_HOT = (111.3e-3, 1.2, 24.77e3)
 
 
 def test_nominal_drops():
-    assert NOMINAL_COLD == pytest.approx(42.5e-3, abs=0.1e-3)
-    assert NOMINAL_HOT == pytest.approx(72.6e-3, abs=0.1e-3)
+    assert NOMINAL_COLD == pytest.approx(65.0e-3, abs=0.1e-3)
+    assert NOMINAL_HOT == pytest.approx(111.0e-3, abs=0.1e-3)
 
 
 def test_healthy_corners_pass():
@@ -52,7 +52,7 @@ def test_vref_window_edges():
 
 def test_sweep_passes_and_names_the_worst_point_in_either_order():
     temps = np.arange(-40, 126, 5.0)
-    nominal = 1.018 * 8.617333e-5 * (temps + 273.15) * math.log(8)
+    nominal = 1.018 * 8.617333e-5 * (temps + 273.15) * math.log(24)
     vref = np.full_like(temps, 1.2)
     check_alive(vref, nominal, nominal)
 
@@ -129,7 +129,7 @@ def test_ngspice_guard_passes_healthy_corners(tmp_path, deck, point, current_ua)
     (1.0, 1.45, "0"),
 ])
 def test_ngspice_guard_windows(tmp_path, deck, nominal, ratio, level, alive):
-    figures, log = run_stub(tmp_path, deck, f"{ratio * nominal:.6g}", level, "27.4k")
+    figures, log = run_stub(tmp_path, deck, f"{ratio * nominal:.6g}", level, "41.1k")
     assert figures.get("alive") == alive, log
 
 

@@ -7,6 +7,7 @@ from wraref.model import CHAINS, BOLTZMANN, Draw, Loop, Model, ModelError, Noise
 
 IDEAL = Npn(ln_is=math.log(1e-17), nf=1.0, tnf=0.0, ea=1.1, xis=3.0, re=0.0, ln_base_share=-50.0, ln_leak=-80.0, leak_ea=1.2)
 UNIT = Resistor(3430.0, -2.3e-3, 2.1e-6)
+TRIM = Resistor(1970.0, -2.2e-3, 2.0e-6)
 SHORT = Switch(1e-9, 0.0, 0.0)
 ZERO = Loop(**{name: (0.0,) for name in ("mirror_a", "mirror_o", "clamp_offset", "bias_offset", "copy_error", "buffer_offset")})
 
@@ -16,7 +17,7 @@ def vt(celsius):
 
 
 def ideal_model(loop=ZERO, switch=SHORT):
-    return Model(IDEAL, UNIT, switch, loop)
+    return Model(IDEAL, UNIT, TRIM, switch, loop)
 
 
 # npn units
@@ -86,13 +87,19 @@ def test_quadratic_fit_refuses_bad_readings(temps, values):
 
 
 def test_chains_follow_the_unit_table():
-    assert CHAINS["R0"] == 8 and CHAINS["R2b"] == 30 and CHAINS["RB"] == 195 and CHAINS["RT0"] == 0.5
-    assert UNIT.chain("R0", 27.0) == pytest.approx(8 * 3430.0)
+    assert CHAINS["R0"] == 12 and CHAINS["R2a"] == 26 and CHAINS["R2b"] == 30 and CHAINS["RB"] == 196 and CHAINS["RT0"] == 0.5
+    assert UNIT.chain("R0", 27.0) == pytest.approx(12 * 3430.0)
+
+
+def test_trim_chains_use_the_trim_unit():
+    model = ideal_model()
+    assert model.chain("RT4", 27.0, Draw()) == pytest.approx(8 * 1970.0)
+    assert model.chain("R2a", 27.0, Draw()) == pytest.approx(26 * 3430.0)
 
 
 def test_trim_resistance_adds_high_bits_only():
     model = ideal_model()
-    unit = UNIT.at(27.0)
+    unit = TRIM.at(27.0)
     assert model.trim_resistance(0, 27.0) == pytest.approx(0.0, abs=1e-6)
     assert model.trim_resistance(31, 27.0) == pytest.approx(15.5 * unit)
     assert model.trim_resistance(16, 27.0) == pytest.approx(8 * unit, rel=1e-9)
@@ -101,8 +108,8 @@ def test_trim_resistance_adds_high_bits_only():
 
 def test_trim_resistance_shunts_with_the_switch():
     model = ideal_model(switch=Switch(100.0, 0.0, 0.0))
-    segment = 8 * UNIT.at(27.0)
-    assert model.trim_resistance(15, 27.0) == pytest.approx(7.5 * UNIT.at(27.0) + segment * 100 / (segment + 100))
+    segment = 8 * TRIM.at(27.0)
+    assert model.trim_resistance(15, 27.0) == pytest.approx(7.5 * TRIM.at(27.0) + segment * 100 / (segment + 100))
 
 
 @pytest.mark.parametrize("code", [-1, 32])
@@ -114,33 +121,33 @@ def test_trim_resistance_refuses_codes_out_of_range(code):
 # loops and vref
 
 def test_core_current_is_delta_vbe_over_r0():
-    expected = vt(27.0) * math.log(8) / (8 * 3430.0)
+    expected = vt(27.0) * math.log(24) / (12 * 3430.0)
     assert ideal_model().core_current(27.0) == pytest.approx(expected, rel=1e-6)
 
 
 def test_mirror_error_raises_the_core_current():
     loop = Loop(mirror_a=(0.01,), mirror_o=(0.0,), clamp_offset=(0.0,), bias_offset=(0.0,), copy_error=(0.0,), buffer_offset=(0.0,))
-    expected = vt(27.0) * math.log(8 * 1.01) / (8 * 3430.0)
+    expected = vt(27.0) * math.log(24 * 1.01) / (12 * 3430.0)
     assert ideal_model(loop).core_current(27.0) == pytest.approx(expected, rel=1e-6)
 
 
 def test_clamp_offset_lowers_the_core_current():
     loop = Loop(mirror_a=(0.0,), mirror_o=(0.0,), clamp_offset=(1e-3,), bias_offset=(0.0,), copy_error=(0.0,), buffer_offset=(0.0,))
-    expected = (vt(27.0) * math.log(8) - 1e-3) / (8 * 3430.0)
+    expected = (vt(27.0) * math.log(24) - 1e-3) / (12 * 3430.0)
     assert ideal_model(loop).core_current(27.0) == pytest.approx(expected, rel=1e-6)
 
 
 def test_bias_current_is_vbe_over_rb():
     model = ideal_model()
     current = model.bias_current(27.0)
-    assert current * 195 * 3430.0 == pytest.approx(IDEAL.vbe(current, 27.0), rel=1e-6)
+    assert current * 196 * 3430.0 == pytest.approx(IDEAL.vbe(current, 27.0, units=2), rel=1e-6)
 
 
 def test_vref_is_the_scaled_sum():
     model = ideal_model()
     output, tap = model.output_current(27.0), model.tap_current(27.0)
     unit = UNIT.at(27.0)
-    expected = IDEAL.vbe(output + tap, 27.0, units=2) + output * (23 + 8) * unit + (output + tap) * 30 * unit
+    expected = IDEAL.vbe(output + tap, 27.0, units=2) + output * (26 * unit + 8 * TRIM.at(27.0)) + (output + tap) * 30 * unit
     assert model.vref(27.0, 16) == pytest.approx(expected, rel=1e-9)
 
 
@@ -153,7 +160,7 @@ def test_buffer_offset_adds_to_the_core_output():
 
 def test_vref_rises_one_lsb_a_code():
     model = ideal_model()
-    step = model.output_current(27.0) * 0.5 * UNIT.at(27.0)
+    step = model.output_current(27.0) * 0.5 * TRIM.at(27.0)
     assert model.vref(27.0, 17) - model.vref(27.0, 16) == pytest.approx(step, rel=1e-6)
 
 

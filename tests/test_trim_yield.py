@@ -10,7 +10,8 @@ from wraref.model import Loop, Model, Npn, Resistor, Switch
 IDEAL = Model(
     Npn(ln_is=math.log(1.2e-17), nf=1.018, tnf=1.5e-4, ea=1.056, xis=2.3, re=0.0, ln_base_share=-50.0, ln_leak=-80.0, leak_ea=1.2),
     Resistor(3430.0, -2.3e-3, 2.1e-6),
-    Switch(100.0, 0.0, 0.0),
+    Resistor(1970.0, -2.2e-3, 2.0e-6),
+    Switch(50.0, 0.0, 0.0),
     Loop(**{name: (0.0,) for name in ("mirror_a", "mirror_o", "clamp_offset", "bias_offset", "copy_error", "buffer_offset")}),
 )
 SIGMAS = {"temps_c": [-40, 27, 125], "npn_ln_is": [0.1] * 3, "r_unit_rel": [0.01] * 3, "clamp_offset_v": [3e-4] * 3,
@@ -138,6 +139,6 @@ def test_breakdown_isolates_each_source(tmp_path):
 
 def test_trim_range_spans_31_steps():
     result = trim_yield.trim_range(IDEAL)
-    step = IDEAL.output_current(27.0) * 0.5 * IDEAL.resistor.at(27.0)
+    step = IDEAL.output_current(27.0) * 0.5 * IDEAL.trim.at(27.0)
     assert result["lsb_mv"] == pytest.approx(step * 1e3, rel=0.02)
     assert result["vref_code31_v"] > result["vref_code0_v"]

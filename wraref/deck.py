@@ -27,7 +27,7 @@ class SimulationError(RuntimeError):
 
 
 def check_alive(vref, r0_drop, r0_nominal):
-    """Raise SimulationError unless the drop on r0 is within 50 % of nf*vt*ln(8) and the core's vref is inside its window, at every point."""
+    """Raise SimulationError unless the drop on r0 is within 50 % of nf*vt*ln(24) and the core's vref is inside its window, at every point."""
     try:
         vref, r0_drop, r0_nominal = (np.atleast_1d(np.asarray(value, dtype=float)) for value in (vref, r0_drop, r0_nominal))
     except (TypeError, ValueError) as error:
@@ -44,7 +44,7 @@ def check_alive(vref, r0_drop, r0_nominal):
     ratio = r0_drop / r0_nominal
     if np.any((ratio <= low) | (ratio >= high)):
         worst = ratio[np.argmax(np.abs(ratio - (low + high) / 2))]
-        raise SimulationError(f"core off: r0 drop is {worst:.3g} times nf*vt*ln(8), outside {low} to {high}")
+        raise SimulationError(f"core off: r0 drop is {worst:.3g} times nf*vt*ln(24), outside {low} to {high}")
     low, high = VREF_WINDOW
     if np.any((vref <= low) | (vref >= high)):
         worst = vref[np.argmax(np.abs(vref - (low + high) / 2))]
@@ -98,7 +98,7 @@ def temperature_sweep(tag, vectors, lets=()):
 
 def guarded_sweep(tag, vectors="", lets=()):
     """Control lines of a -40 C to 125 C sweep of Vref at the pin and the core guard's vectors, then any others."""
-    guard = ("let r0_drop = v(xdut.xcore.vb) - v(xdut.xcore.vq1)", "let r0_nominal = 1.018*v(thermal)*ln(8)")
+    guard = ("let r0_drop = v(xdut.xcore.vb) - v(xdut.xcore.vq1)", "let r0_nominal = 1.018*v(thermal)*ln(24)")
     return temperature_sweep(tag, f"v(vref) v(xdut.vrefc) r0_drop r0_nominal {vectors}".strip(), lets=(*guard, *lets))
 
 

@@ -128,8 +128,9 @@ def circuit(copies, vdd):
     for index in indices:
         lines += [f"ir{index} 0 r{index} {RES_CURRENT:g}", f"xr{index} r{index} rlow 0 rhigh w=2u l=4.725u"]
     for index in indices:
-        lines += [f"ic{index} c{index} 0 {CLAMP_CURRENT:g}",
-                  *(f"xc{index}{half} cdrain cgate c{index} 0 {CLAMP[0]} {CLAMP[1]}" for half in "ab")]
+        lines += [f"ic{index} c{index} 0 {CLAMP_CURRENT:g}"]
+        for half in "ab":
+            lines += stack(f"c{index}{half}", *CLAMP, "cdrain", "cgate", f"c{index}", "0", 2)
     for index in indices:
         lines += mirror_pair("m", index, MIRROR, 4, MIRROR_CURRENT, vdd)
     for index in indices:

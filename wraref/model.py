@@ -25,21 +25,23 @@ from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "netlist"))
 
-from units import CORE  # noqa: E402
+from units import CORE, NPN, TRIM_UNIT  # noqa: E402
 
 BOLTZMANN = 8.617333262e-5
 KELVIN = 273.15
 T_NOMINAL = 27.0
 
-# npn13G2 units of each diode, as drawn
-UNITS_Q0 = 2
-UNITS_Q1 = 16
-UNITS_Q4 = 2
-UNITS_QB = 1
+# npn13G2 units of each diode, as drawn; qb is in the bias block at q0's density
+DIODES = {name: count for name, _, count, _, _ in NPN}
+UNITS_Q0 = DIODES["Q0"]
+UNITS_Q1 = DIODES["Q1"]
+UNITS_Q4 = DIODES["Q4"]
+UNITS_QB = 2
 
 # unit resistors of each chain, from the table that types out the netlists
 CORE_UNITS = {name: (series, parallel) for name, _, _, _, series, parallel, _, _ in CORE}
 CHAINS = {name: series / parallel for name, (series, parallel) in CORE_UNITS.items()}
+TRIM_CHAINS = frozenset(name for name, _, _, length, *_ in CORE if length == TRIM_UNIT)
 TRIM_SEGMENTS = ("RT0", "RT1", "RT2", "RT3", "RT4")
 
 # polynomial fits in (T - 27 C) / 100 C
@@ -48,6 +50,24 @@ ORDER = 3
 
 class ModelError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Counts:
+    """npn13G2 units of each diode, and each chain's unit resistors as (series, parallel)."""
+
+    q0: int = UNITS_Q0
+    q1: int = UNITS_Q1
+    q4: int = UNITS_Q4
+    qb: int = UNITS_QB
+    chains: dict = field(default_factory=lambda: dict(CORE_UNITS))
+
+    def ratio(self, name):
+        series, parallel = self.chains[name]
+        return series / parallel
+
+
+DRAWN = Counts()
 
 
 def kelvin(celsius):
@@ -145,10 +165,10 @@ class Quadratic:
 
 
 class Resistor(Quadratic):
-    """One rhigh unit, 2 um by 4.725 um (resistor bench)."""
+    """One rhigh unit, 2 um by 4.725 um or the trim unit, 2 um by 2.665 um (resistor and trim benches)."""
 
-    def chain(self, name, celsius, factor=1.0):
-        return CHAINS[name] * self.at(celsius) * factor
+    def chain(self, name, celsius, factor=1.0, counts=DRAWN):
+        return counts.ratio(name) * self.at(celsius) * factor
 
 
 class Switch(Quadratic):
@@ -224,21 +244,27 @@ def settle(step, start, name):
 class Model:
     npn: Npn
     resistor: Resistor
+    trim: Resistor
     switch: Switch
     loop: Loop
+    counts: Counts = DRAWN
+
+    def chain(self, name, celsius, draw):
+        unit = self.trim if name in TRIM_CHAINS else self.resistor
+        return unit.chain(name, celsius, draw.resistor(name), self.counts)
 
     def core_current(self, celsius, draw=NOMINAL):
         """IB from IB * R0 = VBE0(IA) - VBE1(IB) - Voffset, by fixed-point steps."""
         celsius = np.asarray(celsius, dtype=float)
-        r0 = self.resistor.chain("R0", celsius, draw.resistor("R0"))
+        r0 = self.chain("R0", celsius, draw)
         ratio = 1 + self.loop.at("mirror_a", celsius) + draw.at("mirror_a", celsius)
         offset = self.loop.at("clamp_offset", celsius) + draw.at("clamp_offset", celsius)
 
         def step(current):
-            delta_vbe = self.npn.vbe(current * ratio, celsius, UNITS_Q0, draw.ln_area_q0) - self.npn.vbe(current, celsius, UNITS_Q1, draw.ln_area_q1)
+            delta_vbe = self.npn.vbe(current * ratio, celsius, self.counts.q0, draw.ln_area_q0) - self.npn.vbe(current, celsius, self.counts.q1, draw.ln_area_q1)
             return (delta_vbe - offset) / r0
 
-        return settle(step, 1.018 * thermal_voltage(celsius) * math.log(8) / r0, "core current")
+        return settle(step, 1.018 * thermal_voltage(celsius) * math.log(self.counts.q1 / self.counts.q0) / r0, "core current")
 
     def output_current(self, celsius, draw=NOMINAL):
         mirror = 1 + self.loop.at("mirror_o", celsius) + draw.at("mirror_o", celsius)
@@ -247,9 +273,9 @@ class Model:
     def bias_current(self, celsius, draw=NOMINAL):
         """Ib from Ib * Rb = VBEb(Ib) + bias_offset, by fixed-point steps."""
         celsius = np.asarray(celsius, dtype=float)
-        rb = self.resistor.chain("RB", celsius, draw.resistor("RB"))
+        rb = self.chain("RB", celsius, draw)
         offset = self.loop.at("bias_offset", celsius) + draw.at("bias_offset", celsius)
-        return settle(lambda current: (self.npn.vbe(current, celsius, UNITS_QB, draw.ln_area_qb) + offset) / rb, np.full(celsius.shape, 1e-6), "bias current")
+        return settle(lambda current: (self.npn.vbe(current, celsius, self.counts.qb, draw.ln_area_qb) + offset) / rb, np.full(celsius.shape, 1e-6), "bias current")
 
     def tap_current(self, celsius, draw=NOMINAL):
         error = 1 + self.loop.at("copy_error", celsius) + draw.at("copy_error", celsius)
@@ -261,7 +287,7 @@ class Model:
             raise ModelError(f"trim code {code} is outside 0..31")
         total = 0.0
         for bit, name in enumerate(TRIM_SEGMENTS):
-            segment = self.resistor.chain(name, celsius, draw.resistor(name))
+            segment = self.chain(name, celsius, draw)
             if int(code) >> bit & 1:
                 total = total + segment
             else:
@@ -273,22 +299,22 @@ class Model:
         celsius = np.asarray(celsius, dtype=float)
         output = self.output_current(celsius, draw)
         tap = self.tap_current(celsius, draw)
-        upper = self.resistor.chain("R2a", celsius, draw.resistor("R2a")) + self.trim_resistance(code, celsius, draw)
-        lower = self.resistor.chain("R2b", celsius, draw.resistor("R2b"))
-        return self.npn.vbe(output + tap, celsius, UNITS_Q4, draw.ln_area_q4) + output * upper + (output + tap) * lower
+        upper = self.chain("R2a", celsius, draw) + self.trim_resistance(code, celsius, draw)
+        lower = self.chain("R2b", celsius, draw)
+        return self.npn.vbe(output + tap, celsius, self.counts.q4, draw.ln_area_q4) + output * upper + (output + tap) * lower
 
     def vref(self, celsius, code, draw=NOMINAL):
         offset = self.loop.at("buffer_offset", celsius) + draw.at("buffer_offset", celsius)
         return self.core_output(celsius, code, draw) + offset
 
     def to_dict(self):
-        return {"npn": asdict(self.npn), "resistor": asdict(self.resistor), "switch": asdict(self.switch),
+        return {"npn": asdict(self.npn), "resistor": asdict(self.resistor), "trim": asdict(self.trim), "switch": asdict(self.switch),
                 "loop": {name: list(value) for name, value in asdict(self.loop).items()}}
 
     @classmethod
     def from_dict(cls, data):
         try:
-            return cls(Npn(**data["npn"]), Resistor(**data["resistor"]), Switch(**data["switch"]),
+            return cls(Npn(**data["npn"]), Resistor(**data["resistor"]), Resistor(**data["trim"]), Switch(**data["switch"]),
                        Loop(**{name: tuple(value) for name, value in data["loop"].items()}))
         except (KeyError, TypeError) as error:
             raise ModelError(f"model parameters are incomplete ({error})") from None

@@ -11,7 +11,7 @@ import numpy as np
 
 from .design import CODE_MAX, CODE_MID, CODE_MIN
 from .measure import box_tc_ppm
-from .model import CORE_UNITS, Draw, Model, ModelError, UNITS_Q0, UNITS_Q1, UNITS_Q4, UNITS_QB, scaled
+from .model import DRAWN, Draw, Model, ModelError, scaled
 from .run_files import RunError, SAMPLES, transistor_samples
 from .trim import TrimError, choose_code
 
@@ -67,7 +67,7 @@ def chain_factor(generator, sigma, series, parallel):
     return float(1 / np.sum(1 / np.array(strings)) / (series / parallel))
 
 
-def draw_die(generator, sigmas):
+def draw_die(generator, sigmas, counts=DRAWN):
     """One die's random offsets, a draw for every source of the mismatch table."""
     area = float(np.polyval(sigmas["npn_ln_is"], 0.0))
     unit = float(np.polyval(sigmas["r_unit_rel"], 0.0))
@@ -77,11 +77,11 @@ def draw_die(generator, sigmas):
 
     mirror_a, mirror_b, mirror_o = (generator.standard_normal() for _ in range(3))
     return Draw(
-        ln_area_q0=mean_area(generator, area, UNITS_Q0),
-        ln_area_q1=mean_area(generator, area, UNITS_Q1),
-        ln_area_q4=mean_area(generator, area, UNITS_Q4),
-        ln_area_qb=mean_area(generator, area, UNITS_QB),
-        resistors={name: chain_factor(generator, unit, series, parallel) for name, (series, parallel) in CORE_UNITS.items()},
+        ln_area_q0=mean_area(generator, area, counts.q0),
+        ln_area_q1=mean_area(generator, area, counts.q1),
+        ln_area_q4=mean_area(generator, area, counts.q4),
+        ln_area_qb=mean_area(generator, area, counts.qb),
+        resistors={name: chain_factor(generator, unit, max(1, round(series)), parallel) for name, (series, parallel) in counts.chains.items()},
         clamp_offset=pair("clamp_offset_v"),
         mirror_a=tuple((mirror_a - mirror_b) * sigmas["mirror_current_rel"]),
         mirror_o=tuple((mirror_o - mirror_b) * sigmas["mirror_current_rel"]),
@@ -105,7 +105,7 @@ def trim_die(model, draw):
 
 def dice(model, sigmas, count=DICE, seed=SEED):
     generator = np.random.default_rng(seed)
-    return [trim_die(model, draw_die(generator, sigmas)) for _ in range(count)]
+    return [trim_die(model, draw_die(generator, sigmas, model.counts)) for _ in range(count)]
 
 
 def summary(rows, limit=TC_LIMIT, group=SAMPLES):
