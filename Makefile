@@ -7,7 +7,7 @@ CORNERS := typical slow_cold fast_hot
 LEAVES := wraref_core wraref_bias wraref_startup wraref_buffer wraref_level
 KLAYOUT = KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT_PYTHON)
 
-.PHONY: check test gates layout leaves lef picture signoff configs sim curvature lambda tap crossings yield datasheet flow routed register
+.PHONY: check test gates layout leaves lef picture signoff configs sim curvature lambda tap crossings yield options datasheet flow routed register
 
 # the flow beside the leaves, then the tests beside the sign-off once the layout and its abstract are built
 check:
@@ -63,6 +63,10 @@ tap:
 yield:
 	@for corner in $(CORNERS); do $(PYTHON) -m wraref.mismatch $$corner || exit 1; done
 	$(PYTHON) -m wraref.trim_yield
+
+# design options on the model, after make yield
+options:
+	$(PYTHON) -m wraref.options
 
 datasheet: yield picture
 	$(PYTHON) doc/figures.py

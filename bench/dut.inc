@@ -46,6 +46,8 @@ iload vref 0 dc {iload}
 .nodeset v(xdut.h4)={bit4*vdd} v(xdut.h3)={bit3*vdd} v(xdut.h2)={bit2*vdd} v(xdut.h1)={bit1*vdd} v(xdut.h0)={bit0*vdd}
 * the long unit chains of r2a and the trim array leave the matrix singular at some samples without this one
 .nodeset v(xdut.xcore.t4)=1.04
+* the two-segment stacks of nr1 and nr2 left one typical sample of the extracted bias without an operating point
+.nodeset v(xdut.xbias.nqr1)=0.65 v(xdut.xbias.nqr2)=0.65 v(xdut.xbias.nr1s)=0.78 v(xdut.xbias.nr2s)=0.78
 
 * corner and temperature of r0 for the core-current guard, twelve units as r0
 vreference reference 0 dc 50m
