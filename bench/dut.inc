@@ -39,14 +39,15 @@ iload vref 0 dc {iload}
 
 * the zero-current state is a valid solution, so every operating point is steered
 .nodeset v(xdut.vgn)=1.44 v(xdut.vnb)=1.90 v(xdut.vpb)={vdd-0.96} v(xdut.vgp)={vdd-0.92}
-.nodeset v(xdut.xbias.nqb)=0.65 v(xdut.nrb)=0.65 v(xdut.vcp)={vdd-1.3} v(xdut.vn)={vdd-1.3} v(xdut.ict)=0.98
+.nodeset v(xdut.vcp)={vdd-1.3} v(xdut.vn)={vdd-1.3} v(xdut.ict)=0.98
 .nodeset v(xdut.xcore.va)=0.65 v(xdut.xcore.vb)=0.65 v(xdut.xcore.vq1)=0.57 v(xdut.xcore.vq4)=0.7 v(xdut.vrefc)=1.2
 .nodeset v(vref)=1.2 v(xdut.xbuffer.vs)=1.9 v(xdut.xbuffer.vm)=0.9 v(xdut.xbuffer.vx)=0.6
 * every shifter latch holds either state with dvdd at 0 v, so the op starts each at the level of its bit
 .nodeset v(xdut.h4)={bit4*vdd} v(xdut.h3)={bit3*vdd} v(xdut.h2)={bit2*vdd} v(xdut.h1)={bit1*vdd} v(xdut.h0)={bit0*vdd}
 * the long unit chains of r2a and the trim array leave the matrix singular at some samples without this one
 .nodeset v(xdut.xcore.t4)=1.04
-* the two-segment stacks of nr1 and nr2 left one typical sample of the extracted bias without an operating point
+* qb and rb take no node set: one held at a typical vbe left mismatch samples of the extracted bias without an
+* operating point (typical sample 3 and fast_hot sample 9), which converge with these four instead
 .nodeset v(xdut.xbias.nqr1)=0.65 v(xdut.xbias.nqr2)=0.65 v(xdut.xbias.nr1s)=0.78 v(xdut.xbias.nr2s)=0.78
 
 * corner and temperature of r0 for the core-current guard, twelve units as r0

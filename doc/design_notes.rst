@@ -8,7 +8,7 @@ Output voltage
 
 The kit's first-order zero-TC voltage is about 1.02 V, so the core delivers 1.200 V as a scaled bandgap sum. The bias block copies its VBE/Rb current IC into tap Y of R2 through PB3 and its cascode PC3. Below Y, R2b carries IP + IC into Q4. Above Y, R2a carries IP alone and holds every trim segment, so a trim step is a pure PTAT voltage and trimming the voltage at 27 C also trims the slope.
 
-a = R2b/Rb sets the zero-TC voltage of the sum. R0, R2a, R2b and the trim segments are built from one unit resistor, rhigh 2 x 4.725 um, which is 3.43 kohm at typical. Every unit is its own instance, and ``netlist/units.py`` writes the unit lines of both netlists. The unit length is the one on the 5 nm grid for which eight units come closest to 27.42 kohm at typical, the value of the single R0 they replace (27.415 kohm, from an operating point of both at the bias of R0).
+a = R2b/Rb sets the zero-TC voltage of the sum. R0, R2a, R2b and Rb are built from one unit resistor, rhigh 2 x 4.725 um, which is 3.43 kohm at typical (80 ohm of it in the heads, 708 ohm per um of length). The trim segments are built from a shorter unit of their own, rhigh 2 x 2.665 um, 1.97 kohm at typical, so that half of it is the 2.0 mV step (see Trimmed TC over production). Every unit is its own instance, and ``netlist/units.py`` types out the unit lines and the npn13G2 units of the core.
 
 .. list-table:: Resistors built from units
    :header-rows: 1
@@ -19,34 +19,34 @@ a = R2b/Rb sets the zero-TC voltage of the sum. R0, R2a, R2b and the trim segmen
      - value at typical
    * - R0
      - VB to VQ1
-     - 8 in series
-     - 27.4 kohm
+     - 12 in series
+     - 41.1 kohm
    * - R2a
-     - VREF to T4
-     - 23 in series
-     - 78.8 kohm
+     - VREFC to T4
+     - 26 in series
+     - 89.1 kohm
    * - RT4, RT3, RT2, RT1
      - T4 to T0
-     - 8, 4, 2 and 1 in series
+     - 8, 4, 2 and 1 trim units in series
      - 16, 8, 4 and 2 LSB
    * - RT0
      - T0 to ICT
-     - 2 in parallel
-     - 1 LSB, 1.71 kohm
+     - 2 trim units in parallel
+     - 1 LSB, 0.98 kohm
    * - R2b
      - ICT to VQ4
      - 30 in series
      - 102.8 kohm
    * - Rb
      - NRB to VSSA
-     - 195 in series
-     - 668 kohm
+     - 196 in series
+     - 672 kohm
 
-R2b is the count nearest 101.4 kohm, the best value of the earlier sweep of a continuous R2b. R2a is the count that puts the ideal code nearest mid-scale, 16.26 at typical, where one unit moves it by 2 LSB. Each unit carries 80 ohm of head resistance that does not follow the sheet resistance, 2.3 % of its value. Rb is therefore a chain of 195 units, so that R2b and Rb carry the same share of head resistance and a = 30/195 = 0.1538 holds at every resistor corner. A single 942 um Rb, best at typical, moved a by -0.5 % at slow_cold and +0.8 % at fast_hot, and the box TC after an ideal trim rose to 3.2 ppm/C and 4.1 ppm/C there (``bench/tap_sweep.py`` at those corners on a copy of the netlist that was not kept).
+R0 sets the core current, 1.018·VT·ln 24 over 12 units, 2.05 uA at typical. R2a is the count that puts the ideal code nearest mid-scale, 15.9 at typical, where one unit moves it by 3.5 LSB. Each unit carries 80 ohm of head resistance that does not follow the sheet resistance, 2.3 % of its value. Rb is therefore a chain of units, so that R2b and Rb carry the same share of head resistance and a = 30/196 = 0.1531 holds at every resistor corner. A single 942 um Rb of the first circuit, best at typical, moved a by -0.5 % at slow_cold and +0.8 % at fast_hot, and the box TC after an ideal trim rose to 3.2 ppm/C and 4.1 ppm/C there (``bench/tap_sweep.py`` at those corners on a copy of the netlist that was not kept).
 
-The segment length of Rb was swept for the best box TC after an ideal trim to 1.200 V (``make tap``, typical, k = 1). A step of 5 nm moves Rb by 0.1 %. The best length is 4.720 um, and the TC rises by about 1.2 ppm/C for each 0.3 % that Rb moves from it. Rb is built from the unit itself (4.725 um), which costs 0.2 ppm/C at typical and keeps a an exact ratio of unit counts, which a drawn Rb will keep too.
+The segment length of Rb was swept for the best box TC after an ideal trim to 1.200 V (``make tap``, typical, k = 1, schematic, on the 195-unit Rb). A step of 5 nm moves Rb by 0.1 %. The best length lies between 4.745 um and 4.790 um, near 4.75 um, which is 196 units of 4.725 um, so Rb is 196 units.
 
-.. list-table:: Box TC after an ideal trim against the segment length of Rb (typical)
+.. list-table:: Box TC after an ideal trim against the segment length of Rb, 195 units (typical, schematic)
    :header-rows: 1
 
    * - Rb segment length (um)
@@ -54,74 +54,72 @@ The segment length of Rb was swept for the best box TC after an ideal trim to 1.
      - box TC (ppm/C)
      - bow (mV)
    * - 4.650
-     - 15.77
-     - 7.12
-     - 0.438
+     - 10.78
+     - 8.96
+     - 0.507
    * - 4.695
-     - 16.09
-     - 3.31
-     - 0.424
+     - 11.31
+     - 5.04
+     - 0.491
    * - 4.710
-     - 16.19
-     - 2.27
-     - 0.419
-   * - 4.715
-     - 16.23
-     - 1.95
-     - 0.417
+     - 11.48
+     - 3.93
+     - 0.485
    * - 4.720
-     - 16.26
-     - 1.78
-     - 0.416
+     - 11.60
+     - 3.24
+     - 0.482
    * - 4.725
-     - 16.30
-     - 1.97
-     - 0.414
+     - 11.66
+     - 2.91
+     - 0.480
    * - 4.730
-     - 16.33
-     - 2.17
-     - 0.413
+     - 11.71
+     - 2.58
+     - 0.478
    * - 4.745
-     - 16.43
-     - 3.31
-     - 0.408
+     - 11.89
+     - 2.23
+     - 0.473
    * - 4.790
-     - 16.74
-     - 7.98
-     - 0.394
+     - 12.40
+     - 6.53
+     - 0.456
 
-With the production trim, the tc bench gives the figures below on the extracted core (``signoff run signoff/wraref.toml``), and the vref bench gives 1.1992 V at code 16 (typical). At slow_cold the ideal code lies near the middle of a step, so the chosen code leaves 1.7 mV of PTAT error, which sets most of the TC there.
+The sweep ran with R2a at 26 units and two more trim units above the trim array, which is why its codes sit near 12. Those two units were then dropped, which moves the ideal code by 4 LSB to 15.9.
 
-.. list-table:: TC bench with the unit resistors, extracted core
+With the production trim, the tc bench gives the figures below on the extracted macro (run D), and the vref bench gives 1.2002 V at code 16 (typical).
+
+.. list-table:: TC bench, extracted macro (run D)
    :header-rows: 1
 
    * - corner
      - code
      - trim error (mV)
      - box TC (ppm/C)
-     - worst box TC of 30 samples (ppm/C)
+     - step (mV)
    * - typical
      - 16
-     - 0.82
-     - 1.87
-     - 15.9
+     - 0.22
+     - 3.54
+     - 2.00
    * - slow_cold
-     - 16
-     - 1.68
-     - 7.72
-     - 11.6
+     - 15
+     - 0.32
+     - 2.76
+     - 1.99
    * - fast_hot
-     - 16
-     - 0.86
-     - 5.30
-     - 14.2
+     - 15
+     - 0.33
+     - 2.82
+     - 2.01
 
-The trim LSB is half a unit, 1.71 kohm or 3.4 mV at Vref. The 30 mismatch samples of ``bench/tc.py`` need codes 2 to 24 at typical, 1 to 23 at slow_cold and 2 to 23 at fast_hot, which leaves at least 1.4 LSB inside the range (slow_cold). One sample sets the low end at every corner, and the next lowest code is 7 or 8. With the unit chains, one fast_hot sample first stopped at a singular matrix in the RT4 chain, and the node set on T4 in ``bench/dut.inc`` now steers it. The IC copy is sized for about 0.35 % one-sigma error: NB1 and NB2 are 40 um2 each (0.24 %) and PB2 and PB3 are 320 um2 each at 0.27 V overdrive (0.27 %).
+The IC copy is sized for about 0.35 % one-sigma error: NB1 and NB2 are 40 um2 each (0.24 %) and PB2 and PB3 are 320 um2 each at 0.27 V overdrive (0.27 %).
 
 Operating point
 ---------------
 
-From the operating point of the vref bench at code 16, on the extracted core (``signoff sim`` of ``bench/vref.sp`` and of a copy that prints the nodes, at each corner). The supply current is the idd row of ``signoff run``, which runs at typical only.
+From the operating point of the vref bench at code 16, on the extracted macro (the vref runs of run D, and copies of their decks that print the nodes). The supply current is the idd row, which runs at typical only.
 
 .. list-table::
    :header-rows: 1
@@ -131,56 +129,62 @@ From the operating point of the vref bench at code 16, on the extracted core (``
      - slow_cold
      - fast_hot
    * - core branch current
-     - 2.01 uA
-     - 1.07 uA
-     - 4.51 uA
+     - 2.05 uA
+     - 1.09 uA
+     - 4.60 uA
    * - VA, VB
-     - 0.665 V
-     - 0.750 V
-     - 0.543 V
+     - 0.648 V
+     - 0.736 V
+     - 0.519 V
+   * - VQ1
+     - 0.563 V
+     - 0.672 V
+     - 0.405 V
    * - VGN
-     - 1.444 V
-     - 1.625 V
-     - 1.206 V
+     - 1.464 V
+     - 1.639 V
+     - 1.240 V
    * - VNB
-     - 1.906 V
-     - 2.040 V
-     - 1.740 V
+     - 1.874 V
+     - 2.017 V
+     - 1.689 V
    * - VDDA - VGP
-     - 0.920 V
-     - 0.945 V
-     - 0.955 V
+     - 0.923 V
+     - 0.947 V
+     - 0.960 V
    * - VDDA - VCP
-     - 1.301 V
-     - 1.239 V
-     - 1.467 V
+     - 1.305 V
+     - 1.242 V
+     - 1.474 V
    * - tap Y
      - 0.985 V
      - 1.037 V
-     - 0.911 V
+     - 0.912 V
    * - clamp VDS
-     - 0.299 V
-     - 0.287 V
-     - 0.306 V
+     - 0.290 V
+     - 0.282 V
+     - 0.288 V
    * - smallest saturation margin
-     - 0.201 V (MPB)
+     - 0.174 V (NR1, NR2)
      - 0.157 V (MPB)
-     - 0.137 V (NC0)
-   * - supply current (``bench/idd.sp``, run A)
-     - 14.03 uA
+     - 0.130 V (NR1, NR2)
+   * - supply current (``bench/idd.sp``)
+     - {IDD} uA
      - not run
      - not run
+
+With Q0 at 4 units VA sits 17 mV lower at typical than with 2 units (14 mV at slow_cold, 24 mV at fast_hot), and QB at two units moves VNB down with it, so NC0 keeps 0.213 V of margin at fast_hot against 0.134 V before.
 
 Saturation margin
 -----------------
 
-The mirror stacks are four 64/8 um segments (W/L 2, 2048 um2), so their overdrive stays near 0.4 V at fast_hot, where the core runs at 4.5 uA. The cascode gates come from stacks at IP/2, fed by NR1 and NR2, half-size copies of NM0 over one npn unit. Each stack is an rhigh resistor RT over a copy MT of the mirror at the same current density. MT and the cascodes MCA, MCB and MCO see the same body bias, so the mirror VDS is the PTAT drop on RT plus the overdrive difference of MT and MCB. The drop grows from 0.20 V at slow_cold to 0.35 V at fast_hot, which is the direction in which the mirror's VDSAT grows. The cascodes are wide (80/2 um) and in weak inversion, so their own VDSAT is small. ``bench/vref.sp`` prints the smallest VDS - VDSAT over the drain-end mirror segments, the cascodes, PB1, PB3, PC3, NC0, NC1, NR1 and NR2, held at 0.1 V by the row sat_margin. The same bench at both temperature ends of each corner (``signoff sim`` vref with ``--schematic --at temp=-40,125``) gives at least 0.134 V of margin and 0.251 V of clamp VDS, the latter at slow_cold process and 125 C.
+The mirror stacks are four 64/8 um segments (W/L 2, 2048 um2), so their overdrive stays near 0.4 V at fast_hot, where the core runs at 4.5 uA. The cascode gates come from stacks at IP/2, fed by NR1 and NR2, each one half of NM0 (two 50/10 um segments in series) over half of Q0 (two npn units). Each stack is an rhigh resistor RT over a copy MT of the mirror at the same current density. MT and the cascodes MCA, MCB and MCO see the same body bias, so the mirror VDS is the PTAT drop on RT plus the overdrive difference of MT and MCB. The drop grows from 0.20 V at slow_cold to 0.35 V at fast_hot, which is the direction in which the mirror's VDSAT grows. The cascodes are wide (80/2 um) and in weak inversion, so their own VDSAT is small. ``bench/vref.sp`` prints the smallest VDS - VDSAT over the drain-end mirror segments, the cascodes, PB1, PB3, PC3, NC0, NC1, NR1 and NR2, held at 0.1 V by the row sat_margin. The same bench at both temperature ends of each corner (``signoff sim`` vref with ``--schematic --at temp=-40,125``) gives at least 0.134 V of margin and 0.251 V of clamp VDS, the latter at slow_cold process and 125 C.
 
 The extracted core keeps its net names but renumbers its MOS devices, so the bench cannot probe them by name. The margins of the core devices are read from replicas instead. Each replica is a bench-level copy of one core device with its W, L and finger count, connected only to its own voltage sources and to ground. After the first operating point these sources are set to the voltages of the device's gate, source, drain and bulk nets, and a second operating point solves the replicas. The bias devices keep their schematic names and are still probed directly. Where the layout draws a device as parallel parts (two 40/2 um halves of MCA, or single fingers), each part keeps the L and the finger width, and with them the current density and VDSAT of the replica.
 
-On the schematic, a copy of the bench that also probes the core devices by name gave the margins below at each corner (``signoff sim`` vref with ``--schematic`` and ``--corner typical``, ``slow_cold`` or ``fast_hot``). Replica and direct probe differ by less than 1e-12 V for every device, and Vref, the clamp VDS and sat_margin are unchanged in all six printed digits from the bench with direct probes alone. In a mismatch sample every replica draws its own mismatch. Three typical samples run directly in ngspice (the kit's mismatch model sections, seeds 1 to 3) moved the replica margins of NC0 and NC1 by up to 4.7 mV and those of the wide PMOS devices by up to 0.2 mV. The row sat_margin is not sampled.
+On the schematic of the first circuit, a copy of the bench that also probed the core devices by name gave the same margins as the replicas to within 1e-12 V for every device. The table below gives the replicas' margins on the extracted macro. In a mismatch sample every replica draws its own mismatch. Three typical samples run directly in ngspice (the kit's mismatch model sections, seeds 1 to 3) moved the replica margins of NC0 and NC1 by up to 4.7 mV and those of the wide PMOS devices by up to 0.2 mV. The row sat_margin is not sampled.
 
-.. list-table:: VDS - VDSAT of the core devices, replica and direct probe
+.. list-table:: VDS - VDSAT of the core devices from their replicas, extracted macro (run D)
    :header-rows: 1
 
    * - device
@@ -190,35 +194,39 @@ On the schematic, a copy of the bench that also probes the core devices by name 
    * - MPA4
      - 0.201 V
      - 0.157 V
-     - 0.263 V
+     - 0.264 V
    * - MPB4
      - 0.201 V
      - 0.157 V
-     - 0.263 V
+     - 0.264 V
    * - MPO4
      - 0.201 V
      - 0.157 V
-     - 0.263 V
+     - 0.264 V
    * - MCA
-     - 1.294 V
-     - 0.958 V
-     - 1.581 V
+     - 1.272 V
+     - 0.942 V
+     - 1.543 V
    * - MCB
      - 0.359 V
      - 0.528 V
      - 0.143 V
    * - MCO
-     - 1.539 V
-     - 1.382 V
-     - 1.585 V
+     - 1.536 V
+     - 1.379 V
+     - 1.580 V
    * - NC0
-     - 0.333 V
-     - 0.480 V
-     - 0.134 V
+     - 0.380 V
+     - 0.513 V
+     - 0.213 V
    * - NC1
-     - 1.262 V
-     - 0.907 V
-     - 1.563 V
+     - 1.286 V
+     - 0.924 V
+     - 1.603 V
+   * - NR1, NR2 (drain-end segment)
+     - 0.174 V
+     - 0.190 V
+     - 0.130 V
 
 Output buffer
 -------------
@@ -775,6 +783,83 @@ The bench then trims the whole macro with the production procedure (readings at 
 
 The row model_agreement holds ``agree_mv`` to 1 mV at every corner. The planted fault ``bias_diode_emitters`` places QB with two emitters (Nx=2). The trim hides the offset on the transistors, but the model holds QB at one unit, and ``agree_mv`` rises to 4.46 mV at every corner (run A).
 
+Trimmed TC over production
+--------------------------
+
+The production trim measures VREF at 27 C and inserts PTAT steps. It removes every error that is PTAT (the npn areas of Q0, Q1 and Q4, the ratio of R2 to R0) and turns every error that is constant or CTAT into slope, about 2.8 ppm/C for each millivolt of constant error. The quantization of the trim adds up to half a step of PTAT error. With Q0:Q1 at 2:16 units, clamp devices of 1000 um2 and a 3.41 mV step, the model put 1.2 % of dice above 20 ppm/C at typical, the clamp pair's offset first among the sources. A test at one temperature cannot find those dice, so the tail is closed by design.
+
+Options were judged on the model first. ``make options`` (``python3 -m wraref.options``) takes the model that the model bench fits at each corner and the unit sigmas of ``make yield``, sets each option's unit counts, clamp area, trim step and switch width, solves R0 for the core current and R2b and R2a for the best box TC at 1.200 V after an ideal trim at typical, and trims 1000 dice a corner with the production procedure. The clamp's sigma scales as one over the root of its area and the switch's on-resistance as one over its width. The table gives the typical corner, and the nominal die's TC at the worst corner. All figures are from ``make options`` on the fits and sigmas of run D.
+
+{OPTIONS_TABLE}
+
+A ratio of 24 lowers the PTAT gain G (VREF's PTAT part over ΔVBE) from 7.9 to 5.2, so the npn areas and the clamp's offset both reach VREF smaller, and Q0 at 4 units halves Q0's density where 8:64 would quarter it. At the same clamp area 4:96 beats 8:64, and with half of 8:64's clamp area it comes close to 8:64 with the larger one, for 28 more npn units (about 1 800 um2) against 4 000 um2 more of clamp. The step is 2.0 mV, from a trim unit of its own, so that 31 steps cover about ±4 sigma of the 7.9 mV untrimmed spread with the corner shift. The trim switches are 40/0.45 um, twice the width before. With 20 um switches their 100 ohm on-resistance made the step from code 15 to code 16 about 1.26 LSB (16 LSB less four switches against one), and the model's nominal die at fast_hot, whose ideal code lies just below 16, ended at 5.9 ppm/C. The wider switches also halve the change of the switches' share with the code, whose temperature coefficient of +3500 ppm/K adds slope.
+
+The drawn design is Q0:Q1 = 4:96 units with Q4 at 2, clamp devices of 2000 um2 (each half two 50/10 um segments in series), a 2.0 mV step and 40 um switches. QB, QS, QR1 and QR2 take two units each, Q0's density, so that VNB and the cascode stacks follow VA (see Operating point). On run D it gives a nominal TC after the production trim of 3.54, 2.76 and 2.82 ppm/C at typical, slow_cold and fast_hot, against the row tc_corner of 6 ppm/C, and a step of 1.99 mV to 2.01 mV against the row trim_step of 2.3 mV.
+
+The mean plus three sigma of the TC over the 30 samples at typical, the row tc_spread, is {SPREAD_D} ppm/C on run D against 10 ppm/C. On the model the drawn design gives 11.6 ppm/C over 1000 dice, and the one-source table puts the clamp's offset first again (10.7 ppm/C alone). Without the clamp's offset the other sources still give 9.9 ppm/C together: the resistor units 8.1 ppm/C alone, the PB copy 6.2 ppm/C, the mirror stacks 6.1 ppm/C, the npn areas through the quantization 5.8 ppm/C and the buffer's offset 4.9 ppm/C. Three attempts are recorded (``doc/spread``): the drawn design, clamp devices of 4000 um2 with Rb re-solved (11.5 ppm/C on the schematic, which does not fit the macro's row), and the same with a 1.79 mV step (12.2 ppm/C). The row stays listed in ``signoff/pending`` as unmet with its best figure.
+
+The trim switches' gates sit at VDDA when on, and with twice the width they couple twice the supply ripple into the tap. The bias block's XCPC (0.38 pF, as before) cancels that charge from IC, and it over-cancels with every switch off. On the schematic its balance lies near 0.30 pF, but on the extracted macro the switches' wiring adds coupling at code 0 and the balance moves back to about 0.38 pF. At slow_cold the PSRR at VREFC is 53.0 dB at code 0 and 54.8 dB at code 31 with 0.38 pF, 51.4 dB at code 0 with 0.34 pF and 50.1 dB with 0.30 pF (``signoff sim`` psrr on copies of the extracted macro, not kept, and run D for 0.30 pF).
+
+Floorplan
+   The growth of the npn array and the clamp was planned before the core was redrawn, because the macro was 579 um2 under its 100 000 um2 row. The core's routing now runs over its devices, on Metal3 drops and Metal4 tracks above the resistor rows and the MOS rows, where it ran in bands between them before. That took the resistor array from 45 um to 20 um tall and the mirror rows from 48 um to 40.5 um, and the left riser columns went away.
+
+.. list-table:: Core blocks, bounding boxes of the device cells, ties and wells without the routing
+   :header-rows: 1
+
+   * - block
+     - before (um)
+     - area (um2)
+     - now (um)
+     - area (um2)
+   * - npn array with its ring of dummies
+     - 54.7 x 47.1
+     - 2 577
+     - 150.7 x 63.1
+     - 9 511
+   * - Cc, over the npn array
+     - 59.2 x 59.2
+     - 3 505
+     - 59.2 x 59.2
+     - 3 505
+   * - clamp rows with dummies
+     - 136.8 x 36.1
+     - 4 947
+     - 136.8 x 63.6
+     - 8 711
+   * - NMOS cascode pair
+     - 25.1 x 4.0
+     - 101
+     - 25.1 x 4.0
+     - 101
+   * - PMOS cascodes
+     - 108.0 x 14.5
+     - 1 566
+     - 108.0 x 16.0
+     - 1 728
+   * - trim columns
+     - 82.2 x 29.5
+     - 2 427
+     - 102.0 x 14.5
+     - 1 481
+   * - mirror rows
+     - 308.0 x 48.0
+     - 14 784
+     - 306.0 x 40.5
+     - 12 393
+   * - resistor array
+     - 305.4 x 45.4
+     - 13 879
+     - 305.4 x 19.9
+     - 6 091
+   * - core
+     - 312.2 x 172.2
+     - 53 761
+     - 306.05 x 149.6
+     - 45 785
+
+Dummy npn units
+   A dummy with every terminal on VSSA is dropped by LVS but kept by the extraction, and every operating point of the macro printed "temperature limiting function received NaN" and went through a gmin step. The dummies are now the kit's npn13G2 cell without its emitter window (``Drawing.dummy_npn`` in ``layout/draw.py``), with 10 nm more Metal1 on its two contact bars, because the kit's deck waives the contact bar's Metal1 enclosure only inside a device. The rule deck and Magic no longer take them for devices, so the extracted core holds its 102 active units and none of its 50 dummies, and the bias leaf none of its 6. The message and the gmin step remain: a scratch cell with one active unit and no dummy at all gives them at fast_hot, and the core bench of the whole macro gives them at every corner even from the schematic, which has no dummy. They come from the first Newton iteration, which starts every junction near its critical voltage, and from the npn13G2 card's self-heating node, and the extracted netlist carries no instance parameter that would start a device off. No drawing of the dummies removes them.
+
 Trim yield
 ----------
 
@@ -878,15 +963,15 @@ Every leaf is drawn by its own script in ``layout/`` (``make layout``). The scri
      - area (um2)
      - arrangement
    * - wraref_core
-     - 312.2 x 172.2
-     - 53 761
+     - 306.05 x 149.6
+     - 45 785
      - see below
    * - wraref_bias
-     - 131.8 x 77.8
-     - 10 251
-     - NB1 and NB2 as D 1a 2a 2b 1b D, PB1 to PB3 as D 1a 2a 3a 3b 2b 1b D, MT and MTW as D a Wa Wb b D, NCR1 and NCR2 and NR1 and NR2 side by side between dummies, QR1 and QR2 between dummies, RT1 and RT2 each as two bent halves in the order A B B A between straight dummy stripes, Cpc beside the resistors
+     - 131.75 x 87.07
+     - 11 471
+     - NB1 and NB2 as D 1a 2a 2b 1b D, PB1 to PB3 as D 1a 2a 3a 3b 2b 1b D, MT and MTW as D a Wa Wb b D, NCR1 and NCR2 side by side between dummies, NR1 and NR2 in two rows D 1a 2a D under D 2b 1b D, the twelve npn units in a 4 x 3 array (QB as D B B D under QR1 and QR2 cross-coupled between dummy columns), RT1 and RT2 each as two bent halves in the order A B B A between straight dummy stripes, Cpc beside the mirror and source rows
    * - wraref_startup
-     - 52.8 x 46.5
+     - 52.8 x 46.45
      - 2 453
      - the PMOS devices in one well on VDDA, the sink NS over the enable switches, C0 beside them
    * - wraref_buffer
@@ -902,7 +987,7 @@ Every leaf is drawn by its own script in ``layout/`` (``make layout``). The scri
      - 1 677
      - the flow's routed block, 62 cells, Metal1 rails and Metal4 straps (see Trim register)
 
-The core keeps the matching of its first drawing and is arranged in three bands:
+The core keeps the matching of its first drawing and is arranged in four bands, with its routing on Metal3 and Metal4 over the devices:
 
 .. list-table:: wraref_core, bottom to top
    :header-rows: 1
@@ -910,21 +995,23 @@ The core keeps the matching of its first drawing and is arranged in three bands:
    * - band
      - arrangement
    * - resistor array
-     - the middle row holds R0, R2a, R2b and RT4 to RT0 as 82 units at 3 um pitch, each resistor split into groups spread symmetrically along the row, the small trim segments in the middle, two dummies at each end. Rb's 195 units run as one serpentine, 98 units in a row over the middle row and 97 in a row under it, two dummies at each end of both rows. Rb and R2b therefore share one centroid, and a = 30/195 holds at every resistor corner.
+     - the middle row holds R0, R2a, R2b and RT4 to RT0 as groups spread symmetrically along the row (R2b 8, R0 3, R2a 7, RT4 4, R2b 7, R0 3, R2a 6, RT3 4, RT2 2, RT1 1, RT0 2, then the mirror image), the trim segments of the short trim unit, two dummies at each end. Rb's 196 units run as one serpentine, 98 units in a row under the middle row and 98 in a row over it, two dummies at each end of both rows, so Rb and R2b share one centroid and a = 30/196 holds at every resistor corner. 13 link tracks run over the rows.
+   * - npn array and clamp
+     - Q0, Q1 and Q4 in a 6 x 17 core of units at 8 um pitch, Q0 on either side of the Q4 pair in the centre column, inside a ring of 50 dummy units without emitters, partly under Cc (58 x 58 um), whose Metal5 bottom plate is on VSSA. Right of it the clamp pair in four rows, D B1 A1 D, D A2 B2 D, D B2 A2 D and D A1 B1 D from the bottom (A is NM0, B is NM1, 1 the drain segment and 2 the source segment of a half), so each half joins a segment in an outer row to one in the row next to it.
    * - devices
-     - Q0, Q1 and Q4 in 4 x 5 units at 8 um pitch inside a ring of 22 dummies, with Q0 and Q4 on the diagonals of the centre, under Cc (58 x 58 um), whose Metal5 bottom plate is on VSSA. The clamp pair NM0 and NM1 in two rows of 50/10 um halves, D A B D over D B A D, a substrate tie strip under each row. NC0 and NC1 between dummies over the clamp, the cascodes MCA, MCB and MCO as 40/2 um halves of four fingers in the row D A B O O B A D beside them, and the five trim columns on the right.
+     - the cascodes MCA, MCB and MCO as 40/2 um halves of four fingers in the row D A B O O B A D, NC0 and NC1 between dummies, and the five trim columns with their 40/0.45 um switches
    * - mirror
-     - two rows of eight 64/8 um segments at 38 um pitch, D A1 B1 O1 O2 B2 A2 D over D O3 B3 A3 A4 B4 O4 D, well ties between segments
+     - two rows of eight 64/8 um segments at 38 um pitch and 20 um row pitch, D A1 B1 O1 O2 B2 A2 D over D O3 B3 A3 A4 B4 O4 D, well ties between segments
 
-The first redraw placed the trim columns under the cascodes, which left the mirror 15 um higher than the clamp band needed. The cascodes were redrawn with four 10 um fingers (the netlist's ng follows) and moved over the clamp pair, which took the core from 318 x 191 um to 312 x 172 um.
+The first redraw placed the trim columns under the cascodes, which left the mirror 15 um higher than the clamp band needed. The cascodes were redrawn with four 10 um fingers (the netlist's ng follows) and moved over the clamp pair, which took the core from 318 x 191 um to 312 x 172 um. The core at 4:96 units routes over its devices instead of between them (see Trimmed TC over production), which took it to 306.05 x 149.6 um with a four times larger npn array and a clamp of twice the area.
 
-The macro is 368.05 x 270.13 um (99 421 um2, from ``signoff run signoff/wraref_top.toml`` in run C). The core and the start-up, mirrored about the x axis so its pins face down, sit over a routing channel, and the bias, the buffer, the level shifters and the register sit under it with their pins facing up. Every net between leaves has one Metal4 track in the channel and a Metal3 drop from each pin. Where a drop from above and a drop from below come within 1 um in x, the upper net's track is placed above the lower net's with extra space, and the script stops on a cycle. VDDA, VSSA and DVDD run as 0.8 um rails in the channel and leave it at the macro's left (VDDA, VSSA, EN) and right (DVDD, VREF) edges. The register's ports other than TRIM lie on its bottom edge and are carried down to the macro's bottom edge. Its VDD and VSS straps join DVDD and VSSA from the channel.
+The macro is 367.24 x 255.83 um (93 951 um2, from ``signoff run signoff/wraref_top.toml`` in run D), which leaves about 6 000 um2 under its row. A free area of 58.2 x 103.2 um lies above the start-up. The bias leaf, 87.07 um tall, sets the height of the lower row. The core and the start-up, mirrored about the x axis so its pins face down, sit over a routing channel, and the bias, the buffer, the level shifters and the register sit under it with their pins facing up. Every net between leaves has one Metal4 track in the channel and a Metal3 drop from each pin. Where a drop from above and a drop from below come within 1 um in x, the upper net's track is placed above the lower net's with extra space, and the script stops on a cycle. VDDA, VSSA and DVDD run as 0.8 um rails in the channel and leave it at the macro's left (VDDA, VSSA, EN) and right (DVDD, VREF) edges. The register's ports other than TRIM lie on its bottom edge and are carried down to the macro's bottom edge. Its VDD and VSS straps join DVDD and VSSA from the channel.
 
 ``make lef`` writes ``build/lef/wraref_top.lef`` with ``layout/lef.py``: the outline from the boundary shape, every labelled pin on its own layer and an obstruction over the whole outline on every routing layer that the macro uses, except the pin shapes. ``tests/test_lef.py`` reads it back and compares its size and every pin with the drawing.
 
 ``wraref/layout_rules.py`` measures the specification's LU.b rule and the wide-line spacing rules on every leaf and on the macro, and sums the counts. It reads the kit's layers as the kit's DRC deck derives them, counts every part of an N+ area outside a well that lies more than 20 um (Euclidean) from a tie, and measures the space beside each wide Metal1 to Metal5 and TopMetal2 line over its parallel run. The kit's deck flags only an N+ area with no tie in reach at all, and its wide-line rules compare a line with its own wide part, so two wide lines that face each other pass it. The script compares the metal with itself. No leaf and not the macro has a violation of either rule, and none has TopMetal2.
 
-Every npn13G2 unit's substrate ring is contacted and joined to its emitter, because the kit's cell leaves it without contacts, so each unit is its own substrate tie. Dummies are drawn with every terminal on VSSA or VDDA and are dropped by LVS. The schematics follow the drawings device for device, and no drawn leaf has wire-load capacitors.
+Every npn13G2 unit's substrate ring is contacted and joined to its emitter, because the kit's cell leaves it without contacts, so each unit is its own substrate tie. MOS dummies are drawn with every terminal on VSSA or VDDA and are dropped by LVS, and npn dummies are drawn without their emitter window, so they are no devices. The schematics follow the drawings device for device, and no drawn leaf has wire-load capacitors.
 
 Design failures
 ---------------
@@ -1076,6 +1163,18 @@ Rails past the outline and straps against the channel
 Operating point of the whole macro
    The first bench of the assembled macro solved an operating point with the register held in reset. With the flops' latches in the flat netlist, ngspice fell into dynamic gmin stepping for minutes. The bench now starts the macro from a 10 us supply ramp, as the power-up bench does, and reads VREF at 60 us with a 0.1 mV settling check.
 
+
+Trim step at code 16 with the narrow switches
+   With a 2.3 mV step and 20/0.45 um switches, the model put the step from code 15 to code 16 at 2.87 mV against 2.12 mV at the smallest, because four switches of about 100 ohm turn off and one turns on there. The nominal die of the 8:64 option with clamps of 4000 um2 needs a code just below 16 at fast_hot and ended 1.26 mV low at 7.2 ppm/C (a script on the model of the first circuit, not kept). The switches are now 40/0.45 um.
+
+PSRR balance set on the schematic
+   With the switches twice as wide, XCPC at 0.38 pF gave 50.3 dB at code 31 at slow_cold on the schematic, so XCPC was cut to 0.30 pF, where the schematic balanced both ends near 53 dB. The first run of the extracted macro (run D) then gave 50.06 dB at code 0, 0.06 dB above the row psrr_core, because the extracted wiring adds coupling to the tap at code 0. XCPC is back at 0.38 pF, balanced on the extracted macro (see Trimmed TC over production).
+
+A longer clamp raised the bow
+   Clamp halves of four segments (4000 um2 a device) raised the bow after an ideal trim from 0.48 mV to 0.64 mV at typical and moved the best Rb by 1.2 %, so at the drawn Rb the nominal die ended at 6.0 ppm/C and the 30 samples at 18.1 ppm/C (copies of the schematic, not kept). With Rb re-solved the same copy gave 4.9 ppm/C and 11.5 ppm/C. Any change of the clamp or the npn counts therefore reruns ``make tap``.
+
+Extracted bias sample without an operating point
+   In the first full run of the extracted macro with NR1 and NR2 as two-segment stacks, typical sample 3 of the TC bench found no operating point at its chosen code (gmin and source stepping failed on an npn unit of the bias), which voided the rows tc_mismatch, trim_range and tc_spread. Node sets on NQR1, NQR2 and the stacks' middle nets NR1S and NR2S in ``bench/dut.inc`` let it converge (a copy of its deck, 1.19979 V at code 17), where more Newton iterations and more gmin steps did not.
 
 Operating points slowed by resistor bodies
    Magic extracts the body of every rhigh unit as a net of its own that only coupling capacitances reach, so the extracted core carries 285 nets with no DC path. Every operating point of the macro then started from a singular matrix and ran through dynamic gmin stepping, 55 s to 115 s for one operating point against 1.7 s with the core as schematic, and the TC bench's trim step at typical took 16.5 minutes on a loaded machine. Every configuration now sets ``rshunt=1e13`` in its simulator options, 10 Tohm from every node to ground. It moves VREF by 4.4 uV at typical (one operating point of the extracted macro, 1.1991276 V against 1.1991232 V without it). A shunt of 100 Tohm or more still left the matrix singular. The benches that set their own shunt of 1 Tohm (start-up, brown-out, enable and power-up) keep it.

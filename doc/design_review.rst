@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, a second set of cases was raised against the first circuit, and the plan was reviewed again when the output moved to 1.200 V. Rows L1 to L9 are the cases that the drawing of the core met, rows L10 to L17 those that the drawing of the other leaves and the assembly of the macro met, and rows M1 and M2 those that the error model and the trim yield found. Rows X1 to X5 were raised against the plan of the output buffer, the enable and the trim register's level shifters, before their netlists, and rows X6 and X7 against the register's sequence and its power-up bench. Each row gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Figures come from ``signoff run signoff/wraref.toml``, on the schematic for rows R1 to S3 and on the extracted core for rows L1 to X5, unless a row names another run.
+The plan was reviewed before any design work, a second set of cases was raised against the first circuit, and the plan was reviewed again when the output moved to 1.200 V. Rows L1 to L9 are the cases that the drawing of the core met, rows L10 to L17 those that the drawing of the other leaves and the assembly of the macro met, and rows M1 and M2 those that the error model and the trim yield found. Rows X1 to X5 were raised against the plan of the output buffer, the enable and the trim register's level shifters, before their netlists, and rows X6 and X7 against the register's sequence and its power-up bench. Rows Y1 to Y7 were raised against the plan for the trimmed TC over production, the current outputs and the views for a chip's flow; Y3, Y5, Y6 and Y7 belong to the current outputs, which are not built yet, and stay open. Each row gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Figures come from ``signoff run signoff/wraref.toml``, on the schematic for rows R1 to S3 and on the extracted core for rows L1 to X5, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,38 @@ The plan was reviewed before any design work, a second set of cases was raised a
      - moderate
      - The PMOS pair's wells sit on its common source, so the input side follows VREFC, not VDDA. The PSRR bench keeps the buffer's real input on VREFC.
      - rows psrr_core (on VREFC) and psrr_buffered (on VREF, 2 pF and 20 pF) at every corner
+   * - Y1
+     - Four times the npn units at the same current lower VBE by NF·VT·ln 4, and VNB, which comes from QB, stays. NC0's VDS loses the whole shift (about 0.085 V of margin left at fast_hot), and NR1 and NR2 over one npn unit set every mirror VDS from the same shift.
+     - serious
+     - Q0:Q1 is 4:96 units, so Q0's density halves (VT·ln 2). QB, QS, QR1 and QR2 are two units each at Q0's density, so VNB and the cascode stacks follow VA. The clamp grew in L (each half two 50/10 um segments in series), and NR1 and NR2 follow it. Rb was re-solved for the best TC (196 units).
+     - rows sat_margin (0.130 V at fast_hot) and clamp_headroom (0.282 V at slow_cold) at every corner on the extracted macro (run D)
+   * - Y2
+     - The larger npn array and clamp grow the core by about 10 000 um2, and the macro was 579 um2 under its 100 000 um2 row.
+     - serious
+     - A floorplan and an area table came first (design notes, Trimmed TC over production). The core's routing moved over its devices, which took the resistor array from 45 um to 20 um tall and the mirror rows from 48 um to 40.5 um. The core went from 312.2 x 172.2 um to 306.05 x 149.6 um with the larger array and clamp.
+     - rows core_area (45 785 um2) and macro_area (93 951 um2)
+   * - Y3
+     - The near-zero-TC current IZ rests on a VBE slope of -1.8 mV/K, where the kit's npn13G2 gives -1.41 mV/K at 1 uA, so IC already rises slightly with temperature.
+     - serious
+     - Open. It belongs to the current outputs, which are not built yet.
+     - not yet covered
+   * - Y4
+     - No 5-bit step meets both the range (an LSB of at least 2.3 mV at a spread of 8.5 mV) and a 5 ppm/C limit on the nominal die (at most 1.56 mV).
+     - serious
+     - The 5-bit array stays and the step is set for the range. With Q0:Q1 at 4:96 the untrimmed sigma is 7.9 mV on the model, so the step is 2.0 mV, from a trim unit of its own (rhigh 2 x 2.665 um). The trim switches are twice as wide (40/0.45 um), which halves the step error at code 16 and the switches' share of the slope. The binding target is 6 ppm/C on the nominal die at every corner.
+     - rows tc_corner (3.54 ppm/C at typical), trim_step (2.01 mV at fast_hot) and trim_range at every corner, ``make yield``
+   * - Y5
+     - An output copy cascoded on VCP has no margin at VDDA - 0.8 V at fast_hot.
+     - moderate
+     - Open. It belongs to the current outputs, which are not built yet.
+     - not yet covered
+   * - Y6
+     - A VDDA-level IEN cannot be driven by the chip's 1.2 V logic.
+     - moderate
+     - Open. It belongs to the current outputs, which are not built yet.
+     - not yet covered
+   * - Y7
+     - The overhead of the current outputs is bound by no row.
+     - moderate
+     - Open. It belongs to the current outputs, which are not built yet.
+     - not yet covered

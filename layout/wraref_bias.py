@@ -203,7 +203,7 @@ def source_row():
 def capacitor():
     """CPC beside the mirror and source rows over the pin columns, its top plate to PC3 and its bottom plate to
     the VSSA pin."""
-    plates = drawing.cmim("14.2u", "14.2u", 114.5, MIRROR_Y + 1.7, top="left", bottom="top", at=PINS["VSSA"] - 114.5)
+    plates = drawing.cmim("16u", "16u", 114.5, MIRROR_Y + 1.7, top="left", bottom="top", at=PINS["VSSA"] - 114.5)
     plates["top"].to("PC3", plates["top"].x, SOURCE_TRACKS["PC3"])
     plates["bottom"].to("VSSA", PINS["VSSA"], TRACKS["VSSA"])
 

@@ -371,7 +371,7 @@ def rb_rows(unit, tracks):
 
 
 def npn_array():
-    """Q0, Q1 and Q4 in a 6 x 17 common centroid inside a ring of dummies, every unit's ring contacted."""
+    """Q0, Q1 and Q4 in a 6 x 17 common centroid inside a ring of dummies without emitters, every unit's ring contacted."""
     middle = ["1" * 7 + "040" + "1" * 7] * 2
     pattern = ["1" * 17] * 2 + middle + ["1" * 17] * 2  # q0 on both sides of q4 in the centre column
     nets = {"0": "VA", "1": "VQ1", "4": "VQ4"}

@@ -23,12 +23,12 @@ XPUB  VPB EN VDDA VDDA sg13_hv_pmos w=2u l=1u         ; enable, bias mirror gate
 XPB3a PB3 VPB VDDA VDDA sg13_hv_pmos w=16u l=10u      ; copy of pb2
 XPB3b PC3 VPB PB3 VDDA sg13_hv_pmos w=16u l=10u       ; segment of pb3
 XPC3  ICT VCP PC3 VDDA sg13_hv_pmos w=25u l=0.5u ng=2 ; w/l 50 in weak inversion, little drain-gate overlap on the tap, pb3 keeps about 0.34 V of vds at -40 C
-XCPC  PC3 VSSA cap_cmim w=14.2u l=14.2u               ; 0.30 pf, balances the psrr of code 0 (every switch on) against code 31 (none on)
+XCPC  PC3 VSSA cap_cmim w=16u l=16u                   ; 0.38 pf, takes jw*c*vdda out of ic against the on trim switch gates
 * the tap sits 103 kohm above q4 (r2b), and the gates of the on trim switches, held at vdda by their
 * inverters, push about 90 ff each of supply ripple into it. pb3 is a current source, so a capacitor on
 * pc3's source draws its current from ic one for one and cancels that charge, with the rest of the ripple
-* that ip carries down r2b. too large a capacitor over-cancels at code 31: 0.19 pf gave 49.5 db at code 0
-* and 0.58 pf 45.9 db at code 31, both at slow_cold
+* that ip carries down r2b. the size balances code 0 (every switch on) against code 31 (none on) on the
+* extracted macro, 53.0 and 54.8 db at slow_cold; the schematic alone puts that balance near 0.30 pf
 
 * vcp stack at half the core current
 XRT1a VDDA NH1 VSSA rhigh w=2u l=15.73u b=9 ps=0.4u  ; 255 kohm, ptat drop of 0.26 V sets the mirror vds, more when hot

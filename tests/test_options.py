@@ -2,18 +2,11 @@ import math
 
 import numpy as np
 import pytest
+from test_trim_yield import IDEAL
 
 from wraref import options
 from wraref.design import CODE_MID, VTARGET
-from wraref.model import Loop, Model, Npn, Resistor, Switch
 
-IDEAL = Model(
-    Npn(ln_is=math.log(1.2e-17), nf=1.018, tnf=1.5e-4, ea=1.056, xis=2.3, re=0.0, ln_base_share=-50.0, ln_leak=-80.0, leak_ea=1.2),
-    Resistor(3430.0, -2.3e-3, 2.1e-6),
-    Resistor(1970.0, -2.2e-3, 2.0e-6),
-    Switch(50.0, 0.0, 0.0),
-    Loop(**{name: (0.0,) for name in ("mirror_a", "mirror_o", "clamp_offset", "bias_offset", "copy_error", "buffer_offset")}),
-)
 DRAWN = options.Option("drawn", 4, 96, 2, 2, 2000, 2.0, 40.0)
 
 

@@ -2,13 +2,13 @@
 
 wraref is a trimmed bandgap voltage reference for IHP SG13G2, built as a hard macro on the kit's 3.3 V devices (sg13_hv MOS, npn13G2, rhigh and cap_cmim). It gives 1.200 V after a production trim at 27 °C on a buffered output, VREF, that drives 2 pF to 20 pF and sources up to 1 µA. It runs from a 3.0 V to 3.6 V analog supply, draws about 14 µA, and stops every current when its enable EN is low. A trim register on the 1.2 V digital supply DVDD reads the chip's fuses at power-up and applies their code through five level shifters, and in production test it takes the trim code directly. It is the shared reference of the ADCs and bias generators of a low-power image-sensor chip.
 
-A self-biased ΔVBE/R core with no operational amplifier makes a PTAT current IP. An NMOS clamp pair forces the tops of two diode-connected npn13G2 branches (2 and 16 units, R0 in series with the larger) to the same voltage, and a cascode PMOS mirror closes the loop. The mirrored current flows into a trimmable rhigh resistor R2 above a diode-connected npn13G2 (Q4). A copy of the bias loop's VBE/Rb current IC joins it at tap Y, so R2b below the tap carries IP + IC and R2a above it carries IP alone. The core node VREFC is the scaled bandgap sum VBE(Q4) + IP·R2a + (IP + IC)·R2b, where the kit's first-order zero-TC voltage is only about 1.02 V. The 5-bit trim array sits in R2a just above the tap, so every trim step is a pure PTAT voltage and the production trim at 27 °C sets the slope as well as the voltage. A two-stage Miller amplifier in unity gain copies VREFC to VREF.
+A self-biased ΔVBE/R core with no operational amplifier makes a PTAT current IP. An NMOS clamp pair forces the tops of two diode-connected npn13G2 branches (4 and 96 units, R0 in series with the larger) to the same voltage, and a cascode PMOS mirror closes the loop. The mirrored current flows into a trimmable rhigh resistor R2 above a diode-connected npn13G2 (Q4). A copy of the bias loop's VBE/Rb current IC joins it at tap Y, so R2b below the tap carries IP + IC and R2a above it carries IP alone. The core node VREFC is the scaled bandgap sum VBE(Q4) + IP·R2a + (IP + IC)·R2b, where the kit's first-order zero-TC voltage is only about 1.02 V. The 5-bit trim array sits in R2a just above the tap, so every trim step is a pure PTAT voltage and the production trim at 27 °C sets the slope as well as the voltage. The step is 2.0 mV, which the emitter ratio of 24 allows, because the larger npn arrays halve the untrimmed spread. A two-stage Miller amplifier in unity gain copies VREFC to VREF.
 
 The trim code comes from wraref_trimreg, synthesisable SystemVerilog on the kit's standard cells. After its reset it strobes the fuse block for eight clock cycles, stores FUSE xor 10000b and raises READY, so an unprogrammed part runs at mid-scale. TEST_EN selects TEST_CODE for the production trim. Five static DVDD-to-VDDA shifters (wraref_level) feed the code to the core's trim inverters. Each shifter has a defined power-up state, so with DVDD at 0 V the macro runs at code 16.
 
 The specification's curvature technique, a deliberate mismatch of a mirror device and its bias twin whose channel-length modulation cancels the VBE curvature, is not used. In this kit the twin's lever after trim is 0.019 mV against the 0.3 mV that the curvature lever row asks for. A weak-inversion mirror of 2000/1 µm devices reaches 1.73 mV but misses the mismatch row (42.7 ppm/°C), and one of 4000/2 µm devices meets the mismatch row with only 0.26 mV of lever (three recorded attempts, design notes, Curvature lever). The twin is held at k = 1, so wraref has no curvature correction. Its bow after trim is the kit's own VBE curvature, about 0.44 mV at typical, and the curvature lever row stays listed in `signoff/pending` as unmet with its best figure.
 
-The whole macro is drawn in KLayout from the kit's device cells and the register's routed block, 368.05 x 270.13 um (0.0994 mm²), and passes the kit's DRC and LVS as one cell. Each leaf has its own drawing script and its own configuration with DRC, LVS and extraction. The core holds the bipolars in a common centroid under its compensation capacitor, the clamp pair, the cascodes and the mirror in common-centroid rows with dummies, and R0, R2a, R2b, the trim segments and Rb interdigitated in one array of unit resistors, so that Rb and R2b share one centroid. The buffer's input pair and load, and the bias block's mirrors and stacks, are common-centroid with dummies. Every row of the specification is judged with every leaf extracted, and the register is simulated as gates on the kit's standard-cell SPICE. `make lef` writes the abstract for a chip's placement.
+The whole macro is drawn in KLayout from the kit's device cells and the register's routed block, 367.24 x 255.83 um (0.0940 mm²), and passes the kit's DRC and LVS as one cell. Each leaf has its own drawing script and its own configuration with DRC, LVS and extraction. The core holds the bipolars in a common centroid inside a ring of dummy units drawn without emitters, partly under its compensation capacitor, the clamp pair, the cascodes and the mirror in common-centroid rows with dummies, and R0, R2a, R2b, the trim segments and Rb interdigitated in one array of unit resistors, so that Rb and R2b share one centroid. The buffer's input pair and load, and the bias block's mirrors and stacks, are common-centroid with dummies. Every row of the specification is judged with every leaf extracted, and the register is simulated as gates on the kit's standard-cell SPICE. `make lef` writes the abstract for a chip's placement.
 
 ![wraref_top layout](doc/wraref_top_layout.png)
 
@@ -21,7 +21,7 @@ VDDA ─┬────────────────┬──────
       │ wraref_startup │ wraref_bias              │ wraref_core                 │ wraref_buffer  │
       │ P1, NS, C0,    │ VBE/Rb loop, IC copy,    │ clamp pair and cascodes,    │ PMOS pair on   │
       │ P2S, P2B, P2C, │ VCP stack, VN stack with │ cascode mirror, Cc, Q0:Q1 = │ its own wells, │
-      │ EN inverter    │ twin MTW (k = 1)         │ 2:16 units, R0, Q4, R2b,    │ Miller output  │
+      │ EN inverter    │ twin MTW (k = 1)         │ 4:96 units, R0, Q4, R2b,    │ Miller output  │
       │  VNB ─────────►│────── VCP, VN, VNB ─────►│ tap Y, R2a with trim array  │ stage          │
       │                │────── ICT (IC into Y) ──►│                   VREFC ────┼─►          ────┼──► VREF
       │  VGN ──────────┼──────────────────────────┼─► VGN (also into the bias)  │                │
@@ -91,7 +91,7 @@ Each drawn leaf and the assembled macro has its own configuration, which runs th
 | wraref_top | VREF of the extracted macro, code 16 through the test inputs | 1.14 V to 1.26 V | 1.1992 V | typical |
 | wraref_top | macro area, bounding box | ≤ 100 000 µm² | 99 421 µm² | |
 
-The planted faults are slips that a designer could make, each drawn and netlisted together where the block is drawn. `startup_sense_gate` (P1's gate on its own drain) fails the start-up row, `startup_no_injection` (P2B and P2C drains on C0) fails the supply-current row, `bias_diode_emitters` (QB drawn as two units) moves the model's agreement, `register_no_xor` fails the register testbench, and `layout_mirror_segment` (A3 drawn twice in the mirror) fails LVS of the core.
+The planted faults are slips that a designer could make, each drawn and netlisted together where the block is drawn. `startup_sense_gate` (P1's gate on its own drain) fails the start-up row, `startup_no_injection` (P2B and P2C drains on C0) fails the supply-current row, `bias_diode_emitters` (one of QB's two units drawn as a dummy) moves the model's agreement, `register_no_xor` fails the register testbench, and `layout_mirror_segment` (A3 drawn twice in the mirror) fails LVS of the core.
 
 The curvature lever is listed in `signoff/pending`, which CI prints, with its best figure. It carries its three recorded attempts (`doc/lever`), so it is the one unmet row that `signoff run --release` accepts.
 
@@ -134,7 +134,7 @@ One bench at one corner is run with `make sim BENCH=tc CORNER=slow_cold`. The fo
 | Target | Runs |
 |---|---|
 | `make curvature` | the curvature bench by hand at all three corners, with its table over k |
-| `make tap` | the sweep of Rb's unit length for the best TC after an ideal trim at typical |
+| `make tap` | the sweep of Rb's unit length for the best TC after an ideal trim at typical, which sets Rb's unit count |
 | `make picture` | the layout pictures of the macro and the core in doc/ |
 | `make register` | the register's Icarus testbench and reset test, which signoff also runs |
 | `make flow` | the register through the kit's OpenROAD flow into build/flow, which `make layout` and the register_flow bench also run |
@@ -143,6 +143,7 @@ One bench at one corner is run with `make sim BENCH=tc CORNER=slow_cold`. The fo
 | `make lambda` | the channel-length modulation of the mirror candidates at three temperatures |
 | `make crossings` | the vref, start-up, TC, buffer loop, enable and shifter benches at four crossings of the supply, temperature and process ranges, on the extracted core |
 | `make yield` | the unit mismatch benches at every corner (`python3 -m wraref.mismatch`), then 1000 model dice a corner trimmed with the production procedure (`python3 -m wraref.trim_yield`), into build/yield |
+| `make options` | after `make yield`, the design options for the trimmed TC over production on the same model and sigmas (`python3 -m wraref.options`), into build/yield/options.json |
 | `make datasheet` | `make yield` and `make picture`, then the datasheet's plots in doc/datasheet from `doc/figures.py` |
 
 ## Layout of the repository
