@@ -1,25 +1,26 @@
 wraref datasheet
 ================
 
-wraref is a trimmed bandgap voltage reference for IHP SG13G2, delivered as a hard macro on the kit's 3.3 V devices. It gives 1.200 V after a production trim at 27 °C and holds it within 6.8 ppm/°C from −40 °C to 125 °C at every process corner. A unity-gain buffer drives the output VREF, which takes 2 pF to 20 pF and sources up to 1 µA, and an enable input stops every current. It is the shared reference of the ADCs and bias generators of a low-power image-sensor chip.
+wraref is a trimmed bandgap voltage reference for IHP SG13G2, delivered as a hard macro on the kit's 3.3 V devices. It gives 1.200 V after a production trim at 27 °C and holds it within 3.6 ppm/°C from −40 °C to 125 °C at every process corner, and every one of the error model's 1000 dice a corner within 20 ppm/°C. A unity-gain buffer drives the output VREF, which takes 2 pF to 20 pF and sources up to 1 µA, and an enable input stops every current. It is the shared reference of the ADCs and bias generators of a low-power image-sensor chip.
 
 A self-biased ΔVBE/R core with no operational amplifier makes a PTAT current IP, which flows into a trimmable rhigh resistor R2 above a diode-connected npn13G2. A copy of the bias loop's VBE/Rb current joins it at a tap in R2, so the core node VREFC is the scaled bandgap sum VBE + IP·R2 + IC·R2b. The 5-bit trim array sits above the tap, where only IP flows, so every trim step is a pure PTAT voltage and the trim at one temperature sets the slope as well as the voltage. A two-stage Miller amplifier copies VREFC to VREF.
 
-wraref has no curvature correction. The twin device of the specification's curvature technique moves the bow after trim by only 0.019 mV in this kit, so it is held at its neutral size (k = 1), and the remaining bow is the kit's own VBE curvature, about 0.44 mV at typical.
+wraref has no curvature correction. The twin device of the specification's curvature technique moves the bow after trim by only 0.015 mV in this kit, so it is held at its neutral size (k = 1), and the remaining bow is the kit's own VBE curvature, 0.47 mV at typical (run E).
 
 Features
 --------
 
-- 1.200 V after trim, 1.63 mV at most from the target at 27 °C
-- TC after trim 2.3 ppm/°C typical, 6.8 ppm/°C at most over the process corners
+- 1.200 V after trim, 0.33 mV at most from the target at 27 °C
+- TC after trim 3.5 ppm/°C at most over the process corners, 16.5 ppm/°C for the worst of 1000 model dice at typical
+- 2.0 mV trim step from two npn arrays of 4 and 96 units
 - buffered output for 2 pF to 20 pF and 0 to 1 µA, 21 Ω or less of output resistance
-- 14.0 µA from 3.3 V, 2.5 nA with EN low
-- 3.0 V to 3.6 V supply, PSRR 58 dB at 10 kHz or better
-- 92 µV rms output noise from 10 Hz to 100 kHz
-- self-starting, settled within 28 µs of a 10 µs supply ramp or within 21 µs of EN, and recovers from supply dips to 0 V
+- 14.0 µA from 3.3 V, 3.2 nA with EN low
+- 3.0 V to 3.6 V supply, PSRR 53 dB at 10 kHz or better
+- 79 µV rms output noise from 10 Hz to 100 kHz
+- self-starting, settled within 29 µs of a 10 µs supply ramp or within 21 µs of EN, and recovers from supply dips to 0 V
 - fuse-read trim register on a 1.08 V to 1.32 V digital supply, with a production test mode, and code 16 while the digital supply is off
 - two readings at 27 °C choose the 5-bit trim code
-- core of 368 µm by 235 µm, 0.087 mm²
+- macro of 367 µm by 256 µm, 0.094 mm²
 
 Pins
 ----
@@ -132,10 +133,10 @@ Electrical characteristics
 
 The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, −40 °C) and fast_hot (ff, bcs passives, 3.6 V, 125 °C). Min and max are the extremes over the three corners, or over the model's 1000 dice where the conditions say so. Every figure is at VREF with a 2 pF load unless the conditions say otherwise. The source column tells where each figure comes from.
 
-- **extracted** is the macro with the drawn core extracted by Magic (capacitance only) and the bias, start-up, buffer and level-shifter blocks as schematic, simulated in ngspice. Run A is ``signoff run signoff/wraref.toml`` on commit 22c01ef, whose tables are ``build/signoff/wraref/spec/table.md`` and ``values.csv``. 
-- **run C** is the sign-off that ``.ci/run`` made on a clean clone of commit 093440d, with every leaf drawn and simulated from its extracted netlist (the curvature bench alone takes the bias from its schematic, since its sweep changes the twin's width). It repeats run A's figures within 1 % (0.3 deg for the phase margins), except the PSRR (57.2 dB against 58.3 dB at slow_cold), the EN-low current (2.99 nA against 2.49 nA), the start-up overshoot (0.0065 % against 0.005 %) and the figures of the mismatch samples, which are drawn anew (worst TC 13.2 ppm/C at sample 18, smallest trim margin 5.65 LSB at sample 26, untrimmed 1.153 V to 1.246 V). The layout section quotes run C and each leaf's own configuration in it.
-- **model** is ``wraref/model.py`` with the parameters that the model bench fitted in run A. Run B is ``make yield`` after run A (1000 dice a corner, seed 20261225, unit sigmas from ``python3 -m wraref.mismatch``, 200 copies, seed 1). The model's dice draw the buffer's offset as well.
-- **layout** is ``signoff run signoff/wraref_core.toml`` on commit 4e115c0, which only adds the DVDD level to that configuration's corners.
+- **extracted** is the macro with every leaf drawn and extracted by Magic (capacitance only), simulated in ngspice, and the register as gates in the power-up bench. Run E is ``make configs`` (every configuration in ``signoff/``) in the working checkout on commit fdd01d7, whose tables are ``build/signoff/wraref/spec/table.md`` and ``values.csv``. The curvature bench alone takes the bias from its schematic, since its sweep changes the twin's width.
+- **run A** is the earlier sign-off of the first circuit with its core drawn, on commit 22c01ef. Only the buffer's offset over the 30 samples is quoted from it, because the buffer has not changed since.
+- **model** is ``wraref/model.py`` with the parameters that the model bench fitted in run E. Run F is ``make yield`` after run E (1000 dice a corner, seed 20261225, unit sigmas from ``python3 -m wraref.mismatch``, 200 copies, seed 1). The model's dice draw the buffer's offset as well.
+- **layout** is ``signoff run`` on the configurations of the leaves and of wraref_top in run E.
 
 .. list-table::
    :header-rows: 1
@@ -151,92 +152,100 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
      - run
    * - output voltage after trim
      - 27 °C, code from the production trim
-     - 1.19912
-     - 1.19912
-     - 1.20163
+     - 1.19967
+     - 1.20022
+     - 1.20031
      - V
      - extracted
-     - A
+     - E
    * - error after trim
      - 27 °C
      -
-     - 0.88
-     - 1.63
+     - 0.22
+     - 0.33
      - mV
      - extracted
-     - A
+     - E
    * - TC after trim, box method
      - −40 °C to 125 °C, every corner
-     -
-     - 2.30
-     - 6.82
+     - 2.76
+     - 3.54
+     - 3.54
      - ppm/°C
      - extracted
-     - A
+     - E
    * - TC after trim over mismatch
      - typical, 30 fixed-seed samples, worst
      -
      -
-     - 13.9
+     - 12.2
      - ppm/°C
      - extracted
-     - A
+     - E
    * - TC after trim over mismatch
-     - typical, 1000 dice, median and 99th percentile
+     - typical, 30 fixed-seed samples, mean and mean + 3σ
      -
-     - 5.7
-     - 20.8
+     - 4.7
+     - 12.9
+     - ppm/°C
+     - extracted
+     - E
+   * - TC after trim over mismatch
+     - typical, 1000 dice, median, 99th percentile and largest
+     -
+     - 4.2
+     - 12.7, 16.5
      - ppm/°C
      - model
-     - B
+     - F
    * - dice with TC after trim at most 20 ppm/°C
      - 1000 dice a corner
-     - 98.7
+     - 100
      -
      -
      - %
      - model
-     - B
+     - F
    * - untrimmed output
      - 27 °C, code 16, typical
      -
-     - 1.1991
+     - 1.2002
      -
      - V
      - extracted
-     - A
+     - E
    * - untrimmed output spread
      - 27 °C, code 16, typical, 1000 dice, one sigma
      -
-     - 16.1
+     - 7.7
      -
      - mV
      - model
-     - B
+     - F
    * - trim step
-     - 27 °C, mean of codes 0 to 31
-     -
-     - 3.41
-     -
+     - 27 °C, mean of codes 0 to 31, every corner
+     - 1.99
+     - 2.00
+     - 2.01
      - mV
-     - model
-     - B
+     - extracted
+     - E
    * - trim range
      - 27 °C, typical, codes 0 and 31
-     - 1.1442
+     - 1.1681
      -
-     - 1.2500
+     - 1.2300
      - V
      - model
-     - B
+     - F
    * - dice with a trim code in range
      - 1000 dice a corner
-     - 99.9
+     - 100
      -
      -
      - %
      - model
-     - B
+     - F
    * - buffer offset, VREF − VREFC
      - 25 °C, typical, 30 fixed-seed samples, mean and sigma
      -
@@ -247,158 +256,158 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
      - A
    * - line regulation
      - VDDA 3.0 V to 3.6 V
-     - 0.055
-     - 0.12
-     - 0.55
+     - 0.025
+     - 0.025
+     - 0.157
      - mV/V
      - extracted
-     - A
+     - E
    * - PSRR
      - 10 kHz, 2 pF and 20 pF, codes 0, 16 and 31
-     - 58.3
-     - 61.1
-     - 62.0
+     - 53.1
+     - 54.2
+     - 56.6
      - dB
      - extracted
-     - A
+     - E
    * - supply current
      - 3.3 V, 27 °C, typical, EN high
      -
-     - 14.03
+     - 13.98
      -
      - µA
      - extracted
-     - A
+     - E
    * - supply current
      - EN low, every corner
-     - 2.2
-     - 2.5
-     - 9.3
+     - 2.9
+     - 3.2
+     - 9.1
      - nA
      - extracted
-     - A
+     - E
    * - output resistance
      - closed loop, 0 to 1 µA sourced
-     - 8.7
-     - 9.9
-     - 21.1
+     - 8.9
+     - 10.1
+     - 21.2
      - Ω
      - extracted
-     - A
+     - E
    * - buffer phase margin
      - 2 pF and 20 pF, 0 and 1 µA
-     - 64.1
-     - 75.6
+     - 62.6
+     - 74.4
      -
      - °
      - extracted
-     - A
+     - E
    * - buffer open-loop gain
      - 0 and 1 µA
-     - 104.8
-     - 112.9
+     - 105.3
+     - 113.1
      -
      - dB
      - extracted
-     - A
+     - E
    * - start-up time
      - 10 µs ramp from 0 V, 2 pF, to within 1 % of the final value
-     - 26.6
+     - 27.8
+     - 28.2
+     - 28.2
+     - µs
+     - extracted
+     - E
+   * - start-up time
+     - 10 µs ramp from 0 V, 20 pF
+     - 24.1
      - 27.4
      - 27.5
      - µs
      - extracted
-     - A
-   * - start-up time
-     - 10 µs ramp from 0 V, 20 pF
-     - 24.1
-     - 26.9
-     - 27.2
-     - µs
-     - extracted
-     - A
+     - E
    * - start-up overshoot
      - 2 pF and 20 pF
      -
-     - 0
-     - 0.005
+     - 0.0001
+     - 0.071
      - %
      - extracted
-     - A
+     - E
    * - settling from EN high
      - EN low for 60 µs, to within 1 %
-     - 17.4
-     - 19.4
-     - 20.1
+     - 18.2
+     - 19.6
+     - 20.3
      - µs
      - extracted
-     - A
+     - E
    * - recovery from an EN-low pulse
      - 10 ns to 10 µs low, to within 1 %
      -
-     - 19.4
-     - 20.1
+     - 19.6
+     - 20.3
      - µs
      - extracted
-     - A
+     - E
    * - recovery from a supply dip
      - 5 µs dip to 0 V, 1.0 V, 1.8 V or 2.5 V, to within 1 %
-     - 14.6
-     - 26.2
-     - 26.2
+     - 18.6
+     - 24.4
+     - 24.4
      - µs
      - extracted
-     - A
+     - E
    * - clamp-loop phase margin
      -
-     - 93.2
-     - 95.4
-     - 97.6
+     - 99.0
+     - 100.6
+     - 102.4
      - °
      - extracted
-     - A
+     - E
    * - output noise
      - 10 Hz to 100 kHz, typical, from .noise
      -
-     - 91.5
+     - 78.5
      -
      - µV rms
      - extracted
-     - A
+     - E
    * - output noise
      - 10 Hz to 100 kHz, typical, from five spot densities
      -
-     - 94.2
+     - 81.5
      -
      - µV rms
      - model
-     - A
+     - E
    * - output noise density
      - 10 kHz, typical
      -
-     - 403
+     - 335
      -
      - nV/√Hz
      - extracted
-     - A
+     - E
    * - model against transistors
      - −40 °C to 125 °C at the trimmed code, largest difference
      -
      -
-     - 0.029
+     - 0.036
      - mV
      - model
-     - A
+     - E
    * - macro area
      - bounding box of wraref_top
      -
-     - 99 421
+     - 93 951
      -
      - µm²
      - layout
-     - C
+     - E
 
-The untrimmed output spans 1.151 V to 1.251 V (mean ± 3σ of the 30 transistor samples, run A), and the curvature of the kit's VBE, not the trim, limits the TC at typical.
+The untrimmed output spans 1.183 V to 1.220 V (mean ± 3σ of the 30 transistor samples, run E), and the curvature of the kit's VBE and the quantization of the trim, not the trim itself, limit the TC at every corner. Over production the TC after trim is set by the constant errors that the trim at one temperature turns into slope, first the clamp pair's offset.
 
 Trim register
 -------------
@@ -495,14 +504,14 @@ The trim is done once per die at 27 °C with VDDA at 3.3 V, DVDD at 1.2 V, EN hi
 3. Write the two readings, one ``code volts`` pair per line, and run ``python3 -m wraref.trim FILE``. It takes VREF as linear in the code through the two points and returns the code whose predicted VREF lies nearest 1.200 V, with the ideal code and its margin inside the range. It refuses a missing, repeated or garbled reading and any reading outside 0.5 V to 2.0 V.
 4. Program the fuses with the returned code xor 10000b (bit 4 is the most significant), and set TEST_EN low. The register applies the fuse code after its next reset.
 
-A die whose ideal code lies outside 0 to 31 (``in_range no``) is set to the nearest end and misses 1.200 V. The model puts one die in 1000 there.
+A die whose ideal code lies outside 0 to 31 (``in_range no``) is set to the nearest end and misses 1.200 V. None of the model's 1000 dice a corner lies there (run F), and the 90 transistor samples keep at least 7.5 LSB inside the range.
 
 Load, start-up and brown-out
 ----------------------------
 
-VREF is driven by a two-stage amplifier in unity gain from the core node, with a closed-loop output resistance of 9 Ω to 21 Ω. A load capacitance of 2 pF to 20 pF keeps at least 64° of phase margin with 0 to 1 µA of load.
+VREF is driven by a two-stage amplifier in unity gain from the core node, with a closed-loop output resistance of 9 Ω to 21 Ω. A load capacitance of 2 pF to 20 pF keeps at least 62° of phase margin with 0 to 1 µA of load.
 
-At power-up, a start-up device injects current into the bias loop and the clamp gates until a 0.5 pF capacitor has charged through a copy of the core current, and then turns off with zero gate drive. The capacitor charges only once that copy exceeds a fraction of the bias current, so a core that comes back from a supply dip near zero current is still started. VREF overshoots its final value by 0.005 % at most at the corners and settles within 27.5 µs of the start of a 10 µs ramp. Dips to 0 V, 1.0 V, 1.8 V and 2.5 V for 5 µs recover within 26.2 µs at every corner.
+At power-up, a start-up device injects current into the bias loop and the clamp gates until a 0.5 pF capacitor has charged through a copy of the core current, and then turns off with zero gate drive. The capacitor charges only once that copy exceeds a fraction of the bias current, so a core that comes back from a supply dip near zero current is still started. VREF overshoots its final value by 0.071 % at most at the corners and settles within 28.2 µs of the start of a 10 µs ramp. Dips to 0 V, 1.0 V, 1.8 V and 2.5 V for 5 µs recover within 24.4 µs at every corner.
 
 Enable
 ------
@@ -537,49 +546,49 @@ EN is driven at VDDA levels. With EN low every current of the macro stops, the s
      - 20.1
      - µs
 
-Any EN-low pulse from 10 ns to 10 µs may stop the core, and VREF is back within 1 % no later than 20.1 µs after EN returns high. A system must wait for that time, or for the settling time after a longer EN-low, before it uses VREF.
+Any EN-low pulse from 10 ns to 10 µs may stop the core, and VREF is back within 1 % no later than 20.3 µs after EN returns high. A system must wait for that time, or for the settling time after a longer EN-low, before it uses VREF.
 
 Typical characteristics
 -----------------------
 
-Every plot is made by ``make datasheet`` (``doc/figures.py``) from run A and run B. Its footer names the run and the commit.
+Every plot is made by ``make datasheet`` (``doc/figures.py``) from run E and run F, the final sign-off run of the drawn macro and ``make yield`` after it. Its footer names the run and the commit.
 
 .. image:: datasheet/vref_temperature.png
 
-Trimmed VREF against temperature at the three corners, extracted transistors (points) and model (lines), run A.
+Trimmed VREF against temperature at the three corners, extracted transistors (points) and model (lines), run E.
 
 .. image:: datasheet/vref_untrimmed.png
 
-Untrimmed VREF at code 16, 27 °C, typical: the model's 1000 dice (run B) and the 30 transistor samples (run A).
+Untrimmed VREF at code 16, 27 °C, typical: the model's 1000 dice (run F) and the 30 transistor samples (run E).
 
 .. image:: datasheet/tc_distribution.png
 
-TC after trim, typical: the model's 1000 dice (run B) and the 30 transistor samples (run A).
+TC after trim, typical: the model's 1000 dice (run F) and the 30 transistor samples (run E).
 
 .. image:: datasheet/psrr.png
 
-PSRR of VREF against frequency with a 2 pF load at codes 16, 0 and 31, extracted, run A.
+PSRR of VREF against frequency with a 2 pF load at codes 16, 0 and 31, extracted, run E.
 
 .. image:: datasheet/noise.png
 
-Output noise density, typical, extracted, run A.
+Output noise density, typical, extracted, run E.
 
 .. image:: datasheet/startup.png
 
-Start-up of VREF from a 10 µs supply ramp with a 2 pF load, extracted, run A.
+Start-up of VREF from a 10 µs supply ramp with a 2 pF load, extracted, run E.
 
 .. image:: datasheet/powerup.png
 
-Power-up of wraref_top with the register reading fuses 01101b (code 29), dotted lines at VREF of code 29 from an operating point, extracted core and register as gates, run A.
+Power-up of wraref_top with the register reading fuses 01101b (code 29), dotted lines at VREF of code 29 from an operating point, extracted core and register as gates, run E.
 
 .. image:: datasheet/brownout.png
 
-Recovery from supply dips at typical, the corner of the slowest recovery, extracted, run A.
+Recovery from supply dips at typical, the corner of the slowest recovery, extracted, run E.
 
 Layout
 ------
 
-The macro wraref_top is 368.05 µm by 270.13 µm (0.0994 mm², ``signoff run signoff/wraref_top.toml`` in run C), with its origin at the lower left corner. It passes the kit's DRC and LVS as one cell, with the register as the flow routed it. Every leaf uses Metal1 to Metal4 for wiring and Metal5 and TopMetal1 only for its MIM capacitors. The macro has no TopMetal2, so a chip's power grid and signals may cross it on TopMetal2 only. The abstract ``build/lef/wraref_top.lef`` (``make lef``) holds the outline, the pins below and an obstruction over the whole outline on Metal1 to Metal5 and TopMetal1.
+The macro wraref_top is 367.24 µm by 255.83 µm (0.0940 mm², ``signoff run signoff/wraref_top.toml`` in run E), with its origin at the lower left corner. It passes the kit's DRC and LVS as one cell, with the register as the flow routed it. Every leaf uses Metal1 to Metal4 for wiring and Metal5 and TopMetal1 only for its MIM capacitors. The macro has no TopMetal2, so a chip's power grid and signals may cross it on TopMetal2 only. The abstract ``build/lef/wraref_top.lef`` (``make lef``) holds the outline, the pins below and an obstruction over the whole outline on Metal1 to Metal5 and TopMetal1.
 
 .. list-table:: Pins, in µm from the lower left corner
    :header-rows: 1
@@ -589,30 +598,30 @@ The macro wraref_top is 368.05 µm by 270.13 µm (0.0994 mm², ``signoff run sig
      - Edge
      - Position
      - Width
-   * - VDDA
-     - Metal4
-     - left
-     - y 81.50 to 82.30
-     - 0.80
    * - EN
      - Metal4
      - left
-     - y 82.90 to 83.14
+     - y 90.23 to 90.47
      - 0.24
    * - VSSA
      - Metal4
      - left
-     - y 93.46 to 94.26
+     - y 90.87 to 91.67
+     - 0.80
+   * - VDDA
+     - Metal4
+     - left
+     - y 100.59 to 101.39
      - 0.80
    * - DVDD
      - Metal4
      - right
-     - y 80.30 to 81.10
+     - y 88.27 to 89.07
      - 0.80
    * - VREF
      - Metal4
      - right
-     - y 95.98 to 96.22
+     - y 94.71 to 94.95
      - 0.24
    * - RST_N, FUSE4, FUSE3, TEST_CODE4, TEST_CODE3, TEST_EN, CLK, READY, FUSE_READ
      - Metal2
@@ -630,4 +639,4 @@ Each pin is 1 µm deep from its edge. The macro draws about 14 µA from VDDA, fa
 .. image:: wraref_top_layout.png
    :width: 100 %
 
-The core sits at the top left, the start-up beside it, and the bias, the buffer, the level shifters and the register below the channel, left to right. The core holds the bipolars in a common-centroid array under its compensation capacitor, the clamp pair and the mirror in common-centroid rows with dummies, and R0, R2, the trim segments and Rb interdigitated in one array of unit resistors. The buffer's input pair and its load mirror are common-centroid with dummies, and so are the bias block's matched groups.
+The core sits at the top left, the start-up beside it, and the bias, the buffer, the level shifters and the register below the channel, left to right. The core holds the bipolars in a common-centroid array inside a ring of dummy units, partly under its compensation capacitor, the clamp pair and the mirror in common-centroid rows with dummies, and R0, R2, the trim segments and Rb interdigitated in one array of unit resistors. The buffer's input pair and its load mirror are common-centroid with dummies, and so are the bias block's matched groups.

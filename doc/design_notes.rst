@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Every figure in these notes names the run that made it: a bench of ``signoff/wraref.toml`` run by ``signoff sim`` at one corner (the same decks and seeds that ``signoff run`` uses), or a make target. Since every leaf is drawn, ``signoff sim`` simulates their extracted netlists, and ``signoff sim --schematic`` the schematics. Figures are from the schematic unless they are marked as extracted. Run A simulated only the core as drawn. Run A is ``signoff run signoff/wraref.toml`` on commit 22c01ef, which simulates the extracted core with the other blocks as schematic. The sections written before the level shifters quote the same run on commit 20b030a. Run A repeats those figures within 0.1 %, except the EN-low current and the figures of the mismatch samples, which are given anew from run A. Every row measures the pin VREF, behind the buffer, except the core's own figures (saturation margin, clamp headroom and the clamp loop), which stay on the core. The section on the curvature lever keeps its schematic figures from before the unit resistors. Run C is the sign-off that ``.ci/run`` made on a clean clone of commit 093440d, with every leaf drawn and simulated from its extracted netlist (the curvature bench alone takes the bias from its schematic, since its sweep changes the twin's width). It repeats run A's figures within 1 % (0.3 deg for the phase margins), except the PSRR (57.2 dB against 58.3 dB at slow_cold), the EN-low current (2.99 nA against 2.49 nA), the start-up overshoot (0.0065 % against 0.005 %) and the figures of the mismatch samples, which are drawn anew (worst TC 13.2 ppm/C at sample 18, smallest trim margin 5.65 LSB at sample 26, untrimmed 1.153 V to 1.246 V). The Layout section and the design failures of the drawing quote run C or the runs they name.
+Every figure in these notes names the run that made it: a bench of ``signoff/wraref.toml`` run by ``signoff sim`` at one corner (the same decks and seeds that ``signoff run`` uses), or a make target. Since every leaf is drawn, ``signoff sim`` simulates their extracted netlists, and ``signoff sim --schematic`` the schematics. Figures are from the schematic unless they are marked as extracted. Run A simulated only the core as drawn. Run A is ``signoff run signoff/wraref.toml`` on commit 22c01ef, which simulates the extracted core with the other blocks as schematic. The sections written before the level shifters quote the same run on commit 20b030a. Run A repeats those figures within 0.1 %, except the EN-low current and the figures of the mismatch samples, which are given anew from run A. Every row measures the pin VREF, behind the buffer, except the core's own figures (saturation margin, clamp headroom and the clamp loop), which stay on the core. The section on the curvature lever keeps its schematic figures from before the unit resistors. Run C is the sign-off that ``.ci/run`` made on a clean clone of commit 093440d, with every leaf drawn and simulated from its extracted netlist (the curvature bench alone takes the bias from its schematic, since its sweep changes the twin's width). It repeats run A's figures within 1 % (0.3 deg for the phase margins), except the PSRR (57.2 dB against 58.3 dB at slow_cold), the EN-low current (2.99 nA against 2.49 nA), the start-up overshoot (0.0065 % against 0.005 %) and the figures of the mismatch samples, which are drawn anew (worst TC 13.2 ppm/C at sample 18, smallest trim margin 5.65 LSB at sample 26, untrimmed 1.153 V to 1.246 V). The Layout section and the design failures of the drawing quote run C or the runs they name. Run D and run E are ``make configs`` (every configuration in ``signoff/``) in the working checkout on the core with Q0:Q1 at 4:96, on commits 1650e46 and fdd01d7. Run D had XCPC at 0.30 pF and node sets on QB and Rb, and one mismatch sample of its TC bench found no operating point (see Design failures). Run E is the final run of the drawn macro, and the sections on the output voltage, the operating point, the model, the trimmed TC over production, the trim yield and the layout quote it. In run E, wraref_top first failed LVS on XCPC, because its LVS netlist in build/netlist still held the 0.30 pF of run D. ``python3 netlist/top.py`` wrote it anew (``make routed`` does the same, after the register's flow), and ``signoff run signoff/wraref_top.toml`` then passed.
 
 Output voltage
 --------------
@@ -88,9 +88,9 @@ The segment length of Rb was swept for the best box TC after an ideal trim to 1.
 
 The sweep ran with R2a at 26 units and two more trim units above the trim array, which is why its codes sit near 12. Those two units were then dropped, which moves the ideal code by 4 LSB to 15.9.
 
-With the production trim, the tc bench gives the figures below on the extracted macro (run D), and the vref bench gives 1.2002 V at code 16 (typical).
+With the production trim, the tc bench gives the figures below on the extracted macro (run E), and the vref bench gives 1.2002 V at code 16 (typical).
 
-.. list-table:: TC bench, extracted macro (run D)
+.. list-table:: TC bench, extracted macro (run E)
    :header-rows: 1
 
    * - corner
@@ -119,7 +119,7 @@ The IC copy is sized for about 0.35 % one-sigma error: NB1 and NB2 are 40 um2 ea
 Operating point
 ---------------
 
-From the operating point of the vref bench at code 16, on the extracted macro (the vref runs of run D, and copies of their decks that print the nodes). The supply current is the idd row, which runs at typical only.
+From the operating point of the vref bench at code 16, on the extracted macro (the vref runs of run E, and copies of the same decks that print the nodes). The supply current is the idd row, which runs at typical only.
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +169,7 @@ From the operating point of the vref bench at code 16, on the extracted macro (t
      - 0.157 V (MPB)
      - 0.130 V (NR1, NR2)
    * - supply current (``bench/idd.sp``)
-     - {IDD} uA
+     - 13.98 uA
      - not run
      - not run
 
@@ -178,13 +178,13 @@ With Q0 at 4 units VA sits 17 mV lower at typical than with 2 units (14 mV at sl
 Saturation margin
 -----------------
 
-The mirror stacks are four 64/8 um segments (W/L 2, 2048 um2), so their overdrive stays near 0.4 V at fast_hot, where the core runs at 4.5 uA. The cascode gates come from stacks at IP/2, fed by NR1 and NR2, each one half of NM0 (two 50/10 um segments in series) over half of Q0 (two npn units). Each stack is an rhigh resistor RT over a copy MT of the mirror at the same current density. MT and the cascodes MCA, MCB and MCO see the same body bias, so the mirror VDS is the PTAT drop on RT plus the overdrive difference of MT and MCB. The drop grows from 0.20 V at slow_cold to 0.35 V at fast_hot, which is the direction in which the mirror's VDSAT grows. The cascodes are wide (80/2 um) and in weak inversion, so their own VDSAT is small. ``bench/vref.sp`` prints the smallest VDS - VDSAT over the drain-end mirror segments, the cascodes, PB1, PB3, PC3, NC0, NC1, NR1 and NR2, held at 0.1 V by the row sat_margin. The same bench at both temperature ends of each corner (``signoff sim`` vref with ``--schematic --at temp=-40,125``) gives at least 0.134 V of margin and 0.251 V of clamp VDS, the latter at slow_cold process and 125 C.
+The mirror stacks are four 64/8 um segments (W/L 2, 2048 um2), so their overdrive stays near 0.4 V at fast_hot, where the core runs at 4.5 uA. The cascode gates come from stacks at IP/2, fed by NR1 and NR2, each one half of NM0 (two 50/10 um segments in series) over half of Q0 (two npn units). Each stack is an rhigh resistor RT over a copy MT of the mirror at the same current density. MT and the cascodes MCA, MCB and MCO see the same body bias, so the mirror VDS is the PTAT drop on RT plus the overdrive difference of MT and MCB. The drop grows from 0.20 V at slow_cold to 0.35 V at fast_hot, which is the direction in which the mirror's VDSAT grows. The cascodes are wide (80/2 um) and in weak inversion, so their own VDSAT is small. ``bench/vref.sp`` prints the smallest VDS - VDSAT over the drain-end mirror segments, the cascodes, PB1, PB3, PC3, NC0, NC1, NR1 and NR2, held at 0.1 V by the row sat_margin. The same bench at both temperature ends of each corner on the extracted macro (``signoff sim`` vref with ``--at temp=-40,125``, on commit 1650e46) keeps every mirror and cascode device at 0.154 V of margin or more and the clamp VDS at 0.236 V or more, the latter at slow_cold process and supply at 125 C. The drain-end segments of NR1 and NR2 keep only 0.080 V there and 0.0997 V at typical process and supply at 125 C, below the 0.1 V of the row sat_margin, which they meet at the three corners (0.130 V at fast_hot). Each is now the upper of two 50/10 um segments in series, so it sees only part of the stack's VDS, which is the clamp's own VDS. Those two crossings are not mended and are listed here.
 
 The extracted core keeps its net names but renumbers its MOS devices, so the bench cannot probe them by name. The margins of the core devices are read from replicas instead. Each replica is a bench-level copy of one core device with its W, L and finger count, connected only to its own voltage sources and to ground. After the first operating point these sources are set to the voltages of the device's gate, source, drain and bulk nets, and a second operating point solves the replicas. The bias devices keep their schematic names and are still probed directly. Where the layout draws a device as parallel parts (two 40/2 um halves of MCA, or single fingers), each part keeps the L and the finger width, and with them the current density and VDSAT of the replica.
 
 On the schematic of the first circuit, a copy of the bench that also probed the core devices by name gave the same margins as the replicas to within 1e-12 V for every device. The table below gives the replicas' margins on the extracted macro. In a mismatch sample every replica draws its own mismatch. Three typical samples run directly in ngspice (the kit's mismatch model sections, seeds 1 to 3) moved the replica margins of NC0 and NC1 by up to 4.7 mV and those of the wide PMOS devices by up to 0.2 mV. The row sat_margin is not sampled.
 
-.. list-table:: VDS - VDSAT of the core devices from their replicas, extracted macro (run D)
+.. list-table:: VDS - VDSAT of the core devices from their replicas, extracted macro (run E)
    :header-rows: 1
 
    * - device
@@ -731,7 +731,7 @@ Error and noise model
    IB·R0 = VBE0(IA) - VBE1(IB) - Voffset,   IA = IB·(1 + mirror_a),   IP = IB·(1 + mirror_o)
    Ib·Rb = VBEb(Ib) + bias_offset,           IC = Ib·(1 + copy_error)
 
-with every unit count taken from the table of ``netlist/units.py``. A trim segment whose bit is low is shunted by its switch. Each parameter is fitted at each corner, in the same ``signoff run``, by the command bench ``model`` (``bench/model.py``), from five block benches.
+with every unit count taken from the table of ``netlist/units.py``. R2a, R2b, R0 and Rb scale with the main unit and the trim segments with the trim unit. A trim segment whose bit is low is shunted by its switch. Each parameter is fitted at each corner, in the same ``signoff run``, by the command bench ``model`` (``bench/model.py``), from six block benches.
 
 .. list-table::
    :header-rows: 1
@@ -739,25 +739,28 @@ with every unit count taken from the table of ``netlist/units.py``. A trim segme
    * - block bench
      - parameters
      - fit at typical
-   * - npn, eight npn13G2 units at 0.0625 uA to 4 uA, -40 C to 125 C
+   * - npn, ten npn13G2 units at 0.01 uA to 4 uA, -40 C to 125 C (Q1's units run at 11 nA to 48 nA)
      - VBE(I, T) of one unit: NF(T), IS(T) with EA and XIS, RE, the base current's share and the collector-substrate leakage
-     - largest residual 3.0 uV, leakage 0.087 nA a unit at 125 C
+     - largest residual 4.3 uV
    * - resistor, one rhigh unit at 1.0 V and 2 uA
      - R27, TC1, TC2 of the unit
      - 3427 ohm, -2300 ppm/K, +2.1 ppm/K2
+   * - trim, one trim unit (rhigh 2 x 2.665 um) at 1.0 V and 2 uA
+     - R27, TC1, TC2 of the trim unit
+     - 1968 ohm, -2300 ppm/K, +2.1 ppm/K2
    * - loop, the whole macro at code 0 (every switch on), -40 C to 125 C
      - mirror_a (the lever's IA/IB - 1), mirror_o, clamp_offset, bias_offset, copy_error and buffer_offset (VREF - VREFC), each a cubic in T
-     - mirror_a -0.001 % to 0.003 %, clamp_offset -0.025 mV to -0.010 mV, bias_offset 0.26 mV to 0.63 mV, copy_error -0.12 % to -0.01 %, buffer_offset -0.09 mV to -0.05 mV
+     - mirror_a -0.002 % to 0.003 %, clamp_offset -0.036 mV to -0.005 mV, bias_offset 0.28 mV to 0.66 mV, copy_error -0.12 % to -0.01 %, buffer_offset -0.09 mV to -0.05 mV
    * - switch, one trim switch on, its source at the tap voltage of the loop bench
-     - Ron(T)
-     - 99.8 ohm at 27 C, +3500 ppm/K
+     - Ron(T) of the 40/0.45 um switch
+     - 49.9 ohm at 27 C, +3500 ppm/K
    * - noise, .noise of the whole macro at the trimmed code
      - spot densities at 10 Hz, 100 Hz, 1 kHz, 10 kHz and 100 kHz
-     - 408 nV/sqrt(Hz) white, flicker slope 1.04, pole 43 kHz
+     - 340 nV/sqrt(Hz) white, flicker slope 1.07, pole 50 kHz
 
-The bench then trims the whole macro with the production procedure (readings at codes 0 and 31), sweeps it from -40 C to 125 C at the chosen code and prints the largest difference from the model as ``agree_mv``. The loop bench runs at code 0 and the comparison at the trimmed code (16 at every corner), so the model must carry the 16 LSB segment and the four closed switches that lie between them. The noise model integrates its fitted density from 10 Hz to 100 kHz. The pole is the clamp loop's bandwidth, which filters the core current noise. The buffer's crossover (97 kHz to 215 kHz) lies above it.
+The bench then trims the whole macro with the production procedure (readings at codes 0 and 31), sweeps it from -40 C to 125 C at the chosen code and prints the largest difference from the model as ``agree_mv``. The loop bench runs at code 0 and the comparison at the trimmed code (16 at typical, 15 at slow_cold and fast_hot), so the model must carry the trim segments and the closed switches that lie between them. The noise model integrates its fitted density from 10 Hz to 100 kHz. The pole is the clamp loop's bandwidth, which filters the core current noise. The buffer's crossover (97 kHz to 215 kHz) lies above it.
 
-.. list-table:: Model bench on VREF (run A, extracted core)
+.. list-table:: Model bench on VREF (run E, extracted macro)
    :header-rows: 1
 
    * - corner
@@ -766,37 +769,237 @@ The bench then trims the whole macro with the production procedure (readings at 
      - VREF at 27 C, transistors and model (V)
      - noise, .noise and model (uV rms)
    * - typical
-     - 0.026
-     - 0.023
-     - 1.19912, 1.19912
-     - 91.5, 94.2
-   * - slow_cold
-     - 0.021
-     - 0.020
-     - 1.20163, 1.20163
-     - 90.0, 96.0
-   * - fast_hot
+     - 0.031
      - 0.029
+     - 1.20022, 1.20022
+     - 78.5, 81.5
+   * - slow_cold
+     - 0.036
+     - 0.027
+     - 1.20031, 1.20031
+     - 77.2, 83.4
+   * - fast_hot
+     - 0.032
      - 0.026
-     - 1.20079, 1.20079
-     - 92.3, 92.9
+     - 1.19967, 1.19967
+     - 79.0, 79.9
 
-The row model_agreement holds ``agree_mv`` to 1 mV at every corner. The planted fault ``bias_diode_emitters`` places QB with two emitters (Nx=2). The trim hides the offset on the transistors, but the model holds QB at one unit, and ``agree_mv`` rises to 4.46 mV at every corner (run A).
+The row model_agreement holds ``agree_mv`` to 1 mV at every corner. The planted fault ``bias_diode_emitters`` draws and netlists one of QB's two units as a dummy on VSSA, so QB is one unit. The trim hides the offset on the transistors, but the model holds QB at two units, and ``agree_mv`` rises to 4.50 mV at every corner (run E).
 
 Trimmed TC over production
 --------------------------
 
 The production trim measures VREF at 27 C and inserts PTAT steps. It removes every error that is PTAT (the npn areas of Q0, Q1 and Q4, the ratio of R2 to R0) and turns every error that is constant or CTAT into slope, about 2.8 ppm/C for each millivolt of constant error. The quantization of the trim adds up to half a step of PTAT error. With Q0:Q1 at 2:16 units, clamp devices of 1000 um2 and a 3.41 mV step, the model put 1.2 % of dice above 20 ppm/C at typical, the clamp pair's offset first among the sources. A test at one temperature cannot find those dice, so the tail is closed by design.
 
-Options were judged on the model first. ``make options`` (``python3 -m wraref.options``) takes the model that the model bench fits at each corner and the unit sigmas of ``make yield``, sets each option's unit counts, clamp area, trim step and switch width, solves R0 for the core current and R2b and R2a for the best box TC at 1.200 V after an ideal trim at typical, and trims 1000 dice a corner with the production procedure. The clamp's sigma scales as one over the root of its area and the switch's on-resistance as one over its width. The table gives the typical corner, and the nominal die's TC at the worst corner. All figures are from ``make options`` on the fits and sigmas of run D.
+Options were judged on the model first. ``make options`` (``python3 -m wraref.options``) takes the model that the model bench fits at each corner and the unit sigmas of ``make yield``, sets each option's unit counts, clamp area, trim step and switch width, solves R0 for the core current and R2b and R2a for the best box TC at 1.200 V after an ideal trim at typical, and trims 1000 dice a corner with the production procedure. The clamp's sigma scales as one over the root of its area and the switch's on-resistance as one over its width. The table gives the typical corner, and the nominal die's TC at the worst corner. All figures are from ``make options`` on the fits of run E and the sigmas of ``make yield`` after it.
 
-{OPTIONS_TABLE}
+.. list-table:: Design options on the model, 1000 dice a corner (``make options`` after run E)
+   :header-rows: 1
 
-A ratio of 24 lowers the PTAT gain G (VREF's PTAT part over ΔVBE) from 7.9 to 5.2, so the npn areas and the clamp's offset both reach VREF smaller, and Q0 at 4 units halves Q0's density where 8:64 would quarter it. At the same clamp area 4:96 beats 8:64, and with half of 8:64's clamp area it comes close to 8:64 with the larger one, for 28 more npn units (about 1 800 um2) against 4 000 um2 more of clamp. The step is 2.0 mV, from a trim unit of its own, so that 31 steps cover about ±4 sigma of the 7.9 mV untrimmed spread with the corner shift. The trim switches are 40/0.45 um, twice the width before. With 20 um switches their 100 ohm on-resistance made the step from code 15 to code 16 about 1.26 LSB (16 LSB less four switches against one), and the model's nominal die at fast_hot, whose ideal code lies just below 16, ended at 5.9 ppm/C. The wider switches also halve the change of the switches' share with the code, whose temperature coefficient of +3500 ppm/K adds slope.
+   * - Q0:Q1, Q4
+     - clamp device (um2)
+     - step (mV)
+     - switch width (um)
+     - code in range, worst corner
+     - TC at most 20 ppm/C, worst corner
+     - TC 99th percentile and largest, typical (ppm/C)
+     - mean + 3 sigma, typical (ppm/C)
+     - nominal die, worst corner (ppm/C)
+   * - 2:16, 2
+     - 1000
+     - 3.41
+     - 20
+     - 99.8 %
+     - 97.9 %
+     - 20.2, 26.6
+     - 20.5
+     - 8.21
+   * - 2:16, 2
+     - 1000
+     - 2.3
+     - 20
+     - 95.7 %
+     - 95.7 %
+     - 32.2, 106.4
+     - 29.7
+     - 7.08
+   * - 2:16, 2
+     - 4000
+     - 3.41
+     - 20
+     - 99.9 %
+     - 100.0 %
+     - 15.0, 18.9
+     - 15.2
+     - 8.21
+   * - 8:64, 2
+     - 1000
+     - 3.41
+     - 20
+     - 100.0 %
+     - 98.3 %
+     - 19.9, 25.7
+     - 20.8
+     - 7.56
+   * - 8:64, 2
+     - 1000
+     - 2.3
+     - 20
+     - 100.0 %
+     - 98.6 %
+     - 20.4, 32.2
+     - 20.1
+     - 6.79
+   * - 8:64, 2
+     - 2000
+     - 2.3
+     - 20
+     - 100.0 %
+     - 99.7 %
+     - 16.0, 26.9
+     - 16.1
+     - 6.79
+   * - 8:64, 2
+     - 4000
+     - 2.3
+     - 20
+     - 100.0 %
+     - 99.9 %
+     - 14.0, 18.2
+     - 13.5
+     - 6.79
+   * - 8:64, 2
+     - 4000
+     - 2.5
+     - 20
+     - 100.0 %
+     - 100.0 %
+     - 13.6, 18.9
+     - 13.3
+     - 7.25
+   * - 8:64, 8
+     - 4000
+     - 2.3
+     - 20
+     - 100.0 %
+     - 100.0 %
+     - 14.4, 17.0
+     - 13.6
+     - 6.72
+   * - 4:96, 2
+     - 2000
+     - 2.3
+     - 20
+     - 100.0 %
+     - 100.0 %
+     - 12.7, 16.2
+     - 12.5
+     - 6.59
+   * - 4:96, 2
+     - 4000
+     - 2.3
+     - 20
+     - 100.0 %
+     - 100.0 %
+     - 12.4, 14.5
+     - 11.7
+     - 6.59
+   * - 4:96, 2
+     - 2000
+     - 2
+     - 20
+     - 100.0 %
+     - 100.0 %
+     - 12.1, 15.9
+     - 12.3
+     - 5.90
+   * - 4:96, 2
+     - 2000
+     - 2.1
+     - 20
+     - 99.9 %
+     - 99.9 %
+     - 12.4, 33.5
+     - 13.0
+     - 6.13
+   * - 4:96, 2
+     - 2000
+     - 2
+     - 40
+     - 100.0 %
+     - 100.0 %
+     - 11.9, 14.9
+     - 11.6
+     - 4.44
+   * - 4:96, 2
+     - 2000
+     - 2.1
+     - 40
+     - 100.0 %
+     - 100.0 %
+     - 12.0, 16.1
+     - 11.9
+     - 4.63
+   * - 4:96, 2
+     - 2000
+     - 2.3
+     - 40
+     - 100.0 %
+     - 100.0 %
+     - 12.3, 15.0
+     - 12.0
+     - 5.01
+   * - 4:96, 2
+     - 3000
+     - 2.1
+     - 40
+     - 100.0 %
+     - 100.0 %
+     - 11.0, 14.0
+     - 11.1
+     - 4.63
+   * - 4:96, 2
+     - 2000
+     - 2.1
+     - 80
+     - 100.0 %
+     - 100.0 %
+     - 11.6, 15.8
+     - 11.8
+     - 3.89
+   * - 4:96, 2
+     - 4000
+     - 2
+     - 40
+     - 100.0 %
+     - 100.0 %
+     - 10.5, 13.7
+     - 10.4
+     - 4.44
+   * - 4:96, 2
+     - 4000
+     - 1.8
+     - 40
+     - 99.8 %
+     - 99.9 %
+     - 10.7, 42.8
+     - 11.3
+     - 4.06
+   * - 4:96, 2
+     - 8000
+     - 2
+     - 40
+     - 100.0 %
+     - 100.0 %
+     - 10.1, 13.7
+     - 9.6
+     - 4.44
 
-The drawn design is Q0:Q1 = 4:96 units with Q4 at 2, clamp devices of 2000 um2 (each half two 50/10 um segments in series), a 2.0 mV step and 40 um switches. QB, QS, QR1 and QR2 take two units each, Q0's density, so that VNB and the cascode stacks follow VA (see Operating point). On run D it gives a nominal TC after the production trim of 3.54, 2.76 and 2.82 ppm/C at typical, slow_cold and fast_hot, against the row tc_corner of 6 ppm/C, and a step of 1.99 mV to 2.01 mV against the row trim_step of 2.3 mV.
+A ratio of 24 lowers the PTAT gain G (VREF's PTAT part over ΔVBE) from 7.9 to 5.2, so the npn areas and the clamp's offset both reach VREF smaller, and Q0 at 4 units halves Q0's density where 8:64 would quarter it. At the same clamp area 4:96 beats 8:64, and with half of 8:64's clamp area it still does better than 8:64 with the larger one (12.5 against 13.5 ppm/C at a 2.3 mV step), for 28 more npn units (about 1 800 um2) against 4 000 um2 less of clamp gate. The step is 2.0 mV, from a trim unit of its own, so that 31 steps cover about ±4 sigma of the 7.9 mV untrimmed spread with the corner shift. The trim switches are 40/0.45 um, twice the width before. With 20 um switches their 100 ohm on-resistance made the step from code 15 to code 16 about 1.26 LSB (16 LSB less four switches against one), and the model's nominal die at fast_hot, whose ideal code lies just below 16, ended at 5.9 ppm/C against 4.4 ppm/C with 40 um switches. The wider switches also halve the change of the switches' share with the code, whose temperature coefficient of +3500 ppm/K adds slope.
 
-The mean plus three sigma of the TC over the 30 samples at typical, the row tc_spread, is {SPREAD_D} ppm/C on run D against 10 ppm/C. On the model the drawn design gives 11.6 ppm/C over 1000 dice, and the one-source table puts the clamp's offset first again (10.7 ppm/C alone). Without the clamp's offset the other sources still give 9.9 ppm/C together: the resistor units 8.1 ppm/C alone, the PB copy 6.2 ppm/C, the mirror stacks 6.1 ppm/C, the npn areas through the quantization 5.8 ppm/C and the buffer's offset 4.9 ppm/C. Three attempts are recorded (``doc/spread``): the drawn design, clamp devices of 4000 um2 with Rb re-solved (11.5 ppm/C on the schematic, which does not fit the macro's row), and the same with a 1.79 mV step (12.2 ppm/C). The row stays listed in ``signoff/pending`` as unmet with its best figure.
+The drawn design is Q0:Q1 = 4:96 units with Q4 at 2, clamp devices of 2000 um2 (each half two 50/10 um segments in series), a 2.0 mV step and 40 um switches. QB, QS, QR1 and QR2 take two units each, Q0's density, so that VNB and the cascode stacks follow VA (see Operating point). On run E it gives a nominal TC after the production trim of 3.54, 2.76 and 2.82 ppm/C at typical, slow_cold and fast_hot, against the row tc_corner of 6 ppm/C, and a step of 1.99 mV to 2.01 mV against the row trim_step of 2.3 mV.
+
+The mean plus three sigma of the TC over the 30 samples at typical, the row tc_spread, is 12.9 ppm/C on run E against 10 ppm/C. On the model the drawn design gives 12.6 ppm/C over 1000 dice, and the one-source table puts the clamp's offset first again (10.7 ppm/C alone). Without the clamp's offset the other sources still give 9.9 ppm/C together: the resistor units 8.1 ppm/C alone, the PB copy 6.2 ppm/C, the mirror stacks 6.1 ppm/C, the npn areas through the quantization 5.7 ppm/C and the buffer's offset 4.8 ppm/C. Of the options in the table, only clamp devices of 8000 um2 come under 10 ppm/C on the model, and their rows would take about 35 000 um2 where the macro has about 6 000 um2 left. Three attempts are recorded (``doc/spread``): the drawn design, clamp devices of 4000 um2 with Rb re-solved (11.5 ppm/C on the schematic), and the same with a 1.79 mV step (12.2 ppm/C). The row stays listed in ``signoff/pending`` as unmet with its best figure.
 
 The trim switches' gates sit at VDDA when on, and with twice the width they couple twice the supply ripple into the tap. The bias block's XCPC (0.38 pF, as before) cancels that charge from IC, and it over-cancels with every switch off. On the schematic its balance lies near 0.30 pF, but on the extracted macro the switches' wiring adds coupling at code 0 and the balance moves back to about 0.38 pF. At slow_cold the PSRR at VREFC is 53.0 dB at code 0 and 54.8 dB at code 31 with 0.38 pF, 51.4 dB at code 0 with 0.34 pF and 50.1 dB with 0.30 pF (``signoff sim`` psrr on copies of the extracted macro, not kept, and run D for 0.30 pF).
 
@@ -865,7 +1068,7 @@ Trim yield
 
 ``make yield`` draws 1000 dice from the model at each corner with a fixed seed (20261225), trims each with the production procedure and writes ``build/yield/dice.csv`` and ``summary.json``. The sigmas come from ``python3 -m wraref.mismatch CORNER``, which simulates 200 copies of each unit device with the kit's mismatch models (seed 1) at -40 C, 27 C and 125 C. Every npn unit, every resistor unit, each clamp device, each mirror stack and NB1, NB2, PB2 and PB3 get their own draw, and the buffer gets one for its whole input-referred offset. Its sigma comes from 200 buffers in unity gain on a common input and bias, run as ten decks of 20 with seeds 1000 to 1009, because one deck of 200 loops had not reached an operating point after 9 minutes. The cascodes, the NMOS cascodes NC0 and NC1, the VCP and VN stacks and the trim switches get none, and their share of the spread has not been measured.
 
-.. list-table:: Unit sigmas at typical, -40 C, 27 C and 125 C (``python3 -m wraref.mismatch typical``)
+.. list-table:: Unit sigmas at typical, -40 C, 27 C and 125 C (``python3 -m wraref.mismatch typical``, after run E)
    :header-rows: 1
 
    * - source
@@ -873,79 +1076,79 @@ Trim yield
    * - npn13G2 unit, ln IS
      - 0.098, 0.099, 0.101
    * - rhigh unit
-     - 1.66 %
-   * - clamp device NM0 or NM1, source voltage at a common gate
-     - 0.187, 0.186, 0.184 mV
+     - 1.65 %
+   * - clamp device NM0 or NM1 (two halves of two 50/10 um segments), source voltage at a common gate
+     - 0.141, 0.140, 0.138 mV
    * - mirror stack, current at a common gate
-     - 0.084, 0.073, 0.061 %
+     - 0.085, 0.073, 0.061 %
    * - NB1 or NB2, source voltage at a common gate
-     - 0.93, 0.93, 0.94 mV
+     - 0.93, 0.94, 0.95 mV
    * - PB2 or PB3, current at a common gate
-     - 0.19, 0.17, 0.14 %
+     - 0.21, 0.19, 0.16 %
    * - buffer, VREF - VREFC in unity gain
      - 0.39, 0.40, 0.39 mV
 
-.. list-table:: Model dice (``make yield`` after run A)
+.. list-table:: Model dice (``make yield`` after run E)
    :header-rows: 1
 
    * - corner
      - code in range
      - TC after trim at most 20 ppm/C
-     - TC median, 99th percentile (ppm/C)
+     - TC median, 99th percentile, largest (ppm/C)
      - worst of the first 30 dice (ppm/C)
      - untrimmed sigma (mV)
    * - typical
-     - 99.9 %
-     - 98.7 %
-     - 5.7, 20.8
-     - 23.1
-     - 16.1
+     - 100 %
+     - 100 %
+     - 4.2, 12.7, 16.5
+     - 12.7
+     - 7.7
    * - slow_cold
      - 100 %
-     - 99.1 %
-     - 5.4, 19.7
-     - 22.6
-     - 16.1
+     - 100 %
+     - 4.5, 13.7, 18.9
+     - 10.7
+     - 7.7
    * - fast_hot
      - 100 %
-     - 99.4 %
-     - 5.2, 18.8
-     - 21.4
-     - 16.1
+     - 100 %
+     - 4.0, 12.0, 15.9
+     - 10.8
+     - 7.7
 
-The trim code runs from 1.1442 V (code 0) to 1.2500 V (code 31) at typical, 3.41 mV a step. The untrimmed mean is 1.1987 V, so the range reaches 3.4 sigma below it and 3.2 sigma above. One die in 1000 at typical (die 586) needs code 31.4 and gets code 31, which leaves it 1.5 mV low at 2.9 ppm/C. The worst die at any corner ends at 25.0 ppm/C. Moving the range by one unit of R2a moves it by 2 codes, which would leave the low end short instead.
+The first circuit gave 98.7 % at or under 20 ppm/C at typical, a 99th percentile of 20.8 ppm/C and a worst die at 25.0 ppm/C (``make yield`` after run A). The trim code runs from 1.1681 V (code 0) to 1.2300 V (code 31) at typical, 2.00 mV a step, around an untrimmed mean of 1.2006 V, so the range reaches 4.2 sigma below it and 3.8 sigma above. The dice need codes 3 to 28.
 
-The 30-sample transistor run at typical (the row tc_mismatch of run A, which draws the buffer too) gives a worst TC of 13.9 ppm/C, a median of 5.8 ppm/C and an untrimmed sigma of 16.7 mV. The model's first 30 dice give 23.1 ppm/C. The two runs draw different dice, and the worst of 30 is itself a wide statistic. Over the model's 33 groups of 30 dice it is 12.7, 18.0 and 21.4 ppm/C at the 10th, 50th and 90th percentiles, and 15 % of the groups lie at or below the transistors' 13.9 ppm/C. The difference is therefore within the sampling spread of the statistic. Before the clamp offset was read at the source (see Design failures), the first ``make yield`` gave a median of 6.1 ppm/C at typical.
+The 30-sample transistor run at typical (the row tc_mismatch of run E, which draws the buffer too) gives a worst TC of 12.2 ppm/C, a median of 3.7 ppm/C and an untrimmed sigma of 6.1 mV. The model's first 30 dice give 12.7 ppm/C, and over its 33 groups of 30 dice the worst is 8.4, 11.8 and 14.6 ppm/C at the 10th, 50th and 90th percentiles. 67 % of the groups lie at or below the transistors' 12.2 ppm/C, so the two agree within the sampling spread of the statistic.
 
-An error that the trim does not see as PTAT costs up to a full code of slope, because a 3.4 mV PTAT step changes the slope by 11 uV/K, about 9 ppm/C over the box. An error that is constant in temperature therefore costs nothing until it moves the chosen code, and then a full step. Drawing one source at a time (``make yield`` prints the table) puts the tail on the clamp offset, the resistor ratios and the PB copy. The buffer's offset alone gives a 99th percentile of 7.6 ppm/C, about the same as the NB offset.
+An error that the trim does not see as PTAT costs up to a full code of slope, because a 2.0 mV PTAT step changes the slope by 6.7 uV/K, about 5.5 ppm/C over the box. Drawing one source at a time (``make yield`` prints the table) puts the tail on the clamp offset, the resistor units and the mirror stacks.
 
-.. list-table:: One source at a time, typical, 1000 dice (``make yield`` after run A)
+.. list-table:: One source at a time, typical, 1000 dice (``make yield`` after run E)
    :header-rows: 1
 
    * - source
      - untrimmed sigma (mV)
      - TC median, 99th percentile (ppm/C)
    * - npn areas (Q0, Q1, Q4, QB)
-     - 15.6
-     - 3.4, 7.5
+     - 7.3
+     - 2.8, 5.8
    * - resistor units
-     - 2.8
-     - 3.4, 9.6
+     - 2.3
+     - 3.3, 7.8
    * - clamp offset
-     - 2.0
-     - 2.4, 17.7
+     - 1.0
+     - 3.5, 8.7
    * - mirror stacks
-     - 0.6
-     - 2.4, 6.9
+     - 0.5
+     - 3.5, 7.1
    * - NB offset
      - 0.2
-     - 2.3, 7.3
+     - 3.5, 3.8
    * - PB copy
      - 0.3
-     - 2.4, 9.6
+     - 3.5, 5.6
    * - buffer offset
      - 0.4
-     - 2.4, 7.6
+     - 3.5, 6.3
 
 Layout
 ------
@@ -1005,7 +1208,7 @@ The core keeps the matching of its first drawing and is arranged in four bands, 
 
 The first redraw placed the trim columns under the cascodes, which left the mirror 15 um higher than the clamp band needed. The cascodes were redrawn with four 10 um fingers (the netlist's ng follows) and moved over the clamp pair, which took the core from 318 x 191 um to 312 x 172 um. The core at 4:96 units routes over its devices instead of between them (see Trimmed TC over production), which took it to 306.05 x 149.6 um with a four times larger npn array and a clamp of twice the area.
 
-The macro is 367.24 x 255.83 um (93 951 um2, from ``signoff run signoff/wraref_top.toml`` in run D), which leaves about 6 000 um2 under its row. A free area of 58.2 x 103.2 um lies above the start-up. The bias leaf, 87.07 um tall, sets the height of the lower row. The core and the start-up, mirrored about the x axis so its pins face down, sit over a routing channel, and the bias, the buffer, the level shifters and the register sit under it with their pins facing up. Every net between leaves has one Metal4 track in the channel and a Metal3 drop from each pin. Where a drop from above and a drop from below come within 1 um in x, the upper net's track is placed above the lower net's with extra space, and the script stops on a cycle. VDDA, VSSA and DVDD run as 0.8 um rails in the channel and leave it at the macro's left (VDDA, VSSA, EN) and right (DVDD, VREF) edges. The register's ports other than TRIM lie on its bottom edge and are carried down to the macro's bottom edge. Its VDD and VSS straps join DVDD and VSSA from the channel.
+The macro is 367.24 x 255.83 um (93 951 um2, from ``signoff run signoff/wraref_top.toml`` in run E), which leaves about 6 000 um2 under its row. A free area of 58.2 x 103.2 um lies above the start-up. The bias leaf, 87.07 um tall, sets the height of the lower row. The core and the start-up, mirrored about the x axis so its pins face down, sit over a routing channel, and the bias, the buffer, the level shifters and the register sit under it with their pins facing up. Every net between leaves has one Metal4 track in the channel and a Metal3 drop from each pin. Where a drop from above and a drop from below come within 1 um in x, the upper net's track is placed above the lower net's with extra space, and the script stops on a cycle. VDDA, VSSA and DVDD run as 0.8 um rails in the channel and leave it at the macro's left (VDDA, VSSA, EN) and right (DVDD, VREF) edges. The register's ports other than TRIM lie on its bottom edge and are carried down to the macro's bottom edge. Its VDD and VSS straps join DVDD and VSSA from the channel.
 
 ``make lef`` writes ``build/lef/wraref_top.lef`` with ``layout/lef.py``: the outline from the boundary shape, every labelled pin on its own layer and an obstruction over the whole outline on every routing layer that the macro uses, except the pin shapes. ``tests/test_lef.py`` reads it back and compares its size and every pin with the drawing.
 

@@ -6,7 +6,7 @@ A self-biased ΔVBE/R core with no operational amplifier makes a PTAT current IP
 
 The trim code comes from wraref_trimreg, synthesisable SystemVerilog on the kit's standard cells. After its reset it strobes the fuse block for eight clock cycles, stores FUSE xor 10000b and raises READY, so an unprogrammed part runs at mid-scale. TEST_EN selects TEST_CODE for the production trim. Five static DVDD-to-VDDA shifters (wraref_level) feed the code to the core's trim inverters. Each shifter has a defined power-up state, so with DVDD at 0 V the macro runs at code 16.
 
-The specification's curvature technique, a deliberate mismatch of a mirror device and its bias twin whose channel-length modulation cancels the VBE curvature, is not used. In this kit the twin's lever after trim is 0.019 mV against the 0.3 mV that the curvature lever row asks for. A weak-inversion mirror of 2000/1 µm devices reaches 1.73 mV but misses the mismatch row (42.7 ppm/°C), and one of 4000/2 µm devices meets the mismatch row with only 0.26 mV of lever (three recorded attempts, design notes, Curvature lever). The twin is held at k = 1, so wraref has no curvature correction. Its bow after trim is the kit's own VBE curvature, about 0.44 mV at typical, and the curvature lever row stays listed in `signoff/pending` as unmet with its best figure.
+The specification's curvature technique, a deliberate mismatch of a mirror device and its bias twin whose channel-length modulation cancels the VBE curvature, is not used. In this kit the twin's lever after trim is 0.015 mV (run E) against the 0.3 mV that the curvature lever row asks for. A weak-inversion mirror of 2000/1 µm devices reaches 1.73 mV but misses the mismatch row (42.7 ppm/°C), and one of 4000/2 µm devices meets the mismatch row with only 0.26 mV of lever (three recorded attempts, design notes, Curvature lever). The twin is held at k = 1, so wraref has no curvature correction. Its bow after trim is the kit's own VBE curvature, 0.47 mV at typical, and the curvature lever row stays listed in `signoff/pending` as unmet with its best figure.
 
 The whole macro is drawn in KLayout from the kit's device cells and the register's routed block, 367.24 x 255.83 um (0.0940 mm²), and passes the kit's DRC and LVS as one cell. Each leaf has its own drawing script and its own configuration with DRC, LVS and extraction. The core holds the bipolars in a common centroid inside a ring of dummy units drawn without emitters, partly under its compensation capacitor, the clamp pair, the cascodes and the mirror in common-centroid rows with dummies, and R0, R2a, R2b, the trim segments and Rb interdigitated in one array of unit resistors, so that Rb and R2b share one centroid. The buffer's input pair and load, and the bias block's mirrors and stacks, are common-centroid with dummies. Every row of the specification is judged with every leaf extracted, and the register is simulated as gates on the kit's standard-cell SPICE. `make lef` writes the abstract for a chip's placement.
 
@@ -33,69 +33,72 @@ VSSA ─┴────────────────┴──────
 
 ## Results
 
-Every figure below is from run C, the sign-off that `.ci/run` made on a clean clone of commit 093440d with an empty HOME (`make check`, every configuration in `signoff/`). Every leaf (bias, start-up, core, buffer and level shifters) is drawn and simulated from its netlist extracted by Magic (capacitance only), and the register is simulated as gates in the power-up bench. The curvature bench alone simulates the bias from its schematic, because its sweep changes the width of the twin MTW. The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, −40 °C) and fast_hot (ff, bcs passives, 3.6 V, 125 °C). Mismatch rows use 30 fixed-seed samples. Every row measures the pin VREF, except the saturation margin, the clamp headroom and the clamp loop, which belong to the core. Every simulation shunts each node with 10 TΩ (design notes, Design failures), which moves VREF by 4.4 µV.
+Every figure below is from run E, `make configs` (every configuration in `signoff/`, as `make check` runs them) in the working checkout on commit fdd01d7. Every leaf (bias, start-up, core, buffer and level shifters) is drawn and simulated from its netlist extracted by Magic (capacitance only), and the register is simulated as gates in the power-up bench. The curvature bench alone simulates the bias from its schematic, because its sweep changes the width of the twin MTW. The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, −40 °C) and fast_hot (ff, bcs passives, 3.6 V, 125 °C). Mismatch rows use 30 fixed-seed samples. Every row measures the pin VREF, except the saturation margin, the clamp headroom and the clamp loop, which belong to the core. Every simulation shunts each node with 10 TΩ (design notes, Design failures), which moves VREF by 4.4 µV.
 
 | Figure | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| VREF at 27 °C, 3.3 V, code 16 | 0.95 V to 1.25 V | 1.1991 V | typical | extracted |
-| VREF against about 1.2 V (own row) | 1.14 V to 1.26 V | 1.1991 V | typical | extracted |
-| clamp-pair VDS (own row) | ≥ 0.2 V | 0.287 V | slow_cold | extracted |
-| mirror and cascode VDS − VDSAT (own row) | ≥ 0.1 V | 0.137 V | fast_hot | extracted |
-| VREF error after trim | ≤ 3 mV | 1.63 mV | slow_cold | extracted |
-| TC after trim, box method, −40 °C to 125 °C | ≤ 20 ppm/°C | 6.81 ppm/°C | slow_cold | extracted |
-| worst TC of 30 mismatch samples | ≤ 30 ppm/°C | 13.2 ppm/°C | typical sample 18 | extracted |
-| TC at typical (stretch) | ≤ 10 ppm/°C | 2.31 ppm/°C | typical | extracted |
-| trim code margin inside the range | ≥ 0 LSB | 5.65 LSB | typical sample 26, 30 samples per corner | extracted |
-| untrimmed VREF, mean ± 3σ of 30 samples | reported | 1.153 V to 1.246 V | typical | extracted |
-| line regulation, 3.0 V to 3.6 V | ≤ 1.5 mV/V | 0.55 mV/V | fast_hot | extracted |
-| PSRR at 10 kHz, 2 pF load | ≥ 40 dB | 57.2 dB | slow_cold | extracted |
-| PSRR at VREF, codes 0, 16 and 31, 2 pF and 20 pF (own row) | ≥ 46 dB | 57.2 dB | slow_cold, 20 pF | extracted |
-| PSRR at VREFC, codes 0, 16 and 31 (own row) | ≥ 50 dB | 57.2 dB | slow_cold | extracted |
-| supply current at 3.3 V, 27 °C | ≤ 16 µA | 14.04 µA | typical | extracted |
-| start-up from a 10 µs supply ramp | ≤ 50 µs | 27.6 µs | typical | extracted |
-| start-up with 20 pF on VREF (own row) | ≤ 50 µs | 27.2 µs | fast_hot | extracted |
-| start-up overshoot, 2 pF and 20 pF (own row) | ≤ 10 % | 0.0065 % | slow_cold, 20 pF | extracted |
-| recovery from a supply dip to 0 V, 1.0 V, 1.8 V or 2.5 V (own row) | ≤ 50 µs | 26.3 µs | typical | extracted |
-| clamp-loop phase margin | ≥ 50° | 93.5° | fast_hot | extracted |
-| buffer phase margin, 2 pF and 20 pF, 0 and 1 µA | ≥ 50° | 63.8° | fast_hot, 20 pF | extracted |
-| buffer open-loop gain (own row) | ≥ 80 dB | 104.8 dB | fast_hot | extracted |
-| buffer closed-loop output resistance (own row) | ≤ 500 Ω | 21.0 Ω | fast_hot | extracted |
-| buffer VDS − VDSAT, drain-end segments and output devices (own row) | ≥ 0.1 V | 0.121 V | fast_hot | extracted |
-| buffer supply current (own row) | ≤ 3 µA | 2.73 µA | typical | extracted |
-| supply current with EN low (own row, printed at every corner) | ≤ 50 nA | 2.99 nA | typical | extracted |
+| VREF at 27 °C, 3.3 V, code 16 | 0.95 V to 1.25 V | 1.2002 V | typical | extracted |
+| VREF against about 1.2 V (own row) | 1.14 V to 1.26 V | 1.2002 V | typical | extracted |
+| clamp-pair VDS (own row) | ≥ 0.2 V | 0.282 V | slow_cold | extracted |
+| mirror and cascode VDS − VDSAT (own row) | ≥ 0.1 V | 0.130 V | fast_hot | extracted |
+| VREF error after trim | ≤ 3 mV | 0.33 mV | fast_hot | extracted |
+| TC after trim, box method, −40 °C to 125 °C | ≤ 20 ppm/°C | 3.54 ppm/°C | typical | extracted |
+| TC after trim on the nominal die (own row) | ≤ 6 ppm/°C | 3.54 ppm/°C | typical | extracted |
+| worst TC of 30 mismatch samples | ≤ 30 ppm/°C | 12.2 ppm/°C | typical sample 6 | extracted |
+| mean + 3σ of TC over 30 mismatch samples (own row, unmet) | ≤ 10 ppm/°C | 12.9 ppm/°C | typical | extracted |
+| TC at typical (stretch) | ≤ 10 ppm/°C | 3.54 ppm/°C | typical | extracted |
+| trim step, codes 0 to 31 at 27 °C (own row) | ≤ 2.3 mV | 2.01 mV | fast_hot | extracted |
+| trim code margin inside the range | ≥ 0 LSB | 7.46 LSB | slow_cold sample 9, 30 samples per corner | extracted |
+| untrimmed VREF, mean ± 3σ of 30 samples | reported | 1.183 V to 1.220 V | typical | extracted |
+| line regulation, 3.0 V to 3.6 V | ≤ 1.5 mV/V | 0.16 mV/V | fast_hot | extracted |
+| PSRR at 10 kHz, 2 pF load | ≥ 40 dB | 53.2 dB | slow_cold | extracted |
+| PSRR at VREF, codes 0, 16 and 31, 2 pF and 20 pF (own row) | ≥ 46 dB | 53.1 dB | slow_cold, 20 pF | extracted |
+| PSRR at VREFC, codes 0, 16 and 31 (own row) | ≥ 50 dB | 53.0 dB | slow_cold | extracted |
+| supply current at 3.3 V, 27 °C | ≤ 16 µA | 13.98 µA | typical | extracted |
+| start-up from a 10 µs supply ramp | ≤ 50 µs | 28.2 µs | typical | extracted |
+| start-up with 20 pF on VREF (own row) | ≤ 50 µs | 27.5 µs | fast_hot | extracted |
+| start-up overshoot, 2 pF and 20 pF (own row) | ≤ 10 % | 0.071 % | slow_cold, 20 pF | extracted |
+| recovery from a supply dip to 0 V, 1.0 V, 1.8 V or 2.5 V (own row) | ≤ 50 µs | 24.4 µs | typical | extracted |
+| clamp-loop phase margin | ≥ 50° | 99.0° | fast_hot | extracted |
+| buffer phase margin, 2 pF and 20 pF, 0 and 1 µA | ≥ 50° | 62.6° | fast_hot, 20 pF | extracted |
+| buffer open-loop gain (own row) | ≥ 80 dB | 105.3 dB | fast_hot | extracted |
+| buffer closed-loop output resistance (own row) | ≤ 500 Ω | 21.2 Ω | fast_hot | extracted |
+| buffer VDS − VDSAT, drain-end segments and output devices (own row) | ≥ 0.1 V | 0.124 V | fast_hot | extracted |
+| buffer supply current (own row) | ≤ 3 µA | 2.63 µA | typical | extracted |
+| supply current with EN low (own row, printed at every corner) | ≤ 50 nA | 3.25 nA | typical | extracted |
 | trim code with DVDD at 0 V, VDDA ramps of 1 µs, 100 µs and 1 ms (own rows, code and held) | 16 | 16, held | every corner | extracted |
-| settling at power-up with the register reading fuses 01101b, from the start of the ramps (own row) | ≤ 50 µs | 27.8 µs | typical | extracted, register as gates |
+| settling at power-up with the register reading fuses 01101b, from the start of the ramps (own row) | ≤ 50 µs | 29.5 µs | slow_cold | extracted, register as gates |
 | code at the trim switches after that power-up (own row) | 29 | 29 | every corner | extracted, register as gates |
 | register outputs that differ from the reference model, Icarus | 0 | 0 | | RTL |
 | register outputs unknown after reset, Icarus | 0 | 0 | | RTL |
 | routing and DRC violations of the routed register | 0 | 0 | | flow |
 | worst setup and hold slack of the routed register, slow and fast Liberty, 5 % derate | ≥ 0 ns | 11.03 ns, 0.149 ns | fast for hold | flow |
-| settling from the rising edge of EN (own row) | ≤ 50 µs | 20.1 µs | fast_hot | extracted |
-| recovery after EN-low pulses of 10 ns to 10 µs (own row) | ≤ 50 µs | 20.1 µs | fast_hot | extracted |
-| output noise, 10 Hz to 100 kHz (stretch) | ≤ 250 µV | 91.6 µV rms | typical | extracted, estimated from .noise |
-| curvature lever after an ideal trim (own row, unmet) | ≥ 0.3 mV | 0.019 mV | typical | extracted, bias from its schematic |
+| settling from the rising edge of EN (own row) | ≤ 50 µs | 20.3 µs | fast_hot | extracted |
+| recovery after EN-low pulses of 10 ns to 10 µs (own row) | ≤ 50 µs | 20.3 µs | fast_hot | extracted |
+| output noise, 10 Hz to 100 kHz (stretch) | ≤ 250 µV | 78.5 µV rms | typical | extracted, estimated from .noise |
+| curvature lever after an ideal trim (own row, unmet) | ≥ 0.3 mV | 0.015 mV | typical | extracted, bias from its schematic |
 | TC gain of the chosen k over k = 1 (own row) | ≥ 0 ppm/°C | 0 ppm/°C, k = 1 | all | extracted, bias from its schematic |
 | LU.b and wide-line spacing violations on every leaf and the macro (own rows) | 0 | 0 | drawing | layout |
-| model against transistors, VREF from −40 °C to 125 °C at the trimmed code | ≤ 1 mV | 0.030 mV | fast_hot | model and extracted |
+| model against transistors, VREF from −40 °C to 125 °C at the trimmed code | ≤ 1 mV | 0.036 mV | slow_cold | model and extracted |
 
-Each drawn leaf and the assembled macro has its own configuration, which runs the kit's DRC (no error), LVS (match) and extraction, and holds rows of its own (run C). Each ends in SIGNOFF PASS.
+Each drawn leaf and the assembled macro has its own configuration, which runs the kit's DRC (no error), LVS (match) and extraction, and holds rows of its own (run E). Each ends in SIGNOFF PASS.
 
 | Configuration | Figure | Limit | Value | Corner |
 |---|---|---|---|---|
-| wraref_core | systematic clamp offset, \|V(VA) − V(VB)\|, whole macro at code 16 | ≤ 1 mV | 0.031 mV | fast_hot |
-| wraref_core | core area, bounding box | ≤ 100 000 µm² | 53 754 µm² | |
-| wraref_bias | copy error of IC against the bias current | ≤ 1 % | 0.127 % | slow_cold |
+| wraref_core | systematic clamp offset, \|V(VA) − V(VB)\|, whole macro at code 16 | ≤ 1 mV | 0.038 mV | fast_hot |
+| wraref_core | core area, bounding box | ≤ 100 000 µm² | 45 785 µm² | |
+| wraref_bias | copy error of IC against the bias current | ≤ 1 % | 0.124 % | slow_cold |
 | wraref_startup | current injected by P2 once the core runs | ≤ 10 nA | 0.0027 nA | fast_hot |
-| wraref_buffer | systematic offset, \|V(VREF) − V(VREFC)\| | ≤ 1 mV | 0.119 mV | fast_hot |
+| wraref_buffer | systematic offset, \|V(VREF) − V(VREFC)\| | ≤ 1 mV | 0.113 mV | fast_hot |
 | wraref_level | trim code with DVDD at 0 V after a 1 µs VDDA ramp | 16 | 16 | every corner |
-| wraref_top | VREF of the extracted macro, code 16 through the test inputs | 1.14 V to 1.26 V | 1.1992 V | typical |
-| wraref_top | macro area, bounding box | ≤ 100 000 µm² | 99 421 µm² | |
+| wraref_top | VREF of the extracted macro, code 16 through the test inputs | 1.14 V to 1.26 V | 1.2003 V | typical |
+| wraref_top | macro area, bounding box | ≤ 100 000 µm² | 93 951 µm² | |
 
 The planted faults are slips that a designer could make, each drawn and netlisted together where the block is drawn. `startup_sense_gate` (P1's gate on its own drain) fails the start-up row, `startup_no_injection` (P2B and P2C drains on C0) fails the supply-current row, `bias_diode_emitters` (one of QB's two units drawn as a dummy) moves the model's agreement, `register_no_xor` fails the register testbench, and `layout_mirror_segment` (A3 drawn twice in the mirror) fails LVS of the core.
 
-The curvature lever is listed in `signoff/pending`, which CI prints, with its best figure. It carries its three recorded attempts (`doc/lever`), so it is the one unmet row that `signoff run --release` accepts.
+The curvature lever and the spread of the TC over the 30 samples (tc_spread) are listed in `signoff/pending`, which CI prints, with their best figures. Each carries its three recorded attempts (`doc/lever`, `doc/spread`), so they are the two unmet rows that `signoff run --release` accepts. The drawn design gives 12.9 ppm/°C for the mean plus three sigma of the TC over the 30 samples against the row's 10 ppm/°C. On the model only clamp devices of four times the drawn area come under 10 ppm/°C, and they do not fit the macro's 100 000 µm² row.
 
-The error and noise model (`wraref/model.py`) predicts VREF from the scaled sum and the buffer's offset, with parameters that the command bench `model` fits at each corner from its block benches: VBE of the npn13G2 units, one rhigh unit, one trim switch, the core and bias loops at code 0, and spot noise densities from .noise. It agrees with the extracted transistors at the trimmed code within 0.030 mV at every corner. Its integrated noise from 10 Hz to 100 kHz is 94.3 µV rms against 91.6 µV from .noise at typical. `make yield` trims 1000 model dice a corner with the production procedure, with the buffer's offset drawn too. At typical 99.9 % have a code in range and 98.7 % a TC after trim of at most 20 ppm/°C, and the worst die at any corner ends at 25.0 ppm/°C (run on the schematic sigmas before the drawing of the leaves, not rerun). The design notes compare these dice with the 30 transistor samples.
+The error and noise model (`wraref/model.py`) predicts VREF from the scaled sum and the buffer's offset, with parameters that the command bench `model` fits at each corner from its block benches: VBE of the npn13G2 units, one rhigh unit, one trim unit, one trim switch, the core and bias loops at code 0, and spot noise densities from .noise. It agrees with the extracted transistors at the trimmed code within 0.036 mV at every corner. Its integrated noise from 10 Hz to 100 kHz is 81.5 µV rms against 78.5 µV from .noise at typical. `make yield` trims 1000 model dice a corner with the production procedure, with the buffer's offset drawn too. After run E, every die at every corner has a code in range and a TC after trim of at most 20 ppm/°C, the 99th percentile is 12.0 to 13.7 ppm/°C and the worst die ends at 18.9 ppm/°C (slow_cold). The first circuit, with Q0:Q1 at 2:16 and a 3.41 mV step, had 1.3 % of dice above 20 ppm/°C at typical. `make options` compares the design options on the same model. The design notes (Trimmed TC over production, Trim yield) give both tables.
 
 ## Pins
 
@@ -155,7 +158,7 @@ One bench at one corner is run with `make sim BENCH=tc CORNER=slow_cold`. The fo
 | flow/ | the register's configuration, constraints and run script for the kit's OpenROAD flow |
 | layout/ | the drawing primitives (draw.py), one drawing script for each leaf, the macro's assembly (wraref_top.py), its abstract (lef.py) and the picture script |
 | bench/ | ngspice decks for each row, the TC, curvature, model and power-up command benches, the register's Icarus testbenches (bench/register) and its flow bench, and the scripts of the make targets above |
-| wraref/ | the trim procedure, the measurements, the benches' post-processing, the layout rule script, the error and noise model, the trim yield and the unit mismatch benches |
+| wraref/ | the trim procedure, the measurements, the benches' post-processing, the layout rule script, the error and noise model, the trim yield, the design options on the model and the unit mismatch benches |
 | signoff/ | the configurations (wraref.toml for every row of the specification, one for each drawn leaf, wraref_top.toml for the assembled macro), the copy of the locked limits and the pending list |
 | tests/ | Python tests, the decks they run (tests/cases) and the planted faults (tests/faults) |
-| doc/ | the datasheet with its plots and their generator, the design review table, the design notes and the records of the curvature lever's three attempts (doc/lever) |
+| doc/ | the datasheet with its plots and their generator, the design review table, the design notes and the records of the three attempts at the curvature lever (doc/lever) and at the TC spread (doc/spread) |
