@@ -178,7 +178,7 @@ With Q0 at 4 units VA sits 17 mV lower at typical than with 2 units (14 mV at sl
 Saturation margin
 -----------------
 
-The mirror stacks are four 64/8 um segments (W/L 2, 2048 um2), so their overdrive stays near 0.4 V at fast_hot, where the core runs at 4.5 uA. The cascode gates come from stacks at IP/2, fed by NR1 and NR2, each one half of NM0 (two 50/10 um segments in series) over half of Q0 (two npn units). Each stack is an rhigh resistor RT over a copy MT of the mirror at the same current density. MT and the cascodes MCA, MCB and MCO see the same body bias, so the mirror VDS is the PTAT drop on RT plus the overdrive difference of MT and MCB. The drop grows from 0.20 V at slow_cold to 0.35 V at fast_hot, which is the direction in which the mirror's VDSAT grows. The cascodes are wide (80/2 um) and in weak inversion, so their own VDSAT is small. ``bench/vref.sp`` prints the smallest VDS - VDSAT over the drain-end mirror segments, the cascodes, PB1, PB3, PC3, NC0, NC1, NR1 and NR2, held at 0.1 V by the row sat_margin. The same bench at both temperature ends of each corner on the extracted macro (``signoff sim`` vref with ``--at temp=-40,125``, on commit 1650e46) keeps every mirror and cascode device at 0.154 V of margin or more and the clamp VDS at 0.236 V or more, the latter at slow_cold process and supply at 125 C. The drain-end segments of NR1 and NR2 keep only 0.080 V there and 0.0997 V at typical process and supply at 125 C, below the 0.1 V of the row sat_margin, which they meet at the three corners (0.130 V at fast_hot). Each is now the upper of two 50/10 um segments in series, so it sees only part of the stack's VDS, which is the clamp's own VDS. Those two crossings are not mended and are listed here.
+The mirror stacks are four 64/8 um segments (W/L 2, 2048 um2), so their overdrive stays near 0.4 V at fast_hot, where the core runs at 4.5 uA. The cascode gates come from stacks at IP/2, fed by NR1 and NR2, each one half of NM0 (two 50/10 um segments in series) over half of Q0 (two npn units). Each stack is an rhigh resistor RT over a copy MT of the mirror at the same current density. MT and the cascodes MCA, MCB and MCO see the same body bias, so the mirror VDS is the PTAT drop on RT plus the overdrive difference of MT and MCB. The drop grows from 0.20 V at slow_cold to 0.35 V at fast_hot, which is the direction in which the mirror's VDSAT grows. The cascodes are wide (80/2 um) and in weak inversion, so their own VDSAT is small. ``bench/vref.sp`` prints the smallest VDS - VDSAT over the drain-end mirror segments, the cascodes, PB1, PB3, PC3, NC0, NC1, NR1 and NR2, held at 0.1 V by the row sat_margin. The same bench at both temperature ends of each corner on the extracted macro (``signoff sim`` vref with ``--at temp=-40,125``, on commit 1650e46) keeps every mirror and cascode device at 0.154 V of margin or more and the clamp VDS at 0.236 V or more, the latter at slow_cold process and supply at 125 C. The drain-end segments of NR1 and NR2 keep only 0.080 V there and 0.0997 V at typical process and supply at 125 C, below the 0.1 V of the row sat_margin, which they meet at the three corners (0.130 V at fast_hot). Each is now the upper of two 50/10 um segments in series, so it sees only part of the stack's VDS, which is the clamp's own VDS. Those two crossings, and fs at 125 C and 3.0 V with 0.062 V (see Corner crossings), are not mended and are listed here.
 
 The extracted core keeps its net names but renumbers its MOS devices, so the bench cannot probe them by name. The margins of the core devices are read from replicas instead. Each replica is a bench-level copy of one core device with its W, L and finger count, connected only to its own voltage sources and to ground. After the first operating point these sources are set to the voltages of the device's gate, source, drain and bulk nets, and a second operating point solves the replicas. The bias devices keep their schematic names and are still probed directly. Where the layout draws a device as parallel parts (two 40/2 um halves of MCA, or single fingers), each part keeps the L and the finger width, and with them the current density and VDSAT of the replica.
 
@@ -499,7 +499,7 @@ Figures from run A, with the start-up from a 10 us supply ramp and the supply di
      - 13.5 us
      - 18.7 us (0 V)
 
-VREF rises to its final value without passing it by more than 0.005 % at any corner. The largest overshoot over the crossings is 7.27 %, at ss, -40 C and 3.6 V with 20 pF (see Corner crossings).
+VREF rises to its final value without passing it by more than 0.005 % at any corner. The largest overshoot over the crossings is 6.69 %, at ss, -40 C and 3.6 V with 20 pF (``make crossings`` after run E, see Corner crossings).
 
 PSRR
 ----
@@ -624,7 +624,7 @@ The kit's own bow after trim is +0.44 mV at k = 1 (cap-shaped, from the curvatur
 Corner crossings
 ----------------
 
-``make crossings`` runs the vref operating point, the start-up at 2 pF and 20 pF, the TC bench (nominal, no mismatch), the buffer's loop at 2 pF and 20 pF and the enable bench once at four crossings of the specification's ranges, outside CI. It extracts the drawn core with ``signoff extract`` first and simulates that netlist with the bias, start-up and buffer blocks as schematic. Every block works and every row that applies is met. The figures below are from ``make crossings`` after run A.
+``make crossings`` runs the vref operating point, the start-up at 2 pF and 20 pF, the TC bench (nominal, no mismatch), the buffer's loop at 2 pF and 20 pF, the enable bench and the shifter bench once at four crossings of the specification's ranges, outside CI. It extracts every drawn leaf with ``signoff extract`` first and simulates those netlists. Every block works, and every row that applies is met except the saturation margin at fs, 125 C and 3.0 V, where the drain-end segments of NR1 and NR2 keep only 0.062 V (0.122 V with the single-segment NR1 and NR2 of the first circuit). The mirror and cascode devices keep 0.169 V there (MCB). That case is not mended and is listed here and under Saturation margin. The figures below are from ``make crossings`` after run E.
 
 .. list-table:: Core and trim
    :header-rows: 1
@@ -638,39 +638,39 @@ Corner crossings
      - trim margin (LSB)
      - trim error (mV)
    * - sf, -40 C, 3.6 V, bcs passives, wcs HBT
-     - 1.755
-     - 1.213
-     - 0.352
-     - 0.150
-     - 1.90
-     - 11.0
-     - 0.13
+     - 1.787
+     - 1.214
+     - 0.345
+     - 0.153
+     - 2.76
+     - 6.8
+     - 0.17
    * - fs, 125 C, 3.0 V, wcs passives, bcs HBT
-     - 2.740
-     - 1.179
-     - 0.232
-     - 0.122
-     - 5.23
-     - 10.5
-     - 1.48
+     - 2.794
+     - 1.181
+     - 0.216
+     - 0.062
+     - 2.54
+     - 7.9
+     - 0.19
    * - ff, 125 C, 3.0 V, bcs
-     - 4.511
-     - 1.201
-     - 0.306
-     - 0.138
-     - 6.08
-     - 15.1
-     - 0.88
-   * - ss, -40 C, 3.6 V, wcs
-     - 1.066
-     - 1.201
+     - 4.595
+     - 1.203
      - 0.288
-     - 0.154
-     - 5.56
-     - 15.4
-     - 1.56
+     - 0.124
+     - 2.81
+     - 15.1
+     - 0.42
+   * - ss, -40 C, 3.6 V, wcs
+     - 1.086
+     - 1.202
+     - 0.282
+     - 0.157
+     - 3.15
+     - 14.7
+     - 0.40
 
-.. list-table:: Start-up, buffer and enable
+.. list-table:: Start-up, buffer, enable and shifters
    :header-rows: 1
 
    * - crossing
@@ -682,42 +682,47 @@ Corner crossings
      - output resistance (ohm)
      - EN settling (us)
      - EN pulse recovery (us)
+     - code, DVDD at 0 V, 1 us and 1 ms ramps
    * - sf, -40 C, 3.6 V, bcs passives, wcs HBT
-     - 15.5
-     - 17.8
-     - 2.36
+     - 20.9
+     - 22.0
+     - 2.85
      - 101.4
-     - 73.8
-     - 6.1
-     - 7.8
-     - 7.6
+     - 73.4
+     - 6.2
+     - 13.8
+     - 14.0
+     - 16, 16
    * - fs, 125 C, 3.0 V, wcs passives, bcs HBT
-     - 37.6
-     - 36.6
+     - 38.7
+     - 37.3
      - 0
-     - 92.3
-     - 65.9
-     - 25.4
-     - 29.7
-     - 29.6
+     - 89.5
+     - 62.3
+     - 26.9
+     - 30.4
+     - 30.4
+     - 16, 16
    * - ff, 125 C, 3.0 V, bcs
-     - 31.3
-     - 31.0
+     - 32.0
+     - 31.6
      - 0
-     - 85.9
-     - 64.1
-     - 21.1
-     - 23.6
-     - 23.6
+     - 84.5
+     - 62.6
+     - 21.2
+     - 24.1
+     - 24.0
+     - 16, 16
    * - ss, -40 C, 3.6 V, wcs
-     - 27.1
-     - 29.1
-     - 7.27
-     - 104.8
-     - 75.1
-     - 8.7
-     - 19.5
-     - 20.7
+     - 29.5
+     - 30.9
+     - 6.69
+     - 105.3
+     - 74.3
+     - 8.9
+     - 21.8
+     - 22.4
+     - 16, 16
 
 Error and noise model
 ---------------------

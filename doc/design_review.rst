@@ -221,7 +221,7 @@ The plan was reviewed before any design work, a second set of cases was raised a
      - Four times the npn units at the same current lower VBE by NF·VT·ln 4, and VNB, which comes from QB, stays. NC0's VDS loses the whole shift (about 0.085 V of margin left at fast_hot), and NR1 and NR2 over one npn unit set every mirror VDS from the same shift.
      - serious
      - Q0:Q1 is 4:96 units, so Q0's density halves (VT·ln 2). QB, QS, QR1 and QR2 are two units each at Q0's density, so VNB and the cascode stacks follow VA. The clamp grew in L (each half two 50/10 um segments in series), and NR1 and NR2 follow it. Rb was re-solved for the best TC (196 units).
-     - rows sat_margin (0.130 V at fast_hot) and clamp_headroom (0.282 V at slow_cold) at every corner on the extracted macro (run E)
+     - rows sat_margin (0.130 V at fast_hot) and clamp_headroom (0.282 V at slow_cold) at every corner on the extracted macro (run E). Off the corners the drain-end segments of NR1 and NR2 keep only 0.062 V (fs, 125 C, 3.0 V, ``make crossings``) and 0.080 V (ss, 125 C, 3.0 V), not mended and listed in the design notes (Saturation margin, Corner crossings)
    * - Y2
      - The larger npn array and clamp grow the core by about 10 000 um2, and the macro was 579 um2 under its 100 000 um2 row.
      - serious

@@ -144,7 +144,7 @@ One bench at one corner is run with `make sim BENCH=tc CORNER=slow_cold`. The fo
 | `make routed` | the register's flow, then its routed netlist and the macro's netlist for LVS with it, into build/netlist |
 | `make gates` | netlist/wraref_trimreg.spice typed out of Yosys's synthesis of the register |
 | `make lambda` | the channel-length modulation of the mirror candidates at three temperatures |
-| `make crossings` | the vref, start-up, TC, buffer loop, enable and shifter benches at four crossings of the supply, temperature and process ranges, on the extracted core |
+| `make crossings` | the vref, start-up, TC, buffer loop, enable and shifter benches at four crossings of the supply, temperature and process ranges, on every drawn leaf extracted |
 | `make yield` | the unit mismatch benches at every corner (`python3 -m wraref.mismatch`), then 1000 model dice a corner trimmed with the production procedure (`python3 -m wraref.trim_yield`), into build/yield |
 | `make options` | after `make yield`, the design options for the trimmed TC over production on the same model and sigmas (`python3 -m wraref.options`), into build/yield/options.json |
 | `make datasheet` | `make yield` and `make picture`, then the datasheet's plots in doc/datasheet from `doc/figures.py` |
