@@ -1,7 +1,7 @@
 wraref datasheet
 ================
 
-wraref is a trimmed bandgap voltage reference for IHP SG13G2, delivered as a hard macro on the kit's 3.3 V devices. It gives 1.200 V after a production trim at 27 °C and holds it within 3.6 ppm/°C from −40 °C to 125 °C at every process corner, and every one of the error model's 1000 dice a corner within 20 ppm/°C. A unity-gain buffer drives the output VREF, which takes 2 pF to 20 pF and sources up to 1 µA, and an enable input stops every current. It is the shared reference of the ADCs and bias generators of a low-power image-sensor chip.
+wraref is a trimmed bandgap voltage reference for IHP SG13G2, delivered as a hard macro on the kit's 3.3 V devices. It gives 1.200 V after a production trim at 27 °C and holds it within 3.6 ppm/°C from −40 °C to 125 °C at each of its three corners, and every one of the error model's 1000 dice a corner within 20 ppm/°C. A unity-gain buffer drives the output VREF, which takes 2 pF to 20 pF and sources up to 1 µA, and an enable input stops every current drawn from VDDA. It is the shared reference of the ADCs and bias generators of a low-power image-sensor chip.
 
 A self-biased ΔVBE/R core with no operational amplifier makes a PTAT current IP, which flows into a trimmable rhigh resistor R2 above a diode-connected npn13G2. A copy of the bias loop's VBE/Rb current joins it at a tap in R2, so the core node VREFC is the scaled bandgap sum VBE + IP·R2 + IC·R2b. The 5-bit trim array sits above the tap, where only IP flows, so every trim step is a pure PTAT voltage and the trim at one temperature sets the slope as well as the voltage. A two-stage Miller amplifier copies VREFC to VREF.
 
@@ -10,12 +10,12 @@ wraref has no curvature correction. The twin device of the specification's curva
 Features
 --------
 
-- 1.200 V after trim, 0.33 mV at most from the target at 27 °C
-- TC after trim 3.5 ppm/°C at most over the process corners, 16.5 ppm/°C for the worst of 1000 model dice at typical
+- 1.200 V after trim at 27 °C, set in 2.0 mV steps
+- TC after trim 3.5 ppm/°C at most at each of its three corners, 16.5 ppm/°C for the worst of 1000 model dice at typical
 - 2.0 mV trim step from two npn arrays of 4 and 96 units
 - buffered output for 2 pF to 20 pF and 0 to 1 µA, 21 Ω or less of output resistance
-- 14.0 µA from 3.3 V, 3.2 nA with EN low
-- 3.0 V to 3.6 V supply, PSRR 53 dB at 10 kHz or better
+- 14.0 µA from VDDA at 3.3 V, 3.2 nA from VDDA with EN low
+- 3.0 V to 3.6 V supply
 - 79 µV rms output noise from 10 Hz to 100 kHz
 - self-starting, settled within 29 µs of a 10 µs supply ramp or within 21 µs of EN, and recovers from supply dips to 0 V
 - fuse-read trim register on a 1.08 V to 1.32 V digital supply, with a production test mode, and code 16 while the digital supply is off
@@ -53,7 +53,7 @@ The macro wraref_top contains the analog reference wraref and the trim register 
    * - EN
      - input
      - VDDA
-     - enable, high to run. Low stops every current and pulls VREF to VSSA.
+     - enable, high to run. Low stops every VDDA current and pulls VREF to VSSA.
    * - CLK
      - input
      - DVDD
@@ -133,7 +133,7 @@ Electrical characteristics
 
 The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, −40 °C) and fast_hot (ff, bcs passives, 3.6 V, 125 °C). Min and max are the extremes over the three corners, or over the model's 1000 dice where the conditions say so. Every figure is at VREF with a 2 pF load unless the conditions say otherwise. The source column tells where each figure comes from.
 
-- **extracted** is the macro with every leaf drawn and extracted by Magic (capacitance only), simulated in ngspice, and the register as gates in the power-up bench. Run E is ``make configs`` (every configuration in ``signoff/``) in the working checkout on commit fdd01d7, whose tables are ``build/signoff/wraref/spec/table.md`` and ``values.csv``. The curvature bench alone takes the bias from its schematic, since its sweep changes the twin's width.
+- **extracted** is the analog level assembled from the leaves, each drawn and extracted alone by Magic (capacitance only), without the routing between the leaves, simulated in ngspice, and the register as gates in the power-up bench. Only the configuration wraref_top runs the drawn macro extracted as one cell, for DRC, LVS and VREF at code 16. Run E is ``make configs`` (every configuration in ``signoff/``) in the working checkout on commit fdd01d7, whose tables are ``build/signoff/wraref/spec/table.md`` and ``values.csv``. The curvature bench alone takes the bias from its schematic, since its sweep changes the twin's width.
 - **run A** is the earlier sign-off of the first circuit with its core drawn, on commit 22c01ef. Only the buffer's offset over the 30 samples is quoted from it, because the buffer has not changed since.
 - **model** is ``wraref/model.py`` with the parameters that the model bench fitted in run E. Run F is ``make yield`` after run E (1000 dice a corner, seed 20261225, unit sigmas from ``python3 -m wraref.mismatch``, 200 copies, seed 1). The model's dice draw the buffer's offset as well.
 - **layout** is ``signoff run`` on the configurations of the leaves and of wraref_top in run E.
@@ -151,7 +151,7 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
      - source
      - run
    * - output voltage after trim
-     - 27 °C, code from the production trim
+     - 27 °C, nominal die at each corner, trimmed at the corner's supply
      - 1.19967
      - 1.20022
      - 1.20031
@@ -159,7 +159,7 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
      - extracted
      - E
    * - error after trim
-     - 27 °C
+     - 27 °C, nominal die at each corner, trimmed at the corner's supply
      -
      - 0.22
      - 0.33
@@ -263,7 +263,7 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
      - extracted
      - E
    * - PSRR
-     - 10 kHz, 2 pF and 20 pF, codes 0, 16 and 31
+     - 10 kHz, 2 pF and 20 pF, codes 0, 16 and 31, analog level from the leaves extracted one by one. On the drawn macro the routing between the leaves couples VDDA into the clamp gate line VGN, and the PSRR is lower.
      - 53.1
      - 54.2
      - 56.6
@@ -271,7 +271,7 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
      - extracted
      - E
    * - supply current
-     - 3.3 V, 27 °C, typical, EN high
+     - VDDA at 3.3 V, 27 °C, typical, EN high
      -
      - 13.98
      -
@@ -279,7 +279,7 @@ The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V,
      - extracted
      - E
    * - supply current
-     - EN low, every corner
+     - VDDA, EN low, every corner
      - 2.9
      - 3.2
      - 9.1
@@ -504,6 +504,8 @@ The trim is done once per die at 27 °C with VDDA at 3.3 V, DVDD at 1.2 V, EN hi
 3. Write the two readings, one ``code volts`` pair per line, and run ``python3 -m wraref.trim FILE``. It takes VREF as linear in the code through the two points and returns the code whose predicted VREF lies nearest 1.200 V, with the ideal code and its margin inside the range. It refuses a missing, repeated or garbled reading and any reading outside 0.5 V to 2.0 V.
 4. Program the fuses with the returned code xor 10000b (bit 4 is the most significant), and set TEST_EN low. The register applies the fuse code after its next reset.
 
+The 2.0 mV step leaves a die up to half a step (1.0 mV) from 1.200 V, and further where its steps are uneven.
+
 A die whose ideal code lies outside 0 to 31 (``in_range no``) is set to the nearest end and misses 1.200 V. None of the model's 1000 dice a corner lies there (run F), and the 90 transistor samples keep at least 7.5 LSB inside the range.
 
 Load, start-up and brown-out
@@ -516,7 +518,7 @@ At power-up, a start-up device injects current into the bias loop and the clamp 
 Enable
 ------
 
-EN is driven at VDDA levels. With EN low every current of the macro stops, the start-up capacitor is emptied so that the next rising edge starts the core again, and VREF is pulled to VSSA through about 10 kΩ.
+EN is driven at VDDA levels. EN low stops every current drawn from VDDA, empties the start-up capacitor so that the next rising edge starts the core again, and pulls VREF to VSSA through about 10 kΩ. DVDD keeps the leakage of the register and of the shifters' low side, which EN does not gate.
 
 .. list-table::
    :header-rows: 1
@@ -528,7 +530,7 @@ EN is driven at VDDA levels. With EN low every current of the macro stops, the s
      - max
      - unit
    * - supply current with EN low
-     - averaged from 50 µs to 60 µs after EN falls, every corner
+     - VDDA, averaged from 50 µs to 60 µs after EN falls, every corner
      - 2.2
      - 2.5
      - 9.3
@@ -567,7 +569,7 @@ TC after trim, typical: the model's 1000 dice (run F) and the 30 transistor samp
 
 .. image:: datasheet/psrr.png
 
-PSRR of VREF against frequency with a 2 pF load at codes 16, 0 and 31, extracted, run E.
+PSRR of VREF against frequency with a 2 pF load at codes 16, 0 and 31, analog level from the leaves extracted one by one, run E. On the drawn macro the routing between the leaves couples VDDA into the clamp gate line VGN, and the PSRR is lower.
 
 .. image:: datasheet/noise.png
 

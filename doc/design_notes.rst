@@ -306,7 +306,7 @@ The buffer draws 2.73 uA at typical and 3.57 uA at fast_hot, where the bias curr
 Enable
 ------
 
-EN is a VDDA-level input, high to run. An inverter of minimum size gives ENB. With EN low every current of the macro stops:
+EN is a VDDA-level input, high to run. An inverter of minimum size gives ENB. With EN low every current that the analog level draws from VDDA stops:
 
 - XPUG and XPUB pull the mirror gates VGP and VPB to VDDA, which turns off every PMOS mirror, the buffer's tail and its output current source.
 - XNDG and XNDB pull VGN and VNB to VSSA.

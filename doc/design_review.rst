@@ -252,3 +252,8 @@ The plan was reviewed before any design work, a second set of cases was raised a
      - moderate
      - Open. It belongs to the current outputs, which are not built yet.
      - not yet covered
+   * - D1
+     - The documents gave leaf-level PSRR for the drawn macro, said EN low stops every current, DVDD included, and extended the nominal die's trim error to every die and three corners to every process.
+     - moderate
+     - Documents narrowed.
+     - no bench

@@ -1,6 +1,6 @@
 # wraref
 
-wraref is a trimmed bandgap voltage reference for IHP SG13G2, built as a hard macro on the kit's 3.3 V devices (sg13_hv MOS, npn13G2, rhigh and cap_cmim). It gives 1.200 V after a production trim at 27 °C on a buffered output, VREF, that drives 2 pF to 20 pF and sources up to 1 µA. It runs from a 3.0 V to 3.6 V analog supply, draws about 14 µA, and stops every current when its enable EN is low. A trim register on the 1.2 V digital supply DVDD reads the chip's fuses at power-up and applies their code through five level shifters, and in production test it takes the trim code directly. It is the shared reference of the ADCs and bias generators of a low-power image-sensor chip.
+wraref is a trimmed bandgap voltage reference for IHP SG13G2, built as a hard macro on the kit's 3.3 V devices (sg13_hv MOS, npn13G2, rhigh and cap_cmim). It gives 1.200 V after a production trim at 27 °C on a buffered output, VREF, that drives 2 pF to 20 pF and sources up to 1 µA. It runs from a 3.0 V to 3.6 V analog supply VDDA and draws about 14 µA from it. EN low stops every current drawn from VDDA. A trim register on the 1.2 V digital supply DVDD reads the chip's fuses at power-up and applies their code through five level shifters, and in production test it takes the trim code directly. DVDD keeps the leakage of the register and of the shifters' low side, which EN does not gate. It is the shared reference of the ADCs and bias generators of a low-power image-sensor chip.
 
 A self-biased ΔVBE/R core with no operational amplifier makes a PTAT current IP. An NMOS clamp pair forces the tops of two diode-connected npn13G2 branches (4 and 96 units, R0 in series with the larger) to the same voltage, and a cascode PMOS mirror closes the loop. The mirrored current flows into a trimmable rhigh resistor R2 above a diode-connected npn13G2 (Q4). A copy of the bias loop's VBE/Rb current IC joins it at tap Y, so R2b below the tap carries IP + IC and R2a above it carries IP alone. The core node VREFC is the scaled bandgap sum VBE(Q4) + IP·R2a + (IP + IC)·R2b, where the kit's first-order zero-TC voltage is only about 1.02 V. The 5-bit trim array sits in R2a just above the tap, so every trim step is a pure PTAT voltage and the production trim at 27 °C sets the slope as well as the voltage. The step is 2.0 mV, which the emitter ratio of 24 allows, because the larger npn arrays halve the untrimmed spread. A two-stage Miller amplifier in unity gain copies VREFC to VREF.
 
@@ -33,7 +33,7 @@ VSSA ─┴────────────────┴──────
 
 ## Results
 
-Every figure below is from run E, `make configs` (every configuration in `signoff/`, as `make check` runs them) in the working checkout on commit fdd01d7. Every leaf (bias, start-up, core, buffer and level shifters) is drawn and simulated from its netlist extracted by Magic (capacitance only), and the register is simulated as gates in the power-up bench. The curvature bench alone simulates the bias from its schematic, because its sweep changes the width of the twin MTW. The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, −40 °C) and fast_hot (ff, bcs passives, 3.6 V, 125 °C). Mismatch rows use 30 fixed-seed samples. Every row measures the pin VREF, except the saturation margin, the clamp headroom and the clamp loop, which belong to the core. Every simulation shunts each node with 10 TΩ (design notes, Design failures), which moves VREF by 4.4 µV.
+Every figure below is from run E, `make configs` (every configuration in `signoff/`, as `make check` runs them) in the working checkout on commit fdd01d7. Every leaf (bias, start-up, core, buffer and level shifters) is drawn and extracted alone by Magic (capacitance only), and the register is simulated as gates in the power-up bench. The rows of `signoff/wraref.toml` run the analog level assembled from these separately extracted leaves, without the routing between them. Only the wraref_top rows run the macro extracted as one cell. The curvature bench alone simulates the bias from its schematic, because its sweep changes the width of the twin MTW. The corners are typical (tt, 3.3 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, −40 °C) and fast_hot (ff, bcs passives, 3.6 V, 125 °C). Mismatch rows use 30 fixed-seed samples. Every row measures the pin VREF, except the saturation margin, the clamp headroom and the clamp loop, which belong to the core. Every simulation shunts each node with 10 TΩ (design notes, Design failures), which moves VREF by 4.4 µV.
 
 | Figure | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -41,7 +41,7 @@ Every figure below is from run E, `make configs` (every configuration in `signof
 | VREF against about 1.2 V (own row) | 1.14 V to 1.26 V | 1.2002 V | typical | extracted |
 | clamp-pair VDS (own row) | ≥ 0.2 V | 0.282 V | slow_cold | extracted |
 | mirror and cascode VDS − VDSAT (own row) | ≥ 0.1 V | 0.130 V | fast_hot | extracted |
-| VREF error after trim | ≤ 3 mV | 0.33 mV | fast_hot | extracted |
+| VREF error after trim, nominal die | ≤ 3 mV | 0.33 mV | fast_hot | extracted |
 | TC after trim, box method, −40 °C to 125 °C | ≤ 20 ppm/°C | 3.54 ppm/°C | typical | extracted |
 | TC after trim on the nominal die (own row) | ≤ 6 ppm/°C | 3.54 ppm/°C | typical | extracted |
 | worst TC of 30 mismatch samples | ≤ 30 ppm/°C | 12.2 ppm/°C | typical sample 6 | extracted |
@@ -54,7 +54,7 @@ Every figure below is from run E, `make configs` (every configuration in `signof
 | PSRR at 10 kHz, 2 pF load | ≥ 40 dB | 53.2 dB | slow_cold | extracted |
 | PSRR at VREF, codes 0, 16 and 31, 2 pF and 20 pF (own row) | ≥ 46 dB | 53.1 dB | slow_cold, 20 pF | extracted |
 | PSRR at VREFC, codes 0, 16 and 31 (own row) | ≥ 50 dB | 53.0 dB | slow_cold | extracted |
-| supply current at 3.3 V, 27 °C | ≤ 16 µA | 13.98 µA | typical | extracted |
+| supply current from VDDA at 3.3 V, 27 °C | ≤ 16 µA | 13.98 µA | typical | extracted |
 | start-up from a 10 µs supply ramp | ≤ 50 µs | 28.2 µs | typical | extracted |
 | start-up with 20 pF on VREF (own row) | ≤ 50 µs | 27.5 µs | fast_hot | extracted |
 | start-up overshoot, 2 pF and 20 pF (own row) | ≤ 10 % | 0.071 % | slow_cold, 20 pF | extracted |
@@ -64,8 +64,8 @@ Every figure below is from run E, `make configs` (every configuration in `signof
 | buffer open-loop gain (own row) | ≥ 80 dB | 105.3 dB | fast_hot | extracted |
 | buffer closed-loop output resistance (own row) | ≤ 500 Ω | 21.2 Ω | fast_hot | extracted |
 | buffer VDS − VDSAT, drain-end segments and output devices (own row) | ≥ 0.1 V | 0.124 V | fast_hot | extracted |
-| buffer supply current (own row) | ≤ 3 µA | 2.63 µA | typical | extracted |
-| supply current with EN low (own row, printed at every corner) | ≤ 50 nA | 3.25 nA | typical | extracted |
+| buffer supply current from VDDA (own row) | ≤ 3 µA | 2.63 µA | typical | extracted |
+| supply current from VDDA with EN low (own row, printed at every corner) | ≤ 50 nA | 3.25 nA | typical | extracted |
 | trim code with DVDD at 0 V, VDDA ramps of 1 µs, 100 µs and 1 ms (own rows, code and held) | 16 | 16, held | every corner | extracted |
 | settling at power-up with the register reading fuses 01101b, from the start of the ramps (own row) | ≤ 50 µs | 29.5 µs | slow_cold | extracted, register as gates |
 | code at the trim switches after that power-up (own row) | 29 | 29 | every corner | extracted, register as gates |
@@ -80,6 +80,8 @@ Every figure below is from run E, `make configs` (every configuration in `signof
 | TC gain of the chosen k over k = 1 (own row) | ≥ 0 ppm/°C | 0 ppm/°C, k = 1 | all | extracted, bias from its schematic |
 | LU.b and wide-line spacing violations on every leaf and the macro (own rows) | 0 | 0 | drawing | layout |
 | model against transistors, VREF from −40 °C to 125 °C at the trimmed code | ≤ 1 mV | 0.036 mV | slow_cold | model and extracted |
+
+The three PSRR rows run the analog level from the leaves extracted one by one. On the drawn macro the routing between the leaves couples VDDA into the clamp gate line VGN, and the PSRR is lower.
 
 Each drawn leaf and the assembled macro has its own configuration, which runs the kit's DRC (no error), LVS (match) and extraction, and holds rows of its own (run E). Each ends in SIGNOFF PASS.
 
@@ -110,7 +112,7 @@ The macro is wraref_top. It contains the analog level wraref, whose pins are VDD
 | DVDD | supply | | 1.08 V to 1.32 V, the register and the low side of the shifters |
 | VSSA | ground | | ground of both supplies and the substrate |
 | VREF | output | | 1.200 V after trim, buffered, for 2 pF to 20 pF and a DC load of 0 to 1 µA sourced |
-| EN | input | VDDA | high to run. Low stops every current and pulls VREF to VSSA |
+| EN | input | VDDA | high to run. Low stops every VDDA current and pulls VREF to VSSA |
 | CLK | input | DVDD | register clock, up to 50 MHz, needed only until READY |
 | RST_N | input | DVDD | register reset, asserted asynchronously, released through two flops |
 | FUSE4 to FUSE0 | input | DVDD | the chip's fuse bits, valid while FUSE_READ is high |
